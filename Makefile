@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlists lock test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists lock
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+lock: netlists
+	signoff sim signoff/pll.toml lock --corner tt
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

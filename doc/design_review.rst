@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by reviewers who worked
+concrete cases through it by hand and with small loop models. The findings
+and their fixes are below. A later reading of the plan and the specification
+added cases S1 to S5. Each row names the test or run that covers it, or the
+``signoff/pending`` key of the part that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - At ss_hot a cascoded up source leaves the pump in triode above about
+       0.7 V, a single-pair buffer cannot follow the window, the overlap
+       grows to about 300 ps and a 15 % current deficit gives 45 ps of
+       offset.
+     - high
+     - Window set by headroom at ss_hot (about 0.35 to 0.75 V), buffer with
+       complementary inputs, reset delay under 200 ps at ss_hot, Kvco about
+       300 MHz/V with 420 uA.
+     - Pump window and match from the pump testbench at three corners;
+       ``phase_offset_corners`` pending under ``offset``.
+   * - R2
+     - Degeneration gates tied to the tank see vdd plus the amplitude, which
+       caps the amplitude at 0.39 V at ff_cold and puts 1.9 V on M3 at tt.
+     - high
+     - Gates of M3/M4 AC-coupled through cap_cmim and biased through rppd
+       from a replica in ``bias``; core budget 3 mW.
+     - Built in ``vco_core`` and ``bias``; ``vco_device_stress`` pending
+       under ``vco``.
+   * - R3
+     - The varactor slope moves 0.5 to 1.7 times over the window, Kvco
+       scales as f cubed and Icp x R1 follows the supply, so the bandwidth
+       leaves 8 MHz +-30 %.
+     - high
+     - Varactor AC-coupled and split into five slices with staggered gate
+       biases; pump reference independent of supply and resistor corner;
+       nominal bandwidth 7.8 MHz.
+     - Slices and bias built; ``bandwidth_low``, ``bandwidth_high`` and
+       ``phase_margin`` pending under ``loop``.
+   * - R4
+     - The search kept the last code judged fast, up to a step plus one
+       count from target, and never counted code 0.
+     - high
+     - Both fb edges counted, nearest candidate kept, code 0 counted in a
+       fifth window, step at most 0.8 %.
+     - Pending under ``logic`` and ``vco``; S1 refines the fix.
+   * - R5
+     - With the first-cut filter (zero at 0.69 MHz) relock from a 0.9 %
+       step took 0.6 to 0.7 us.
+     - high
+     - R1 8 k, C1 15 p, C2 0.3 p, C3 0.15 p; zero near 1.3 MHz.
+     - Filter built with these values; ``relock`` pending under ``loop``.
+   * - R6
+     - A lock detector with +-1 count in 64 accepted 1.56 % of frequency
+       error, so a slipping loop reported lock.
+     - high
+     - Lock after four windows in a row with exactly the target count.
+     - Pending under ``logic``.
+   * - R7
+     - A stopped reference froze ``pll_ctrl`` in LOCKED with lock high.
+     - medium
+     - Watchdog in the fb domain clears lock and stops the pump.
+     - Pending under ``logic``.
+   * - R8
+     - The oscillator sweep ran in three benches at each corner, 50 minutes
+       or more on 8 cores.
+     - medium
+     - ``lock`` finds only the lock band with a few short oscillator runs;
+       time per step measured at tt first.
+     - ``lock`` bench; its time at each corner is recorded in the README.
+   * - R9
+     - A 100 ps start error kept the pump in its small-signal range.
+     - medium
+     - ``lock_start_error`` requires 200 ps; the run also starts 0.2 % off
+       in frequency.
+     - ``lock`` bench (``lock_start_error``); ``model_agreement`` pending
+       under ``loop``.
+   * - S1
+     - The two bands that bracket the target are often not the last two
+       tried (band 8 on target, band 7 at +0.8 %: the search keeps 7), so
+       the kept band can be a whole step off.
+     - high
+     - ``pll_ctrl`` keeps the code and count of the nearest candidate over
+       the whole search, not the last two.
+     - Logic not built; the logic bench must sweep the target across every
+       band boundary (pending under ``logic``).
+   * - S2
+     - In standby the PFD holds a stale UP, so on wake a 0.5 ns lead reads
+       as 4.5 ns of lag and relock overruns 0.5 us.
+     - high
+     - The PFD has a clear input, held while the filter is preset and
+       released between reference edges before the first fb edge.
+     - ``pfd`` clear built; the ``lock`` bench releases it that way. The
+       relock model from the real PFD state and a wake run on transistors
+       are pending under ``loop`` and ``wake``.
+   * - S3
+     - The kept band leaves only 0.15 % of tuning for drift; a fall of coil
+       Q from 10 to 8 alone costs 0.28 %, so a loop calibrated cold can lose
+       lock hot.
+     - high
+     - Budget drift at a fixed code, including the coil's temperature
+       coefficient, and size step and varactor reach to hold it.
+     - Pending under ``drift``: search at one temperature and supply
+       extreme, relock at the other.
+   * - S4
+     - If fb stops between windows, the counter keeps its old target count
+       and lock stays high with no output clock.
+     - high
+     - Counter cleared from the clk_ctl domain before each window, with a
+       done handshake and a time-out.
+     - Logic not built; the logic bench must stop fb in the gap between
+       windows (pending under ``logic``).
+   * - S5
+     - The register port is synchronous to clk_ctl, which the user could
+       not see, so its timing could not be constrained.
+     - medium
+     - clk_ctl is a port of ``pll_top``; register timing is given against
+       it.
+     - ``pll_top`` port list; the flow's constraints are pending under
+       ``flow``.
