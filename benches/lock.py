@@ -18,6 +18,8 @@ WINDOW = (0.35, 0.75)
 FREQUENCY_OFFSET = -0.002
 START_LEAD = 300e-12
 RESET_RELEASE = 3e-9
+OSCILLATOR_SETTLED = 14e-9
+OSCILLATOR_STOP = 20e-9
 CYCLES = 100
 SETTLED_CYCLES = 20
 SPICEINIT = """set num_threads=1
@@ -46,8 +48,8 @@ class Corner:
         self.runs = 0
 
 
-def top_deck(corner, title, code, controls, extra, control_block):
-    """The whole transistor deck around pll_top."""
+def deck(corner, title, code, body, control_block):
+    """A deck on the corner's models and cells, with the band code as levels."""
     bits = [(code >> index) & 1 for index in range(4)]
     lines = [
         title,
@@ -58,22 +60,14 @@ def top_deck(corner, title, code, controls, extra, control_block):
         f".include {ROOT / 'spice/pll_top.spice'}",
         "",
         f"vdd vdd 0 {corner.vdd}",
-        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
-        "* clk_out load, 200 fF",
-        "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1",
-        "* band code and static controls",
     ]
     for index, bit in enumerate(bits):
         lines.append(f"vb{index} b{index} 0 {corner.vdd * bit}")
-    for name in ("vco_en", "cp_en", "preset", "rst_n"):
-        lines.append(f"v{name} {name} 0 {corner.vdd * controls[name]}")
-    lines += extra
+    lines += body
     lines += [
-        "* start-up kick on the tank",
-        f".ic v(xpll.outp)={corner.vdd + 0.05} v(xpll.outn)={corner.vdd - 0.05}",
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        "option method=trap klu",
         *control_block,
         ".endc",
         ".end",
@@ -83,6 +77,7 @@ def top_deck(corner, title, code, controls, extra, control_block):
 
 def run(corner, name, deck):
     corner.runs += 1
+    started = time.monotonic()
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
     log = corner.folder / f"{name}.log"
@@ -92,6 +87,7 @@ def run(corner, name, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         sys.exit(f"lock: ngspice exited with {result.returncode} in {name}, see {log}")
+    print(f"lock: {name} took {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
@@ -100,26 +96,32 @@ def run(corner, name, deck):
 
 
 def oscillator_frequency(corner, code, vctrl):
-    """Tank frequency with vctrl forced and the pump off."""
+    """Tank frequency with vctrl forced, the core loaded by both converters and their loads."""
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    controls = {"vco_en": 1, "cp_en": 0, "preset": 0, "rst_n": 0}
-    extra = [
-        "vref ref_in 0 0",
-        f"vclr pfd_clr 0 {corner.vdd}",
-        "vdivrst div_rst_n 0 0",
+    body = [
+        f"vco_en vco_en 0 {corner.vdd}",
+        "xbias vco_en ib_cp ib_ota vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd 0 bias",
+        "xvco outp outn vctrl vco_en b0 b1 b2 b3 vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vdd 0 vco",
+        "xconv_out outp outn clk_fast vdd 0 cml2cmos",
+        "xconv_div outn outp clk_div vdd 0 cml2cmos",
+        "xbuf clk_fast clk_out vdd 0 clk_buf",
+        "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1",
+        "xdiv2 clk_div 0 clk_half vdd 0 div2_tspc",
         "* vctrl forced through 100 ohm",
         f"vforce vforce 0 {vctrl}",
         "rforce vforce vctrl 100",
-        f".ic v(vctrl)={vctrl} v(xpll.cpout)={vctrl}",
+        "* start-up kick on the tank",
+        f".ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}",
     ]
-    block = [f"tran {VCO_STEP:.4g} 8n", "wrdata tank.dat v(xpll.outp)-v(xpll.outn)"]
-    run(corner, name, top_deck(corner, f"oscillator run, band {code}, vctrl {vctrl}", code, controls, extra, block))
+    body.append(".save v(outp) v(outn)")
+    block = [f"tran {VCO_STEP:.4g} {OSCILLATOR_STOP:.4g}", "wrdata tank.dat v(outp)-v(outn)"]
+    run(corner, name, deck(corner, f"oscillator run, band {code}, vctrl {vctrl}", code, body, block))
     table = corner.folder / f"{name}.dat"
     (corner.folder / "tank.dat").rename(table)
     times, columns = read_table(table, ["tank"])
-    edges = [moment for moment in crossings(times, columns["tank"], 0.0, "rise") if moment > 4e-9]
+    edges = [moment for moment in crossings(times, columns["tank"], 0.0, "rise") if moment > OSCILLATOR_SETTLED]
     if len(edges) < 10:
-        sys.exit(f"lock: band {code} at {vctrl} V does not oscillate ({len(edges)} edges after 4 ns)")
+        sys.exit(f"lock: band {code} at {vctrl} V does not oscillate ({len(edges)} edges after {OSCILLATOR_SETTLED * 1e9:.0f} ns)")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -142,7 +144,7 @@ def find_band(corner, middle):
 
 
 def control_for(corner, code, frequency):
-    """Control voltage giving frequency in band code, by secant steps."""
+    """Control voltage giving frequency in band code by secant steps, and the local slope."""
     points = [(v, oscillator_frequency(corner, code, v)) for v in (0.45, 0.65)]
     for _ in range(2):
         (v1, f1), (v2, f2) = points[-2], points[-1]
@@ -151,30 +153,42 @@ def control_for(corner, code, frequency):
         guess = v2 + (frequency - f2) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, 0.2), 1.0)
         points.append((guess, oscillator_frequency(corner, code, guess)))
-    voltage, reached = points[-1]
-    return voltage, reached, points
+    (v1, f1), (v2, f2) = points[-2], points[-1]
+    slope = (f2 - f1) / (v2 - v1)
+    voltage = v2 + (frequency - f2) / slope
+    return voltage, slope
 
 
 def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, reference_on):
-    controls = {"vco_en": 1, "cp_en": 1, "preset": 0, "rst_n": 0}
+    """The whole transistor deck, pump on, filter preset to vstart."""
     half = REFERENCE_PERIOD / 2
     if reference_on:
         source = f"vref ref_src 0 pulse(0 {corner.vdd} {reference_delay:.6e} 50p 50p {half - 50e-12:.6e} {REFERENCE_PERIOD:.6e})"
     else:
         source = "vref ref_src 0 0"
-    extra = [
+    body = [
+        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
+        "* clk_out load, 200 fF",
+        "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1",
+        "* static controls",
+        f"vco_en vco_en 0 {corner.vdd}",
+        f"vcp_en cp_en 0 {corner.vdd}",
+        "vpreset preset 0 0",
         "* reference through 50 ohm",
         source,
         "rref ref_src ref_in 50",
         f"vclr pfd_clr 0 pwl(0 {corner.vdd} {clear_until:.6e} {corner.vdd} {clear_until + 50e-12:.6e} 0)",
         f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {corner.vdd})",
-        f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart}",
+        "vrst_n rst_n div_rst_n 0",
+        "* filter preset and start-up kick on the tank",
+        f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.outp)={corner.vdd + 0.05} v(xpll.outn)={corner.vdd - 0.05}",
     ]
-    block = [f"tran {VCO_STEP:.4g} {stop:.6e}", "wrdata loop.dat v(ref_in) v(fb) v(vctrl) i(vdd)"]
-    run(corner, name, top_deck(corner, f"closed loop, band {code}", code, controls, extra, block))
+    body.append(".save v(ref_in) v(fb) v(vctrl) i(vdd) v(clk_out)")
+    block = [f"tran {VCO_STEP:.4g} {stop:.6e}", "wrdata loop.dat v(ref_in) v(fb) v(vctrl) i(vdd) v(clk_out)"]
+    run(corner, name, deck(corner, f"closed loop, band {code}", code, body, block))
     table = corner.folder / f"{name}.dat"
     (corner.folder / "loop.dat").rename(table)
-    return read_table(table, ["ref", "fb", "vctrl", "supply"])
+    return read_table(table, ["ref", "fb", "vctrl", "supply", "clk_out"])
 
 
 def main():
@@ -183,8 +197,8 @@ def main():
     middle = sum(WINDOW) / 2
 
     code, measured = find_band(corner, middle)
-    vlock, flock, _ = control_for(corner, code, TARGET_HZ)
-    vstart, fstart, _ = control_for(corner, code, TARGET_HZ * (1 + FREQUENCY_OFFSET))
+    vlock, kvco = control_for(corner, code, TARGET_HZ)
+    vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / kvco
     if not WINDOW[0] <= vlock <= WINDOW[1]:
         print(f"lock: band {code} reaches 6.4 GHz at {vlock:.3f} V, outside the pump window", file=sys.stderr)
 
@@ -206,14 +220,18 @@ def main():
         raise MeasurementError(f"only {len(offsets)} reference cycles in the run")
     settled_from = reference_edges[-SETTLED_CYCLES]
     supply = average(times, columns["supply"], settled_from, times[-1])
+    output_edges = [moment for moment in crossings(times, columns["clk_out"], threshold, "rise") if moment >= settled_from]
+    output_rate = (len(output_edges) - 1) / (output_edges[-1] - output_edges[0]) if len(output_edges) > 1 else 0.0
 
     print(f"band = {code}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"vctrl_start_v = {vstart:.4f}")
     print(f"vctrl_end_v = {columns['vctrl'][-1]:.4f}")
     print(f"start_error_ps = {abs(offsets[0]) * 1e12:.2f}")
     print(f"phase_error_ps = {abs(worst_magnitude(offsets[-SETTLED_CYCLES:])) * 1e12:.2f}")
     print(f"power_mw = {-supply * corner.vdd * 1e3:.3f}")
+    print(f"clk_out_ghz = {output_rate / 1e9:.4f}")
     print(f"ngspice_runs = {corner.runs}")
     with open(corner.folder / "offsets.txt", "w") as output:
         for moment, offset in zip(reference_edges, offsets):

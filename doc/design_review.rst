@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before circuit design by reviewers who worked
 concrete cases through it by hand and with small loop models. The findings
 and their fixes are below. A later reading of the plan and the specification
-added cases S1 to S5. Each row names the test or run that covers it, or the
+added cases S1 to S5, and the first transistor runs found F1. Each row names the test or run that covers it, or the
 ``signoff/pending`` key of the part that will.
 
 .. list-table::
@@ -126,3 +126,16 @@ added cases S1 to S5. Each row names the test or run that covers it, or the
        it.
      - ``pll_top`` port list; the flow's constraints are pending under
        ``flow``.
+   * - F1
+     - At ss_hot (1.14 V, 125 C) an unloaded kit inverter has a delay of
+       37 ps against 27 ps at tt (five-stage ring, 1 um / 2 um), so a
+       6.4 GHz half period is two gate delays. div2_tspc divides only up to
+       6.41 GHz there even from an ideal clock with 25 ps edges, and no
+       cml2cmos variant tried gave a rail-to-rail clock at 6.0 to 7.3 GHz.
+       The loop has no feedback clock at ss_hot.
+     - high
+     - None in the present architecture. The candidate is a current-mode
+       divide-by-2 driven from the tank, with the conversion to CMOS at
+       3.2 GHz; it changes the plan and needs its own review first.
+     - ``lock`` at ss_hot (``lock_corners``, ``lock_start_error``) and
+       ``vco_divider_margin`` stay pending with this reason.

@@ -21,7 +21,7 @@ def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     folder = Path(sys.argv[1])
-    times, columns = read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply"])
+    times, columns = read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply", "clk_out"])
     offsets = [line.split() for line in (folder / "offsets.txt").read_text().splitlines()]
     if not offsets:
         sys.exit("no offsets in the run")

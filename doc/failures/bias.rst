@@ -1,0 +1,93 @@
+Bias
+====
+
+Start-up kick overshoot
+-----------------------
+
+With the start-up device pulling ``pbias`` to vss, ``ib_cp`` overshot by up
+to 98 % at ff_cold when ``en`` rose. The kick stayed on until ``vref`` crossed
+the detector threshold, and by then ``pbias`` had been pulled well below its
+operating point. The kick device now has its source on ``vref``, so its
+current flows into R1 and fades as ``vref`` rises. The overshoot on wake is
+now at most 2.5 % (ff_cold).
+
+Slow wake from standby
+----------------------
+
+After the kick was made self-limiting, ``ib_cp`` needed 100 to 190 ns to reach
+95 % after ``en`` rose. About 2.5 pF hung on ``pbias`` (mirror devices 2 um
+long and a 1 pF decoupling capacitor), and the start-up pull-up gave only
+0.2 uA. The mirrors were shortened to 1 um at the same W/L, the capacitor was
+removed and the pull-up was raised to about 2 uA. Wake now takes 25 to 35 ns
+over the three corners, at the cost of a supply sensitivity of about
++-0.7 %.
+
+Replica amplifier offset
+------------------------
+
+The first replica amplifier was a single stage whose output was ``vbdeg``
+itself. At ``vbdeg`` near 0.78 V its output-side input device was left with
+0.1 V across it, and the two replica sources differed by 21 mV, about 20 %
+of the replica current. A PMOS follower after the amplifier helped only near
+0.8 V. At the 0.6 V placeholder the amplifier output sat far below its
+mirror, and the offset grew to 10 to 30 mV. The amplifier is now two stages,
+and the second-stage NMOS runs at the current density of the mirror diode,
+so the first stage is balanced at any ``vbdeg``. The offset is under 0.5 mV
+at the corners and at the crossings of temperature and supply.
+
+Replica loop phase margin
+-------------------------
+
+The first two-stage amplifier rang for several hundred nanoseconds after a
+2 uA step into ``vbdeg``, and its loop gain showed about 10 degrees of phase
+margin. The 4 um long mirror and second-stage devices put about 0.9 pF on
+the mirror node, which made a pole near 40 MHz. The mirror and the pair were
+shortened to 1 um, and the Miller resistor was raised to 5 kohm. The margin
+is now 68 to 94 degrees with at least 7 dB of gain margin over the corners.
+
+Trapezoidal ringing in the testbench
+------------------------------------
+
+After the wake step, the current through the 0 V source in series with each
+load diode alternated by about 0.7 uA from one time step to the next, which
+made point measurements of ``ib_cp`` unreliable. This is the known ringing
+of the trapezoidal rule on a capacitive node. The testbench uses
+``xmu=0.45``, which damps it.
+
+Preset switch miswired in the testbench
+---------------------------------------
+
+The first run could not measure the settling of ``vmid``. In the load, the
+NMOS preset switch had its gate and source terminals swapped, so the 15 pF
+capacitor never charged. The terminals were corrected.
+
+Replica with narrow fingers
+---------------------------
+
+A 1/32 copy of one half of the oscillator stack needs an M3 copy of 0.25 um,
+against fingers of 2 um in the core. A DC comparison at the same bias showed
+that single fingers of 0.25 to 1 um carry 6 to 23 % less current per um than
+the core's M3, and that the error at 0.25 um moves from 6 % at ff_cold to 23 %
+at ss_hot. The core current would have followed that error. The replica is
+now a 1/4 copy built from the core's own finger widths (M1 16 um in 8
+fingers, M3 one 2 um finger, header 8 um in 2 fingers), and the reference
+branch beside it is a 1/32 copy of M1 with a whole finger.
+
+Reference sink below the replica
+--------------------------------
+
+The first reference sink was 7/8 of M6 and should have set 1.12 mA in the
+core, but the core drew 1.01 mA at tt. Both devices run near weak inversion
+at the zero-TC gate voltage, and the sink sits about 0.2 V lower in drain
+voltage than M6, so drain-induced barrier lowering cost it about 4 %, and the
+narrower device lost another 2 %. The sink was widened to 3.8 um on the
+measured core current. The core now draws 1.05 to 1.19 mA over the three
+corners.
+
+Second transient in the oscillator testbench
+--------------------------------------------
+
+In the testbench with the oscillator as load, the second transient of the
+same run (band 15) started from a wrong operating point, with the ladder taps
+near -2 V and the core almost off, although the same band run alone was
+correct. The circuit is now reset before each band.

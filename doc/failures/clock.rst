@@ -1,0 +1,257 @@
+Clock path design failures
+==========================
+
+Self-biased inverter as the input stage
+---------------------------------------
+
+An AC-coupled inverter with rppd feedback was tried first as the whole
+converter. It sits at its trip point, where both devices have about 0.6 V of
+gate drive and carry only about 18 uA/um, so the loaded stage has a gain of
+only 1.35 at 6.4 GHz at tt (unity gain near 9.3 GHz with a fanout of one).
+With the tank's 0.3 V amplitude the output never left the 0.4 to 0.8 V range.
+An AC analysis of a 1u/2u self-biased inverter into an equal inverter later
+gave a gain of 0.9 to 1.1 at 6.4 GHz, and a three-inverter chain driven with
+0.6 V peak to peak at the gate still gave only 0.55 V at its end. A
+self-biased inverter therefore needs close to 1 V peak to peak at its gate
+before the chain after it switches.
+
+Cross-coupled inverters for duty cycle
+--------------------------------------
+
+Weak cross-coupled inverters between the two self-biased paths were added to
+sharpen the edges. At half the main stage's width or more they formed a latch
+that the small input could not flip, and the output toggled only once per
+few nanoseconds as the coupling capacitors recharged. They were removed.
+The same latch-up happened with cross-coupled inverters after the second
+inverter of each path (main inverters 1u/2u). At 0.5u/1u the output was stuck
+at tt, and at 0.3u/0.6u it toggled at tt but both paths froze at opposite
+rails at ss_hot.
+
+DC-coupled inverter chain
+-------------------------
+
+Inverters DC-coupled after a PMOS-mirror stage amplified the difference between
+the mirror's balanced level and the inverter trip point (about 0.13 V at tt),
+so the chain sat at a rail or gave a duty cycle near 40 %. A loop that
+low-pass filters the output back into one gate bias of the pair was added to
+remove that offset. With a single feedback path its gain is low, and the duty
+cycle at tt was still 57 to 62 %, so the mirror stage was dropped.
+
+Duty-cycle loop instability
+---------------------------
+
+When the filtered output and its complement were fed to both gate biases,
+the two bias poles were of similar size and the loop oscillated with a period
+of about 1.5 ns, which swallowed output pulses. Feeding back only one gate
+bias through a larger filter capacitor gave one dominant pole, but at ss_hot
+with 7.2 GHz the output still did not toggle on every input cycle, and the
+loop was dropped with the mirror stage.
+
+Pair with its gates on the tank
+-------------------------------
+
+An NMOS pair with its gates tied to the tank (common mode at vdd), rppd loads
+and an rppd tail gave only 0.53 to 1.10 V on its drains at tt. The tail must
+stay above the low gate voltage minus the threshold (about 0.45 V) or the off
+device keeps conducting, and with a smaller tail resistor both devices stayed
+on and the swing shrank further. The inverters after it did not toggle. The
+pair's gates are now AC-coupled through 96 fF and biased from their own
+drains through rppd, so the drains swing from about 0.34 to 1.05 V at tt. The
+coupling capacitor is kept several times larger than the gate, because a
+24 fF capacitor cut the drain swing from 0.72 to 0.62 V.
+
+Output stage underdriven
+------------------------
+
+With two inverters after the self-biased stage, the output inverter (2u/4u
+into about 30 fF) moved only between 0.23 and 1.05 V, and the duty cycle drifted by
+several percent in every stage until a later stage stuck at a rail. The
+chain now has four inverters after the self-biased one, the first of them
+smaller than the self-biased stage so that it gains swing, and a fanout of
+about 1.5 from there to the output.
+
+Resistive feedback around the chain
+-----------------------------------
+
+An rppd of 20 or 40 um from each DC-coupled inverter's output to its input
+was tried to hold every stage at its trip point at ss_hot. The resistors and
+their capacitance cut the gain so much that the output stayed below 0.55 V
+at tt. They were removed.
+
+Settling of the input coupling
+------------------------------
+
+The input coupling capacitor and the 40 um gate resistor have a time constant
+of about 2 ns. The first bench measured from 3 ns on, before the bias had
+settled, and a driver that looked correct there stopped toggling later. The
+bench then measured the last 40 of 140 input cycles. Because the divider
+reset is released 3 ns after the oscillator starts, it now measures 40
+cycles from 5 ns, so any coupling network must settle before then.
+
+Driver taper
+------------
+
+A three-stage clk_buf (1.5u, 4.5u and 13u NMOS) gave a fanout near five on
+its last stage and toggled on only 5 of 40 cycles. With four stages at equal
+P/N ratios the duty cycle drifted from 53 % to 33 % along the chain and the
+output stuck high. The driver now has four stages with a taper of about
+2.5 and a wider PMOS in the third stage, and its last stage ratio was set for
+a 50 % duty cycle at tt.
+
+Slow corner not met
+-------------------
+
+At ss_hot the converter does not toggle at 6.0 GHz or at 7.3 GHz. The pair's
+drains swing only 0.37 to 1.01 V, the self-biased stage gives 0.25 to 0.91 V,
+and the first DC-coupled inverter after it drifts to a 57 % duty cycle, so
+the next stage sticks at a rail. A rail-to-rail square wave at 7.3 GHz
+through three inverters into 31 fF also stays between 0.38 and 0.90 V at
+ss_hot, so the inverter chain itself is at its limit there. This failure is
+open.
+
+Inverter speed at the slow corner
+---------------------------------
+
+Inverter chains of 1u/2u devices with two fingers were simulated at ss_hot
+(mos_ss, 125 C, 1.14 V). A stage takes 31 to 34 ps at a fanout of one, 75 to
+79 ps at a fanout of three and 97 to 101 ps at a fanout of four (tt: 54 to 57
+and 70 to 73 ps at fanouts of three and four). A quarter period at 7.3 GHz is
+34 ps, so at that corner an inverter with any real load attenuates a 7.3 GHz
+signal and regenerates only from a nearly rail-to-rail input with fast edges.
+Driven from 300 ohm with 25 ps edges centred on the trip point, a 2u/4u
+inverter followed by a 4u/8u inverter into 25 fF gave only 0.31 to 1.01 V
+from a 1.0 V peak-to-peak input. Every inverter device was given two fingers
+in these trials, because the shared drain shortens the fanout-of-one delay by
+about 12 %.
+
+Pair on the tank followed by more CML stages
+--------------------------------------------
+
+A DC-coupled 10u NMOS pair on the tank with rppd loads of about 1.2 kohm gave a
+differential gain of only 1.3 at 7.3 GHz at ss_hot, and its drains swung from
+0.48 to 0.97 V. Its tail must stay below the high gate voltage minus VGS, so
+the swing cannot grow much beyond 0.5 V on each side. A second pair
+DC-coupled to the first had the same limit and swung only 0.77 to 1.14 V.
+
+An AC-coupled pseudo-differential second stage (12u, sources on vss, gates
+biased from its own drains) reached 0.28 to 0.95 V at 1.5 mA, and the
+DC-coupled inverters after it stayed at a rail. The common mode of such a
+stage (checked on a 16u variant) sits 30 to 160 mV above the inverter trip
+point over the corners and their crossings (0.63 to 0.74 V against 0.58 to
+0.66 V). A third, hard-switching pseudo-differential stage (2.8 mA for the
+whole converter) still left its drains between 0.32 and 1.10 V, and the
+output inverters stayed low.
+
+Self-biased output inverter
+---------------------------
+
+With the output inverter itself AC-coupled from that second stage and
+self-biased through rppd (3u/6u into 25 fF), its gate swung from 0.28 to
+0.82 V at ss_hot and 7.3 GHz, but its output only from 0.42 to 0.73 V.
+
+Cross-coupled inverters at a third of the main width
+----------------------------------------------------
+
+Cross-coupled 0.5u/1u inverters between two 1.5u/3u inverters latched at
+ss_hot with a 0.66 V peak-to-peak drive, so one path stayed low and the other
+high. At 0.15u they no longer latched but added nothing to the swing.
+
+None of these variants gave a rail-to-rail output at ss_hot and 7.3 GHz.
+The pseudo-differential second stage with DC-coupled inverters was also run
+at 6.0 GHz and failed there as well. The cell was therefore left as it was,
+and the slow-corner failure remains open. With the present cell the bench at
+tt with a 0.4 V amplitude also fails. The divider-side output toggles with a
+55.9 % duty cycle, and clk_out stays high.
+
+
+Results with the tank drive at its real common mode
+---------------------------------------------------
+
+The testbench now drives each tank node from 50 ohm through a parallel LC
+whose centre tap sits at vdd - 40 mV, as the oscillator does. With that
+drive and the window from 5 ns, the present cell gives the figures below.
+
+==========  =======  =========  ==========  ==============  ===============
+corner      f (GHz)  amp (V)    div duty    clk_out duty    result
+==========  =======  =========  ==========  ==============  ===============
+tt          6.4      0.35       54.5 %      no toggle       fails
+tt          6.4      0.43       56.5 %      no toggle       fails
+ss_hot      6.0      0.27       no toggle   no toggle       fails
+ss_hot      6.4      0.27       no toggle   no toggle       fails
+ss_hot      7.3      0.27       no toggle   no toggle       fails
+ss_hot      6.0      0.37       no toggle   no toggle       fails
+ss_hot      6.4      0.37       no toggle   no toggle       fails
+ss_hot      7.3      0.37       no toggle   no toggle       fails
+ff_cold     6.4      0.45       51.2 %      40.6 %          clk_out fails
+ff_cold     7.3      0.45       52.0 %      38.3 %          clk_out fails
+==========  =======  =========  ==========  ==============  ===============
+
+The input capacitance is 7.8 to 9.5 fF per pin and one converter draws
+1.31 mW at tt.
+
+The variants below were simulated at ss_hot with the same drive and load
+as netlists outside the cell library. None of them replaced the cell.
+
+Common-source pair on the tank
+------------------------------
+
+An NMOS pair with its gates DC-coupled to the tank, sources on vss and
+rppd loads of about 1 kohm (3u, two fingers) swung its drains only from
+0.33 to 0.87 V at 7.3 GHz with 0.27 V amplitude. At a gate voltage near
+1.1 V the device gives about 0.5 mS/um against 230 uA/um, so the stage gain
+is close to one. A 1.4u/0.7u inverter after it stayed between 0.43 and
+0.99 V.
+
+Shared source node on a capacitor
+---------------------------------
+
+Tying both sources to one node held by rppd and a 12 um square cap_cmim
+(0.17 to 0.30 V) cut the current of the low-gate device and widened the
+drain swing to 0.35 to 0.96 V at 6.0 and 7.3 GHz. A 1u/3u inverter at a
+fanout of 1.3 after it still gave only 0.32 to 0.89 V at 7.3 GHz, and the
+next stages went to a rail. A wider inverter (4u/1.6u) into a 9u/3.5u
+stage reached only 0.14 to 0.62 V at 6.0 GHz. Cross-coupled PMOS of 1u to
+2u across the rppd loads did not change this.
+
+Centring on the inverter trip point
+-----------------------------------
+
+The trip point of a 2.5:1 inverter is 0.60 V at ss_hot, 0.63 V at tt and
+0.67 V at ff_cold. Moving the mean drain voltage of the input pair from
+0.61 to 0.55 V (load from 8u to 10u long) turned a chain stuck low into a
+chain stuck high. Each inverter there has an AC gain below one at 6 GHz but
+a DC gain near ten, so a DC-coupled chain amplifies the offset and loses
+the signal.
+
+Inverter chain from an ideal source
+-----------------------------------
+
+A 1.0 V peak-to-peak square wave with 30 ps edges from 300 ohm, centred at
+0.57 V, was fed into three inverters (1.2u, 2u and 3.2u NMOS, P/N 2.7) and
+the output load. The duty cycle went from 60 % to 33 % along the chain and
+the output stuck high at 6.0 and 7.3 GHz. A 0.75 V input into four
+inverters with a taper of 1.3 to 1.4 stuck as well. The output inverter
+alone (4u/10u) reached 0.0 to 1.2 V at 7.3 GHz with a 54.5 % duty cycle
+when driven rail to rail with 30 ps edges. The pre-drivers, not the output
+stage, are therefore the limit at ss_hot.
+
+Cross-coupled inverters in a complementary chain
+------------------------------------------------
+
+Cross-coupled inverters at 30 % and 50 % of the main width at every stage
+of two complementary chains latched at 6.0 and 7.3 GHz with a 0.75 V
+complementary drive from 300 ohm. A 0.5u pair across the first inverters
+after the tank pair also latched.
+
+Two current-mode stages
+-----------------------
+
+A second NMOS pair (8u on vss, rppd loads of about 0.9 kohm) after the
+shared-source pair swung from 0.17 to 0.90 V at 6.0 GHz (0.13 to 0.98 V at
+tt), but one converter drew 2.7 mW at ss_hot and 3.7 mW at tt. A 3u/9u
+output inverter driven from it stayed between 0.70 and 1.18 V, because its
+NMOS sees at most 0.9 V of gate drive and discharges 24 fF too slowly.
+
+This failure is still open. The output inverter works from a rail-to-rail
+input, but no variant brought a 6 to 7.3 GHz signal up to the rails in
+front of it at ss_hot without latching or exceeding the power budget.
