@@ -3,6 +3,7 @@
 
 .include build/netlist/cml2cmos.spice
 .include build/netlist/clk_buf.spice
+.include build/netlist/div2_tspc.spice
 .option method=trap
 .csparam supply={supply}
 .csparam freq={freq}
@@ -25,11 +26,9 @@ vsense_n tank_n div_inn 0
 vdd_div vdd_div 0 {supply}
 xdiv div_inp div_inn div_clk vdd_div 0 cml2cmos
 
-* divider clock input estimate, 5 ff and a 2u/1u inverter
+* divider-side load, the divide-by-2 itself out of reset
 vdd_load vdd_load 0 {supply}
-xload_cap div_clk 0 cap_cmim w=1.83u l=1.83u
-xload_p div_clk_n div_clk vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xload_n div_clk_n div_clk 0 0 sg13_lv_nmos w=1u l=0.13u
+xload div_clk vdd_load div_half vdd_load 0 div2_tspc
 
 * output-side converter with inputs swapped, driver and 200 ff pad load
 vdd_drv vdd_drv 0 {supply}

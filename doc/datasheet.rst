@@ -255,7 +255,44 @@ Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``, and the
 div16's first stage is a TSPC divide-by-2, because a static toggle flop
 reached only 3.1 GHz at ss_hot. The later stages are static.
 
-CONVERTER_SECTION
+Converters and output driver (``clk_tt.sp``, ``clk_tt_large.sp``,
+``clk_ff_cold.sp``, ``clk_ff_cold_top.sp``, ``clk_vco_tt.sp``; the tank is
+driven through a parallel LC centred at vdd - 40 mV, the divider-side output
+loads a real div2_tspc, and 40 input cycles are measured from 5 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - input
+     - divider-side duty (%)
+     - clk_out duty (%)
+   * - ``clk_tt``
+     - tt, 6.4 GHz, 0.35 V
+     - 52.5
+     - 53.4
+   * - ``clk_tt_large``
+     - tt, 6.4 GHz, 0.43 V
+     - 52.7
+     - 53.6
+   * - ``clk_ff_cold``
+     - ff_cold, 6.4 GHz, 0.45 V
+     - 51.4
+     - 51.6
+   * - ``clk_ff_cold_top``
+     - ff_cold, 7.3 GHz, 0.45 V
+     - 51.8
+     - 52.3
+   * - ``clk_vco_tt``
+     - tt, the real oscillator in band 8
+     - 54.2
+     - 48.1
+
+Every output toggles once per input cycle in these decks. Each tank node
+carries 25.5 fF of converter input at tt. At tt a converter takes 2.15 mW
+and clk_buf 4.02 mW. At ss_hot neither output toggles at 6.0 to 7.3 GHz
+with 0.27 V of tank amplitude (``clk_ss_hot*`` decks); see the design review,
+finding F1.
 
 Closed loop
 -----------

@@ -255,3 +255,79 @@ NMOS sees at most 0.9 V of gate drive and discharges 24 fF too slowly.
 This failure is still open. The output inverter works from a rail-to-rail
 input, but no variant brought a 6 to 7.3 GHz signal up to the rails in
 front of it at ss_hot without latching or exceeding the power budget.
+
+
+AC-coupled input pair and two recentring stages
+-----------------------------------------------
+
+The present converter AC-couples the tank into an NMOS pair with rppd loads
+and a short rppd tail. Each gate is biased from its own drain, so the tail
+sits near 0.1 V and the drains swing from about 0.36 to 1.10 V at tt. A
+self-biased inverter, AC-coupled from one drain, drives a smaller inverter,
+and that is AC-coupled again into a second self-biased inverter before the
+two output inverters.
+
+With only the first self-biased stage and three DC-coupled inverters after
+it, the output reached the rails at tt but its duty cycle moved from 42 % to
+70 % when a single P/N ratio was changed by 25 %. Each DC-coupled stage near
+its speed limit added 2 to 5 % in the same direction. The second coupling
+capacitor recentres the signal on the next trip point, and the duty cycle at
+the output then stayed within 49 to 52 % at tt and ff_cold.
+
+Output stage under the real divider load
+----------------------------------------
+
+With the self-biased stage driving the output inverter (5u/10u) directly, the
+output reached only 0.10 to 1.00 V at tt when loaded by the divide-by-2 clock
+input (about 11 um of gate) besides the 15 fF wire load. A 2u/4u inverter
+was placed between them, so the self-biased stage drives a fanout below one
+and the output stage gets a full swing. The testbench now loads the
+converter with the divide-by-2 itself.
+
+Driver taper and duty cycle
+---------------------------
+
+The earlier driver had a fanout of about 2.8 and a P/N ratio of 1.75 in its
+second stage, whose output settled 0.2 V below the next trip point, so the
+output did not toggle at tt. A taper of about 2.2 with a P/N ratio of 2.0
+toggled but drifted to 62 % at tt, and a ratio of 1.6 gave 78 %. A ratio of
+2.4 gave 52 % at tt and 50 % at ff_cold.
+
+Driver on the transistor oscillator
+-----------------------------------
+
+On the transistor oscillator (band 8, vctrl 0.55 V, tt) the tank amplitude
+overshoots to about 0.5 V after start-up and settles near 0.29 V by 8 ns.
+During that time the converter output had a duty cycle of 52 to 54 %
+instead of 51 to 52 %, and the DC-coupled driver turned this into 63 to 77 %
+at clk_out, so the 40-cycle mean from 5 ns was 64.9 %. A five-stage taper
+with a fanout of 1.9 did the same. The driver input is now AC-coupled into a
+self-biased first stage, and the NMOS of its third stage was widened from 10
+to 10.5 um to centre the result at tt. The 40-cycle mean from 5 ns is then
+48.1 %. Note that the third-stage NMOS width moves the clk_out duty cycle by
+about 3 % per 0.5 um at tt, so the driver stays sensitive to edge-rate
+changes.
+
+Results of the present cells
+----------------------------
+
+Measured over 40 input cycles from 5 ns. The divider-side converter is
+loaded with the divide-by-2, and clk_out is the driver output into 200 fF.
+
+================  ========  ========  =======  ===========  ============  =========
+deck              corner    f (GHz)   amp (V)  div duty     clk_out duty  result
+================  ========  ========  =======  ===========  ============  =========
+clk_tt            tt        6.4       0.35     52.5 %       53.4 %        passes
+clk_tt_large      tt        6.4       0.43     52.7 %       53.6 %        passes
+clk_ff_cold       ff_cold   6.4       0.45     51.4 %       51.6 %        passes
+clk_ff_cold_top   ff_cold   7.3       0.45     51.8 %       52.3 %        passes
+clk_vco_tt        tt        6.22      0.29     54.2 %       48.1 %        passes
+clk_ss_hot        ss_hot    6.0       0.27     no toggle    no toggle     fails
+================  ========  ========  =======  ===========  ============  =========
+
+Both outputs toggle once per input cycle and come within 4 % of both rails in
+every passing deck. The input capacitance at tt is 13.3 fF on inp and 12.2 fF
+on inn. The two converters are connected with their inputs swapped, so each
+tank node carries 25.5 fF. At tt one converter draws 2.15 mW and the driver
+4.02 mW. The slow corner
+remains open as described above.
