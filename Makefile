@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists lock test unit signoff clean
+.PHONY: all netlists lock plots test unit signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -21,6 +21,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 lock: netlists
 	signoff sim signoff/pll.toml lock --corner tt
+
+plots:
+	python3 doc/plots/lock_transient.py build/signoff/pll.sim.lock/spec/lock/tt
 
 unit:
 	python3 -m pytest -q tests

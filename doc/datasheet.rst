@@ -229,8 +229,9 @@ Bias (``bias_tt.sp``, ``bias_ss_hot.sp``, ``bias_ff_cold.sp``):
      - 336 / 39
      - 435 / 59
 
-Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``, and the
-``div_sweep_*`` decks, driven by a 25 ps edge clock through 50 ohm):
+Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``,
+``div_sweep_*`` and ``div_reset_*``, driven by a 25 ps edge clock through
+50 ohm):
 
 .. list-table::
    :header-rows: 1
@@ -240,20 +241,29 @@ Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``, and the
      - ss_hot
      - ff_cold
    * - highest input divided by exactly 32 (GHz)
-     - 9.0
+     - 9.09
      - 6.41
-     - above 5.5 (highest tested)
+     - not run
    * - fb duty cycle at 6.4 GHz (%)
-     - 51.4
-     - 51.9
-     - 51.1
+     - 49.6
+     - 49.5
+     - 49.8
    * - div2_tspc / div16 power at 6.4 GHz (mW)
-     - 0.374 / 0.094
-     - 0.308 / 0.083
-     - 0.420 / 0.106
+     - 0.374 / 0.066
+     - 0.308 / 0.058
+     - 0.420 / 0.075
+   * - input cycles from reset release to the first fb rising edge
+     - 22
+     - 23
+     - 21
 
-div16's first stage is a TSPC divide-by-2, because a static toggle flop
-reached only 3.1 GHz at ss_hot. The later stages are static.
+div16 is four TSPC toggle stages with reset, not the static divider of the
+plan. A static toggle flop reached only 3.1 GHz at ss_hot, which the first
+stage must exceed, and TSPC stages halve the device count, which sets the run
+time of the closed loop. Their nodes are dynamic, so div_rst_n must be held
+low whenever the oscillator is stopped; ``div_reset_*`` shows every output
+held high in reset with its clock stuck at mid-rail. div2_ref is one TSPC
+toggle stage with reset (clk_ctl duty 50.1 % at tt).
 
 Converters and output driver (``clk_tt.sp``, ``clk_tt_large.sp``,
 ``clk_ff_cold.sp``, ``clk_ff_cold_top.sp``, ``clk_vco_tt.sp``; the tank is

@@ -31,8 +31,8 @@ input by 3 instead of 2 at ss_hot. Wider pass gates and gates moved the
 limit only from 3.0 to 3.1 GHz, because the loop holds five gate delays
 (two pass gates, the NAND and two inverters) in one input period. The first
 stage is now a TSPC divide-by-2 with a quarter of the widths of div2_tspc,
-which divides beyond 4.7 GHz at ss_hot. The three later stages stay static and run at
-1.83 GHz and below.
+which divides beyond 4.7 GHz at ss_hot. The later stages run at 1.83 GHz
+and below.
 
 div2_tspc speed at ss_hot
 -------------------------
