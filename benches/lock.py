@@ -95,6 +95,14 @@ def run(corner, name, deck):
     return log
 
 
+def transient(corner, name, title, code, body, stop, saves, vectors):
+    """One transient of the deck, saving only what the bench reads back."""
+    body = body + [f".save {' '.join(saves)}"]
+    block = [f"tran {VCO_STEP:.4g} {stop:.6e}", f"wrdata {name}.dat {' '.join(vectors.values())}"]
+    run(corner, name, deck(corner, title, code, body, block))
+    return read_table(corner.folder / f"{name}.dat", list(vectors))
+
+
 def oscillator_frequency(corner, code, vctrl):
     """Tank frequency with vctrl forced, the core loaded by both converters and their loads."""
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
@@ -113,12 +121,8 @@ def oscillator_frequency(corner, code, vctrl):
         "* start-up kick on the tank",
         f".ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}",
     ]
-    body.append(".save v(outp) v(outn)")
-    block = [f"tran {VCO_STEP:.4g} {OSCILLATOR_STOP:.4g}", "wrdata tank.dat v(outp)-v(outn)"]
-    run(corner, name, deck(corner, f"oscillator run, band {code}, vctrl {vctrl}", code, body, block))
-    table = corner.folder / f"{name}.dat"
-    (corner.folder / "tank.dat").rename(table)
-    times, columns = read_table(table, ["tank"])
+    title = f"oscillator run, band {code}, vctrl {vctrl}"
+    times, columns = transient(corner, name, title, code, body, OSCILLATOR_STOP, ["v(outp)", "v(outn)"], {"tank": "v(outp)-v(outn)"})
     edges = [moment for moment in crossings(times, columns["tank"], 0.0, "rise") if moment > OSCILLATOR_SETTLED]
     if len(edges) < 10:
         sys.exit(f"lock: band {code} at {vctrl} V does not oscillate ({len(edges)} edges after {OSCILLATOR_SETTLED * 1e9:.0f} ns)")
@@ -183,12 +187,8 @@ def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, ref
         "* filter preset and start-up kick on the tank",
         f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.outp)={corner.vdd + 0.05} v(xpll.outn)={corner.vdd - 0.05}",
     ]
-    body.append(".save v(ref_in) v(fb) v(vctrl) i(vdd) v(clk_out)")
-    block = [f"tran {VCO_STEP:.4g} {stop:.6e}", "wrdata loop.dat v(ref_in) v(fb) v(vctrl) i(vdd) v(clk_out)"]
-    run(corner, name, deck(corner, f"closed loop, band {code}", code, body, block))
-    table = corner.folder / f"{name}.dat"
-    (corner.folder / "loop.dat").rename(table)
-    return read_table(table, ["ref", "fb", "vctrl", "supply", "clk_out"])
+    vectors = {"ref": "v(ref_in)", "fb": "v(fb)", "vctrl": "v(vctrl)", "supply": "i(vdd)", "clk_out": "v(clk_out)"}
+    return transient(corner, name, f"closed loop, band {code}", code, body, stop, list(vectors.values()), vectors)
 
 
 def main():
