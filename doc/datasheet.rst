@@ -307,7 +307,18 @@ finding F1.
 Closed loop
 -----------
 
-LOOP_SECTION
+The whole loop has been run on transistors only from preset codes and
+voltages, by the command bench ``lock``, which finds the band and control
+voltage for 6.4 GHz and starts the loop about 275 ps and 0.2 % in frequency
+off lock. It locks at tt and ff_cold and settles within about 30 reference
+cycles (see the lock transient plot in the README). In lock the feedback edge
+leads the reference by about 15 ps at tt, which is the static offset of the
+PFD and pump in the loop. The closed-loop figures and the run times are given
+in the Results section of the README. At ss_hot the loop has no feedback
+clock (design review, finding F1).
+
+Cold start, band search, relock, bandwidth, phase margin and jitter need the
+phase-domain model and the control logic, which are not built yet.
 
 Open items
 ----------
