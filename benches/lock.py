@@ -2,6 +2,7 @@
 """Closed-loop transistor run from preset codes and voltages (bench lock)."""
 
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -22,13 +23,6 @@ OSCILLATOR_SETTLED = 14e-9
 OSCILLATOR_STOP = 20e-9
 CYCLES = 90
 SETTLED_CYCLES = 20
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
-"""
 
 
 class Corner:
@@ -44,7 +38,7 @@ class Corner:
             if not path.is_file():
                 sys.exit(f"lock: {path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        shutil.copy(ROOT / "spice/spiceinit", self.folder / ".spiceinit")
         self.runs = 0
 
 
@@ -81,7 +75,7 @@ def run(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
     log = corner.folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2", VASPREL_ROOT=str(ROOT))
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
@@ -143,8 +137,7 @@ def find_band(corner, middle):
     for code in (high, low):
         if 0 <= code <= 15 and code not in measured:
             measured[code] = oscillator_frequency(corner, code, middle)
-    best = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
-    return best, measured
+    return min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
 
 
 def control_for(corner, code, frequency):
@@ -196,7 +189,7 @@ def main():
     started = time.monotonic()
     middle = sum(WINDOW) / 2
 
-    code, measured = find_band(corner, middle)
+    code = find_band(corner, middle)
     vlock, kvco = control_for(corner, code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / kvco
     if not WINDOW[0] <= vlock <= WINDOW[1]:
