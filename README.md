@@ -67,6 +67,11 @@ SIGNOFF OPEN means every failure is on the list in `signoff/pending`.
 | `make` | builds every netlist from its schematic and runs the closed-loop transistor bench `lock` at tt, printing its figures |
 | `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
+Each block's own testbench runs alone with `benches/ngspice.sh benches/DECK.sp`
+(for example `benches/ngspice.sh benches/vco_tt.sp`), and the loop on
+behavioural blocks with `python3 benches/loop_behavioural.py`. `make plots`
+draws the lock transient from the last `make` run.
+
 `.ci/run` installs what the project uses (Python packages and any missing
 Debian packages), calls `make test` and prints `signoff/pending`.
 
