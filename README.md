@@ -53,6 +53,11 @@ three corners side by side:
 | ff_cold | 24.7 min | 30.6 min |
 | ss_hot | not reached | 5.4 min (stops at the missing feedback edge) |
 
+A second CI run, on commit 784a0a7, gave the same figures; its closed-loop
+runs took 27.9 min at tt and 28.2 min at ff_cold, so the time varies by about
+15 % with the load on the machine and has little margin to the 30 minutes
+that the plan allows.
+
 ![Lock transient at tt](doc/lock_transient.png)
 
 ## Use
