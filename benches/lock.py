@@ -2,7 +2,6 @@
 """Closed-loop transistor run from preset codes and voltages (bench lock)."""
 
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -23,6 +22,13 @@ OSCILLATOR_SETTLED = 14e-9
 OSCILLATOR_STOP = 20e-9
 CYCLES = 90
 SETTLED_CYCLES = 20
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
+"""
 
 
 class Corner:
@@ -38,7 +44,7 @@ class Corner:
             if not path.is_file():
                 sys.exit(f"lock: {path} does not exist")
         self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / "spice/spiceinit", self.folder / ".spiceinit")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.runs = 0
 
 
@@ -75,7 +81,7 @@ def run(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
     log = corner.folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2", VASPREL_ROOT=str(ROOT))
+    environment = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
@@ -137,7 +143,8 @@ def find_band(corner, middle):
     for code in (high, low):
         if 0 <= code <= 15 and code not in measured:
             measured[code] = oscillator_frequency(corner, code, middle)
-    return min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
+    best = min(measured, key=lambda code: abs(measured[code] - TARGET_HZ))
+    return best, measured
 
 
 def control_for(corner, code, frequency):
@@ -171,10 +178,9 @@ def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, ref
         f"vco_en vco_en 0 {corner.vdd}",
         f"vcp_en cp_en 0 {corner.vdd}",
         "vpreset preset 0 0",
-        "* reference through 50 ohm, 10 fF of wire",
+        "* reference through 50 ohm",
         source,
         "rref ref_src ref_in 50",
-        "xref_wire ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
         f"vclr pfd_clr 0 pwl(0 {corner.vdd} {clear_until:.6e} {corner.vdd} {clear_until + 50e-12:.6e} 0)",
         f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {corner.vdd})",
         "vrst_n rst_n div_rst_n 0",
@@ -190,7 +196,7 @@ def main():
     started = time.monotonic()
     middle = sum(WINDOW) / 2
 
-    code = find_band(corner, middle)
+    code, measured = find_band(corner, middle)
     vlock, kvco = control_for(corner, code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / kvco
     if not WINDOW[0] <= vlock <= WINDOW[1]:

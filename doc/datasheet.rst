@@ -15,7 +15,8 @@ reference divided by 2.
 Every figure on this page comes from the transistor schematic in ngspice,
 with the estimated wire loads of the plan (30 fF on each tank node, 20 fF on
 vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz net, drawn as
-cap_cmim inside the driving cell). Junction areas and perimeters come from
+cap_cmim inside the driving cell; the lock bench does not yet put the
+10 fF on ref_in). Junction areas and perimeters come from
 the kit model's own formula, which applies when they are left at zero on the
 schematic. No block has been laid out yet,
 and the phase-domain model and the control logic are not built yet.
