@@ -5,8 +5,10 @@ export PDK := ihp-sg13g2
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
 
-.PHONY: all netlists lock plots test unit signoff clean
+.PHONY: all netlists lock loop vco logic reset plots test unit signoff crossings wake clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -19,20 +21,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-lock: netlists
-	signoff sim signoff/pll.toml lock --corner tt
+# one bench at one corner, while designing
+lock loop vco pfdcp: netlists
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+logic reset:
+	signoff sim signoff/pll.toml $@
 
 plots:
-	python3 doc/plots/lock_transient.py build/signoff/pll.sim.lock/spec/lock/tt
+	python3 doc/plots/lock_transient.py build/signoff/pll.sim.lock/spec/lock
 
 unit:
 	python3 -m pytest -q tests
 
 signoff: netlists
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
 

@@ -12,7 +12,7 @@ PERIOD = 5e-9
 
 
 def main():
-    folder = ROOT / "build/sim/loop_behavioural"
+    folder = ROOT / "build/sim/loop_behavioural_tt"
     result = subprocess.run([str(ROOT / "benches/ngspice.sh"), str(ROOT / "benches/loop_behavioural.sp")])
     if result.returncode != 0:
         sys.exit("loop_behavioural: ngspice failed")

@@ -29,6 +29,7 @@ class Corner:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run through signoff") from None
         self.name = os.environ.get("SIGNOFF_CORNER", "corner")

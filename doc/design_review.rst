@@ -139,3 +139,43 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        3.2 GHz; it changes the plan and needs its own review first.
      - ``lock`` at ss_hot (``lock_corners``, ``lock_start_error``) and
        ``vco_divider_margin`` stay pending with this reason.
+   * - A1-1
+     - The rows allow a loop gain of x0.72 to x1.29, but the measured Kvco
+       of the lock band (351 MHz/V) and a pump slope near lock of about
+       2.3 times Icp left no room in the bandwidth budget.
+     - high
+     - Pump switch drive made symmetric and fast, so that the slope within
+       +-20 ps of lock is within +7 / -10 % of Icp at every corner; Icp set
+       from the measured Kvco of the serving bands; the model takes the
+       measured slope near lock.
+     - ``pfdcp`` bench (``gain_near_a`` against Icp) at three corners;
+       ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
+       ``loop`` bench.
+   * - A1-2
+     - A CML output centred at 0.79 V cannot drive an inverter that trips at
+       0.60 V at ss_hot with a usable duty cycle, and each later stage adds
+       2 to 5 %.
+     - high
+     - Current mode up to the last stage; the final inverter AC-coupled,
+       self-biased at its trip point and trimmed by a duty-cycle loop with
+       one dominant pole.
+     - ``output_swing`` and ``output_duty`` on the ``vco`` bench at three
+       corners.
+   * - A1-3
+     - With the coil's temperature coefficient a fixed code drifts by 1 to
+       1.2 % from cold to hot at ff, beyond the reach left around a vmid
+       that followed the supply.
+     - high
+     - vmid made independent of the supply near 0.58 V; each band reaches
+       at least +-1.3 % around it; coil temperature coefficient in the coil
+       model.
+     - ``drift_hold`` on the ``vco`` bench at three corners.
+   * - A1-4
+     - A current-limited core lets the amplitude follow the coil's Q, so the
+       stress passes 1.65 V at ff_cold in band 0 while ss_hot in band 15
+       leaves too little swing for a DC-coupled CML clock pair.
+     - high
+     - The bias holds the tank amplitude with a peak detector that sets the
+       gate bias of M3/M4.
+     - ``vco_device_stress``, ``vco_divider_margin`` and ``output_swing``
+       on the ``vco`` bench at three corners.
