@@ -19,3 +19,34 @@ The first oscillator runs of the lock bench read the frequency from 4 to
 gate bias networks of M3, M4 and the varactor slices (about 30 kohm behind
 their coupling capacitors) are still settling then, and the frequency moved
 by up to 5 % in some bands. The runs now last 20 ns and read from 14 ns.
+
+Wrong-sign pump locked in the model
+-----------------------------------
+
+The first phase model held the pump's extra charge at the table's end value
+beyond +-300 ps. With a pump table of the wrong sign, that held charge
+cancelled the pump current at +600 ps, so the loop found a false lock there
+and the unit test for a swapped sign passed as a lock. The table is now
+extended along its end segments, and a pump of the wrong sign never locks.
+
+Lock windows on reference edges
+-------------------------------
+
+The cold-start model first opened and closed the lock detector's windows on
+reference edges. When the phase error crossed zero inside a window, one fb
+edge moved across a boundary and the window counted 126 edges instead of
+128, so no lock was reported in a settled loop. The counter's enable reaches
+the fb domain through a synchroniser, so its windows open and close between
+fb edges. The model now places the boundaries half a reference period after
+the reference edges.
+
+Stale PFD state on wake
+-----------------------
+
+With UP left pending in the PFD and fb leading, the model pumps up for almost
+a whole reference cycle and the loop settles with its edges paired one cycle
+apart. On the typical test case this relock took 0.65 us, against 0.35 us
+with the PFD cleared and a limit of 0.5 us. The control logic holds pfd_clr
+until it is released between reference edges before the first fb edge, so
+the relock figure is taken with the PFD cleared, and the stale case is
+printed beside it as relock_stale_pfd_us.

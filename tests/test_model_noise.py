@@ -1,0 +1,118 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TESTS = Path(__file__).resolve().parent
+sys.path.insert(0, str(TESTS.parent))
+sys.path.insert(0, str(TESTS))
+
+from model.noise import SOURCES, jitter, phase_noise_dbc
+from model.parameters import BOLTZMANN, Filter, Noise, Tuning, nominal
+from test_model_second_order import DIVIDE, KVCO, PUMP_A, R1, natural, second_order
+
+OUTPUT_HZ = 6.4e9
+REFERENCE_HZ = OUTPUT_HZ / DIVIDE
+LOW, HIGH = 1e4, 1e8
+
+
+def tracking_bandwidth():
+    """Integral of |H|^2 from 10 kHz to 100 MHz of the type-II loop, from its closed form."""
+    omega, damping = natural()
+    whole = omega / 2 * (damping + 1 / (4 * damping))
+    tail = (2 * damping * omega) ** 2 / (4 * math.pi**2 * HIGH)
+    return whole - LOW - tail
+
+
+def rejection_integral():
+    """Integral of |1 - H|^2 / f^2 from 10 kHz to 100 MHz, from its closed form."""
+    omega, damping = natural()
+    return math.pi**2 / (2 * damping * omega) - 1 / HIGH
+
+
+def loop_with(**noise):
+    parameters = second_order()
+    values = dict(pump_a2_per_hz=0.0, pump_on_s=0.0, filter_frequency_hz=None, filter_psd=None,
+                  vco_dbc_1mhz=-400.0, divider_s_rms=0.0, reference_dbc_floor=-400.0)
+    values.update(noise)
+    parameters.noise = Noise(**values)
+    parameters.filter = Filter(R1, parameters.filter.c1, 0.0, 0.0, 0.0)
+    parameters.temp_c = -273.15
+    return parameters
+
+
+def estimate(parameters):
+    seconds, shares = jitter(parameters, KVCO, OUTPUT_HZ, delay=False)
+    return seconds, shares
+
+
+def to_seconds(variance):
+    return math.sqrt(variance) / (2 * math.pi * OUTPUT_HZ)
+
+
+def test_reference_floor_through_the_loop():
+    seconds, shares = estimate(loop_with(reference_dbc_floor=-150.0))
+    expected = to_seconds(2 * 1e-15 * DIVIDE**2 * tracking_bandwidth())
+    assert seconds == pytest.approx(expected, rel=0.005)
+    assert shares["reference"] == pytest.approx(1.0)
+
+
+def test_pump_noise_weighted_by_its_on_time():
+    seconds, _ = estimate(loop_with(pump_a2_per_hz=1e-22, pump_on_s=150e-12))
+    density = 1e-22 * 150e-12 * REFERENCE_HZ / (PUMP_A / (2 * math.pi)) ** 2
+    assert seconds == pytest.approx(to_seconds(density * DIVIDE**2 * tracking_bandwidth()), rel=0.005)
+
+
+def test_divider_edge_jitter():
+    seconds, _ = estimate(loop_with(divider_s_rms=1e-12))
+    density = 8 * math.pi**2 * 1e-24 * REFERENCE_HZ
+    assert seconds == pytest.approx(to_seconds(density * DIVIDE**2 * tracking_bandwidth()), rel=0.005)
+
+
+def test_vco_noise_high_passed():
+    seconds, _ = estimate(loop_with(vco_dbc_1mhz=-100.0))
+    expected = to_seconds(2 * 1e-10 * 1e12 * rejection_integral())
+    assert seconds == pytest.approx(expected, rel=0.005)
+
+
+def test_resistor_noise_of_r1_alone():
+    parameters = loop_with()
+    parameters.temp_c = 27.0
+    seconds, shares = estimate(parameters)
+    four_kt_r = 4 * BOLTZMANN * 300.15 * R1
+    assert seconds == pytest.approx(to_seconds(four_kt_r * KVCO**2 * rejection_integral()), rel=0.005)
+    assert shares["filter"] == pytest.approx(1.0)
+
+
+def test_third_order_resistor_noise_against_nodal_solution():
+    loop = Filter(8e3, 15e-12, 0.3e-12, 8e3, 0.15e-12)
+    frequencies = np.array([1e5, 1e6, 3e6, 1e7, 1e8])
+    four_kt = 4 * BOLTZMANN * 300.15
+    expected = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        y1 = 1 / (loop.r1 + 1 / (s * loop.c1))
+        y3 = 1 / loop.r3
+        # nodes A and out, a unit series source in R1, then in R3
+        matrix = np.array([[y1 + s * loop.c2 + y3, -y3], [-y3, y3 + s * loop.c3]])
+        from_r1 = np.linalg.solve(matrix, [y1, 0.0])[1]
+        from_r3 = np.linalg.solve(matrix, [-y3, y3])[1]
+        expected.append(four_kt * (loop.r1 * abs(from_r1) ** 2 + loop.r3 * abs(from_r3) ** 2))
+    assert loop.resistor_noise(frequencies, 27.0) == pytest.approx(np.array(expected), rel=1e-9)
+
+
+def test_plan_budget_and_plot_spectra():
+    tuning = Tuning({0: ([0.3, 0.58, 0.8], [6.4e9 - 0.28 * 351e6, 6.4e9, 6.4e9 + 0.22 * 351e6])})
+    parameters = nominal(tuning)
+    seconds, shares = jitter(parameters, 351e6, OUTPUT_HZ)
+    assert 0.1e-12 < seconds < 0.32e-12
+    assert sum(shares.values()) == pytest.approx(1.0)
+    frequencies = np.geomspace(1e4, 1e8, 50)
+    spectra = phase_noise_dbc(parameters, 351e6, frequencies, OUTPUT_HZ)
+    assert set(spectra) == set(SOURCES) | {"total"}
+    for source in SOURCES:
+        assert np.all(spectra[source] <= spectra["total"] + 1e-9)
+    # the reference floor sits at -150 + 20 log 32 inside the loop bandwidth
+    assert spectra["reference"][0] == pytest.approx(-150 + 20 * math.log10(32), abs=0.1)
