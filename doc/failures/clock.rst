@@ -331,3 +331,108 @@ on inn. The two converters are connected with their inputs swapped, so each
 tank node carries 25.5 fF. At tt one converter draws 2.15 mW and the driver
 4.02 mW. The slow corner
 remains open as described above.
+
+
+Output path in current mode
+---------------------------
+
+The output path no longer uses ``cml2cmos``. ``out_cml`` takes the tank
+directly and ``clk_buf`` holds only the final inverter and its duty-cycle
+loop. The notes below record the variants simulated at ss_hot on the way
+there, each with a tank amplitude of 0.22 or 0.3 V and the 200 fF load.
+
+CML second stage into the final gate
+------------------------------------
+
+A differential pair with a 5 mA mirrored tail and rppd loads of about
+150 ohm, DC-coupled to the first pair, drove the final inverter's gates
+through 1 pF. The gates swung only 0.17 V in amplitude and clk_out 58 % of
+vdd at ss_hot, while the path drew 12.7 mW at tt. The tail node sat at
+0.13 V, so the tail device left saturation. A CML stage puts only 2/pi of its tail
+current into the fundamental of one output, and the load on that output
+(about 340 fF with the wire and the pair's drains) is mostly capacitive, so
+the required tail current did not fit the budget. The stages after the first
+are therefore complementary push-pull stages (below).
+
+Final inverter at a single trip point
+-------------------------------------
+
+In trials of the final stage alone (sine drive from 50 ohm through 1 pF,
+bias held by a behavioural loop) with one gate at the trip point, a
+60u/150u inverter needed
+0.36 V of amplitude at its gate for 92 % of vdd at ss_hot, with 214 fF at its
+input. A 30u/75u inverter reached only 66 % from 0.39 V. With the NMOS gate
+biased 0.5 V above the PMOS gate, the 30u/75u inverter gave 83 % from
+0.28 V with 145 fF at its input, because each device gets more overdrive in
+its own half cycle and less crossover current. The final inverter therefore
+has two coupling capacitors. The PMOS gate sits at 0.31 vdd from a divider
+and the duty-cycle loop sets the NMOS gate.
+
+Common-source second stage
+--------------------------
+
+A single NMOS with a mirror-biased gate and an rppd load gave 0.20 V at the
+final gate from about 3 mA. More current did not help, because the DC drop
+across the load pulled its drain down to 0.6 V and the device's own drain
+capacitance grew with its width. Replacing the resistor with a PMOS driven in
+phase doubled the output per milliampere.
+
+Two push-pull stages
+--------------------
+
+The first pair followed by two push-pull stages (10u/20u and 30u/60u, and
+variants) gave 68 to 73 % of vdd at ss_hot with 0.22 V on the tank. Each
+stage ran at a fanout near three and had a gain of about one at 6.4 GHz.
+Three stages at a fanout of about two give a gain of 1.1 to 1.4 each, and
+the final gate then swings 0.33 V.
+
+Duty-cycle loop slew
+--------------------
+
+With a 20 kohm tail on the error amplifier and a 1 pF integrator, the loop needed more
+than 80 ns at ss_hot to settle from a forced NMOS gate bias of 0.3 V. The
+amplifier also charges the 1 pF coupling capacitor through the 2 kohm gate
+resistor, so it was slew-limited at about 10 mV/ns. The amplifier tail is
+now a 4 kohm rppd and the integrator 150 fF, and the same start settles in
+33 ns.
+
+Results of the output path
+--------------------------
+
+Measured by ``clk_out.sp`` from the schematics over the last 40 cycles of
+an 80 ns run, with the tank drive ramped up over the first 2 ns and the
+20 uA bias from a source. Every run in the table toggled once per
+cycle. The swing is the lowest high level less the highest low level, as a
+share of vdd, so an overshoot beyond the rails gives more than 100 %.
+
+========  ==========  =======  ============  ============  ==========
+corner    f (GHz)     amp (V)  swing (%)     duty (%)      power (mW)
+========  ==========  =======  ============  ============  ==========
+tt        6.24..6.56  0.22     101.4..101.9  51.05..51.12  9.81..10.10
+tt        6.24..6.56  0.3      102.0..102.4  50.99..51.05  9.73..10.02
+tt        6.24..6.56  0.4      102.3..102.6  50.94..51.00  9.72..10.00
+ss_hot    6.24..6.56  0.22     86.0..90.3    51.71..51.85  8.62..8.79
+ss_hot    6.24..6.56  0.3      90.5..93.9    51.54..51.69  8.53..8.71
+ss_hot    6.24..6.56  0.4      92.7..95.5    51.42..51.56  8.49..8.68
+ff_cold   6.24..6.56  0.22     101.9..102.0  50.94..50.96  11.29..11.66
+ff_cold   6.24..6.56  0.3      102.2         50.91..50.93  11.18..11.54
+ff_cold   6.24..6.56  0.4      102.3..102.4  50.89..50.90  11.15..11.52
+========  ==========  =======  ============  ============  ==========
+
+The lowest swing is 86.0 % at ss_hot, 6.56 GHz and 0.22 V. With the bias
+current 20 % low there it falls to 82.6 %. Each tank node carries 13.6 fF
+(inp) and 14.8 fF (inn) at tt with 0.3 V, and 12.4 to 16.2 fF over every
+corner and amplitude. At tt with 0.3 V, ``out_cml`` draws 6.6 mW and
+``clk_buf`` 3.2 mW. The final inverter sees at most 1.47 V from
+gate to source or drain, at ff_cold with 0.4 V on the tank.
+
+The loop starts from the operating point, where the final inverter sits at
+its trip point, so it needs no start value. The duty cycle, taken over
+blocks of 16 cycles, is within 45 to 55 % in every block at tt and ff_cold
+and from 2.5 ns on at ss_hot. Forced to 0.3 V, the NMOS gate bias settles
+within 17.5 ns at tt, 32.5 ns at ss_hot and 10 ns at ff_cold. Forced to
+1.1 V, it settles within 10 ns.
+
+In a separate 60 ns run on the transistor oscillator (band 8, vctrl 0.55 V,
+no divider load), the tank amplitude at ss_hot settled near 0.19 V. clk_out there swung 87.9 % of
+vdd, and its duty cycle stayed within 45 to 55 % from 10 ns on.
