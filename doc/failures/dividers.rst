@@ -47,3 +47,85 @@ every width of the cell, with the stage-2 stack in both orders and one or
 two output inverters, did not raise the limit beyond about 6 GHz. Doubling
 every width and splitting the wide devices into four fingers raised it to
 6.41 GHz, which is still short of 7.3 GHz. This is not resolved.
+
+Clock pair DC-coupled to the tank
+---------------------------------
+
+The first div2_cml had its clock pairs' gates on the tank, whose common mode
+sits about 30 mV under vdd. The conducting device of a track or hold pair has
+its gate at vdd, so its source sits one gate-source voltage under vdd, and
+the clock pair's common source sits under that. At ss_hot a device with its
+gate at 1.14 V carries 20 uA/um with its source at 0.45 V and only 2.5 uA/um
+at 0.6 V. With 3 um pairs, 0.43 mA a latch and 650 ohm loads the common
+source sat at 0.24 V, so the clock device whose gate was at the low swing
+stayed on, the current was never steered, and both latches stayed balanced
+at tt. Wider pairs at a lower density leave more headroom but load the
+outputs. With 12 um pairs at 0.3 mA the divider ran near 2 GHz from a
+7.9 GHz input at tt and ss_hot. With 10 um pairs at 0.4 mA and 1.1 kohm
+loads the chain divided 6.4 GHz at ss_hot with 0.22 V but counted 43.75
+input cycles a feedback cycle at 7.9 GHz, with 20.8 fF on each tank node.
+The clock is therefore AC-coupled through 54 fF and biased through rppd from
+the ib port, which lets the tails run at 0.5 mA a latch with 6 um pairs.
+
+Hold pair under unity gain
+--------------------------
+
+An AC-coupled version with 3 um hold devices and 5 um track devices stayed
+balanced from a tipped start at tt and at ss_hot. At the balanced point each
+hold device carries about 0.25 mA at a high gate overdrive, and its
+transconductance times the load was under one. The hold pair is now as wide
+as the track pair.
+
+Clock gate bias
+---------------
+
+The clock gates take their bias from the ib port, which sits above the
+mirror's diode by the 20 uA in a series rppd. With 7.2 um of rppd (0.61 V on
+the gates at tt) the common source fell to 0.04 V, the tail mirror left
+saturation and the cell drew less than half its current. At ss_hot with a
+0.22 V input at 7.9 GHz the chain failed with 22 um, divided with a 45.4 %
+converter duty cycle with 26 um, and gave 46.9 % with 30 um.
+
+The ib port sits near 0.84 V at tt and 0.91 V at ss_hot with 30 um, so the
+bias cell's source must stay saturated with about 0.23 V across it at
+ss_hot.
+
+Bias current tolerance
+----------------------
+
+Both the clock gate bias and the tail current follow ib, and at ss_hot with
+a 0.22 V input the cell divides only from 4.75 to 8.20 GHz at 20 uA. With
+18 uA the chain failed at 7.875 GHz, and with 22 uA it failed at 5.43 GHz. In
+one failing low-frequency case (1:32 tails, 22 uA) both latches sat balanced
+with their outputs near 0.85 V, which pulled the track and hold sources and
+the common source down to about 0.12 V. Both clock devices then conducted
+over the whole cycle and nothing steered the current out of that state, as
+with the clock pairs on the tank.
+
+A version with 34 um and 1:32 tails divided at 7.875 GHz with 18 uA
+(47.8 % converter duty cycle) but failed at 5.43 GHz with 20 uA. A 96 fF
+coupling capacitor (18.8 fF on each tank node) did not cure the
+low-frequency failure, nor did 1:32 tails with 3.2 um loads. A bias referred
+to vdd (a 20 uA copy drawn through rppd from vdd) kept the port at the
+diode's 0.55 V, but with 16 uA it put the clock gates near 1.09 V at
+ff_cold, where the chain failed at 5.43 GHz. The 30 um, 1:28 version was
+kept. With a 0.25 V input at ss_hot it divides at 7.875 GHz with 18 uA
+(converter duty cycle 42.5 %) and at 5.43 GHz with 22 uA. The tolerance at
+0.22 V is open.
+
+Balanced start in simulation
+----------------------------
+
+A divider whose two latches start exactly balanced stays balanced in
+simulation, because the symmetric state is an exact solution and the
+devices are silent. Benches therefore set an initial difference on the
+outputs with ``.ic``. A real divider leaves that state through its noise and
+mismatch.
+
+Converter duty cycle at the top frequency
+-----------------------------------------
+
+cml2cmos first had a 2 um / 1 um self-biased inverter after the input
+stage. With 7.9 GHz and 0.22 V at ss_hot its 3.95 GHz output had a duty
+cycle of 43.7 %, and 41.9 % with the input pair's current raised from 200
+to 300 uA. A 3 um / 1.5 um self-biased inverter gives 47.0 % there.
