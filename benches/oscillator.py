@@ -33,7 +33,9 @@ def forced(vctrl):
 
 
 def kick(corner):
-    return [f".ic v(xpll.outp)={corner.vdd + 0.05} v(xpll.outn)={corner.vdd - 0.05}"]
+    """Start-up kick on the tank, and the divide-by-2 latches set apart, which would otherwise start balanced."""
+    vdd = corner.vdd
+    return [f".ic v(xpll.outp)={vdd + 0.05} v(xpll.outn)={vdd - 0.05} v(xpll.half_p)={vdd} v(xpll.half_n)={vdd - 0.3}"]
 
 
 def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=False):

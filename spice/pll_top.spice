@@ -3,8 +3,8 @@
 
 .subckt pll_top ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd vss
 
-* bias
-xbias vco_en ib_cp ib_ota vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss bias
+* bias, with the tank amplitude sensed at outp and outn
+xbias vco_en outp outn ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss bias
 
 * phase detector and pump
 xpfd ref_in fb pfd_clr up upb dn dnb vdd vss pfd
@@ -15,13 +15,13 @@ xlpf cpout vctrl vss lpf
 * oscillator
 xvco outp outn vctrl vco_en b0 b1 b2 b3 vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vdd vss vco
 
-* converters, inputs swapped so the tank sees equal loads
-xconv_out outp outn clk_fast vdd vss cml2cmos
-xconv_div outn outp clk_div vdd vss cml2cmos
-xbuf clk_fast clk_out vdd vss clk_buf
+* output path, current mode up to the last stage
+xoutcml outp outn out_fast ib_out vdd vss out_cml
+xbuf out_fast clk_out vdd vss clk_buf
 
-* feedback divider, 32
-xdiv2 clk_div div_rst_n clk_half vdd vss div2_tspc
+* feedback divider, 2 in current mode from the tank, then 16
+xdiv2 outp outn half_p half_n ib_div vdd vss div2_cml
+xconv half_p half_n clk_half ib_conv vdd vss cml2cmos
 xdiv16 clk_half div_rst_n fb vdd vss div16
 
 * logic clock from the reference

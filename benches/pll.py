@@ -1,0 +1,417 @@
+#!/usr/bin/env python3
+"""Loop characterisation, the phase-domain model, and the closed transistor loop.
+
+Run as `pll.py loop` for the model's figures at the corner, or `pll.py lock`
+to go on to the whole transistor deck and its comparison with the model.
+"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from edges import MeasurementError, average, crossings, edge_offsets, worst_magnitude
+from oscillator import LOAD, VCO_STEP, forced, kick, top_level
+from spicerun import Corner, band_sources, main_guard, read_table
+
+import model
+from model.parameters import LoopParameters, Tuning
+from model.phase import PhaseModel
+
+TARGETS = (6.24e9, 6.4e9, 6.56e9)
+TARGET_HZ = 6.4e9
+REFERENCE_HZ = 200e6
+PERIOD = 1 / REFERENCE_HZ
+DIVIDE = 32
+FREQUENCY_OFFSET = -0.002
+START_LEAD = 300e-12
+RESET_RELEASE = 3e-9
+CYCLES = 90
+SETTLED_CYCLES = 20
+PUMP_OFFSETS = (-300, -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80, 150, 300)
+OSCILLATOR_START = 14e-9
+DWELL = 15e-9
+MEASURED = 3e-9
+SERVING_REACH = 0.015
+BOLTZMANN = 1.380649e-23
+
+
+def subcircuit_ports(corner, name):
+    for line in corner.netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise MeasurementError(f"no subcircuit {name} in {corner.netlist}")
+
+
+def bias_instance(corner, name="xbias", tank="vdd", enable="vdd", rename=None):
+    """The bias cell with its ports on nets of the same name; the tank sense at vdd when nothing oscillates."""
+    nets = {"vco_en": enable, "en": enable, "outp": tank, "outn": tank, "vss": "0"}
+    nets.update(rename or {})
+    ports = subcircuit_ports(corner, "bias")
+    return f"{name} {' '.join(nets.get(port, port) for port in ports)} bias"
+
+
+def pump_static(corner):
+    """Up and down currents over the pump's output range, and the window where they match within 5 %."""
+    vdd = corner.vdd
+    body = [f"vdd vdd 0 {vdd}", "vlow low 0 0", "vsweep sweep 0 0.6"]
+    for name, (up, upb, dn, dnb) in {"up": ("vdd", "low", "low", "vdd"), "dn": ("low", "vdd", "vdd", "low"),
+                                     "idle": ("low", "vdd", "low", "vdd")}.items():
+        body += [
+            bias_instance(corner, f"xbias_{name}", rename={"ib_cp": f"ib_{name}", "ib_ota": f"ibota_{name}", "vmid": f"vmid_{name}"}),
+            f"x{name} {up} {upb} {dn} {dnb} vdd low vmid_{name} ib_{name} dum_{name} out_{name} vdd 0 cp",
+            f"vout_{name} sweep out_{name} 0",
+        ]
+    body += ["xota out_idle dum_idle ibota_idle vdd 0 cp_ota", "vdum_up sweep dum_up 0", "vdum_dn sweep dum_dn 0"]
+    control = ["dc vsweep 0.15 1.05 0.01", "wrdata pump_static.dat -i(vout_up) i(vout_dn) v(dum_idle)-v(sweep) v(vmid_up)"]
+    corner.run("pump_static", corner.deck("pump currents over the output range", body, control, includes=()))
+    sweep, columns = read_table(corner.folder / "pump_static.dat", ["up", "down", "buffer", "vmid"])
+    up, down = numpy.array(columns["up"]), numpy.array(columns["down"])
+    voltage = numpy.array(sweep)
+    vmid = columns["vmid"][0]
+    mismatch = numpy.abs(up - down) / (0.5 * (up + down))
+    middle = int(numpy.argmin(numpy.abs(voltage - vmid)))
+    if mismatch[middle] > 0.05:
+        raise MeasurementError(f"up and down differ by {100 * mismatch[middle]:.1f} % at mid-rail")
+    low = high = middle
+    while low > 0 and mismatch[low - 1] <= 0.05:
+        low -= 1
+    while high < len(voltage) - 1 and mismatch[high + 1] <= 0.05:
+        high += 1
+    return {"vctrl_v": voltage.tolist(), "up_a": up.tolist(), "down_a": down.tolist()}, (voltage[low], voltage[high]), vmid
+
+
+def pump_charge(corner):
+    """Net charge a reference cycle against the fb-minus-ref offset, pfd, cp and buffer with the output held at mid-rail."""
+    vdd = corner.vdd
+    edge = 50e-12
+    start = 4e-9
+    reference = [0.0, 0.0]
+    feedback = [0.0, 0.0]
+    for cycle, offset_ps in enumerate((0,) + PUMP_OFFSETS):
+        rise = start + cycle * PERIOD
+        for points, moment in ((reference, rise), (feedback, rise + offset_ps * 1e-12)):
+            points += [moment, 0.0, moment + edge, vdd, moment + PERIOD / 2, vdd, moment + PERIOD / 2 + edge, 0.0]
+    stop = start + (len(PUMP_OFFSETS) + 1) * PERIOD
+
+    def pwl(points):
+        return " ".join(f"{value:.6e}" for value in points)
+
+    body = [
+        f"vdd vdd 0 {vdd}",
+        bias_instance(corner),
+        f"vref ref_src 0 pwl({pwl(reference)})",
+        f"vfb fb_src 0 pwl({pwl(feedback)})",
+        "rref ref_src ref 50",
+        "rfb fb_src fb 50",
+        "xref_load ref 0 cap_cmim w=2.58u l=2.58u m=1",
+        "xfb_load fb 0 cap_cmim w=2.58u l=2.58u m=1",
+        f"vclr clr 0 pwl(0 {vdd} {start - PERIOD / 2:.6e} {vdd} {start - PERIOD / 2 + 50e-12:.6e} 0)",
+        "xpfd ref fb clr up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb vdd 0 vmid ib_cp cpdum out vdd 0 cp",
+        "xota out cpdum ib_ota vdd 0 cp_ota",
+        "vsense out vmid 0",
+    ]
+    times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, 2e-12, stop,
+                                      {"current": "i(vsense)", "up": "v(up)"}, includes=())
+    times = numpy.array(times)
+    current = numpy.array(columns["current"])
+    charges = []
+    for cycle in range(1, len(PUMP_OFFSETS) + 1):
+        rise = start + cycle * PERIOD
+        charges.append(integral(times, current, rise - PERIOD / 2, rise + PERIOD / 2))
+    aligned = start + (1 + PUMP_OFFSETS.index(0)) * PERIOD
+    on = [moment for moment in crossings(times, columns["up"], vdd / 2, "rise") if aligned - 1e-9 < moment < aligned + 1e-9]
+    off = [moment for moment in crossings(times, columns["up"], vdd / 2, "fall") if on and on[0] < moment < aligned + 2e-9]
+    if not on or not off:
+        raise MeasurementError("no up pulse in the aligned cycle")
+    return {"error_s": [offset * 1e-12 for offset in PUMP_OFFSETS], "charge_c": charges}, off[0] - on[0]
+
+
+def integral(times, values, start, stop):
+    return average(list(times), list(values), start, stop) * (stop - start)
+
+
+def zero_charge_offset(charge):
+    """Offset at which the net charge crosses zero, by linear interpolation."""
+    errors, charges = charge["error_s"], charge["charge_c"]
+    for index in range(1, len(errors)):
+        if charges[index - 1] <= 0 <= charges[index] and charges[index] != charges[index - 1]:
+            share = -charges[index - 1] / (charges[index] - charges[index - 1])
+            return errors[index - 1] + share * (errors[index] - errors[index - 1])
+    raise MeasurementError("the net charge does not cross zero between -300 and 300 ps")
+
+
+def filter_response(corner, code, vctrl):
+    """Filter transimpedance from the pump output to vctrl, loaded by the pump and the oscillator's varactors."""
+    vdd = corner.vdd
+    body = [
+        f"vdd vdd 0 {vdd}",
+        *band_sources(code, vdd),
+        bias_instance(corner),
+        "vlow low 0 0",
+        "xcp low vdd low vdd vdd low vmid ib_cp cpdum cpout vdd 0 cp",
+        "xota cpout cpdum ib_ota vdd 0 cp_ota",
+        "xlpf cpout vctrl 0 lpf",
+        "xvco outp outn vctrl vdd b0 b1 b2 b3 vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vdd 0 vco",
+        f"vset set 0 {vctrl}",
+        "rset set cpout 1e9",
+        "iac 0 cpout dc 0 ac 1",
+    ]
+    control = ["ac dec 20 10k 2g", "wrdata filter_ac.dat real(v(vctrl)) imag(v(vctrl))"]
+    corner.run("filter_ac", corner.deck("loaded filter transimpedance", body, control, options=("method=trap",)))
+    frequency, columns = read_table(corner.folder / "filter_ac.dat", ["real", "imaginary"])
+    return {"frequency_hz": frequency, "z_real_ohm": columns["real"], "z_imag_ohm": columns["imaginary"]}
+
+
+def third_order(frequency, r1, c1, c2, r3, c3):
+    s = 2j * math.pi * numpy.asarray(frequency)
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return (1 / admittance) / (1 + s * r3 * c3)
+
+
+def fit_filter(response):
+    """R1, C1, C2, R3, C3 that reproduce the measured transimpedance."""
+    frequency = numpy.array(response["frequency_hz"])
+    measured = numpy.array(response["z_real_ohm"]) + 1j * numpy.array(response["z_imag_ohm"])
+    keep = frequency <= 100e6
+    frequency, measured = frequency[keep], measured[keep]
+    start = numpy.log([8e3, 15e-12, 0.3e-12, 8e3, 0.2e-12])
+
+    def residual(logs):
+        ratio = third_order(frequency, *numpy.exp(logs)) / measured
+        return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
+
+    fit = least_squares(residual, start)
+    worst = numpy.max(numpy.abs(residual(fit.x)))
+    if worst > 0.05:
+        raise MeasurementError(f"the filter fit misses the AC response by {100 * worst:.1f} %")
+    r1, c1, c2, r3, c3 = numpy.exp(fit.x)
+    return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}
+
+
+def sweep_oscillator(corner, name, points, divider_running=False):
+    """Tank frequency at each (band, vctrl) point, visited in order in one run, DWELL apiece."""
+    vdd = corner.vdd
+    levels = {"b0": [], "b1": [], "b2": [], "b3": [], "vctrl": []}
+    moment = OSCILLATOR_START - DWELL
+    for code, vctrl in points:
+        for index in range(4):
+            levels[f"b{index}"] += [moment, vdd * ((code >> index) & 1)]
+        levels["vctrl"] += [moment, vctrl]
+        moment += DWELL
+    stop = moment
+
+    def pwl(node, values):
+        text = [f"0 {values[1]}"]
+        for index in range(2, len(values), 2):
+            text += [f"{values[index] - 0.1e-9:.6e} {values[index - 1]}", f"{values[index]:.6e} {values[index + 1]}"]
+        return f"v{node} {'vforce' if node == 'vctrl' else node} 0 pwl({' '.join(text)})"
+
+    body = [line for line in top_level(corner, points[0][0]) if not line.startswith(("vb0", "vb1", "vb2", "vb3"))]
+    body += [pwl(node, values) for node, values in levels.items()]
+    body += ["rforce vforce vctrl 100", f"vdivrst div_rst_n 0 {vdd if divider_running else 0}"] + kick(corner)
+    times, columns = corner.transient(name, "oscillator over bands and control voltages", body, VCO_STEP, stop,
+                                      {"tank": "v(xpll.outp)-v(xpll.outn)", "fb": "v(fb)"})
+    edges = crossings(times, columns["tank"], 0.0, "rise")
+    found = []
+    for index, point in enumerate(points):
+        end = OSCILLATOR_START + index * DWELL
+        inside = [moment for moment in edges if end - MEASURED <= moment <= end]
+        if len(inside) < 10:
+            raise MeasurementError(f"band {point[0]} at {point[1]:.3f} V does not oscillate")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found, times, columns
+
+
+def characterise(corner):
+    """Every parameter of the model, from block runs at this corner."""
+    pump, window, vmid = pump_static(corner)
+    charge, on_time = pump_charge(corner)
+    offset = zero_charge_offset(charge)
+
+    # every band at mid-rail, for the search
+    middle_points = [(code, vmid) for code in range(16)]
+    middle, _, _ = sweep_oscillator(corner, "bands_mid", middle_points)
+
+    # the bands that may serve a target, at the window's ends, with the divider running
+    serving = sorted({code for target in TARGETS for code in range(16)
+                      if abs(target / middle[code] - 1) <= SERVING_REACH})
+    if not serving:
+        raise MeasurementError("no band lies near a target at mid-rail")
+    end_points = [(code, voltage) for code in serving for voltage in window]
+    ends, times, columns = sweep_oscillator(corner, "bands_ends", end_points, divider_running=True)
+    fb_edges = crossings(times, columns["fb"], corner.vdd / 2, "rise")
+    fb_slew = fb_slope(times, columns["fb"], fb_edges)
+    tuning = []
+    for code in range(16):
+        samples = {vmid: middle[code]}
+        for (point_code, voltage), frequency in zip(end_points, ends):
+            if point_code == code:
+                samples[voltage] = frequency
+        voltages = sorted(samples)
+        tuning.append({"code": code, "vctrl_v": voltages, "frequency_hz": [samples[v] for v in voltages]})
+
+    lock_band = min(range(16), key=lambda code: abs(middle[code] - TARGET_HZ))
+    response = filter_response(corner, lock_band, vmid)
+    components = fit_filter(response)
+    pump_noise = pump_noise_density(corner)
+    phase_noise = vco_phase_noise(corner, lock_band, vmid)
+
+    return {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temperature,
+        "reference_hz": REFERENCE_HZ, "divide": DIVIDE,
+        "window_v": list(window), "vmid_v": vmid,
+        "tuning": tuning, "pump": pump, "pump_charge": charge, "offset_s": offset,
+        "filter": components, "filter_ac": response,
+        "divider_delay_s": 0.0, "vco_start_s": OSCILLATOR_START,
+        "noise": {"pump_a2_per_hz": pump_noise, "pump_on_s": on_time, "filter_v2_per_hz": None,
+                  "vco_dbc_1mhz": phase_noise, "divider_s_rms": divider_jitter(corner, fb_slew),
+                  "reference_dbc_floor": -150.0},
+    }
+
+
+def fb_slope(times, values, edges):
+    if len(edges) < 2:
+        raise MeasurementError("no fb edges in the oscillator run")
+    moment = edges[-1]
+    index = numpy.searchsorted(times, moment)
+    return (values[index] - values[index - 1]) / (times[index] - times[index - 1])
+
+
+def divider_jitter(corner, slew):
+    """Edge jitter of fb from the kT/C noise of its 10 fF wire load over the measured slew (an estimate)."""
+    kelvin = corner.temperature + 273.15
+    return math.sqrt(BOLTZMANN * kelvin / 10e-15) / abs(slew)
+
+
+def pump_noise_density(corner):
+    """Output current noise of the pump with both sources on, as in the reset overlap (.noise, default solver)."""
+    vdd = corner.vdd
+    body = [
+        f"vdd vdd 0 {vdd}",
+        bias_instance(corner),
+        "vlow low 0 0",
+        "xcp vdd low vdd low vdd low vmid ib_cp cpdum out vdd 0 cp",
+        "xota out cpdum ib_ota vdd 0 cp_ota",
+        "rsense out hold 1k",
+        "vhold hold vmid 0 ac 0",
+        "vstim stim 0 dc 0 ac 1",
+        "rstim stim out 1e12",
+    ]
+    control = ["noise v(out) vstim dec 10 1meg 100meg", "setplot noise1", "wrdata pump_noise.dat onoise_spectrum"]
+    corner.run("pump_noise", corner.deck("pump current noise with both sources on", body, control, includes=(), options=()))
+    frequency, columns = read_table(corner.folder / "pump_noise.dat", ["onoise"])
+    density = numpy.median(numpy.array(columns["onoise"]) ** 2) / 1e3 ** 2
+    return float(density)
+
+
+def vco_phase_noise(corner, code, vctrl):
+    import isf
+    return isf.phase_noise(corner, code, vctrl)["pn_1mhz_dbc"]
+
+
+def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, reference_on):
+    """The whole transistor deck, pump on, filter preset to vstart."""
+    vdd = corner.vdd
+    half = PERIOD / 2
+    if reference_on:
+        source = f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {half - 50e-12:.6e} {PERIOD:.6e})"
+    else:
+        source = "vref ref_src 0 0"
+    body = [
+        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
+        LOAD,
+        f"vdd vdd 0 {vdd}",
+        *band_sources(code, vdd),
+        f"vco_en vco_en 0 {vdd}",
+        f"vcp_en cp_en 0 {vdd}",
+        "vpreset preset 0 0",
+        source,
+        "rref ref_src ref_in 50",
+        "xref_load ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
+        f"vclr pfd_clr 0 pwl(0 {vdd} {clear_until:.6e} {vdd} {clear_until + 50e-12:.6e} 0)",
+        f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {vdd})",
+        "vrst_n rst_n div_rst_n 0",
+        f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
+        *kick(corner),
+    ]
+    vectors = {"ref": "v(ref_in)", "fb": "v(fb)", "vctrl": "v(vctrl)", "supply": "i(vdd)", "clk_out": "v(clk_out)"}
+    return corner.transient(name, f"closed loop, band {code}", body, VCO_STEP, stop, vectors)
+
+
+def closed_loop(corner, tuning, loop):
+    """Lock from preset codes and voltages, started off in phase and frequency, and the model from the same start."""
+    vmid = loop.vmid
+    code = min(range(16), key=lambda band: abs(tuning.frequency(band, vmid) - TARGET_HZ))
+    vlock = tuning.control_for(code, TARGET_HZ)
+    vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
+
+    times, columns = loop_run(corner, "first_edge", code, vstart, 0, 20e-9, 15e-9, reference_on=False)
+    first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
+    if not first:
+        raise MeasurementError("no feedback edge after the divider's reset")
+    reference_first = first[0] - START_LEAD
+    reference_delay = reference_first % PERIOD
+    clear_until = reference_first - PERIOD / 2
+    stop = reference_first + CYCLES * PERIOD
+
+    times, columns = loop_run(corner, "loop", code, vstart, reference_delay, clear_until, stop, reference_on=True)
+    threshold = corner.vdd / 2
+    reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear_until]
+    offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)
+    if len(offsets) < CYCLES - 2:
+        raise MeasurementError(f"only {len(offsets)} reference cycles in the run")
+    settled_from = reference_edges[-SETTLED_CYCLES]
+    supply = average(times, columns["supply"], settled_from, times[-1])
+    output_edges = [moment for moment in crossings(times, columns["clk_out"], threshold, "rise") if moment >= settled_from]
+    if len(output_edges) < 2:
+        raise MeasurementError("clk_out does not toggle in lock")
+    output_rate = (len(output_edges) - 1) / (output_edges[-1] - output_edges[0])
+
+    # the model from the transistor run's first edge
+    index = int(numpy.searchsorted(times, reference_edges[0]))
+    trajectory = PhaseModel(loop, tuning).run(code, REFERENCE_HZ, len(offsets), columns["vctrl"][index], offsets[0])
+    error = model.model_error_pct(trajectory.phase_error_s, offsets)
+
+    with open(corner.folder / "offsets.txt", "w") as output:
+        output.write("# reference edge (s), transistor offset (s), model offset (s)\n")
+        for moment, measured, modelled in zip(reference_edges, offsets, trajectory.phase_error_s):
+            output.write(f"{moment:.6e} {measured:.6e} {modelled:.6e}\n")
+    return {
+        "band": code,
+        "vctrl_lock_v": vlock,
+        "vctrl_start_v": vstart,
+        "vctrl_end_v": columns["vctrl"][-1],
+        "start_error_ps": abs(offsets[0]) * 1e12,
+        "phase_error_ps": abs(worst_magnitude(offsets[-SETTLED_CYCLES:])) * 1e12,
+        "power_mw": -supply * corner.vdd * 1e3,
+        "clk_out_ghz": output_rate / 1e9,
+        "model_error_pct": error,
+    }
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "lock"):
+        sys.exit("usage: pll.py loop|lock")
+    corner = Corner(sys.argv[1])
+    characterisation = characterise(corner)
+    (corner.folder / "characterisation.json").write_text(json.dumps(characterisation, indent=1))
+    figures = model.figures(characterisation)
+    if sys.argv[1] == "lock":
+        loop = LoopParameters.from_dict(characterisation)
+        tuning = Tuning.from_dict(characterisation)
+        figures.update(closed_loop(corner, tuning, loop))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"ngspice_runs = {corner.runs}")
+
+
+if __name__ == "__main__":
+    main_guard("pll", main)
