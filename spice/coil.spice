@@ -6,10 +6,15 @@
 .param lhalf='ldiff/(2*(1+k))'
 .param rhalf='2*3.14159265*f0*ldiff/(2*q)'
 
-lp p ap 'lhalf'
-rp ap ct 'rhalf'
+* The kit files on this machine give no temperature coefficient for
+* TopMetal2, so the series resistance takes that of bulk aluminium, 3.9e-3/K
+* about 27 C. Q is 10 at 27 C, about 13.5 at -40 C and 7.2 at 125 C.
+.param tcmetal=3.9e-3
 
-rn ct an 'rhalf'
+lp p ap 'lhalf'
+rp ap ct 'rhalf' tc1='tcmetal'
+
+rn ct an 'rhalf' tc1='tcmetal'
 ln an n 'lhalf'
 
 * the halves are wound in series, so their flux adds for the differential mode

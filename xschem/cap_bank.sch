@@ -23,11 +23,11 @@ C {lab_pin.sym} 20 -180 0 0 {name=l14 lab=b0_n}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l16 lab=vss}
 T {gate drive only} 40 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 0 30 0 0 {name=l18 lab=dp0}
-T {about 0.7 % step, upper bits trimmed for switch parasitics} 30 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CN0 model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+T {about 0.7 % step, bits trimmed for even steps at ss_hot} 30 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CN0 model=cap_cmim w=2.75e-6 l=2.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 200 30 0 0 {name=l20 lab=dn0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=MS0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,10 +53,10 @@ C {lab_pin.sym} 480 -150 0 0 {name=l33 lab=b1}
 C {lab_pin.sym} 520 -180 0 0 {name=l34 lab=b1_n}
 C {lab_pin.sym} 520 -120 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 520 -150 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CP1 model=cap_cmim w=3.83e-6 l=3.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CP1 model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 500 30 0 0 {name=l38 lab=dp1}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CN1 model=cap_cmim w=3.83e-6 l=3.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CN1 model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 700 30 0 0 {name=l40 lab=dn1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MS1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,10 +80,10 @@ C {lab_pin.sym} 980 -150 0 0 {name=l53 lab=b2}
 C {lab_pin.sym} 1020 -180 0 0 {name=l54 lab=b2_n}
 C {lab_pin.sym} 1020 -120 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1020 -150 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CP2 model=cap_cmim w=5.23e-6 l=5.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CP2 model=cap_cmim w=5.18e-6 l=5.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 1000 30 0 0 {name=l58 lab=dp2}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CN2 model=cap_cmim w=5.23e-6 l=5.23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CN2 model=cap_cmim w=5.18e-6 l=5.18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 1200 30 0 0 {name=l60 lab=dn2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=MS2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -91,3 +91,66 @@ In the testbench with the oscillator as load, the second transient of the
 same run (band 15) started from a wrong operating point, with the ladder taps
 near -2 V and the core almost off, although the same band run alone was
 correct. The circuit is now reset before each band.
+
+Core current held instead of the amplitude
+------------------------------------------
+
+With the coil's temperature coefficient in place, the replica loop that held
+the core's DC current gave a single-ended swing of 0.52 V in band 0 at ff_cold
+and 0.16 V in band 15 at ss_hot, with 1.70 V on the off bank switch at
+ff_cold. No current suits both ends, because the coil's Q moves from about
+13.5 to 7.2 over temperature. The replica was replaced by a peak detector on
+the tank (two NMOS followers on a 0.3 pF hold capacitor) compared against a
+common-mode copy of the same devices, and an amplifier sets ``vbdeg`` so
+that the detector output stays a fixed voltage above the copy. The
+reference is 10 uA through rppd, so it does not follow the resistor corner.
+
+Detector sink in triode
+-----------------------
+
+The first detector level shift dropped 0.52 V below the follower sources,
+which left the sink device with 0.12 V across it, and the loop settled at
+0.49 V of swing instead of about 0.33 V. The shift was cut to 0.26 V, of
+which 0.16 V is the amplitude reference.
+
+Relaxation with a smaller Miller capacitor
+------------------------------------------
+
+Cutting the Miller capacitor from 1 pF to 0.4 pF to speed up the loop made
+it relax: the core stopped, restarted and overshot every 20 to 40 ns at tt
+and ff_cold. The amplitude falls to zero within a few cycles when ``vbdeg``
+drops below the start-up level, so the loop cannot be run much faster than
+the tank's start-up. The capacitor stays at 1 pF.
+
+Start-up from a settled bias
+----------------------------
+
+A testbench that started with ``vco_en`` already high put ``vbdeg`` at the
+supply before the oscillation began. In band 0 at ff_cold the core then drew
+6.9 mA, the tank peaked at 2.1 V and the transient stopped with a time step
+too small at ``vctrl``. In use the core always wakes from standby, so the
+testbenches now raise ``vco_en`` at 1 ns with ``vbdeg`` cleared to vss.
+
+Wake overshoot
+--------------
+
+Holding ``vbdeg`` at ``vmid`` in standby let the core start while the tank's
+common mode was still rising, before the amplifier had come out of standby.
+In band 0 at ff_cold the tank node peaked at 1.86 V and a bank switch saw
+2.5 V for about 25 ns. ``vbdeg`` is cleared to vss in standby again. The
+core then starts about 65 ns after wake, but ``vbdeg`` has passed the
+start-up level by then, and the swing still overshoots to 0.6 V for about
+15 ns (1.76 V on a bank switch) before the loop pulls it back to 0.30 V.
+This overshoot is not yet removed. The amplifier slews ``vbdeg`` at about
+17 mV/ns through its 1 pF Miller capacitor, and the loop cannot simply be
+made faster (see the relaxation note above).
+
+Mid-rail level following the supply
+-----------------------------------
+
+``vmid`` came from a resistor divider and sat at 0.458 of the supply. It is
+now 40 uA from the reference into rppd, so it no longer follows the supply or
+the resistor corner. The reference and ``vmid`` stay on in standby, because
+the pump presets the filter to ``vmid`` there. The reference voltage still
+follows the MOS threshold, so ``vmid`` is 0.53 V at ff_cold, 0.57 V at tt and
+0.61 V at ss_hot.

@@ -61,3 +61,35 @@ a fresh deck with the same code, and at ff_cold most bands did not start. The
 first band looked like an outlier with a 1.45 % step. The testbench now sets
 the code with alterparam and reloads the deck with reset before each band, and
 a repeated code gives the same frequency whatever the order.
+
+Bands placed for the converter load
+-----------------------------------
+
+With the final loads (25 fF of divider and output stage gate on each tank
+node, and the amplitude detector) the top band reached only 6.59 GHz at
+ss_hot, 0.5 % above 6.56 GHz, while the bottom band reached 6.12 GHz at
+ff_cold. The fixed tank capacitor was set to 8.1 um square (98 fF), which
+centres the two margins.
+
+Band step over 0.8 % at ss_hot
+------------------------------
+
+In the top bands at ss_hot the LSB step was 0.82 % and the step into bit 1
+0.77 %, because a fixed capacitance step is a larger fraction of the smaller
+total there. The bit 0 and bit 1 capacitors were cut by about 6 % (2.75 and
+3.74 um square). The carry into bit 2 then came to 0.80 %, so bit 2 was cut
+by 2 % (5.18 um square).
+
+Control steps measured one step late
+------------------------------------
+
+The first sweep measured each frequency in the window after its control
+step, so the 0.35 V figure was that of 0.45 V and the 0.75 V step was read
+twice. The windows now end where each step ends.
+
+Stress read as zero
+-------------------
+
+The stress figure of the first sweep was 2e-7 V. In an ngspice control
+block ``>`` redirects output to a file, so ``time > 140n`` wrote a file named
+``140n`` and gave an empty mask. The comparison now uses ``gt``.

@@ -1,6 +1,4 @@
-* bias testbench body, included by bias_tt.sp, bias_ss_hot.sp and bias_ff_cold.sp
-
-.include build/netlist/bias.spice
+bias testbench, outputs into their loads, start-up, standby and wake
 * damped trapezoidal rule, plain trap rings in the load diode currents
 .option method=trap xmu=0.45
 
@@ -14,11 +12,17 @@ xvarp vctrl gate_p vctrl vss sg13_lv_nmos w=6.4u l=0.3u ng=4 rfmode=1
 xvarn vctrl gate_n vctrl vss sg13_lv_nmos w=6.4u l=0.3u ng=4 rfmode=1
 .ends
 
-.subckt bias_load ib_cp ib_ota vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss
+.subckt bias_load ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss
 vcp ib_cp cp_diode 0
 xcp cp_diode cp_diode vss vss sg13_lv_nmos w=2u l=1u
 vota ib_ota ota_diode 0
 xota ota_diode ota_diode vss vss sg13_lv_nmos w=2u l=1u
+vdiv ib_div div_diode 0
+xdiv div_diode div_diode vss vss sg13_lv_nmos w=2u l=1u
+vconv ib_conv conv_diode 0
+xconv conv_diode conv_diode vss vss sg13_lv_nmos w=2u l=1u
+vout ib_out out_diode 0
+xout out_diode out_diode vss vss sg13_lv_nmos w=2u l=1u
 xrdegp vbdeg gate_p vss rppd w=0.5u l=60u b=0
 xrdegn vbdeg gate_n vss rppd w=0.5u l=60u b=0
 xdegp vss gate_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -37,19 +41,26 @@ vdd vdd 0 {vdd}
 venable enable 0 pwl 0 1 20u 1 20.00005u 0 24u 0 24.00005u 1
 een en_source 0 vol='v(vdd)*v(enable)'
 ren en_source en 50
-xdut en cp ota deg v1 v2 v3 v4 v5 mid vdd 0 bias
-xload cp ota deg v1 v2 v3 v4 v5 mid vdd 0 bias_load
+xdut en tank tank cp ota div conv out deg v1 v2 v3 v4 v5 mid vdd 0 bias
+xload cp ota div conv out deg v1 v2 v3 v4 v5 mid vdd 0 bias_load
+
+* quiet tank at its dc level, so the amplitude loop drives vbdeg to the top
+vtank tank_source 0 {vdd-0.08}
+rtank tank_source tank 100
 
 * start-up from supply ramps of 20 ns, 1 us and 20 us, enable tied to supply
 vdd_fast vdd_fast 0 pwl 0 0 20n {vdd}
 vdd_mid vdd_mid 0 pwl 0 0 1u {vdd}
 vdd_slow vdd_slow 0 pwl 0 0 20u {vdd}
-xfast vdd_fast cpf otaf degf v1f v2f v3f v4f v5f midf vdd_fast 0 bias
-xmid vdd_mid cpm otam degm v1m v2m v3m v4m v5m midm vdd_mid 0 bias
-xslow vdd_slow cps otas degs v1s v2s v3s v4s v5s mids vdd_slow 0 bias
-xloadf cpf otaf degf v1f v2f v3f v4f v5f midf vdd_fast 0 bias_load
-xloadm cpm otam degm v1m v2m v3m v4m v5m midm vdd_mid 0 bias_load
-xloads cps otas degs v1s v2s v3s v4s v5s mids vdd_slow 0 bias_load
+xfast vdd_fast tankf tankf cpf otaf divf convf outf degf v1f v2f v3f v4f v5f midf vdd_fast 0 bias
+xmid vdd_mid tankm tankm cpm otam divm convm outm degm v1m v2m v3m v4m v5m midm vdd_mid 0 bias
+xslow vdd_slow tanks tanks cps otas divs convs outs degs v1s v2s v3s v4s v5s mids vdd_slow 0 bias
+xloadf cpf otaf divf convf outf degf v1f v2f v3f v4f v5f midf vdd_fast 0 bias_load
+rtankf vdd_fast tankf 1k
+xloadm cpm otam divm convm outm degm v1m v2m v3m v4m v5m midm vdd_mid 0 bias_load
+rtankm vdd_mid tankm 1k
+xloads cps otas divs convs outs degs v1s v2s v3s v4s v5s mids vdd_slow 0 bias_load
+rtanks vdd_slow tanks 1k
 
 * pump current times a filter-like rppd (8 kohm at typical)
 vr1 r1 0 1
@@ -71,7 +82,9 @@ let vbv5 = v(v5)
 let vmid = v(mid)
 let supply = v(vdd)
 let power = -i(vdd) * supply * 1e6
-let replica_offset = (v(xdut.source_rep) - v(xdut.source_ref)) * 1e3
+let idiv = i(v.xload.vdiv) * 1e6
+let iconv = i(v.xload.vconv) * 1e6
+let iout = i(v.xload.vout) * 1e6
 let icp_r1 = icp * 1e-3 / (-i(vr1))
 echo "icp_ua = $&icp"
 echo "iota_ua = $&iota"
@@ -84,7 +97,9 @@ echo "vbv4_v = $&vbv4"
 echo "vbv5_v = $&vbv5"
 echo "vmid_v = $&vmid"
 echo "power_uw = $&power"
-echo "replica_offset_mv = $&replica_offset"
+echo "idiv_ua = $&idiv"
+echo "iconv_ua = $&iconv"
+echo "iout_ua = $&iout"
 let icp_start = 0.95 * icp
 let vmid_near = 0.99 * vmid
 let vbdeg_near = 0.99 * vbdeg
@@ -101,13 +116,13 @@ dc vdd 1.14 1.26 0.12
 let icp_supply = i(v.xload.vcp) * 1e6
 let icp_low = icp_supply[0]
 let icp_high = icp_supply[1]
-let vbdeg_supply = v(deg)
-let vbdeg_low = vbdeg_supply[0]
-let vbdeg_high = vbdeg_supply[1]
+let vmid_supply = v(mid)
+let vmid_low = vmid_supply[0]
+let vmid_high = vmid_supply[1]
 echo "icp_1v14_ua = $&icp_low"
 echo "icp_1v26_ua = $&icp_high"
-echo "vbdeg_1v14_v = $&vbdeg_low"
-echo "vbdeg_1v26_v = $&vbdeg_high"
+echo "vmid_1v14_v = $&vmid_low"
+echo "vmid_1v26_v = $&vmid_high"
 
 * start-up, standby and wake
 tran 1n 30u 0 5n
