@@ -1,20 +1,12 @@
-charge pump output window, tt
+charge pump output window
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param supply=1.2
-.include build/netlist/cp.spice
-.include build/netlist/cp_ota.spice
-
-vdd vdd 0 {supply}
-vhigh high 0 {supply}
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
 vlow low 0 0
-vmid vmid 0 {supply/2}
+vmid vmid 0 0.58
 
 * output and dummy held at the swept voltage
-vout sweep 0 0.55
+vout sweep 0 0.58
 vup_out sweep up_out 0
 vup_dum sweep up_dum 0
 vdn_out sweep dn_out 0
@@ -44,8 +36,8 @@ let mismatch = 200*(up_ua-dn_ua)/(up_ua+dn_ua)
 let ota_mv = (v(idle_dum)-v(sweep))*1000
 let sweep_v = v(sweep)
 
-* figures at 0.35, 0.55 and 0.75 v
-foreach point 30 70 110
+* figures at 0.35, 0.58 and 0.75 v
+foreach point 30 76 110
   let at_v = sweep_v[$point]
   let iu = up_ua[$point]
   let id = dn_ua[$point]
@@ -58,16 +50,16 @@ foreach point 30 70 110
   echo "ota_error_mv_0$&tag = $&oe"
 end
 
-* window around 0.55 v where the two currents agree within 5 %
+* window around 0.58 v where the two currents agree within 5 %
 let limit = 5
-let low_index = 70
+let low_index = 76
 while low_index > 0
   if abs(mismatch[low_index-1]) > limit
     break
   end
   let low_index = low_index - 1
 end
-let high_index = 70
+let high_index = 76
 let last = length(mismatch) - 1
 while high_index < last
   if abs(mismatch[high_index+1]) > limit
@@ -75,8 +67,8 @@ while high_index < last
   end
   let high_index = high_index + 1
 end
-if abs(mismatch[70]) > limit
-  echo "window check failed: mismatch at 0.55 v exceeds the limit"
+if abs(mismatch[76]) > limit
+  echo "window check failed: mismatch at 0.58 v exceeds the limit"
   quit 1
 end
 if low_index = 0 | high_index = last

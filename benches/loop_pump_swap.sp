@@ -1,24 +1,21 @@
-loop with transistor pfd, pump, buffer, filter and bias around a behavioural oscillator and divider at tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include build/netlist/pfd.spice
-.include build/netlist/cp.spice
-.include build/netlist/cp_ota.spice
-.include build/netlist/lpf.spice
-.include build/netlist/bias.spice
-.include spice/behavioural.spice
+loop with transistor pfd, pump, buffer and filter around a behavioural oscillator and divider
+.include $VASPREL_ROOT/spice/behavioural.spice
 
-vdd vdd 0 1.2
+vdd vdd 0 {vdd}
 
 * reference through 50 ohm, 50 ps edges
-vref ref_src 0 pulse(0 1.2 0.3n 50p 50p 2.45n 5n)
+vref ref_src 0 pulse(0 {vdd} 0.3n 50p 50p 2.45n 5n)
 rref ref_src ref 50
 
-vclr clr 0 pwl(0 1.2 2n 1.2 2.05n 0)
-ven en 0 1.2
+vclr clr 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+ven en 0 {vdd}
 vpreset preset 0 0
-xbias en ib_cp ib_ota vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd 0 bias
+vmid vmid 0 0.58
+
+* pump and buffer references as the bias cell gives them
+icp vdd ib_cp 20u
+iota vdd ib_ota 10u
+
 xpfd ref fb clr up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb en preset vmid ib_cp cpdum cpout vdd 0 cp
 xota cpout cpdum ib_ota vdd 0 cp_ota

@@ -25,17 +25,17 @@ T {20 ua diode, long for output resistance} -655 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -440 -400 0 0 {name=RBD w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -440 -430 0 0 {name=l5 lab=reference_degen}
 C {lab_pin.sym} -440 -370 0 0 {name=l6 lab=vss}
-T {21 times the sink resistor} -395 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -400 0 0 {name=MSK l=2u w=403.2u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {18 times the sink resistor} -395 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -400 0 0 {name=MSK l=2u w=345.6u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -400 0 0 {name=l7 lab=ib}
 C {lab_pin.sym} -160 -430 0 0 {name=l8 lab=dn_common}
 C {lab_pin.sym} -160 -370 0 0 {name=l9 lab=sink_degen}
 C {lab_pin.sym} -160 -400 0 0 {name=l10 lab=vss}
-T {420 ua sink, 21 fingers of the diode} -135 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 80 -400 0 0 {name=RSK w=10u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {360 ua sink, 18 fingers of the diode} -135 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 -400 0 0 {name=RSK w=10u l=8.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 -430 0 0 {name=l11 lab=sink_degen}
 C {lab_pin.sym} 80 -370 0 0 {name=l12 lab=vss}
-T {200 ohm degeneration raises the output resistance} 125 -460 0 0 0.2 0.2 {}
+T {230 ohm degeneration raises the output resistance} 125 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -400 0 0 {name=MBM l=2u w=96u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -400 0 0 {name=l13 lab=ib}
 C {lab_pin.sym} 360 -430 0 0 {name=l14 lab=source_bias}
@@ -51,39 +51,39 @@ C {lab_pin.sym} -720 -200 0 0 {name=l19 lab=source_bias}
 C {lab_pin.sym} -680 -230 0 0 {name=l20 lab=source_reference_degen}
 C {lab_pin.sym} -680 -170 0 0 {name=l21 lab=source_bias}
 C {lab_pin.sym} -680 -200 0 0 {name=l22 lab=vdd}
-T {pmos diode, 5 of the 21 source fingers} -655 -260 0 0 0.2 0.2 {}
+T {pmos diode, 5 of the 18 source fingers} -655 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -440 -200 0 0 {name=RBP w=2u l=4.63u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -440 -230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -440 -170 0 0 {name=l24 lab=source_reference_degen}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -200 0 0 {name=MSC l=0.8u w=210u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -200 0 0 {name=MSC l=0.8u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 -200 0 0 {name=l25 lab=source_bias}
 C {lab_pin.sym} -160 -230 0 0 {name=l26 lab=source_degen}
 C {lab_pin.sym} -160 -170 0 0 {name=l27 lab=up_common}
 C {lab_pin.sym} -160 -200 0 0 {name=l28 lab=vdd}
-T {420 ua up source} -135 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RSC w=10u l=5.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {360 ua up source} -135 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 -200 0 0 {name=RSC w=10u l=6.53u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 -230 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 80 -170 0 0 {name=l30 lab=source_degen}
-T {150 ohm, leaves headroom to 0.75 v at ss_hot} 125 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MWU l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {170 ohm, leaves headroom to 0.75 v at ss_hot} 125 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MWU l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -200 0 0 {name=l31 lab=up_gate}
 C {lab_pin.sym} 360 -230 0 0 {name=l32 lab=up_common}
 C {lab_pin.sym} 360 -170 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 360 -200 0 0 {name=l34 lab=vdd}
 T {wide so the source keeps its headroom} 385 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MWUD l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MWUD l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l35 lab=up_dummy_gate}
 C {lab_pin.sym} 620 -230 0 0 {name=l36 lab=up_common}
 C {lab_pin.sym} 620 -170 0 0 {name=l37 lab=dum}
 C {lab_pin.sym} 620 -200 0 0 {name=l38 lab=vdd}
 T {dummy side matches the output side} 645 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MWD l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 0 0 0 {name=MWD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 0 0 0 {name=l39 lab=dn_gate}
 C {lab_pin.sym} -680 -30 0 0 {name=l40 lab=out}
 C {lab_pin.sym} -680 30 0 0 {name=l41 lab=dn_common}
 C {lab_pin.sym} -680 0 0 0 {name=l42 lab=vss}
 T {also cascodes the sink at the top of the window} -655 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 0 0 0 {name=MWDD l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 0 0 0 {name=MWDD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -460 0 0 0 {name=l43 lab=dn_dummy_gate}
 C {lab_pin.sym} -420 -30 0 0 {name=l44 lab=dum}
 C {lab_pin.sym} -420 30 0 0 {name=l45 lab=dn_common}
@@ -130,50 +130,50 @@ C {lab_pin.sym} 60 200 0 0 {name=l75 lab=active_n}
 C {lab_pin.sym} 100 170 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 100 230 0 0 {name=l77 lab=active}
 C {lab_pin.sym} 100 200 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MGU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MGU1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 200 0 0 {name=l79 lab=up}
 C {lab_pin.sym} 360 170 0 0 {name=l80 lab=up_gate}
 C {lab_pin.sym} 360 230 0 0 {name=l81 lab=up_gate_stack}
 C {lab_pin.sym} 360 200 0 0 {name=l82 lab=vss}
 T {up_gate = nand(up, active)} 385 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MGU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MGU2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l83 lab=active}
 C {lab_pin.sym} 620 170 0 0 {name=l84 lab=up_gate_stack}
 C {lab_pin.sym} 620 230 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l86 lab=vss}
-T {strong pull-down, weak pull-up: each switch turns on before its partner turns off} 645 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MGU3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-down stronger than pull-up, so each switch turns on just before its partner turns off, and every edge settles within the shortest pulse} 645 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MGU3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 400 0 0 {name=l87 lab=up}
 C {lab_pin.sym} -680 370 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} -680 430 0 0 {name=l89 lab=up_gate}
 C {lab_pin.sym} -680 400 0 0 {name=l90 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 400 0 0 {name=MGU4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 400 0 0 {name=MGU4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 400 0 0 {name=l91 lab=active}
 C {lab_pin.sym} -420 370 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} -420 430 0 0 {name=l93 lab=up_gate}
 C {lab_pin.sym} -420 400 0 0 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 400 0 0 {name=MGUD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 400 0 0 {name=MGUD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 400 0 0 {name=l95 lab=upb}
 C {lab_pin.sym} -160 370 0 0 {name=l96 lab=up_dummy_gate}
 C {lab_pin.sym} -160 430 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} -160 400 0 0 {name=l98 lab=vss}
 T {up_dummy_gate = nor(upb, active_n)} -135 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MGUD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 400 0 0 {name=MGUD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 400 0 0 {name=l99 lab=active_n}
 C {lab_pin.sym} 100 370 0 0 {name=l100 lab=up_dummy_gate}
 C {lab_pin.sym} 100 430 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 100 400 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MGUD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MGUD3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 400 0 0 {name=l103 lab=active_n}
 C {lab_pin.sym} 360 370 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 360 430 0 0 {name=l105 lab=up_dummy_stack}
 C {lab_pin.sym} 360 400 0 0 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MGUD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MGUD4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l107 lab=upb}
 C {lab_pin.sym} 620 370 0 0 {name=l108 lab=up_dummy_stack}
 C {lab_pin.sym} 620 430 0 0 {name=l109 lab=up_dummy_gate}
 C {lab_pin.sym} 620 400 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 600 0 0 {name=l111 lab=dnb}
 C {lab_pin.sym} -680 570 0 0 {name=l112 lab=dn_gate}
 C {lab_pin.sym} -680 630 0 0 {name=l113 lab=vss}
@@ -184,34 +184,34 @@ C {lab_pin.sym} -460 600 0 0 {name=l115 lab=active_n}
 C {lab_pin.sym} -420 570 0 0 {name=l116 lab=dn_gate}
 C {lab_pin.sym} -420 630 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} -420 600 0 0 {name=l118 lab=vss}
-T {strong pull-up, weak pull-down for the nmos switches} -395 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 600 0 0 {name=MGD3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pull-up stronger than pull-down for the nmos switches} -395 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 600 0 0 {name=MGD3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 600 0 0 {name=l119 lab=active_n}
 C {lab_pin.sym} -160 570 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} -160 630 0 0 {name=l121 lab=dn_gate_stack}
 C {lab_pin.sym} -160 600 0 0 {name=l122 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 600 0 0 {name=MGD4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 600 0 0 {name=MGD4 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 600 0 0 {name=l123 lab=dnb}
 C {lab_pin.sym} 100 570 0 0 {name=l124 lab=dn_gate_stack}
 C {lab_pin.sym} 100 630 0 0 {name=l125 lab=dn_gate}
 C {lab_pin.sym} 100 600 0 0 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MGDD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MGDD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 600 0 0 {name=l127 lab=dn}
 C {lab_pin.sym} 360 570 0 0 {name=l128 lab=dn_dummy_gate}
 C {lab_pin.sym} 360 630 0 0 {name=l129 lab=dn_dummy_stack}
 C {lab_pin.sym} 360 600 0 0 {name=l130 lab=vss}
 T {dn_dummy_gate = nand(dn, active)} 385 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGDD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGDD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l131 lab=active}
 C {lab_pin.sym} 620 570 0 0 {name=l132 lab=dn_dummy_stack}
 C {lab_pin.sym} 620 630 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 800 0 0 {name=MGDD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 800 0 0 {name=MGDD3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 800 0 0 {name=l135 lab=dn}
 C {lab_pin.sym} -680 770 0 0 {name=l136 lab=vdd}
 C {lab_pin.sym} -680 830 0 0 {name=l137 lab=dn_dummy_gate}
 C {lab_pin.sym} -680 800 0 0 {name=l138 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 800 0 0 {name=MGDD4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 800 0 0 {name=MGDD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 800 0 0 {name=l139 lab=active}
 C {lab_pin.sym} -420 770 0 0 {name=l140 lab=vdd}
 C {lab_pin.sym} -420 830 0 0 {name=l141 lab=dn_dummy_gate}

@@ -13,23 +13,23 @@ C {opin.sym} -1000 -500 0 0 {name=p6 lab=dn}
 C {opin.sym} -1000 -480 0 0 {name=p7 lab=dnb}
 C {iopin.sym} -1000 -460 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -1000 -440 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -400 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -400 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 -400 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} -680 -430 0 0 {name=l2 lab=ref_n}
 C {lab_pin.sym} -680 -370 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -680 -400 0 0 {name=l4 lab=vss}
-T {input inverter, same on fb} -655 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 -400 0 0 {name=MRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small input inverter, same on fb, so the divider output sees a light load} -655 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -400 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 -400 0 0 {name=l5 lab=ref}
 C {lab_pin.sym} -420 -430 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} -420 -370 0 0 {name=l7 lab=ref_n}
 C {lab_pin.sym} -420 -400 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -400 0 0 {name=MFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -400 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -400 0 0 {name=l9 lab=fb}
 C {lab_pin.sym} -160 -430 0 0 {name=l10 lab=fb_n}
 C {lab_pin.sym} -160 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -160 -400 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -400 0 0 {name=MFP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -400 0 0 {name=MFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -400 0 0 {name=l13 lab=fb}
 C {lab_pin.sym} 100 -430 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 100 -370 0 0 {name=l15 lab=fb_n}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l21 lab=up_n}
 C {lab_pin.sym} 620 -430 0 0 {name=l22 lab=up_set_stack}
 C {lab_pin.sym} 620 -370 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 620 -400 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MUS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=MUS3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 -200 0 0 {name=l25 lab=ref_n}
 C {lab_pin.sym} -680 -230 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} -680 -170 0 0 {name=l27 lab=up_set}
@@ -97,18 +97,18 @@ C {lab_pin.sym} 60 0 0 0 {name=l61 lab=reset_n}
 C {lab_pin.sym} 100 -30 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 100 30 0 0 {name=l63 lab=up_clear}
 C {lab_pin.sym} 100 0 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MUO1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MUO1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 0 0 0 {name=l65 lab=up_set}
 C {lab_pin.sym} 360 -30 0 0 {name=l66 lab=up_n}
 C {lab_pin.sym} 360 30 0 0 {name=l67 lab=up_out_stack1}
 C {lab_pin.sym} 360 0 0 0 {name=l68 lab=vss}
 T {up_n = nand(up_set, up_hold, reset_n)} 385 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MUO2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MUO2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l69 lab=up_hold}
 C {lab_pin.sym} 620 -30 0 0 {name=l70 lab=up_out_stack1}
 C {lab_pin.sym} 620 30 0 0 {name=l71 lab=up_out_stack2}
 C {lab_pin.sym} 620 0 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 200 0 0 {name=MUO3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 200 0 0 {name=MUO3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 200 0 0 {name=l73 lab=reset_n}
 C {lab_pin.sym} -680 170 0 0 {name=l74 lab=up_out_stack2}
 C {lab_pin.sym} -680 230 0 0 {name=l75 lab=vss}
@@ -118,12 +118,12 @@ C {lab_pin.sym} -460 200 0 0 {name=l77 lab=up_set}
 C {lab_pin.sym} -420 170 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} -420 230 0 0 {name=l79 lab=up_n}
 C {lab_pin.sym} -420 200 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 200 0 0 {name=MUO5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 200 0 0 {name=MUO5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 200 0 0 {name=l81 lab=up_hold}
 C {lab_pin.sym} -160 170 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} -160 230 0 0 {name=l83 lab=up_n}
 C {lab_pin.sym} -160 200 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MUO6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MUO6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 200 0 0 {name=l85 lab=reset_n}
 C {lab_pin.sym} 100 170 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 100 230 0 0 {name=l87 lab=up_n}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l93 lab=dn_n}
 C {lab_pin.sym} 620 170 0 0 {name=l94 lab=dn_set_stack}
 C {lab_pin.sym} 620 230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MDS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 400 0 0 {name=MDS3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -720 400 0 0 {name=l97 lab=fb_n}
 C {lab_pin.sym} -680 370 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} -680 430 0 0 {name=l99 lab=dn_set}
@@ -189,17 +189,17 @@ C {lab_pin.sym} 60 600 0 0 {name=l133 lab=reset_n}
 C {lab_pin.sym} 100 570 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 100 630 0 0 {name=l135 lab=dn_clear}
 C {lab_pin.sym} 100 600 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MDO1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MDO1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 600 0 0 {name=l137 lab=dn_set}
 C {lab_pin.sym} 360 570 0 0 {name=l138 lab=dn_n}
 C {lab_pin.sym} 360 630 0 0 {name=l139 lab=dn_out_stack1}
 C {lab_pin.sym} 360 600 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MDO2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MDO2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l141 lab=dn_hold}
 C {lab_pin.sym} 620 570 0 0 {name=l142 lab=dn_out_stack1}
 C {lab_pin.sym} 620 630 0 0 {name=l143 lab=dn_out_stack2}
 C {lab_pin.sym} 620 600 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=MDO3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=MDO3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 800 0 0 {name=l145 lab=reset_n}
 C {lab_pin.sym} -680 770 0 0 {name=l146 lab=dn_out_stack2}
 C {lab_pin.sym} -680 830 0 0 {name=l147 lab=vss}
@@ -209,24 +209,24 @@ C {lab_pin.sym} -460 800 0 0 {name=l149 lab=dn_set}
 C {lab_pin.sym} -420 770 0 0 {name=l150 lab=vdd}
 C {lab_pin.sym} -420 830 0 0 {name=l151 lab=dn_n}
 C {lab_pin.sym} -420 800 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 800 0 0 {name=MDO5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 800 0 0 {name=MDO5 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -200 800 0 0 {name=l153 lab=dn_hold}
 C {lab_pin.sym} -160 770 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} -160 830 0 0 {name=l155 lab=dn_n}
 C {lab_pin.sym} -160 800 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 800 0 0 {name=MDO6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 800 0 0 {name=MDO6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 800 0 0 {name=l157 lab=reset_n}
 C {lab_pin.sym} 100 770 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 100 830 0 0 {name=l159 lab=dn_n}
 C {lab_pin.sym} 100 800 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MRS1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 800 0 0 {name=l161 lab=up_buffer}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MRS1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 800 0 0 {name=l161 lab=up}
 C {lab_pin.sym} 360 770 0 0 {name=l162 lab=reset_n}
 C {lab_pin.sym} 360 830 0 0 {name=l163 lab=reset_stack}
 C {lab_pin.sym} 360 800 0 0 {name=l164 lab=vss}
-T {reset_n = not(up and dn or clr), sensed one stage after the latch so that every pulse reaches the rail} 385 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MRS2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 800 0 0 {name=l165 lab=dn_buffer}
+T {reset_n = not(up and dn or clr), sensed at the outputs so that every pulse reaches the rail} 385 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MRS2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 800 0 0 {name=l165 lab=dn}
 C {lab_pin.sym} 620 770 0 0 {name=l166 lab=reset_stack}
 C {lab_pin.sym} 620 830 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l168 lab=vss}
@@ -235,121 +235,100 @@ C {lab_pin.sym} -720 1000 0 0 {name=l169 lab=clr}
 C {lab_pin.sym} -680 970 0 0 {name=l170 lab=reset_n}
 C {lab_pin.sym} -680 1030 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} -680 1000 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1000 0 0 {name=MRS4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1000 0 0 {name=MRS4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 1000 0 0 {name=l173 lab=clr}
 C {lab_pin.sym} -420 970 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} -420 1030 0 0 {name=l175 lab=reset_clear}
 C {lab_pin.sym} -420 1000 0 0 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 1000 0 0 {name=MRS5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -200 1000 0 0 {name=l177 lab=up_buffer}
+C {lab_pin.sym} -200 1000 0 0 {name=l177 lab=up}
 C {lab_pin.sym} -160 970 0 0 {name=l178 lab=reset_clear}
 C {lab_pin.sym} -160 1030 0 0 {name=l179 lab=reset_n}
 C {lab_pin.sym} -160 1000 0 0 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 1000 0 0 {name=MRS6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1000 0 0 {name=l181 lab=dn_buffer}
+C {lab_pin.sym} 60 1000 0 0 {name=l181 lab=dn}
 C {lab_pin.sym} 100 970 0 0 {name=l182 lab=reset_clear}
 C {lab_pin.sym} 100 1030 0 0 {name=l183 lab=reset_n}
 C {lab_pin.sym} 100 1000 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1000 0 0 {name=MUB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1000 0 0 {name=l185 lab=up_n}
-C {lab_pin.sym} 360 970 0 0 {name=l186 lab=up_buffer}
-C {lab_pin.sym} 360 1030 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 360 1000 0 0 {name=l188 lab=vss}
-T {reset sense, its size sets the overlap (0.14 ns tt, 0.19 ns ss_hot)} 385 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=MUB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1000 0 0 {name=l189 lab=up_n}
-C {lab_pin.sym} 620 970 0 0 {name=l190 lab=vdd}
-C {lab_pin.sym} 620 1030 0 0 {name=l191 lab=up_buffer}
-C {lab_pin.sym} 620 1000 0 0 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1200 0 0 {name=MUB7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1200 0 0 {name=MUB7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 1200 0 0 {name=l193 lab=up_n}
 C {lab_pin.sym} -680 1170 0 0 {name=l194 lab=up_drive}
 C {lab_pin.sym} -680 1230 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} -680 1200 0 0 {name=l196 lab=vss}
-T {two inverters for upb} -655 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1200 0 0 {name=MUB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three inverters for up} -655 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1200 0 0 {name=MUB8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 1200 0 0 {name=l197 lab=up_n}
 C {lab_pin.sym} -420 1170 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} -420 1230 0 0 {name=l199 lab=up_drive}
 C {lab_pin.sym} -420 1200 0 0 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 1200 0 0 {name=MUB3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -200 1200 0 0 {name=l201 lab=up_drive}
-C {lab_pin.sym} -160 1170 0 0 {name=l202 lab=upb}
+C {lab_pin.sym} -200 1200 0 0 {name=l201 lab=up_pass}
+C {lab_pin.sym} -160 1170 0 0 {name=l202 lab=upb_mid}
 C {lab_pin.sym} -160 1230 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} -160 1200 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1200 0 0 {name=MUB4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1200 0 0 {name=l205 lab=up_drive}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1200 0 0 {name=MUB4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1200 0 0 {name=l205 lab=up_pass}
 C {lab_pin.sym} 100 1170 0 0 {name=l206 lab=vdd}
-C {lab_pin.sym} 100 1230 0 0 {name=l207 lab=upb}
+C {lab_pin.sym} 100 1230 0 0 {name=l207 lab=upb_mid}
 C {lab_pin.sym} 100 1200 0 0 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1200 0 0 {name=MUT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1200 0 0 {name=MUT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1200 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 360 1170 0 0 {name=l210 lab=up_n}
 C {lab_pin.sym} 360 1230 0 0 {name=l211 lab=up_pass}
 C {lab_pin.sym} 360 1200 0 0 {name=l212 lab=vss}
 T {pass gate matches one inverter delay, so up and upb cross together} 385 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MUT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MUT2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1200 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 620 1170 0 0 {name=l214 lab=up_pass}
 C {lab_pin.sym} 620 1230 0 0 {name=l215 lab=up_n}
 C {lab_pin.sym} 620 1200 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1400 0 0 {name=MUB5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -720 1400 0 0 {name=l217 lab=up_pass}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1400 0 0 {name=MUB5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 1400 0 0 {name=l217 lab=up_mid}
 C {lab_pin.sym} -680 1370 0 0 {name=l218 lab=up}
 C {lab_pin.sym} -680 1430 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} -680 1400 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1400 0 0 {name=MUB6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -460 1400 0 0 {name=l221 lab=up_pass}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1400 0 0 {name=MUB6 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -460 1400 0 0 {name=l221 lab=up_mid}
 C {lab_pin.sym} -420 1370 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} -420 1430 0 0 {name=l223 lab=up}
 C {lab_pin.sym} -420 1400 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 1400 0 0 {name=MDB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -200 1400 0 0 {name=l225 lab=dn_n}
-C {lab_pin.sym} -160 1370 0 0 {name=l226 lab=dn_buffer}
-C {lab_pin.sym} -160 1430 0 0 {name=l227 lab=vss}
-C {lab_pin.sym} -160 1400 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1400 0 0 {name=MDB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 1400 0 0 {name=l229 lab=dn_n}
-C {lab_pin.sym} 100 1370 0 0 {name=l230 lab=vdd}
-C {lab_pin.sym} 100 1430 0 0 {name=l231 lab=dn_buffer}
-C {lab_pin.sym} 100 1400 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1400 0 0 {name=MDB7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1400 0 0 {name=MDB7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1400 0 0 {name=l233 lab=dn_n}
 C {lab_pin.sym} 360 1370 0 0 {name=l234 lab=dn_drive}
 C {lab_pin.sym} 360 1430 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 360 1400 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MDB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MDB8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1400 0 0 {name=l237 lab=dn_n}
 C {lab_pin.sym} 620 1370 0 0 {name=l238 lab=vdd}
 C {lab_pin.sym} 620 1430 0 0 {name=l239 lab=dn_drive}
 C {lab_pin.sym} 620 1400 0 0 {name=l240 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 1600 0 0 {name=MDB3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -720 1600 0 0 {name=l241 lab=dn_drive}
-C {lab_pin.sym} -680 1570 0 0 {name=l242 lab=dnb}
+C {lab_pin.sym} -720 1600 0 0 {name=l241 lab=dn_pass}
+C {lab_pin.sym} -680 1570 0 0 {name=l242 lab=dnb_mid}
 C {lab_pin.sym} -680 1630 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} -680 1600 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1600 0 0 {name=MDB4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -460 1600 0 0 {name=l245 lab=dn_drive}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1600 0 0 {name=MDB4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -460 1600 0 0 {name=l245 lab=dn_pass}
 C {lab_pin.sym} -420 1570 0 0 {name=l246 lab=vdd}
-C {lab_pin.sym} -420 1630 0 0 {name=l247 lab=dnb}
+C {lab_pin.sym} -420 1630 0 0 {name=l247 lab=dnb_mid}
 C {lab_pin.sym} -420 1600 0 0 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 1600 0 0 {name=MDT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1600 0 0 {name=MDT1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 1600 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} -160 1570 0 0 {name=l250 lab=dn_n}
 C {lab_pin.sym} -160 1630 0 0 {name=l251 lab=dn_pass}
 C {lab_pin.sym} -160 1600 0 0 {name=l252 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1600 0 0 {name=MDT2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1600 0 0 {name=MDT2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1600 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 100 1570 0 0 {name=l254 lab=dn_pass}
 C {lab_pin.sym} 100 1630 0 0 {name=l255 lab=dn_n}
 C {lab_pin.sym} 100 1600 0 0 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=MDB5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1600 0 0 {name=l257 lab=dn_pass}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=MDB5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1600 0 0 {name=l257 lab=dn_mid}
 C {lab_pin.sym} 360 1570 0 0 {name=l258 lab=dn}
 C {lab_pin.sym} 360 1630 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 360 1600 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MDB6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1600 0 0 {name=l261 lab=dn_pass}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MDB6 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1600 0 0 {name=l261 lab=dn_mid}
 C {lab_pin.sym} 620 1570 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 620 1630 0 0 {name=l263 lab=dn}
 C {lab_pin.sym} 620 1600 0 0 {name=l264 lab=vdd}
@@ -369,3 +348,44 @@ C {sg13g2_pr/cap_cmim.sym} 80 1800 0 0 {name=CWDB model=cap_cmim w=2.58u l=2.58u
 C {lab_pin.sym} 80 1770 0 0 {name=l271 lab=dnb}
 C {lab_pin.sym} 80 1830 0 0 {name=l272 lab=vss}
 T {wire load 10 fF} 125 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2000 0 0 {name=MUBM1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 2000 0 0 {name=l1002 lab=up_drive}
+C {lab_pin.sym} -680 1970 0 0 {name=l1003 lab=up_mid}
+C {lab_pin.sym} -680 2030 0 0 {name=l1004 lab=vss}
+C {lab_pin.sym} -680 2000 0 0 {name=l1005 lab=vss}
+T {up_mid and upb_mid taper to the outputs} -655 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 2000 0 0 {name=MUBM2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -460 2000 0 0 {name=l1007 lab=up_drive}
+C {lab_pin.sym} -420 1970 0 0 {name=l1008 lab=vdd}
+C {lab_pin.sym} -420 2030 0 0 {name=l1009 lab=up_mid}
+C {lab_pin.sym} -420 2000 0 0 {name=l1010 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 2000 0 0 {name=MUBF1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 2000 0 0 {name=l1012 lab=upb_mid}
+C {lab_pin.sym} -160 1970 0 0 {name=l1013 lab=upb}
+C {lab_pin.sym} -160 2030 0 0 {name=l1014 lab=vss}
+C {lab_pin.sym} -160 2000 0 0 {name=l1015 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2000 0 0 {name=MUBF2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 2000 0 0 {name=l1017 lab=upb_mid}
+C {lab_pin.sym} 100 1970 0 0 {name=l1018 lab=vdd}
+C {lab_pin.sym} 100 2030 0 0 {name=l1019 lab=upb}
+C {lab_pin.sym} 100 2000 0 0 {name=l1020 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2000 0 0 {name=MDBM1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2000 0 0 {name=l1022 lab=dn_drive}
+C {lab_pin.sym} 360 1970 0 0 {name=l1023 lab=dn_mid}
+C {lab_pin.sym} 360 2030 0 0 {name=l1024 lab=vss}
+C {lab_pin.sym} 360 2000 0 0 {name=l1025 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MDBM2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 2000 0 0 {name=l1027 lab=dn_drive}
+C {lab_pin.sym} 620 1970 0 0 {name=l1028 lab=vdd}
+C {lab_pin.sym} 620 2030 0 0 {name=l1029 lab=dn_mid}
+C {lab_pin.sym} 620 2000 0 0 {name=l1030 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2200 0 0 {name=MDBF1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 2200 0 0 {name=l1032 lab=dnb_mid}
+C {lab_pin.sym} -680 2170 0 0 {name=l1033 lab=dnb}
+C {lab_pin.sym} -680 2230 0 0 {name=l1034 lab=vss}
+C {lab_pin.sym} -680 2200 0 0 {name=l1035 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 2200 0 0 {name=MDBF2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -460 2200 0 0 {name=l1037 lab=dnb_mid}
+C {lab_pin.sym} -420 2170 0 0 {name=l1038 lab=vdd}
+C {lab_pin.sym} -420 2230 0 0 {name=l1039 lab=dnb}
+C {lab_pin.sym} -420 2200 0 0 {name=l1040 lab=vdd}

@@ -49,3 +49,73 @@ the aligned charge from about -60 fC to a few femtocoulombs per cycle. The
 slope of charge against offset near zero is still about twice the pump
 current, because the shortest pulse (the overlap) only just turns the
 switches fully on. This is not fixed yet.
+
+Switch gates never settled within the shortest pulse
+----------------------------------------------------
+
+The skewed drivers above had 0.5 um pull-ups on the gates of the 30 um
+switches, so a switch took about 300 ps to turn off, and the stacked 1 um
+pull-up of the up dummy never lifted that gate above 0.19 V. The PFD sensed
+its reset one stage after the latch, and at lock its outputs peaked at 0.85 V
+(up) and 1.0 V (dn). A longer pulse therefore delivered more charge both by
+lasting longer and by turning its switch further on, and on the pump bench the
+net charge near lock rose by 1.09 mA per unit of phase error against 0.49 mA
+over +-300 ps. The switch drivers now have a pull-down about twice as strong
+as the pull-up (the reverse for the NMOS switches) instead of eight times, the
+reset is sensed at up and dn themselves, and up, upb, dn and dnb are tapered
+through three stages. The wider devices are folded into two fingers to cut
+their drain capacitance. The switches were narrowed to 20 um and 8 um, and the
+pump current set to 360 uA by an 18-finger mirror.
+
+The later pulse ended early
+---------------------------
+
+With 30 to 60 ps edges at every stage, the pulse of the later input is still
+settling when the reset reaches it, so it ends a few picoseconds earlier than
+the pulse of the earlier input. The difference of the two widths then grows
+faster than the phase error, up to about 50 ps of error. At tt the PFD widths
+alone grow 1.02 times as fast as the error and the switch gates 1.12 times.
+On the pump bench (``pfd_pump.sp``, output held at 0.58 V) the slope within
+20 ps of lock is 385, 375 and 395 uA at tt, ss_hot and ff_cold, against 355,
+350 and 358 uA over +-300 ps and a nominal 360 uA. A longer overlap settles
+the pulses further, but the overlap is already 248 ps at ss_hot. Gating the
+last stage of up and dn with the reset, so that both pulses end on one edge,
+is the next step. This is not fixed yet.
+
+Static offset in lock came from the feedback edge
+-------------------------------------------------
+
+The first transistor loop settled at tt with fb about 15 ps ahead of ref at
+the PFD inputs, while the offset bench (both inputs from 50 ohm, pump output
+held at 0.55 V) gave 3.9 ps with fb behind. The first PFD and pump were
+measured again at tt, one condition changed at a time, as the offset at which
+the net charge per cycle is zero, taken between the half-supply crossings at
+the PFD pins (positive when fb lags):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - first PFD and pump (ps)
+     - present PFD and pump, 2 um / 4 um inputs (ps)
+   * - pump output held at 0.58 V, both inputs from 50 ohm
+     - 5.4
+     - 8.9
+   * - pump output held at 0.517 V, the lock run's vctrl
+     - 1.9
+     - 4.5
+   * - filter, buffer and 50 fF varactor load, starting at 0.517 V
+     - -1.2
+     - 3.7
+   * - as above, fb from an inverter like the divide-by-16 output (1 um / 2 um, 10 fF)
+     - -12.9
+     - -13.8
+
+The level of vctrl and the real filter node each move the offset by about
+3 ps. The largest part is the feedback edge. The divide-by-16 output stage
+gives fb a 66 ps edge (10 to 90 %) against 40 ps for ref through 50 ohm, and
+the PFD's input inverter switches later on the slower edge, so the loop
+settles with fb ahead at the pins. The PFD's input inverters, which had been
+widened to 2 um / 4 um, are now 0.5 um / 1 um, so they load fb lightly. This
+moves the last row of the present design to -6.9 ps. The rest lies in the
+divide-by-16 output stage, whose edge must match the reference's to remove it.

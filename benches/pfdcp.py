@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""PFD and pump slope, ripple in lock and the reference spur, on the corner signoff gives."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from edges import MeasurementError  # noqa: E402
+from oscillator import control_for, find_band  # noqa: E402
+from spicerun import Corner, main_guard  # noqa: E402
+
+REFERENCE_HZ = 200e6
+PERIOD = 1 / REFERENCE_HZ
+EDGE = 50e-12
+START = 1e-9
+ICP = 360e-6
+MID_RAIL = 0.58
+NEAR_PS = (-20, -10, -5, 0, 5, 10, 20)
+WIDE_PS = 300
+SWEEP_PS = (-300, -200, -100, -50) + NEAR_PS + (50, 100, 200, 300)
+SWEEP_CYCLES = (1, 3)
+LOCK_CYCLES = 14
+RIPPLE_WINDOWS = ((6, 8), (8, 10), (10, 12), (12, 14))
+STEP = 2e-12
+HARMONICS = 8
+
+# varactor share of C3 in the filter's design
+VARACTOR_LOAD = "xvar vctrl 0 cap_cmim w=5.77u l=5.77u m=1"
+
+
+def tone(times, values, frequency, start, stop):
+    """Amplitude of the component at frequency between start and stop.
+
+    The sine is fitted together with a straight line and the harmonics, so
+    that neither the mean, a steady drift of vctrl nor the pulse shape reads
+    as ripple at the fundamental. The window must hold a whole number of
+    periods.
+    """
+    periods = (stop - start) * frequency
+    if stop <= start or abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasurementError(f"window {start:.4e} to {stop:.4e} s is not a whole number of periods")
+    if not len(times) or times[0] > start or times[-1] < stop:
+        raise MeasurementError(f"window {start:.4e} to {stop:.4e} s lies outside the run")
+    moments = numpy.asarray(times, dtype=float)
+    samples = numpy.asarray(values, dtype=float)
+    inside = (moments >= start) & (moments <= stop)
+    moments, samples = moments[inside], samples[inside]
+    if len(moments) < 4 * HARMONICS * round(periods):
+        raise MeasurementError("too few samples in the window")
+    if not numpy.all(numpy.isfinite(samples)):
+        raise MeasurementError("a sample in the window is not finite")
+
+    # trapezoid weights, because ngspice steps are uneven
+    weights = numpy.zeros(len(moments))
+    weights[1:] += numpy.diff(moments) / 2
+    weights[:-1] += numpy.diff(moments) / 2
+    phase = 2 * math.pi * frequency * moments
+    columns = [numpy.ones(len(moments)), moments - (start + stop) / 2]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [numpy.cos(harmonic * phase), numpy.sin(harmonic * phase)]
+    basis = numpy.column_stack(columns)
+    root = numpy.sqrt(weights)
+    solution, _, rank, _ = numpy.linalg.lstsq(basis * root[:, None], samples * root, rcond=None)
+    if rank < len(columns):
+        raise MeasurementError("the window does not resolve the tone")
+    return float(math.hypot(solution[2], solution[3]))
+
+
+def fit_line(abscissae, ordinates):
+    """Least-squares intercept and slope."""
+    if len(abscissae) != len(ordinates) or len(abscissae) < 2:
+        raise MeasurementError("a line needs two points or more")
+    if any(not math.isfinite(value) for value in list(abscissae) + list(ordinates)):
+        raise MeasurementError("a point of the line is not finite")
+    count = len(abscissae)
+    mean_x = sum(abscissae) / count
+    mean_y = sum(ordinates) / count
+    spread = sum((x - mean_x) ** 2 for x in abscissae)
+    if spread == 0:
+        raise MeasurementError("the points of the line share one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(abscissae, ordinates)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def pump_gains(charges):
+    """Slope near lock, chord slope over +-300 ps and the offset of zero net charge.
+
+    charges maps the fb-minus-ref offset (s) to the net charge per reference
+    cycle (C); the slopes come out in A.
+    """
+    near = [offset * 1e-12 for offset in NEAR_PS]
+    for offset in near + [-WIDE_PS * 1e-12, WIDE_PS * 1e-12]:
+        if not any(math.isclose(offset, known, abs_tol=1e-15) for known in charges):
+            raise MeasurementError(f"no charge at {offset * 1e12:.0f} ps")
+
+    def at(offset):
+        return next(charge for known, charge in charges.items() if math.isclose(offset, known, abs_tol=1e-15))
+
+    intercept, gain_near = fit_line(near, [at(offset) for offset in near])
+    if gain_near <= 0:
+        raise MeasurementError("net charge falls as fb lags: up and down are swapped")
+    gain_wide = (at(WIDE_PS * 1e-12) - at(-WIDE_PS * 1e-12)) / (2 * WIDE_PS * 1e-12)
+    return gain_near, gain_wide, -intercept / gain_near
+
+
+def worst_ripple(amplitudes):
+    """The largest of the window amplitudes."""
+    if not amplitudes:
+        raise MeasurementError("no ripple windows")
+    if any(not math.isfinite(value) or value < 0 for value in amplitudes):
+        raise MeasurementError("a ripple amplitude is negative or not finite")
+    return max(amplitudes)
+
+
+def spur_dbc(kvco, ripple, reference=REFERENCE_HZ):
+    """Narrow-band FM sideband of a control ripple of amplitude ripple (V) at the reference frequency."""
+    if not kvco > 0 or not ripple > 0:
+        raise MeasurementError(f"no spur from gain {kvco} Hz/V and ripple {ripple} V")
+    return 20 * math.log10(kvco * ripple / (2 * reference))
+
+
+def sources(corner, offset, name="fb"):
+    high = PERIOD / 2 - EDGE
+    return [
+        f"vref ref_source 0 pulse(0 {corner.vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        f"v{name} {name}_source 0 pulse(0 {corner.vdd} {START + offset:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        "rref ref_source ref 50",
+        f"r{name} {name}_source {name} 50",
+    ]
+
+
+def common(corner):
+    return [
+        f"vdd vdd 0 {corner.vdd}",
+        f"ven en 0 {corner.vdd}",
+        f"vmid vmid 0 {MID_RAIL}",
+        f"vclr clr 0 pwl(0 {corner.vdd} 0.5n {corner.vdd} 0.55n 0)",
+    ]
+
+
+def sweep(corner):
+    """Net charge per cycle against offset, one pump a point, output held at mid-rail."""
+    body = common(corner) + [
+        f"vhold hold 0 {MID_RAIL}",
+        f"vref ref_source 0 pulse(0 {corner.vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        ".subckt chain ref_source clr hold en vmid vdd vss lag=0",
+        f"vfb fb_source vss pulse(0 {{vdd}} {{{START:.6e}+lag}} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        "rref ref_source ref 50",
+        "rfb fb_source fb 50",
+        "icp vdd ib_cp 20u",
+        "iota vdd ib_ota 10u",
+        "xpfd ref fb clr up upb dn dnb vdd vss pfd",
+        "xcp up upb dn dnb en vss vmid ib_cp cpdum probe vdd vss cp",
+        "xota probe cpdum ib_ota vdd vss cp_ota",
+        "vsense probe hold 0",
+        ".ends",
+    ]
+    vectors = {}
+    for offset in SWEEP_PS:
+        label = f"lead{-offset}" if offset < 0 else f"lag{offset}"
+        body.append(f"x{label} ref_source clr hold en vmid vdd 0 chain lag={offset}p")
+        vectors[offset] = f"i(v.x{label}.vsense)"
+    stop = START + (SWEEP_CYCLES[1] + 0.5) * PERIOD
+    times, columns = corner.transient("sweep", "pfd and pump charge against offset", body, STEP, stop,
+                                      {str(offset): vector for offset, vector in vectors.items()}, includes=())
+    begin = START + (SWEEP_CYCLES[0] - 0.1) * PERIOD
+    end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
+    cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
+    return {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+
+
+def integral(times, values, start, stop):
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"window {start:.4e} to {stop:.4e} s lies outside the run")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+
+        def at(moment):
+            return values[index - 1] + (values[index] - values[index - 1]) * (moment - times[index - 1]) / span
+        total += 0.5 * (at(left) + at(right)) * (right - left)
+    return total
+
+
+def ripple(corner, offset):
+    """vctrl in lock, the filter loaded by the varactor input, fb at the offset of zero net charge."""
+    body = common(corner) + sources(corner, offset) + [
+        "icp vdd ib_cp 20u",
+        "iota vdd ib_ota 10u",
+        "xpfd ref fb clr up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb en 0 vmid ib_cp cpdum cpout vdd 0 cp",
+        "xota cpout cpdum ib_ota vdd 0 cp_ota",
+        "xlpf cpout vctrl 0 lpf",
+        VARACTOR_LOAD,
+        f".ic v(cpout)={MID_RAIL} v(xlpf.zero)={MID_RAIL} v(vctrl)={MID_RAIL} v(cpdum)={MID_RAIL}",
+    ]
+    stop = START + LOCK_CYCLES * PERIOD
+    times, columns = corner.transient("ripple", "pfd, pump and filter in lock", body, STEP, stop,
+                                      {"vctrl": "v(vctrl)"}, includes=())
+    amplitudes = [tone(times, columns["vctrl"], REFERENCE_HZ, START + first * PERIOD, START + last * PERIOD)
+                  for first, last in RIPPLE_WINDOWS]
+    return worst_ripple(amplitudes), columns["vctrl"][-1]
+
+
+def main():
+    corner = Corner("pfdcp")
+
+    charges = sweep(corner)
+    gain_near, gain_wide, zero = pump_gains(charges)
+    print(f"gain_near_a = {gain_near:.6e}")
+    print(f"gain_wide_a = {gain_wide:.6e}")
+    print(f"gain_near_pct = {100 * gain_near / ICP:.2f}")
+    print(f"gain_wide_pct = {100 * gain_wide / ICP:.2f}")
+    print(f"zero_charge_ps = {zero * 1e12:.2f}")
+    sys.stdout.flush()
+
+    amplitude, vctrl_end = ripple(corner, zero)
+    print(f"ripple_200mhz_uv = {amplitude * 1e6:.3f}")
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
+    sys.stdout.flush()
+
+    code, _ = find_band(corner, MID_RAIL)
+    _, kvco = control_for(corner, code)
+    print(f"band = {code}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"spur_dbc = {spur_dbc(kvco, amplitude):.2f}")
+
+
+if __name__ == "__main__":
+    main_guard("pfdcp", main)

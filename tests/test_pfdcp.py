@@ -1,0 +1,113 @@
+import math
+
+import pytest
+
+from edges import MeasurementError
+from pfdcp import NEAR_PS, SWEEP_PS, fit_line, pump_gains, spur_dbc, tone, worst_ripple
+
+REFERENCE = 200e6
+
+
+def control_voltage(amplitude, phase=0.3, drift=2e3, count=2000, cycles=4, harmonic=0.0):
+    """vctrl near 0.58 V with a 200 MHz ripple, a 400 MHz part and a steady drift, on uneven steps."""
+    stop = cycles / REFERENCE
+    times = [stop * (index / count) ** 1.3 for index in range(count + 1)]
+    values = [0.58 + drift * moment + amplitude * math.sin(2 * math.pi * REFERENCE * moment + phase)
+              + harmonic * math.sin(4 * math.pi * REFERENCE * moment) for moment in times]
+    return times, values
+
+
+def test_tone_of_known_ripple():
+    times, values = control_voltage(1e-3, harmonic=2e-3)
+    assert tone(times, values, REFERENCE, 1 / REFERENCE, 3 / REFERENCE) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_tone_ignores_drift_and_mean():
+    times, values = control_voltage(0.0, drift=5e4)
+    assert tone(times, values, REFERENCE, 0, 2 / REFERENCE) < 1e-6
+
+
+def test_tone_needs_whole_periods():
+    times, values = control_voltage(1e-3)
+    with pytest.raises(MeasurementError):
+        tone(times, values, REFERENCE, 0, 1.5 / REFERENCE)
+
+
+def test_tone_window_outside_run_fails():
+    times, values = control_voltage(1e-3, cycles=2)
+    with pytest.raises(MeasurementError):
+        tone(times, values, REFERENCE, 1 / REFERENCE, 3 / REFERENCE)
+
+
+def test_tone_of_garbled_samples_fails():
+    times, values = control_voltage(1e-3)
+    values[500] = float("nan")
+    with pytest.raises(MeasurementError):
+        tone(times, values, REFERENCE, 0, 4 / REFERENCE)
+
+
+def charges_for(near, wide, zero=5e-12):
+    """Charge per cycle with one slope within 20 ps of lock and another beyond it."""
+    table = {}
+    for offset in SWEEP_PS:
+        moment = offset * 1e-12
+        if abs(moment) <= 20e-12:
+            table[moment] = near * (moment - zero)
+        else:
+            edge = math.copysign(20e-12, moment)
+            table[moment] = near * (edge - zero) + wide * (moment - edge)
+    return table
+
+
+def test_gains_of_known_pump():
+    near, wide, zero = pump_gains(charges_for(400e-6, 350e-6))
+    assert near == pytest.approx(400e-6, rel=1e-9)
+    assert wide == pytest.approx((400e-6 * 40e-12 + 350e-6 * 560e-12) / 600e-12, rel=1e-9)
+    assert zero == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_zero_offset_keeps_its_sign():
+    _, _, zero = pump_gains(charges_for(360e-6, 360e-6, zero=-7e-12))
+    assert zero == pytest.approx(-7e-12, abs=1e-15)
+
+
+def test_swapped_up_and_down_fail():
+    with pytest.raises(MeasurementError):
+        pump_gains(charges_for(-360e-6, -360e-6))
+
+
+def test_missing_point_fails():
+    table = charges_for(360e-6, 360e-6)
+    del table[NEAR_PS[2] * 1e-12]
+    with pytest.raises(MeasurementError):
+        pump_gains(table)
+
+
+def test_line_of_one_abscissa_fails():
+    with pytest.raises(MeasurementError):
+        fit_line([1.0, 1.0], [0.0, 2.0])
+
+
+def test_worst_ripple_in_both_orders():
+    assert worst_ripple([1e-6, 3e-6, 2e-6]) == 3e-6
+    assert worst_ripple([3e-6, 2e-6, 1e-6]) == 3e-6
+    assert worst_ripple([2e-6, 1e-6, 3e-6]) == 3e-6
+
+
+def test_worst_ripple_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        worst_ripple([])
+    with pytest.raises(MeasurementError):
+        worst_ripple([1e-6, float("nan")])
+
+
+def test_spur_of_known_ripple():
+    assert spur_dbc(400e6, 10e-3) == pytest.approx(-40.0, abs=1e-9)
+    assert spur_dbc(400e6, 20e-3) == pytest.approx(-40.0 + 20 * math.log10(2), abs=1e-9)
+
+
+def test_spur_without_gain_or_ripple_fails():
+    with pytest.raises(MeasurementError):
+        spur_dbc(0.0, 10e-6)
+    with pytest.raises(MeasurementError):
+        spur_dbc(400e6, float("nan"))
