@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 
 from edges import MeasurementError, crossings
-from oscillator import TARGET_HZ, forced, frequency, kick, top_level
+from oscillator import TARGET_HZ, forced, frequency, kick, settle, top_level
 from spicerun import Corner, main_guard
 
 BOLTZMANN = 1.380649e-23
@@ -32,8 +32,8 @@ COIL_HALVES = (("l.xpll.xvco.xcoil.lp", "xpll.xvco.xcoil.ap", CENTRE_TAP),
 
 STEPS_PER_CYCLE = 200
 
-# the amplitude settles within 3 ns of the start-up kick; the slow frequency drift
-# that remains is common to both runs and cancels
+# from the levels of oscillator.settle() the amplitude settles within 3 ns of the
+# start-up kick; the slow frequency drift that remains is common to both runs and cancels
 SETTLE = 10e-9
 SLOT_CYCLES = {"tank": 3, "source": 6}
 PHASES = {"tank": 12, "source": 6}
@@ -312,8 +312,8 @@ def vectors():
     return columns
 
 
-def simulate(corner, code, vctrl, plan, scale, stop, name):
-    body = top_level(corner, code) + forced(vctrl) + kick(corner)
+def simulate(corner, code, vctrl, plan, scale, stop, name, initial):
+    body = top_level(corner, code) + forced(vctrl) + kick(corner) + list(initial)
     body.append(f"vdivrst div_rst_n 0 {corner.vdd if DIVIDER_RUNNING else 0}")
     body += kick_sources(plan, scale)
     columns = vectors()
@@ -473,16 +473,17 @@ def measure(reference, kicked, plan, stop, temperature, vdd):
     return result
 
 
-def phase_noise(corner, code, vctrl):
-    """Phase noise estimate at 1 MHz and its figure of merit, band code at vctrl."""
+def phase_noise(corner, code, vctrl, initial=()):
+    """Phase noise estimate at 1 MHz and its figure of merit, band code at vctrl, from the settled levels given."""
     started = time.monotonic()
-    guess = frequency(corner, code, vctrl, settled=GUESS_WINDOW[0], stop=GUESS_WINDOW[1], divider_running=DIVIDER_RUNNING)
+    guess = frequency(corner, code, vctrl, settled=GUESS_WINDOW[0], stop=GUESS_WINDOW[1], divider_running=DIVIDER_RUNNING,
+                      initial=initial)
     period = 1 / guess
     plan = kick_plan(period, SETTLE)
     stop = plan[-1][3] + SLOT_CYCLES["tank"] * period
     name = f"isf_b{code}_v{int(round(vctrl * 1000))}"
-    reference = simulate(corner, code, vctrl, plan, 0.0, stop, name + "_reference")
-    kicked = simulate(corner, code, vctrl, plan, 1.0, stop, name + "_kicked")
+    reference = simulate(corner, code, vctrl, plan, 0.0, stop, name + "_reference", initial)
+    kicked = simulate(corner, code, vctrl, plan, 1.0, stop, name + "_kicked", initial)
     result = measure(reference, kicked, plan, stop, header_temperature(corner.header), corner.vdd)
     result["run_s"] = time.monotonic() - started
     result["note"] = "estimate from impulse sensitivity and device noise densities, not a periodic noise analysis"
@@ -493,7 +494,8 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: isf.py BAND VCTRL")
     corner = Corner("isf")
-    result = phase_noise(corner, int(sys.argv[1]), float(sys.argv[2]))
+    code, vctrl = int(sys.argv[1]), float(sys.argv[2])
+    result = phase_noise(corner, code, vctrl, settle(corner, code, vctrl))
     print(f"# {result.pop('note')}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -12,9 +12,8 @@ vfb fb_source 0 pulse(0 {vdd} {start+lag} {edge} {edge} {period/2-edge} {period}
 rref ref_source ref 50
 rfb fb_source fb 50
 
-* pump references as the bias cell gives them
-icp vdd ib_cp 20u
-iota vdd ib_ota 10u
+* pump references from the bias cell, its tank sense at rest
+xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd 0 bias
 
 xpfd ref fb clr up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb en 0 vmid ib_cp cpdum probe vdd 0 cp

@@ -38,11 +38,11 @@ def kick(corner):
     return [f".ic v(xpll.outp)={vdd + 0.05} v(xpll.outn)={vdd - 0.05} v(xpll.half_p)={vdd} v(xpll.half_n)={vdd - 0.3}"]
 
 
-def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=False):
-    """Tank frequency in band code at a forced control voltage."""
+def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=False, initial=()):
+    """Tank frequency in band code at a forced control voltage, from the levels of settle() when given."""
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
     reset = f"vdivrst div_rst_n 0 {corner.vdd if divider_running else 0}"
-    body = top_level(corner, code) + forced(vctrl) + [reset] + kick(corner)
+    body = top_level(corner, code) + forced(vctrl) + [reset] + kick(corner) + list(initial)
     times, columns = corner.transient(name, f"oscillator, band {code}, vctrl {vctrl}", body, VCO_STEP, stop,
                                       {"tank": "v(xpll.outp)-v(xpll.outn)"})
     edges = [moment for moment in crossings(times, columns["tank"], 0.0, "rise") if moment > settled]
@@ -51,35 +51,89 @@ def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=F
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def find_band(corner, vctrl, target=TARGET_HZ):
+def find_band(corner, vctrl, target=TARGET_HZ, initial=()):
     """Band whose frequency at vctrl lies nearest the target; a higher code is slower."""
     measured = {}
     low, high = 0, 15
     while low <= high:
         code = (low + high) // 2
-        measured[code] = frequency(corner, code, vctrl)
+        measured[code] = frequency(corner, code, vctrl, initial=initial)
         if measured[code] > target:
             low = code + 1
         else:
             high = code - 1
     for code in (high, low):
         if 0 <= code <= 15 and code not in measured:
-            measured[code] = frequency(corner, code, vctrl)
+            measured[code] = frequency(corner, code, vctrl, initial=initial)
     best = min(measured, key=lambda code: abs(measured[code] - target))
     return best, measured
 
 
-def control_for(corner, code, target=TARGET_HZ, first=(0.45, 0.65), limits=(0.2, 1.0)):
+def control_for(corner, code, target=TARGET_HZ, first=(0.45, 0.65), limits=(0.2, 1.0), initial=()):
     """Control voltage that gives the target in band code (secant steps), and the local gain in Hz/V."""
-    points = [(voltage, frequency(corner, code, voltage)) for voltage in first]
+    points = [(voltage, frequency(corner, code, voltage, initial=initial)) for voltage in first]
     for _ in range(2):
         (v1, f1), (v2, f2) = points[-2], points[-1]
         if f2 == f1:
             raise MeasurementError(f"band {code} does not tune with vctrl")
         guess = min(max(v2 + (target - f2) * (v2 - v1) / (f2 - f1), limits[0]), limits[1])
-        points.append((guess, frequency(corner, code, guess)))
+        points.append((guess, frequency(corner, code, guess, initial=initial)))
     (v1, f1), (v2, f2) = points[-2], points[-1]
     if f2 == f1:
         raise MeasurementError(f"band {code} does not tune with vctrl")
     gain = (f2 - f1) / (v2 - v1)
     return v2 + (target - f2) / gain, gain
+
+
+def subcircuit_nets(corner, cell):
+    """Ports of a subcircuit in the corner's netlist, and for each net the kinds of device on it."""
+    ports, kinds, inside = None, {}, False
+    for line in corner.netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].lower() in "xrcm":
+            plain = [word for word in words[1:] if "=" not in word]
+            resistor = words[0][0].lower() == "r" or plain[-1].lower() in ("rppd", "rsil", "rhigh")
+            for net in plain[:-1]:
+                kinds.setdefault(net, set()).add("resistor" if resistor else "other")
+    if ports is None:
+        raise MeasurementError(f"no subcircuit {cell} in {corner.netlist}")
+    return ports, kinds
+
+
+SETTLING = 90e-9
+BIAS_NETS = ("vbdeg", "vbv1", "vbv2", "vbv3", "vbv4", "vbv5", "vmid")
+
+
+def settle(corner, code, vctrl, stop=SETTLING):
+    """Bias and core node voltages once the amplitude loop has settled, as .ic lines for later runs.
+
+    The bias holds the tank amplitude with a loop that takes about 70 ns from
+    power-up, and the frequency moves by up to 2 % meanwhile, so short runs start
+    from these levels instead of from rest.
+    """
+    # KLU cannot hold a net at an initial level when only kit resistors touch it,
+    # so purely resistive nets are left to settle by themselves, which they do at once
+    nodes, kinds = [], {}
+    for cell, prefix in (("bias", "xpll.xbias."), ("vco_core", "xpll.xvco.xcore.")):
+        ports, nets = subcircuit_nets(corner, cell)
+        for net, found in nets.items():
+            kinds.setdefault(net if net in ports else prefix + net, set()).update(found)
+    for net, found in sorted(kinds.items()):
+        if found == {"resistor"}:
+            continue
+        if net in BIAS_NETS:
+            nodes.append(f"xpll.{net}")
+        elif net.startswith("xpll."):
+            nodes.append(net)
+    body = top_level(corner, code) + forced(vctrl) + [f"vdivrst div_rst_n 0 0"] + kick(corner)
+    vectors = {node: f"v({node})" for node in nodes}
+    times, columns = corner.transient(f"settle_b{code}", f"amplitude loop settling, band {code}", body, VCO_STEP, stop,
+                                      vectors, start=stop - 2e-9)
+    # averages over the last cycles, since the gate nets of the core swing with the tank
+    return [".ic " + " ".join(f"v({node})={sum(columns[node]) / len(columns[node]):.5f}" for node in nodes)]

@@ -10,7 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from edges import MeasurementError  # noqa: E402
-from oscillator import control_for, find_band  # noqa: E402
+from oscillator import control_for, find_band, settle  # noqa: E402
 from spicerun import Corner, main_guard  # noqa: E402
 
 REFERENCE_HZ = 200e6
@@ -151,8 +151,7 @@ def sweep(corner):
         f"vfb fb_source vss pulse(0 {{vdd}} {{{START:.6e}+lag}} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         "rref ref_source ref 50",
         "rfb fb_source fb 50",
-        "icp vdd ib_cp 20u",
-        "iota vdd ib_ota 10u",
+        "xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd vss bias",
         "xpfd ref fb clr up upb dn dnb vdd vss pfd",
         "xcp up upb dn dnb en vss vmid ib_cp cpdum probe vdd vss cp",
         "xota probe cpdum ib_ota vdd vss cp_ota",
@@ -192,8 +191,7 @@ def integral(times, values, start, stop):
 def ripple(corner, offset):
     """vctrl in lock, the filter loaded by the varactor input, fb at the offset of zero net charge."""
     body = common(corner) + sources(corner, offset) + [
-        "icp vdd ib_cp 20u",
-        "iota vdd ib_ota 10u",
+        "xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd 0 bias",
         "xpfd ref fb clr up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb en 0 vmid ib_cp cpdum cpout vdd 0 cp",
         "xota cpout cpdum ib_ota vdd 0 cp_ota",
@@ -226,8 +224,9 @@ def main():
     print(f"vctrl_end_v = {vctrl_end:.4f}")
     sys.stdout.flush()
 
-    code, _ = find_band(corner, MID_RAIL)
-    _, kvco = control_for(corner, code)
+    initial = settle(corner, 8, MID_RAIL)
+    code, _ = find_band(corner, MID_RAIL, initial=initial)
+    _, kvco = control_for(corner, code, initial=initial)
     print(f"band = {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"spur_dbc = {spur_dbc(kvco, amplitude):.2f}")

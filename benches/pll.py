@@ -16,7 +16,8 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edges import MeasurementError, average, crossings, edge_offsets, worst_magnitude
-from oscillator import LOAD, VCO_STEP, forced, kick, top_level
+from oscillator import LOAD, VCO_STEP, forced, kick, settle, top_level
+import isf
 from spicerun import Corner, band_sources, main_guard, read_table
 
 import model
@@ -38,6 +39,7 @@ OSCILLATOR_START = 14e-9
 DWELL = 15e-9
 MEASURED = 3e-9
 SERVING_REACH = 0.015
+LOCK_CANDIDATES = range(3, 12)
 BOLTZMANN = 1.380649e-23
 
 
@@ -196,7 +198,7 @@ def fit_filter(response):
     return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}
 
 
-def sweep_oscillator(corner, name, points, divider_running=False):
+def sweep_oscillator(corner, name, points, initial, divider_running=False):
     """Tank frequency at each (band, vctrl) point, visited in order in one run, DWELL apiece."""
     vdd = corner.vdd
     levels = {"b0": [], "b1": [], "b2": [], "b3": [], "vctrl": []}
@@ -216,7 +218,7 @@ def sweep_oscillator(corner, name, points, divider_running=False):
 
     body = [line for line in top_level(corner, points[0][0]) if not line.startswith(("vb0", "vb1", "vb2", "vb3"))]
     body += [pwl(node, values) for node, values in levels.items()]
-    body += ["rforce vforce vctrl 100", f"vdivrst div_rst_n 0 {vdd if divider_running else 0}"] + kick(corner)
+    body += ["rforce vforce vctrl 100", f"vdivrst div_rst_n 0 {vdd if divider_running else 0}"] + kick(corner) + initial
     times, columns = corner.transient(name, "oscillator over bands and control voltages", body, VCO_STEP, stop,
                                       {"tank": "v(xpll.outp)-v(xpll.outn)", "fb": "v(fb)"})
     edges = crossings(times, columns["tank"], 0.0, "rise")
@@ -230,27 +232,30 @@ def sweep_oscillator(corner, name, points, divider_running=False):
     return found, times, columns
 
 
-def characterise(corner):
-    """Every parameter of the model, from block runs at this corner."""
+def characterise(corner, full=True):
+    """Every parameter of the model from block runs at this corner; without full, only what the lock run needs."""
     pump, window, vmid = pump_static(corner)
     charge, on_time = pump_charge(corner)
     offset = zero_charge_offset(charge)
 
-    # every band at mid-rail, for the search
-    middle_points = [(code, vmid) for code in range(16)]
-    middle, _, _ = sweep_oscillator(corner, "bands_mid", middle_points)
-
-    # the bands that may serve a target, at the window's ends, with the divider running
-    serving = sorted({code for target in TARGETS for code in range(16)
-                      if abs(target / middle[code] - 1) <= SERVING_REACH})
+    # bands at mid-rail, every band for the search, from the amplitude loop's settled levels
+    initial = settle(corner, 8, vmid)
+    codes = list(range(16)) if full else list(LOCK_CANDIDATES)
+    found, _, _ = sweep_oscillator(corner, "bands_mid", [(code, vmid) for code in codes], initial)
+    middle = dict(zip(codes, found))
+    lock_band = min(middle, key=lambda code: abs(middle[code] - TARGET_HZ))
+    if full:
+        serving = sorted({code for target in TARGETS for code in codes if abs(target / middle[code] - 1) <= SERVING_REACH})
+    else:
+        serving = [lock_band]
     if not serving:
         raise MeasurementError("no band lies near a target at mid-rail")
+
+    # those that may serve a target at the window's ends, with the divider running
     end_points = [(code, voltage) for code in serving for voltage in window]
-    ends, times, columns = sweep_oscillator(corner, "bands_ends", end_points, divider_running=True)
-    fb_edges = crossings(times, columns["fb"], corner.vdd / 2, "rise")
-    fb_slew = fb_slope(times, columns["fb"], fb_edges)
+    ends, times, columns = sweep_oscillator(corner, "bands_ends", end_points, initial, divider_running=True)
     tuning = []
-    for code in range(16):
+    for code in codes:
         samples = {vmid: middle[code]}
         for (point_code, voltage), frequency in zip(end_points, ends):
             if point_code == code:
@@ -258,23 +263,23 @@ def characterise(corner):
         voltages = sorted(samples)
         tuning.append({"code": code, "vctrl_v": voltages, "frequency_hz": [samples[v] for v in voltages]})
 
-    lock_band = min(range(16), key=lambda code: abs(middle[code] - TARGET_HZ))
     response = filter_response(corner, lock_band, vmid)
-    components = fit_filter(response)
-    pump_noise = pump_noise_density(corner)
-    phase_noise = vco_phase_noise(corner, lock_band, vmid)
-
-    return {
+    noise = None
+    if full:
+        fb_slew = fb_slope(times, columns["fb"], crossings(times, columns["fb"], corner.vdd / 2, "rise"))
+        noise = {"pump_a2_per_hz": pump_noise_density(corner), "pump_on_s": on_time, "filter_v2_per_hz": None,
+                 "vco_dbc_1mhz": vco_phase_noise(corner, lock_band, vmid, initial),
+                 "divider_s_rms": divider_jitter(corner, fb_slew), "reference_dbc_floor": -150.0}
+    characterisation = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temperature,
         "reference_hz": REFERENCE_HZ, "divide": DIVIDE,
-        "window_v": list(window), "vmid_v": vmid,
+        "window_v": [float(window[0]), float(window[1])], "vmid_v": vmid,
         "tuning": tuning, "pump": pump, "pump_charge": charge, "offset_s": offset,
-        "filter": components, "filter_ac": response,
+        "filter": fit_filter(response), "filter_ac": response,
         "divider_delay_s": 0.0, "vco_start_s": OSCILLATOR_START,
-        "noise": {"pump_a2_per_hz": pump_noise, "pump_on_s": on_time, "filter_v2_per_hz": None,
-                  "vco_dbc_1mhz": phase_noise, "divider_s_rms": divider_jitter(corner, fb_slew),
-                  "reference_dbc_floor": -150.0},
+        "noise": noise,
     }
+    return characterisation, initial
 
 
 def fb_slope(times, values, edges):
@@ -312,12 +317,11 @@ def pump_noise_density(corner):
     return float(density)
 
 
-def vco_phase_noise(corner, code, vctrl):
-    import isf
-    return isf.phase_noise(corner, code, vctrl)["pn_1mhz_dbc"]
+def vco_phase_noise(corner, code, vctrl, initial):
+    return isf.phase_noise(corner, code, vctrl, initial)["pn_1mhz_dbc"]
 
 
-def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, reference_on):
+def loop_run(corner, name, code, vstart, initial, reference_delay, clear_until, stop, reference_on):
     """The whole transistor deck, pump on, filter preset to vstart."""
     vdd = corner.vdd
     half = PERIOD / 2
@@ -341,19 +345,20 @@ def loop_run(corner, name, code, vstart, reference_delay, clear_until, stop, ref
         "vrst_n rst_n div_rst_n 0",
         f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
         *kick(corner),
+        *initial,
     ]
     vectors = {"ref": "v(ref_in)", "fb": "v(fb)", "vctrl": "v(vctrl)", "supply": "i(vdd)", "clk_out": "v(clk_out)"}
     return corner.transient(name, f"closed loop, band {code}", body, VCO_STEP, stop, vectors)
 
 
-def closed_loop(corner, tuning, loop):
+def closed_loop(corner, tuning, loop, initial):
     """Lock from preset codes and voltages, started off in phase and frequency, and the model from the same start."""
     vmid = loop.vmid
-    code = min(range(16), key=lambda band: abs(tuning.frequency(band, vmid) - TARGET_HZ))
+    code = min(tuning.codes, key=lambda band: abs(tuning.frequency(band, vmid) - TARGET_HZ))
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    times, columns = loop_run(corner, "first_edge", code, vstart, 0, 20e-9, 15e-9, reference_on=False)
+    times, columns = loop_run(corner, "first_edge", code, vstart, initial, 0, 20e-9, 15e-9, reference_on=False)
     first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
     if not first:
         raise MeasurementError("no feedback edge after the divider's reset")
@@ -362,7 +367,7 @@ def closed_loop(corner, tuning, loop):
     clear_until = reference_first - PERIOD / 2
     stop = reference_first + CYCLES * PERIOD
 
-    times, columns = loop_run(corner, "loop", code, vstart, reference_delay, clear_until, stop, reference_on=True)
+    times, columns = loop_run(corner, "loop", code, vstart, initial, reference_delay, clear_until, stop, reference_on=True)
     threshold = corner.vdd / 2
     reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear_until]
     offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)
@@ -400,14 +405,17 @@ def closed_loop(corner, tuning, loop):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "lock"):
         sys.exit("usage: pll.py loop|lock")
-    corner = Corner(sys.argv[1])
-    characterisation = characterise(corner)
+    bench = sys.argv[1]
+    corner = Corner(bench)
+    characterisation, initial = characterise(corner, full=bench == "loop")
     (corner.folder / "characterisation.json").write_text(json.dumps(characterisation, indent=1))
-    figures = model.figures(characterisation)
-    if sys.argv[1] == "lock":
+    if bench == "loop":
+        figures = model.figures(characterisation)
+        print("# jitter figures are estimates from .noise and simulated sensitivities")
+    else:
         loop = LoopParameters.from_dict(characterisation)
         tuning = Tuning.from_dict(characterisation)
-        figures.update(closed_loop(corner, tuning, loop))
+        figures = closed_loop(corner, tuning, loop, initial)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice_runs = {corner.runs}")

@@ -51,7 +51,10 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - high
      - Both fb edges counted, nearest candidate kept, code 0 counted in a
        fifth window, step at most 0.8 %.
-     - Pending under ``logic`` and ``vco``; S1 refines the fix.
+     - ``logic`` bench: cold starts at 6.24, 6.4 and 6.56 GHz, codes 0 and
+       15 (fifth window), the target swept across every band boundary;
+       ``vco_band_overlap`` on the ``vco`` bench; ``cold_start`` on the
+       ``loop`` bench.
    * - R5
      - With the first-cut filter (zero at 0.69 MHz) relock from a 0.9 %
        step took 0.6 to 0.7 us.
@@ -63,12 +66,13 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        error, so a slipping loop reported lock.
      - high
      - Lock after four windows in a row with exactly the target count.
-     - Pending under ``logic``.
+     - ``logic`` bench: the target out of reach (no lock, then FAIL with the
+       best code kept).
    * - R7
      - A stopped reference froze ``pll_ctrl`` in LOCKED with lock high.
      - medium
      - Watchdog in the fb domain clears lock and stops the pump.
-     - Pending under ``logic``.
+     - ``logic`` bench: reference stopped and restarted.
    * - R8
      - The oscillator sweep ran in three benches at each corner, 50 minutes
        or more on 8 cores.
@@ -90,17 +94,20 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - high
      - ``pll_ctrl`` keeps the code and count of the nearest candidate over
        the whole search, not the last two.
-     - Logic not built; the logic bench must sweep the target across every
-       band boundary (pending under ``logic``).
+     - ``logic`` bench: the target at 20 % and 80 % between every pair of
+       neighbouring bands, each search checked against the model's own port
+       of the search.
    * - S2
      - In standby the PFD holds a stale UP, so on wake a 0.5 ns lead reads
        as 4.5 ns of lag and relock overruns 0.5 us.
      - high
      - The PFD has a clear input, held while the filter is preset and
        released between reference edges before the first fb edge.
-     - ``pfd`` clear built; the ``lock`` bench releases it that way. The
-       relock model from the real PFD state and a wake run on transistors
-       are pending under ``loop`` and ``wake``.
+     - ``pfd`` clear built; the ``lock`` bench releases it that way, and
+       the ``logic`` bench checks the release on every acquisition. The
+       model prints the relock from a stale PFD state apart
+       (``relock_stale_pfd_us``); the wake run on transistors is pending
+       under ``run_wake``.
    * - S3
      - The kept band leaves only 0.15 % of tuning for drift; a fall of coil
        Q from 10 to 8 alone costs 0.28 %, so a loop calibrated cold can lose
@@ -116,16 +123,15 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - high
      - Counter cleared from the clk_ctl domain before each window, with a
        done handshake and a time-out.
-     - Logic not built; the logic bench must stop fb in the gap between
-       windows (pending under ``logic``).
+     - ``logic`` bench: fb stopped mid-window and between windows.
    * - S5
      - The register port is synchronous to clk_ctl, which the user could
        not see, so its timing could not be constrained.
      - medium
      - clk_ctl is a port of ``pll_top``; register timing is given against
        it.
-     - ``pll_top`` port list; the flow's constraints are pending under
-       ``flow``.
+     - ``pll_top`` port list; ``logic`` bench (register writes during the
+       search); the flow's constraints are pending under ``bench_flow``.
    * - F1
      - At ss_hot (1.14 V, 125 C) an unloaded kit inverter has a delay of
        37 ps against 27 ps at tt (five-stage ring, 1 um / 2 um), so a
@@ -134,11 +140,14 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        cml2cmos variant tried gave a rail-to-rail clock at 6.0 to 7.3 GHz.
        The loop has no feedback clock at ss_hot.
      - high
-     - None in the present architecture. The candidate is a current-mode
-       divide-by-2 driven from the tank, with the conversion to CMOS at
-       3.2 GHz; it changes the plan and needs its own review first.
-     - ``lock`` at ss_hot (``lock_corners``, ``lock_start_error``) and
-       ``vco_divider_margin`` stay pending with this reason.
+     - The first divide-by-2 is current mode (``div2_cml``), clocked from
+       the tank through coupling capacitors, and the conversion to CMOS
+       (``cml2cmos``) runs at 3.2 GHz into ``div16``. The output path is in
+       current mode up to its last stage (A1-2). The change was reviewed
+       (A1).
+     - ``divider.sp`` divides 5.43 to 7.875 GHz by exactly 32 at three
+       corners; ``vco_divider_margin`` on the ``vco`` bench; ``lock`` at
+       ss_hot (``lock_corners``, ``lock_start_error``).
    * - A1-1
      - The rows allow a loop gain of x0.72 to x1.29, but the measured Kvco
        of the lock band (351 MHz/V) and a pump slope near lock of about

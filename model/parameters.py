@@ -277,6 +277,28 @@ class Noise:
     reference_dbc_floor: float = REFERENCE_FLOOR_DBC
 
 
+def _noise(noise):
+    psd = _field(noise, "filter_v2_per_hz", "noise")
+    if psd is None:
+        psd_frequency, psd_values = None, None
+    else:
+        psd_frequency = _array(psd, "frequency_hz", "noise.filter_v2_per_hz", ascending=True)
+        psd_values = _array(psd, "psd", "noise.filter_v2_per_hz", length=len(psd_frequency))
+        if psd_frequency[0] <= 0 or np.any(psd_values <= 0):
+            raise CharacterisationError("noise.filter_v2_per_hz needs positive frequencies and values")
+    floor = REFERENCE_FLOOR_DBC if "reference_dbc_floor" not in noise else _number(noise, "reference_dbc_floor", "noise")
+    noise_values = Noise(
+        pump_a2_per_hz=_number(noise, "pump_a2_per_hz", "noise", positive=True, allow_zero=True),
+        pump_on_s=_number(noise, "pump_on_s", "noise", positive=True, allow_zero=True),
+        filter_frequency_hz=psd_frequency,
+        filter_psd=psd_values,
+        vco_dbc_1mhz=_number(noise, "vco_dbc_1mhz", "noise"),
+        divider_s_rms=_number(noise, "divider_s_rms", "noise", positive=True, allow_zero=True),
+        reference_dbc_floor=floor,
+    )
+    return noise_values
+
+
 @dataclass
 class LoopParameters:
     reference_hz: float
@@ -425,25 +447,9 @@ class LoopParameters:
                 raise CharacterisationError("filter_ac.frequency_hz must be positive")
             filter_ac = (frequencies, real + 1j * imaginary)
 
+        # an explicit null leaves the noise out, for runs that need no jitter figure
         noise = _field(record, "noise", top)
-        psd = _field(noise, "filter_v2_per_hz", "noise")
-        if psd is None:
-            psd_frequency, psd_values = None, None
-        else:
-            psd_frequency = _array(psd, "frequency_hz", "noise.filter_v2_per_hz", ascending=True)
-            psd_values = _array(psd, "psd", "noise.filter_v2_per_hz", length=len(psd_frequency))
-            if psd_frequency[0] <= 0 or np.any(psd_values <= 0):
-                raise CharacterisationError("noise.filter_v2_per_hz needs positive frequencies and values")
-        floor = REFERENCE_FLOOR_DBC if "reference_dbc_floor" not in noise else _number(noise, "reference_dbc_floor", "noise")
-        noise_values = Noise(
-            pump_a2_per_hz=_number(noise, "pump_a2_per_hz", "noise", positive=True, allow_zero=True),
-            pump_on_s=_number(noise, "pump_on_s", "noise", positive=True, allow_zero=True),
-            filter_frequency_hz=psd_frequency,
-            filter_psd=psd_values,
-            vco_dbc_1mhz=_number(noise, "vco_dbc_1mhz", "noise"),
-            divider_s_rms=_number(noise, "divider_s_rms", "noise", positive=True, allow_zero=True),
-            reference_dbc_floor=floor,
-        )
+        noise_values = None if noise is None else _noise(noise)
 
         corner = _field(record, "corner", top)
         if not isinstance(corner, str) or not corner:
