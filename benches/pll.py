@@ -39,6 +39,8 @@ OSCILLATOR_START = 14e-9
 DWELL = 15e-9
 MEASURED = 3e-9
 SERVING_REACH = 0.015
+PUMP_MATCH = 0.05
+BUFFER_ERROR = 0.02
 LOCK_CANDIDATES = range(3, 12)
 BOLTZMANN = 1.380649e-23
 
@@ -74,19 +76,29 @@ def pump_static(corner):
     control = ["dc vsweep 0.15 1.05 0.01", "wrdata pump_static.dat -i(vout_up) i(vout_dn) v(dum_idle)-v(sweep) v(vmid_up)"]
     corner.run("pump_static", corner.deck("pump currents over the output range", body, control, includes=()))
     sweep, columns = read_table(corner.folder / "pump_static.dat", ["up", "down", "buffer", "vmid"])
-    up, down = numpy.array(columns["up"]), numpy.array(columns["down"])
-    voltage = numpy.array(sweep)
     vmid = columns["vmid"][0]
-    mismatch = numpy.abs(up - down) / (0.5 * (up + down))
+    window = pump_window(sweep, columns["up"], columns["down"], columns["buffer"], vmid)
+    up, down, voltage = numpy.array(columns["up"]), numpy.array(columns["down"]), numpy.array(sweep)
+    return {"vctrl_v": voltage.tolist(), "up_a": up.tolist(), "down_a": down.tolist()}, window, vmid
+
+
+def pump_window(voltage, up, down, buffer_error, vmid):
+    """The contiguous range around vmid where up and down match within 5 % and the buffer holds within 20 mV."""
+    voltage, up, down, buffer_error = (numpy.asarray(values, dtype=float) for values in (voltage, up, down, buffer_error))
+    if not len(voltage) == len(up) == len(down) == len(buffer_error) or len(voltage) < 3:
+        raise MeasurementError("pump sweep columns of unequal length or too short")
+    flowing = (up > 0) & (down > 0)
+    mean = numpy.where(flowing, 0.5 * (up + down), 1.0)
+    usable = flowing & (numpy.abs(up - down) / mean <= PUMP_MATCH) & (numpy.abs(buffer_error) <= BUFFER_ERROR)
     middle = int(numpy.argmin(numpy.abs(voltage - vmid)))
-    if mismatch[middle] > 0.05:
-        raise MeasurementError(f"up and down differ by {100 * mismatch[middle]:.1f} % at mid-rail")
+    if not usable[middle]:
+        raise MeasurementError("the pump's currents or its buffer miss at mid-rail")
     low = high = middle
-    while low > 0 and mismatch[low - 1] <= 0.05:
+    while low > 0 and usable[low - 1]:
         low -= 1
-    while high < len(voltage) - 1 and mismatch[high + 1] <= 0.05:
+    while high < len(voltage) - 1 and usable[high + 1]:
         high += 1
-    return {"vctrl_v": voltage.tolist(), "up_a": up.tolist(), "down_a": down.tolist()}, (voltage[low], voltage[high]), vmid
+    return float(voltage[low]), float(voltage[high])
 
 
 def pump_charge(corner):

@@ -3,23 +3,30 @@ Forwarded-clock PLL, IHP SG13G2
 
 The PLL multiplies a 200 MHz reference by 32 to give a 6.4 GHz clock for a
 die-to-die link. It runs from one 1.2 V supply (+-5 %) between -40 and 125 C.
-A NAND-based tri-state PFD drives a current-steering charge pump whose dummy
-branch is held at the control voltage by a unity-gain buffer. A passive
+A NAND-based tri-state PFD drives a 360 uA current-steering charge pump whose
+dummy branch is held at the control voltage by a unity-gain buffer. A passive
 third-order filter of rppd and cap_cmim sets vctrl. The oscillator is a
 voltage-biased LC VCO with no tail source, a 4-bit switched bank, five
-AC-coupled varactor slices and a centre-tapped coil. Two converters take the
-tank to CMOS levels, one for the output driver and one for the feedback
-divider (TSPC divide-by-2, then divide-by-16). The logic clock clk_ctl is the
-reference divided by 2.
+AC-coupled varactor slices and a centre-tapped coil, and its bias holds the
+tank amplitude. The tank drives a current-mode divide-by-2 (``div2_cml``),
+whose 3.2 GHz output is converted to CMOS for the TSPC divide-by-16, and a
+current-mode output path whose last inverter drives clk_out. The logic
+``pll_ctrl`` runs on clk_ctl, the reference divided by 2, and holds the band
+search, the lock detector, the standby sequence and the registers.
 
-Every figure on this page comes from the transistor schematic in ngspice,
-with the estimated wire loads of the plan (30 fF on each tank node, 20 fF on
-vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz net, drawn as
-cap_cmim inside the driving cell; the lock bench does not yet put the
-10 fF on ref_in). Junction areas and perimeters come from
-the kit model's own formula, which applies when they are left at zero on the
-schematic. No block has been laid out yet,
-and the phase-domain model and the control logic are not built yet.
+Every analog figure on this page comes from the transistor schematic in
+ngspice, with the estimated wire loads of the plan (30 fF on each tank node,
+20 fF on vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz net,
+drawn as cap_cmim inside the driving cell) and junction areas from the kit
+model's own formula. No block is laid out yet. Loop figures marked "model"
+come from the phase-domain model in ``model/`` with its parameters taken from
+block simulations at the same corner. Phase noise and jitter are estimates
+from the impulse sensitivity and device noise densities, since ngspice has no
+periodic noise analysis.
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 125 C, slow devices,
+high resistors and capacitors) and ff_cold (1.26 V, -40 C, fast devices, low
+resistors and capacitors).
 
 Ports
 -----
@@ -42,35 +49,85 @@ Ports
    * - clk_ctl
      - output
      - 100 MHz logic clock, the reference divided by 2; the register port is
-       synchronous to it
-   * - fb
-     - output
-     - the divided clock (200 MHz), for the logic's counter
-   * - vctrl
-     - analog
-     - control voltage, for test only
-   * - b0 to b3
-     - input
-     - band code; a higher code adds capacitance and lowers the frequency
-   * - vco_en
-     - input
-     - high runs the oscillator and the bias
-   * - cp_en
-     - input
-     - high enables the pump
-   * - preset
-     - input
-     - high ties vctrl to vmid and stops the pump
-   * - pfd_clr
-     - input
-     - high holds both PFD outputs reset; released between reference edges
-       before the first fb edge
-   * - div_rst_n
-     - input
-     - low holds the feedback divider in reset
+       synchronous to its rising edge
    * - rst_n
      - input
-     - low holds div2_ref in reset
+     - asserted asynchronously, released synchronously in ``pll_ctrl``
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - input
+     - register port
+   * - reg_rdata[7:0]
+     - output
+     - read data, registered, valid one clk_ctl cycle after the address
+   * - lock, cal_fail
+     - output
+     - status, also in STATUS
+
+Between ``pll_ctrl`` and the analog top level ``pll_top`` run band[3:0],
+vco_en, cp_en, preset, pfd_clr and div_rst_n, and back fb and clk_ctl. These
+controls are static while the loop is locked.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - address
+     - reset
+     - fields
+   * - CTRL
+     - 0
+     - 0x05
+     - bit 0 enable, 1 standby, 2 auto_recal, 3 band_override
+   * - BAND
+     - 1
+     - 8
+     - the kept code, or the written code under band_override
+   * - ICP
+     - 2
+     - 0
+     - bits 1:0, pump current for characterisation
+   * - STATUS
+     - 3
+     -
+     - bit 0 lock, 1 cal_done, 2 cal_fail, 3 sticky loss (writing 1 clears
+       it), 7:4 state
+   * - COUNT_LO
+     - 4
+     -
+     - last window's count, bits 7:0
+   * - COUNT_HI
+     - 5
+     -
+     - count bits 10:8, bit 7 time-out
+
+Lock and sticky loss in STATUS pass through a two-flop synchroniser, so they
+can lag the lock pin by up to three clk_ctl cycles.
+
+Modes
+-----
+
+After reset release the bias settles for 50 clk_ctl cycles. The search then
+holds the filter at vmid (preset on, pump off) and sets one band bit a step
+from 1000, counting both fb edges over 256 reference cycles after 80 ns of
+settling; a count above the target means the oscillator is fast, so the bit
+stays set. The code and count nearest the target over the whole search are
+kept, and code 0 is counted in a fifth window when the search ends there.
+Acquisition holds pfd_clr, releases the preset, turns the pump on, releases
+div_rst_n on a clk_ctl edge and releases pfd_clr between reference edges
+before the first fb edge. Lock is flagged after four windows of 64 reference
+cycles in a row with exactly the target count; any other count is a loss.
+
+A loss sets the sticky loss bit; with auto_recal the search runs again, at
+most twice, and then the state machine enters FAIL, asserts cal_fail and
+closes the loop at the best code. In standby the band code is kept, the
+oscillator and the pump are off and the filter is preset; on wake the
+oscillator starts, div_rst_n is released on the first clk_ctl edge after
+50 ns and the loop acquires. A watchdog on fb clears lock, sets the sticky
+loss bit and turns the pump off when clk_ctl stops for 8 fb cycles. div_rst_n
+is low whenever the oscillator is off, because div16's nodes are dynamic.
 
 Porting the oscillator
 ----------------------
@@ -90,44 +147,73 @@ in 0.18 um CMOS. The changes made in SG13G2 are these.
        a cap_cmim, about 0.4 of the swing, and biased through 30 kohm of
        rppd from vbdeg.
      - The tank sits at 1.2 V. A gate tied to the tank would see vdd plus
-       the amplitude, over the 1.65 V that the 1.2 V devices allow, and the
-       full swing on the gates made the current grow two to three times once
-       the oscillation built up.
-   * - vbdeg comes from a quarter-scale replica of one half stack (header,
-       M1 and M3) held at the core's DC current by an amplifier in ``bias``.
-     - With no tail source the current would follow the threshold voltage.
-       The replica holds the core's DC current at 1.05 to 1.19 mA over tt,
-       ss_hot and ff_cold (``bias_core_*`` decks).
+       the amplitude, over the 1.65 V that the 1.2 V devices allow.
+   * - vbdeg comes from an amplitude loop in ``bias``: NMOS followers on the
+       tank charge a 0.3 pF hold capacitor, which is compared with a copy fed
+       by the tank's common mode and a 10 uA reference through rppd.
+     - With no tail source and a coil whose Q moves from about 13.5 at -40 C
+       to 7.2 at 125 C, a fixed core current let the amplitude, and with it
+       the device stress and the divider drive, follow the corner.
    * - C_F is 2 pF on each source node.
      - It shorts the second harmonic at the sources, as in Fig. 1(c).
-   * - The coil is 2.0 nH differential with Q 10 at 6.4 GHz, a pi model.
-     - The kit has no inductor model. A 1.2 nH coil would not give 0.3 V of
-       swing at about 1.5 mW of core power.
+   * - The coil is 2.0 nH differential with Q 10 at 6.4 GHz and 27 C, a pi
+       model whose series resistance follows 3.9e-3/K (aluminium; the kit
+       files on this machine give no coefficient for TopMetal2).
+     - The kit has no inductor model.
    * - Tuning uses a 4-bit cap_cmim bank and five slices of sg13_lv_nmos
        varactors (rfmode=1), AC-coupled through cap_cmim, with their gates
-       biased 0.2 V apart (0.4 to 1.2 V at tt).
-     - The band must be covered at every corner with about 300 MHz/V, and
-       staggered slices keep Kvco flat over the pump's window. The kit's
-       svaricap stops a transient above 50 C.
+       biased from a ladder that follows the supply.
+     - The band must be covered at every corner with about 350 MHz/V. The
+       ladder's supply slope cancels most of the temperature drift of a kept
+       code between the two extremes of the drift row. The kit's svaricap
+       stops a transient above 50 C.
    * - A PMOS header at the coil's centre tap.
      - It turns the core off in standby.
+   * - The first divide-by-2 is current mode, clocked from the tank through
+       54 fF coupling capacitors, in place of the specification's TSPC
+       divide-by-2.
+     - At ss_hot a TSPC divide-by-2 divided only up to 6.41 GHz even from an
+       ideal clock, and no converter gave a rail-to-rail 6.4 GHz clock, so the
+       loop had no feedback clock there (design review F1). ``div2_cml``
+       divides 5.43 to 7.875 GHz by exactly 32 with ``cml2cmos`` and ``div16``
+       at every corner (``divider.sp``).
 
-The core draws 1.12 mA at DC and 1.30 to 1.40 mA when running at tt, about
-1.6 mW (``vco_tt.sp``). The paper reports 1.44 mW at 0.8 V. The phase noise of
-this core on its oscillator bench is not estimated yet; the oscillator bench
-with the impulse-sensitivity run is listed in ``signoff/pending``.
+The core's phase noise on its oscillator bench is given with the oscillator
+figures below.
 
 Blocks
 ------
 
-Each figure below comes from the block's own testbench on the schematic,
-at the corner named (tt: 1.2 V, 27 C; ss_hot: 1.14 V, 125 C, slow devices,
-high resistors and capacitors; ff_cold: 1.26 V, -40 C, fast devices, low
-resistors and capacitors).
+Each figure below comes from the named testbench on the schematic, run with
+``benches/ngspice.sh DECK CORNER``.
 
-Oscillator (``vco_tt.sp``, ``vco_ss_hot.sp``, ``vco_ff_cold.sp``; every band
-at vctrl 0.35 to 0.75 V, each tank node loaded with 20 fF in place of the
-converters):
+Bias (``bias.sp`` at tt, quiet tank; ``vco_sweep.sp`` and ``bias_core.sp``
+with the core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ib_cp, ib_div, ib_conv, ib_out (uA)
+     - 19.9 each
+   * - ib_ota (uA)
+     - 10.0
+   * - power, quiet tank (mW)
+     - 0.28
+   * - vmid at tt / ss_hot / ff_cold (V)
+     - 0.567 / 0.609 / 0.530
+   * - tank swing held, each node, three corners (V)
+     - 0.31 to 0.35
+   * - amplitude settling after a band step 0 to 15, ff_cold (ns)
+     - 20
+
+vmid follows the MOS threshold, so it spreads by 80 mV over the corners; a
+bandgap would be needed to hold it closer to 0.58 V. The reference and vmid
+stay on in standby, because the pump presets the filter to vmid there.
+
+Oscillator on its own sweep (``vco_sweep.sp``, real bias cell, 25 fF on each
+tank node standing in for the divider and output stage inputs):
 
 .. list-table::
    :header-rows: 1
@@ -136,41 +222,39 @@ converters):
      - tt
      - ss_hot
      - ff_cold
-   * - range (GHz)
-     - 6.086 to 6.856
-     - 5.943 to 6.738
-     - 6.227 to 6.971
-   * - largest band step (%)
-     - 0.75
-     - 0.81
-     - 0.68
+   * - range at 0.35 to 0.75 V (GHz)
+     - 6.033 to 6.793
+     - 5.883 to 6.654
+     - 6.172 to 6.903
    * - smallest overlap of adjacent bands (MHz)
-     - 80
-     - 68
-     - 94
-   * - smallest varactor reach in a band (+- %)
-     - 0.94
-     - 0.89
-     - 1.02
-   * - Kvco (MHz/V)
-     - 294 to 376
-     - 271 to 353
-     - 324 to 409
-   * - single-ended swing (V)
-     - 0.35 to 0.43
-     - 0.31 to 0.41
-     - 0.35 to 0.41
+     - 81
+     - 65
+     - 90
+   * - largest band step (%)
+     - 0.76
+     - 0.79
+     - 0.72
+   * - Kvco, 0.52 to 0.64 V (MHz/V)
+     - 309 to 409
+     - 265 to 378
+     - 320 to 422
    * - largest device voltage, band 0 (V)
-     - 1.56
+     - 1.46
+     - 1.44
+     - 1.51
+   * - core power, most (mW)
      - 1.49
-     - 1.61
+     - 2.27
+     - 1.10
 
-With the real converters in place of the 20 fF estimate, a check at tt in
-bands 0, 8 and 15 gave 0.3 to 0.45 % higher frequencies and about 10 % less
-swing. The low end at ff_cold then comes close to 6.24 GHz, so the plan is
-to be moved down by about 1 % before the oscillator bench is signed off.
+Start-up gain of the core (``core_startup.sp``, AC analysis of vco_core with
+the coil and the bank) is 5.18 at tt, 2.63 at ss_hot and 8.54 at ff_cold
+(row ``core_startup``, at least 2). The bank's largest step error
+(``bank_dnl.sp``) is 0.152 LSB at ff_cold (row ``bank_linearity``, at most
+0.5).
 
-Charge pump and PFD (``cp_window*.sp``, ``pfd_pump.sp``, ``pfd_offset.sp``):
+Charge pump and PFD (``cp_window.sp``, ``pfd_pump.sp``, ``offset.sp``; ref
+and fb from 50 ohm with 50 ps edges, output held at 0.58 V):
 
 .. list-table::
    :header-rows: 1
@@ -179,64 +263,42 @@ Charge pump and PFD (``cp_window*.sp``, ``pfd_pump.sp``, ``pfd_offset.sp``):
      - tt
      - ss_hot
      - ff_cold
-   * - up / down current at 0.55 V (uA)
-     - 422 / 422
-     - 414 / 418
-     - 434 / 426
-   * - window with up and down within 5 % (V)
+   * - up / down at 0.58 V (uA)
+     - 362.0 / 362.1
+     - 353.7 / 357.9
+     - 372.4 / 366.6
+   * - window, up and down within 5 % (V)
      - 0.27 to 0.90
-     - 0.28 to 0.79
-     - 0.37 to 1.0
-   * - PFD reset overlap (ps)
-     - 138
-     - 190
-     - about 90
+     - 0.30 to 0.78
+     - 0.37 to 1.00
+   * - slope within +-20 ps of lock, against 360 uA (%)
+     - 107.0
+     - 104.2
+     - 109.7
+   * - slope over +-300 ps, against 360 uA (%)
+     - 98.5
+     - 97.2
+     - 99.3
+   * - reset overlap (ps)
+     - 178
+     - 248
+     - 132
    * - offset for zero net charge, fb lagging (ps)
-     - 3.9
-     - not run
-     - not run
+     - 8.2
+     - 17.3
+     - -1.0
 
-The net charge against phase error has a slope of about 0.98 mA near lock
-and 0.54 mA over +-300 ps, so the loop gain near lock is about twice the
-nominal. Faster switch drivers would linearise it; this is open.
+The slope within +-20 ps of lock is still above the +7 % of A1-1 at tt and
+ff_cold, and the reset overlap at ss_hot is over the plan's 200 ps. The later
+input's pulse is still settling when the reset reaches it, so it ends a few
+ps early. The static offset of about 15 ps in the first lock run came mainly
+from the fb edge: div16's output inverter gives a 66 ps edge against 40 ps
+for ref through 50 ohm, and the PFD input switches later on the slower edge.
+Smaller PFD inputs (0.5 um / 1 um) halved that part; the rest lies in
+div16's output stage.
 
-Bias (``bias_tt.sp``, ``bias_ss_hot.sp``, ``bias_ff_cold.sp``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ib_cp, pump reference (uA)
-     - 19.92
-     - 19.07
-     - 20.85
-   * - ib_cp x 8 kohm of rppd (mV)
-     - 155.0
-     - 166.2
-     - 144.8
-   * - vbdeg (V)
-     - 0.748
-     - 0.776
-     - 0.721
-   * - vbv1 to vbv5 (V)
-     - 0.398 to 1.195
-     - 0.378 to 1.134
-     - 0.419 to 1.256
-   * - vmid (V)
-     - 0.550
-     - 0.522
-     - 0.578
-   * - power on / standby (uW)
-     - 381 / 48
-     - 336 / 39
-     - 435 / 59
-
-Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``,
-``div_sweep_*`` and ``div_reset_*``, driven by a 25 ps edge clock through
-50 ohm):
+Divider chain (``divider.sp``, tank-like drive from 50 ohm into a parallel
+LC centred at vdd - 40 mV, 20 uA into each bias port):
 
 .. list-table::
    :header-rows: 1
@@ -245,89 +307,65 @@ Dividers (``div_tt.sp``, ``div_ss_hot.sp``, ``div_ff_cold.sp``,
      - tt
      - ss_hot
      - ff_cold
-   * - highest input divided by exactly 32 (GHz)
-     - 9.09
-     - 6.41
-     - not run
-   * - fb duty cycle at 6.4 GHz (%)
+   * - highest input divided by exactly 32, 0.22 / 0.30 V (GHz)
+     - 10.81 / 11.09
+     - 8.20 / 8.34
+     - over 12 / over 12
+   * - lowest input divided by exactly 32, 0.22 V (GHz)
+     - 1.73
+     - 4.75
+     - 1.29
+   * - clk_half duty at 6.4 GHz, 0.3 V (%)
+     - 50.6
+     - 50.1
+     - 51.3
+   * - fb duty at 6.4 GHz (%)
      - 49.6
      - 49.5
      - 49.8
-   * - div2_tspc / div16 power at 6.4 GHz (mW)
-     - 0.374 / 0.066
-     - 0.308 / 0.058
-     - 0.420 / 0.075
-   * - input cycles from reset release to the first fb rising edge
-     - 22
-     - 23
-     - 21
+   * - power, div2_cml + cml2cmos + div16 (mW)
+     - 1.88
+     - 1.64
+     - 2.03
+   * - input capacitance on each tank node (fF)
+     - 16.6
+     - 16.6
+     - 16.3
 
-div16 is four TSPC toggle stages with reset, not the static divider of the
-plan. A static toggle flop reached only 3.1 GHz at ss_hot, which the first
-stage must exceed, and TSPC stages halve the device count, which sets the run
-time of the closed loop. Their nodes are dynamic, so div_rst_n must be held
-low whenever the oscillator is stopped; ``div_reset_*`` shows every output
-held high in reset with its clock stuck at mid-rail. div2_ref is one TSPC
-toggle stage with reset (clk_ctl duty 50.1 % at tt).
+At ss_hot with 0.22 V on the tank the divider needs its bias within about
+10 % of 20 uA; at 0.25 V it tolerates +-10 %.
 
-Converters and output driver (``clk_tt.sp``, ``clk_tt_large.sp``,
-``clk_ff_cold.sp``, ``clk_ff_cold_top.sp``, ``clk_vco_tt.sp``; the tank is
-driven through a parallel LC centred at vdd - 40 mV, the divider-side output
-loads a real div2_tspc, and 40 input cycles are measured from 5 ns):
+Output path (``clk_out.sp``, tank-like drive, clk_out into 200 fF, last 40
+cycles of an 80 ns run, 6.24 to 6.56 GHz and 0.22 to 0.4 V on the tank):
 
 .. list-table::
    :header-rows: 1
 
-   * - deck
-     - input
-     - divider-side duty (%)
-     - clk_out duty (%)
-   * - ``clk_tt``
-     - tt, 6.4 GHz, 0.35 V
-     - 52.5
-     - 53.4
-   * - ``clk_tt_large``
-     - tt, 6.4 GHz, 0.43 V
-     - 52.7
-     - 53.6
-   * - ``clk_ff_cold``
-     - ff_cold, 6.4 GHz, 0.45 V
-     - 51.4
-     - 51.6
-   * - ``clk_ff_cold_top``
-     - ff_cold, 7.3 GHz, 0.45 V
-     - 51.8
-     - 52.3
-   * - ``clk_vco_tt``
-     - tt, the real oscillator in band 8
-     - 54.2
-     - 48.1
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - swing, lowest high less highest low (% of vdd)
+     - 101.4 to 102.6
+     - 86.0 to 95.5
+     - 101.9 to 102.4
+   * - duty cycle (%)
+     - 50.9 to 51.1
+     - 51.4 to 51.9
+     - 50.9 to 51.0
+   * - power (mW)
+     - 9.7 to 10.1
+     - 8.5 to 8.8
+     - 11.2 to 11.7
+   * - input capacitance on each tank node (fF)
+     - 13.6 / 14.8
+     - 12.4 to 16.2
+     - 12.4 to 16.2
 
-Every output toggles once per input cycle in these decks. Each tank node
-carries 25.5 fF of converter input at tt. At tt a converter takes 2.15 mW
-and clk_buf 4.02 mW. At ss_hot neither output toggles at 6.0 to 7.3 GHz
-with 0.27 V of tank amplitude (``clk_ss_hot*`` decks); see the design review,
-finding F1.
-
-Closed loop
------------
-
-The whole loop has been run on transistors only from preset codes and
-voltages, by the command bench ``lock``, which finds the band and control
-voltage for 6.4 GHz and starts the loop about 275 ps and 0.2 % in frequency
-off lock. It locks at tt and ff_cold and settles within about 30 reference
-cycles (see the lock transient plot in the README). In lock the feedback edge
-leads the reference by about 15 ps at tt, which is the static offset of the
-PFD and pump in the loop. The closed-loop figures and the run times are given
-in the Results section of the README. At ss_hot the loop has no feedback
-clock (design review, finding F1).
-
-Cold start, band search, relock, bandwidth, phase margin and jitter need the
-phase-domain model and the control logic, which are not built yet.
-
-Open items
-----------
-
-The rows of the specification that are not met yet, and the parts not built
-yet, are listed with their reasons in ``signoff/pending``, which every CI run
-prints.
+``out_cml`` is one NMOS pair on the tank followed by three AC-coupled
+push-pull stages, each NMOS gate held at its own drain level through rppd.
+The final inverter (30 um / 75 um) has its two gates AC-coupled and biased
+apart: the PMOS gate sits at 0.31 vdd from an rppd divider and the duty-cycle
+loop (an amplifier comparing the output averaged over 1 ns with vdd/2, with
+one dominant pole) sets the NMOS gate. A second CML stage was tried first and
+gave only 58 % swing at ss_hot.

@@ -46,7 +46,9 @@ clock's mid-point to qb's, which is the whole half period. A search over
 every width of the cell, with the stage-2 stack in both orders and one or
 two output inverters, did not raise the limit beyond about 6 GHz. Doubling
 every width and splitting the wide devices into four fingers raised it to
-6.41 GHz, which is still short of 7.3 GHz. This is not resolved.
+6.41 GHz, which is still short of 7.3 GHz. The plan was changed for it: the
+first divide-by-2 is now the current-mode ``div2_cml``, clocked from the tank,
+and div2_tspc has left the design.
 
 Clock pair DC-coupled to the tank
 ---------------------------------
