@@ -101,8 +101,12 @@ def pump_window(voltage, up, down, buffer_error, vmid):
     return float(voltage[low]), float(voltage[high])
 
 
-def pump_charge(corner):
-    """Net charge a reference cycle against the fb-minus-ref offset, pfd, cp and buffer with the output held at mid-rail."""
+def pump_charge(corner, vmid):
+    """Net charge a reference cycle against the fb-minus-ref offset, pfd, cp and buffer with the output held at vmid.
+
+    The output is held by a source at the level the bias cell's vmid has in the
+    static run, because vmid itself is a resistive node that the pump would move.
+    """
     vdd = corner.vdd
     edge = 50e-12
     start = 4e-9
@@ -130,7 +134,8 @@ def pump_charge(corner):
         "xpfd ref fb clr up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb vdd 0 vmid ib_cp cpdum out vdd 0 cp",
         "xota out cpdum ib_ota vdd 0 cp_ota",
-        "vsense out vmid 0",
+        "vsense out hold 0",
+        f"vhold hold 0 {vmid:.5f}",
     ]
     times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, 2e-12, stop,
                                       {"current": "i(vsense)", "up": "v(up)"}, includes=())
@@ -247,7 +252,7 @@ def sweep_oscillator(corner, name, points, initial, divider_running=False):
 def characterise(corner, full=True):
     """Every parameter of the model from block runs at this corner; without full, only what the lock run needs."""
     pump, window, vmid = pump_static(corner)
-    charge, on_time = pump_charge(corner)
+    charge, on_time = pump_charge(corner, vmid)
     offset = zero_charge_offset(charge)
 
     # bands at mid-rail, every band for the search, from the amplitude loop's settled levels
