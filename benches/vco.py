@@ -952,6 +952,12 @@ def main():
         show(f"f_mid_ghz_b{code}", f_mid / 1e9)
         show(f"reach_down_pct_b{code}", 100 * (f_mid - f_min) / f_mid)
         show(f"reach_up_pct_b{code}", 100 * (f_max - f_mid) / f_mid)
+    with open(corner.folder / "tuning.csv", "w") as table:
+        table.write("code,vctrl_v,frequency_hz\n")
+        for code, curve in sorted(curves.items()):
+            for index in range(GRID + 1):
+                voltage = low + (high - low) * index / GRID
+                table.write(f"{code},{voltage:.4f},{curve.at(voltage)[0]:.6e}\n")
     f_low, f_high, overlap, pair = band_ranges(reaches)
     show("f_lo_ghz", f_low / 1e9)
     show("f_hi_ghz", f_high / 1e9)
