@@ -28,8 +28,10 @@ lock loop vco pfdcp: netlists
 logic reset:
 	signoff sim signoff/pll.toml $@
 
+# from the last signoff run of the configuration
 plots:
-	python3 doc/plots/lock_transient.py build/signoff/pll.sim.lock/spec/lock
+	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock
+	python3 doc/plots/tuning_curves.py build/signoff/pll/spec/vco
 
 unit:
 	python3 -m pytest -q tests
