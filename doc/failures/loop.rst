@@ -50,3 +50,37 @@ with the PFD cleared and a limit of 0.5 us. The control logic holds pfd_clr
 until it is released between reference edges before the first fb edge, so
 the relock figure is taken with the PFD cleared, and the stale case is
 printed beside it as relock_stale_pfd_us.
+
+Oscillator runs inside the amplitude loop's settling
+----------------------------------------------------
+
+With the bias holding the tank amplitude, the oscillator starts from rest
+with vbdeg at the supply, overshoots to about 1.5 V of differential swing and
+settles to 0.62 V only after about 70 ns at tt. Its frequency moves by
+125 MHz (2 %) meanwhile, because the swing changes the average capacitance
+of the core and the varactors. Runs that read the frequency from 14 to 20 ns
+gave 6.22 GHz in band 8 at vmid against 6.35 GHz settled, and the pump bench
+measured Kvco at 900 MHz/V. Every oscillator run now starts from the levels
+of one 90 ns settling run (``oscillator.settle``), given as initial
+conditions on the bias and core nodes, and reads within 1 to 5 MHz of a
+settled run.
+
+Initial conditions on purely resistive nets
+-------------------------------------------
+
+The first settled starts stopped with "the needed element doesn't exist in
+the matrix" under KLU. The kit's resistors are OSDI devices, and KLU cannot
+add the diagonal entry that an initial condition needs on a net that only
+such resistors touch (the varactor slice biases and the ladder taps). Those
+nets settle at once with their neighbours, so they are left out of the
+initial conditions.
+
+Pump charge measured on vmid
+----------------------------
+
+The first loop characterisation held the pump's output on the bias cell's
+vmid net, which is an rppd divider node. The pump's own current moved it, so
+the measured charge at +300 ps was half of Icp x 300 ps and the table was not
+monotonic, and the model's loop gain came out 2.2 times low (model error
+50 % against the tt lock run). The output is now held by a source at vmid's
+level, and the model error of the same run fell to 8 %.

@@ -119,3 +119,15 @@ settles with fb ahead at the pins. The PFD's input inverters, which had been
 widened to 2 um / 4 um, are now 0.5 um / 1 um, so they load fb lightly. This
 moves the last row of the present design to -6.9 ps. The rest lies in the
 divide-by-16 output stage, whose edge must match the reference's to remove it.
+
+Static offset at ss_hot under mismatch (attempt 1)
+--------------------------------------------------
+
+With the pump at 360 uA, the offset bench's 30 mismatch samples at ss_hot
+gave a mean of about 18 ps and 7.6 ps of sigma, so mean plus 3 sigma reached
+40.6 ps against the 40 ps of the static phase error row. The offset without
+mismatch is 16.6 ps there (8.2 ps at tt). It comes from the PFD's turn-on
+asymmetry (the later input's pulse ends a few ps early) and from the 248 ps
+reset overlap at ss_hot, which multiplies the up and down mismatch. Shorter
+overlap and a reset that ends both pulses from one edge are the next
+candidates; neither is built yet, so the row stays open with this figure.
