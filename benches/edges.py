@@ -81,6 +81,11 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def integral(times, values, start, stop):
+    """Integral of values between start and stop (trapezoids)."""
+    return average(times, values, start, stop) * (stop - start)
+
+
 def average(times, values, start, stop):
     """Time average of values between start and stop (trapezoids)."""
     if not times[0] <= start < stop <= times[-1]:

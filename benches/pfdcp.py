@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from edges import MeasurementError  # noqa: E402
+from edges import MeasurementError, integral  # noqa: E402
 from oscillator import control_for, find_band, settle  # noqa: E402
 from spicerun import Corner, main_guard  # noqa: E402
 
@@ -170,22 +170,6 @@ def sweep(corner):
     end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
     cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
     return {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
-
-
-def integral(times, values, start, stop):
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasurementError(f"window {start:.4e} to {stop:.4e} s lies outside the run")
-    total = 0.0
-    for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
-        if right <= left:
-            continue
-        span = times[index] - times[index - 1]
-
-        def at(moment):
-            return values[index - 1] + (values[index] - values[index - 1]) * (moment - times[index - 1]) / span
-        total += 0.5 * (at(left) + at(right)) * (right - left)
-    return total
 
 
 def ripple(corner, offset):

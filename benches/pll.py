@@ -15,7 +15,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from edges import MeasurementError, average, crossings, edge_offsets, worst_magnitude
+from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
 from oscillator import LOAD, VCO_STEP, forced, kick, settle, top_level
 import isf
 from spicerun import Corner, band_sources, main_guard, read_table
@@ -144,17 +144,13 @@ def pump_charge(corner, vmid):
     charges = []
     for cycle in range(1, len(PUMP_OFFSETS) + 1):
         rise = start + cycle * PERIOD
-        charges.append(integral(times, current, rise - PERIOD / 2, rise + PERIOD / 2))
+        charges.append(integral(list(times), list(current), rise - PERIOD / 2, rise + PERIOD / 2))
     aligned = start + (1 + PUMP_OFFSETS.index(0)) * PERIOD
     on = [moment for moment in crossings(times, columns["up"], vdd / 2, "rise") if aligned - 1e-9 < moment < aligned + 1e-9]
     off = [moment for moment in crossings(times, columns["up"], vdd / 2, "fall") if on and on[0] < moment < aligned + 2e-9]
     if not on or not off:
         raise MeasurementError("no up pulse in the aligned cycle")
     return {"error_s": [offset * 1e-12 for offset in PUMP_OFFSETS], "charge_c": charges}, off[0] - on[0]
-
-
-def integral(times, values, start, stop):
-    return average(list(times), list(values), start, stop) * (stop - start)
 
 
 def zero_charge_offset(charge):

@@ -108,3 +108,13 @@ def test_garbled_table_fails(tmp_path):
     table.write_text(" 1e-12 0.1\n 0 0.2\n")
     with pytest.raises(MeasurementError):
         read_table(table, ["ref"])
+
+
+def test_integral_of_a_known_ramp():
+    from edges import integral
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert integral(times, values, 1.0, 3.0) == pytest.approx(4.0)
+    assert integral(times, [-value for value in values], 1.0, 3.0) == pytest.approx(-4.0)
+    with pytest.raises(MeasurementError):
+        integral(times, values, 2.0, 4.0)
