@@ -772,7 +772,7 @@ def sweep_bands(corner, low, high, initial, codes=CODES, ramp=RAMP, name="bands"
 
 # stress, output clock and pushing
 
-def measure_held(corner, cells, high, code, vctrl, initial):
+def measure_held(corner, cells, high, code, vctrl, settle(corner, 0, high)):
     """One run: band 0 at the top of the window for the stress, then the lock point for clk_out, then at vdd -2 % and +2 %.
 
     Returns the stress (volts, device, pair), the tank amplitude, the
@@ -971,7 +971,7 @@ def main():
     show("lock_vctrl_v", vctrl)
     show("lock_kvco_mhz_per_v", curves[code].at(vctrl)[1] / 1e6)
 
-    (stress, device, pair), amplitude, frequency, swing, duty, pushing = measure_held(corner, cells, high, code, vctrl, initial)
+    (stress, device, pair), amplitude, frequency, swing, duty, pushing = measure_held(corner, cells, high, code, vctrl, settle(corner, 0, high))
     show("stress_v", stress)
     show("stress_amplitude_v", amplitude)
     say(f"largest stress is {pair} of {device}")
