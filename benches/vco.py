@@ -772,7 +772,7 @@ def sweep_bands(corner, low, high, initial, codes=CODES, ramp=RAMP, name="bands"
 
 # stress, output clock and pushing
 
-def measure_held(corner, cells, high, code, vctrl, settle(corner, 0, high)):
+def measure_held(corner, cells, high, code, vctrl, initial):
     """One run: band 0 at the top of the window for the stress, then the lock point for clk_out, then at vdd -2 % and +2 %.
 
     Returns the stress (volts, device, pair), the tank amplitude, the
