@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 
 from edges import MeasurementError, crossings
-from oscillator import TARGET_HZ, forced, frequency, kick, settle, top_level
+from oscillator import TARGET_HZ, divider_reset, forced, frequency, kick, settle, top_level
 from spicerun import Corner, main_guard
 
 BOLTZMANN = 1.380649e-23
@@ -314,7 +314,7 @@ def vectors():
 
 def simulate(corner, code, vctrl, plan, scale, stop, name, initial):
     body = top_level(corner, code) + forced(vctrl) + kick(corner) + list(initial)
-    body.append(f"vdivrst div_rst_n 0 {corner.vdd if DIVIDER_RUNNING else 0}")
+    body.append(divider_reset(corner.vdd, DIVIDER_RUNNING))
     body += kick_sources(plan, scale)
     columns = vectors()
     saves = sorted({expression for expression in columns.values()})

@@ -8,6 +8,18 @@ VCO_STEP = 1 / TARGET_HZ / 50
 SETTLED = 14e-9
 STOP = 20e-9
 LOAD = "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1"
+RESET_RELEASE = 2e-9
+
+
+def divider_reset(vdd, running):
+    """div_rst_n, released after the operating point when the divider runs.
+
+    div16's dynamic nodes have no clock at the operating point, so with the
+    reset released there the matrix can be singular (seen at ff_cold).
+    """
+    if not running:
+        return "vdivrst div_rst_n 0 0"
+    return f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})"
 
 
 def top_level(corner, code, vco_en=True):
@@ -41,7 +53,7 @@ def kick(corner):
 def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=False, initial=()):
     """Tank frequency in band code at a forced control voltage, from the levels of settle() when given."""
     name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    reset = f"vdivrst div_rst_n 0 {corner.vdd if divider_running else 0}"
+    reset = divider_reset(corner.vdd, divider_running)
     body = top_level(corner, code) + forced(vctrl) + [reset] + kick(corner) + list(initial)
     times, columns = corner.transient(name, f"oscillator, band {code}, vctrl {vctrl}", body, VCO_STEP, stop,
                                       {"tank": "v(xpll.outp)-v(xpll.outn)"})

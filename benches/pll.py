@@ -16,7 +16,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
-from oscillator import LOAD, VCO_STEP, forced, kick, settle, top_level
+from oscillator import LOAD, VCO_STEP, divider_reset, forced, kick, settle, top_level
 import isf
 from spicerun import Corner, band_sources, main_guard, read_table
 
@@ -231,7 +231,7 @@ def sweep_oscillator(corner, name, points, initial, divider_running=False):
 
     body = [line for line in top_level(corner, points[0][0]) if not line.startswith(("vb0", "vb1", "vb2", "vb3"))]
     body += [pwl(node, values) for node, values in levels.items()]
-    body += ["rforce vforce vctrl 100", f"vdivrst div_rst_n 0 {vdd if divider_running else 0}"] + kick(corner) + initial
+    body += ["rforce vforce vctrl 100", divider_reset(vdd, divider_running)] + kick(corner) + initial
     times, columns = corner.transient(name, "oscillator over bands and control voltages", body, VCO_STEP, stop,
                                       {"tank": "v(xpll.outp)-v(xpll.outn)", "fb": "v(fb)"})
     edges = crossings(times, columns["tank"], 0.0, "rise")
