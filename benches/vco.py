@@ -779,17 +779,17 @@ def measure_held(corner, cells, high, code, vctrl, initial):
     frequency, swing and duty of clk_out, and the supply pushing in Hz/V.
     """
     output = SETTLED + (OUTPUT_CYCLES + 2) / TARGET_HZ
-    segments = [(0, high, START_SETTLED + STRESS_SPAN), (code, vctrl, output),
+    segments = [(0, high, START + STRESS_SPAN), (code, vctrl, output),
                 (code, vctrl, SETTLED + MEASURED, corner.vdd * (1 - PUSH)), (code, vctrl, SETTLED + MEASURED, corner.vdd * (1 + PUSH))]
     body, spans = oscillator_body(corner, segments, initial)
     devices = oscillator_devices(cells, body)
     nodes = sorted({node for _, drain, gate, source in devices for node in (drain, gate, source)} - {"0"})
     vectors = dict(TANK, clk_out="v(clk_out)", **{node: f"v({node})" for node in nodes})
     times, columns = simulate(corner, "held", f"band 0 at {high:.3f} V, then band {code} at {vctrl:.3f} V", body, spans[-1][1],
-                              vectors, start=START_SETTLED - STRESS_CHECK)
+                              vectors, start=START - STRESS_CHECK)
 
-    early = bisect.bisect_right(times, START_SETTLED - STRESS_CHECK + STRESS_SPAN)
-    begin = bisect.bisect_left(times, START_SETTLED)
+    early = bisect.bisect_right(times, START - STRESS_CHECK + STRESS_SPAN)
+    begin = bisect.bisect_left(times, START)
     end = bisect.bisect_right(times, spans[0][1])
     first = max(abs(value) for value in columns["tank"][:early])
     second = max(abs(value) for value in columns["tank"][begin:end])

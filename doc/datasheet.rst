@@ -369,3 +369,183 @@ apart: the PMOS gate sits at 0.31 vdd from an rppd divider and the duty-cycle
 loop (an amplifier comparing the output averaged over 1 ns with vdd/2, with
 one dominant pole) sets the NMOS gate. A second CML stage was tried first and
 gave only 58 % swing at ss_hot.
+
+Oscillator bench
+----------------
+
+The command bench ``vco`` runs the whole top level (``pll_top``) with the pump
+off and vctrl forced through 100 ohm, so the tank carries its real divider and
+output loads and the bias cell's amplitude loop. It measures the pump window
+in the same run, ramps vctrl up and down over it in every band (10 ns each
+way, the two curves averaged), drives the divider chain above the top band,
+reads the device stress in band 0 at the top of the window, clk_out at
+6.4 GHz into 200 fF, the drift row at the two extremes, and the phase-noise
+estimate. Figures from ``signoff sim`` of the bench at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pump window (V)
+     - 0.307 to 0.826
+     - 0.315 to 0.712
+     - 0.337 to 0.938
+   * - range in the window (GHz)
+     - 6.005 to 6.784
+     - 5.870 to 6.634
+     - 6.138 to 6.910
+   * - smallest overlap of adjacent bands (MHz)
+     - 104
+     - 67
+     - 134
+   * - Kvco over the window (MHz/V)
+     - 183 to 392
+     - 200 to 375
+     - 170 to 411
+   * - lock band, vctrl for 6.4 GHz (V)
+     - 7, 0.596
+     - 4, 0.578
+     - 9, 0.522
+   * - divider margin over the top band (%)
+     - VCO_DIV_TT
+     - VCO_DIV_SS
+     - VCO_DIV_FF
+   * - largest device voltage, band 0 (V)
+     - 1.450
+     - 1.407
+     - VCO_STRESS_FF
+   * - clk_out swing / duty (%)
+     - 102.1 / 50.7
+     - 92.2 / 51.4
+     - VCO_OUT_FF
+   * - supply pushing (MHz/V)
+     - -290
+     - -285
+     - VCO_PUSH_FF
+   * - drift hold margin (%)
+     - VCO_HOLD_TT
+     - VCO_HOLD_SS
+     - VCO_HOLD_FF
+   * - phase noise at 1 MHz, estimate (dBc/Hz)
+     - VCO_PN_TT
+     - VCO_PN_SS
+     - VCO_PN_FF
+   * - figure of merit (dB)
+     - VCO_FOM_TT
+     - VCO_FOM_SS
+     - VCO_FOM_FF
+
+The divider margin search stops at its own ceiling of +40 % (tt) or at the
+first failing step. The phase noise is an estimate from 24 charge kicks in one
+transient (the impulse sensitivity) and the devices' noise densities over the
+cycle; it leaves out the header, the gate-bias and varactor-bias resistors
+and flicker noise. The paper's core reports -118 dBc/Hz at 1 MHz from
+5.03 GHz with 1.44 mW (section III, Table 1); frequency, supply, process and
+coil differ, so the two are not compared like for like.
+
+Closed loop and model
+---------------------
+
+The command bench ``loop`` characterises the blocks at the corner (pump
+currents over its output range, the charge per cycle against the edge offset,
+every band at mid-rail and the bands near a target at the window's ends, the
+loaded filter's AC response, the pump's noise and the oscillator's phase-noise
+estimate) and runs the model. ``lock`` characterises the lock band only, then
+runs the whole transistor deck from preset codes and voltages, started about
+275 ps and 0.2 % in frequency off lock, for 90 reference cycles, and runs the
+model from the transistor run's first edge. Phase error is the largest
+|ref - fb| edge offset at the PFD inputs over the last 20 reference cycles.
+``model_error_pct`` is the largest difference between the model's and the
+transistors' phase-error trajectories, cycle by cycle over the whole run, in
+percent of the start error. Every oscillator run starts from the levels of one
+90 ns run in which the amplitude loop has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - loop bandwidth, least / most (MHz), model
+     - 6.98 / 10.49
+     - 6.14 / 9.78
+     - 7.09 / 9.33
+   * - phase margin, least (deg), model
+     - 53.1
+     - 51.1
+     - 53.1
+   * - cold start with band search (us), model
+     - 7.60
+     - 8.79
+     - 7.60
+   * - relock from standby, PFD cleared (us), model
+     - 0.271
+     - 0.568
+     - 0.276
+   * - relock with a stale PFD state (us), model
+     - 0.512
+     - 0.95
+     - 0.563
+   * - jitter 10 kHz to 100 MHz (ps rms), model, estimate
+     - 1.52
+     - 2.03
+     - 1.02
+   * - reference spur (dBc), pfdcp bench
+     - -86.5
+     - -89.5
+     - -79.5
+   * - phase error in lock (ps), transistors
+     - 6.3
+     - 10.4
+     - 9.4
+   * - start error (ps), transistors
+     - 274
+     - 274
+     - 274
+   * - model error (% of start error)
+     - 4.8
+     - 15.7
+     - 4.7
+   * - supply power in lock, clk_out into 200 fF (mW)
+     - 14.4
+     - 13.0
+     - 16.1
+   * - lock band, vctrl at the end (V)
+     - 7, 0.591
+     - 4, 0.575
+     - 9, 0.531
+
+The tt and ss_hot figures come from the clean-clone CI run of commit
+335f8ee; the ff_cold loop and lock figures from ``signoff sim`` of the same
+benches after the divider reset was moved past the operating point (at ff_cold
+div16's unclocked nodes left the operating point singular). The static phase
+error under mismatch (offset bench, 30 fixed-seed samples at tt) lies between
+-8.2 and 26.1 ps at mean +- 3 sigma. The jitter estimate is almost all pump
+noise (see the design failures), and the reference's noise is assumed to be a
+-150 dBc/Hz floor at 200 MHz.
+
+Known limits
+------------
+
+- The phase margin is 51 to 53 deg at the window's ends in the top and
+  bottom bands, under the 55 deg of the specification, and the bandwidth at
+  tt reaches 10.49 MHz in band 1 at 0.31 V.
+- The relock from standby takes 0.568 us at ss_hot.
+- The pump slope within +-20 ps of lock is 7 % (tt) to 14 % (ff_cold) over
+  Icp, and the PFD's reset overlap is 248 ps at ss_hot.
+- vmid follows the MOS threshold (0.53 to 0.61 V over the corners).
+- At start-up and on wake the tank swing overshoots for about 15 ns before
+  the amplitude loop settles, which puts up to 1.76 V on a bank switch at
+  ff_cold.
+- No block is laid out, and the control logic has not been through the flow.
+
+Open items
+----------
+
+The rows of the specification that are not met yet, and the parts not built
+yet, are listed with their reasons in ``signoff/pending``, which every CI run
+prints.

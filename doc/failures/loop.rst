@@ -84,3 +84,39 @@ the measured charge at +300 ps was half of Icp x 300 ps and the table was not
 monotonic, and the model's loop gain came out 2.2 times low (model error
 50 % against the tt lock run). The output is now held by a source at vmid's
 level, and the model error of the same run fell to 8 %.
+
+Loop rows missed on the first corner run (attempt 1)
+----------------------------------------------------
+
+The first run of the ``loop`` bench at every corner (the clean-clone CI run
+of commit 335f8ee at tt and ss_hot, and ``signoff sim`` at ff_cold after
+the divider-reset fix; schematic and model) missed four rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - where
+   * - bandwidth_high
+     - 10.49 MHz (limit 10.4)
+     - tt, band 1 at 0.31 V
+   * - phase_margin
+     - 53.1, 51.1 and 53.1 deg (limit 55)
+     - tt and ss_hot at band 1's low end, ff_cold at band 15's high end
+   * - relock
+     - 0.568 us (limit 0.5)
+     - ss_hot, towards 6.24 GHz
+   * - jitter (estimate)
+     - 1.52 and 2.03 ps (limit 1.5)
+     - tt and ss_hot
+
+The bandwidth and margin miss where Kvco is highest (399 MHz/V at tt), at the
+low end of a top band, while the pump slope near lock is still 7 % over its
+360 uA. A lower Icp would take the bandwidth inside but cost margin at the
+other end, so the fix wants a flatter Kvco over the window (the slice biases)
+with the pump slope brought to Icp. The relock at ss_hot starts 0.2 % off
+and settles slowly with the 51 deg margin. The jitter estimate is 99 % pump
+noise: the pump's .noise is taken with both sources on, behind an 18:1
+mirror of the bias reference, and whether the up and down halves' shared
+reference noise cancels in the net current has not been checked yet.
