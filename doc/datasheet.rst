@@ -410,8 +410,8 @@ estimate. Figures from ``signoff sim`` of the bench at each corner:
      - 4, 0.578
      - 9, 0.522
    * - divider margin over the top band (%)
-     - VCO_DIV_TT
-     - VCO_DIV_SS
+     - at least 40
+     - 20
      - VCO_DIV_FF
    * - largest device voltage, band 0 (V)
      - 1.450
@@ -426,16 +426,16 @@ estimate. Figures from ``signoff sim`` of the bench at each corner:
      - -285
      - VCO_PUSH_FF
    * - drift hold margin (%)
-     - VCO_HOLD_TT
-     - VCO_HOLD_SS
+     - 0.85
+     - 1.31
      - VCO_HOLD_FF
    * - phase noise at 1 MHz, estimate (dBc/Hz)
-     - VCO_PN_TT
-     - VCO_PN_SS
+     - -111.1
+     - -109.1
      - VCO_PN_FF
    * - figure of merit (dB)
-     - VCO_FOM_TT
-     - VCO_FOM_SS
+     - 186.0
+     - 182.5
      - VCO_FOM_FF
 
 The divider margin search stops at its own ceiling of +40 % (tt) or at the

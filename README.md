@@ -20,7 +20,56 @@ bias: tank amplitude loop setting the M3/M4 gate bias, pump and tail references,
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the transistor schematic (no block is laid out
+yet) and, where marked, from the phase-domain model fed by block simulations
+at the same corner. The loop, lock, pfdcp, offset, logic and reset figures at
+tt and ss_hot come from the clean-clone CI run of commit 335f8ee; the vco
+bench at every corner and the loop and lock benches at ff_cold come from
+`signoff sim` runs of the same benches after the fixes recorded in
+`doc/failures/loop.rst`. Phase noise and jitter are estimates.
+
+| figure | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|
+| lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.005 / 6.784 | 5.870 / 6.634 | 6.138 / 6.910 | vco bench |
+| smallest band overlap (MHz) | at least 10 | 104 | 67 | 134 | vco bench |
+| divider margin over the top band (%) | at least 5 | at least 40 | 20 | VCO_DIV_FF | vco bench |
+| largest device voltage, band 0 (V) | 1.65 | 1.450 | 1.407 | VCO_STRESS_FF | vco bench |
+| clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.1 / 50.7 | 92.2 / 51.4 | VCO_OUT_FF | vco bench |
+| drift hold margin (%) | at least 0 | 0.85 | 1.31 | VCO_HOLD_FF | vco bench |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | -111.1 | -109.1 | VCO_PN_FF | vco bench |
+| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.98 / **10.49** | 6.14 / 9.78 | 7.09 / 9.33 | model |
+| phase margin, least (deg) | 55 | **53.1** | **51.1** | **53.1** | model |
+| cold start with band search (us) | 12 | 7.60 | 8.79 | 7.60 | model |
+| relock from standby (us) | 0.5 | 0.271 | **0.568** | 0.276 | model |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | **1.52** | **2.03** | 1.02 | model |
+| reference spur (dBc) | -42 | -86.5 | -89.5 | -79.5 | pfdcp bench |
+| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -8.2 to 26.1 | | | offset bench |
+| offset without mismatch (ps) | +-40 | 8.3 | 16.6 | -0.3 | offset bench |
+| phase error in lock, last 20 of 90 cycles (ps) | 40 | 6.3 | 10.4 | 9.4 | lock bench |
+| start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
+| model against transistors (% of start error) | 20 | 4.8 | 15.7 | 4.7 | lock bench |
+| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.4 | 13.0 | 16.1 | lock bench |
+| logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
+| reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
+
+Figures in bold miss their limit; those rows stand in `signoff/pending` with
+their attempts recorded in `doc/failures/`. The loop now locks on transistors
+at all three corners: the current-mode divide-by-2 and output path gave the
+loop its feedback clock at ss_hot (design review F1). The flow of the control
+logic and the layout of the core and bank are not built yet.
+
+![Lock transient at three corners, transistors and model](doc/lock_transient.png)
+
+![Tuning curves at three corners](doc/tuning_curves.png)
+
+Times on this machine (8 cores, every bench's corners side by side, the
+machine fully loaded): the vco bench took about 42 minutes a corner, lock
+about 21 (its closed-loop run 12 to 13), loop about 28, pfdcp about 15, and
+the 30 offset samples about 4 minutes in all. The specification rows of
+`signoff/pll.toml` took 45 minutes in the CI run of commit 335f8ee; with
+the faults (the filter fault reruns the loop bench at every corner) a whole
+CI run is estimated at 80 to 90 minutes, over the 45 minutes aimed at, so
+the bench run times are the next thing to cut.
 
 ## Use
 
