@@ -412,19 +412,19 @@ estimate. Figures from ``signoff sim`` of the bench at each corner:
    * - divider margin over the top band (%)
      - at least 40
      - 20
-     - VCO_DIV_FF
+     - at least 40
    * - largest device voltage, band 0 (V)
      - 1.450
      - 1.407
-     - VCO_STRESS_FF
+     - 1.495
    * - clk_out swing / duty (%)
      - 102.1 / 50.7
      - 92.2 / 51.4
-     - VCO_OUT_FF
+     - 102.2 / 51.1
    * - supply pushing (MHz/V)
      - -290
      - -285
-     - VCO_PUSH_FF
+     - -290
    * - drift hold margin (%)
      - 0.85
      - 1.31
