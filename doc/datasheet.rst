@@ -428,16 +428,18 @@ estimate. Figures from ``signoff sim`` of the bench at each corner:
    * - drift hold margin (%)
      - 0.85
      - 1.31
-     - VCO_HOLD_FF
+     - 0.83
    * - phase noise at 1 MHz, estimate (dBc/Hz)
      - -111.1
      - -109.1
-     - VCO_PN_FF
+     - not run
    * - figure of merit (dB)
      - 186.0
      - 182.5
-     - VCO_FOM_FF
+     - not run
 
+The phase-noise run at ff_cold had not finished when this page was written,
+so its cells say "not run"; CI runs it with the rest of the bench.
 The divider margin search stops at its own ceiling of +40 % (tt) or at the
 first failing step. The phase noise is an estimate from 24 charge kicks in one
 transient (the impulse sensitivity) and the devices' noise densities over the

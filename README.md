@@ -35,8 +35,8 @@ bench at every corner and the loop and lock benches at ff_cold come from
 | divider margin over the top band (%) | at least 5 | at least 40 | 20 | at least 40 | vco bench |
 | largest device voltage, band 0 (V) | 1.65 | 1.450 | 1.407 | 1.495 | vco bench |
 | clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.1 / 50.7 | 92.2 / 51.4 | 102.2 / 51.1 | vco bench |
-| drift hold margin (%) | at least 0 | 0.85 | 1.31 | VCO_HOLD_FF | vco bench |
-| phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | -111.1 | -109.1 | VCO_PN_FF | vco bench |
+| drift hold margin (%) | at least 0 | 0.85 | 1.31 | 0.83 | vco bench |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | -111.1 | -109.1 | not run | vco bench |
 | loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.98 / **10.49** | 6.14 / 9.78 | 7.09 / 9.33 | model |
 | phase margin, least (deg) | 55 | **53.1** | **51.1** | **53.1** | model |
 | cold start with band search (us) | 12 | 7.60 | 8.79 | 7.60 | model |
