@@ -16,7 +16,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
-from oscillator import LOAD, VCO_STEP, divider_reset, forced, kick, settle, top_level
+from oscillator import LOAD, VCO_STEP, divider_reset, forced, kick, settle, subcircuit_nets, top_level
 import isf
 from spicerun import Corner, band_sources, main_guard, read_table
 
@@ -45,19 +45,11 @@ LOCK_CANDIDATES = range(3, 12)
 BOLTZMANN = 1.380649e-23
 
 
-def subcircuit_ports(corner, name):
-    for line in corner.netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise MeasurementError(f"no subcircuit {name} in {corner.netlist}")
-
-
 def bias_instance(corner, name="xbias", tank="vdd", enable="vdd", rename=None):
     """The bias cell with its ports on nets of the same name; the tank sense at vdd when nothing oscillates."""
     nets = {"vco_en": enable, "en": enable, "outp": tank, "outn": tank, "vss": "0"}
     nets.update(rename or {})
-    ports = subcircuit_ports(corner, "bias")
+    ports, _ = subcircuit_nets(corner, "bias")
     return f"{name} {' '.join(nets.get(port, port) for port in ports)} bias"
 
 

@@ -543,6 +543,11 @@ Known limits
 - At start-up and on wake the tank swing overshoots for about 15 ns before
   the amplitude loop settles, which puts up to 1.76 V on a bank switch at
   ff_cold.
+- The loop bench does not yet measure the divider's delay or the
+  oscillator's start-up time from standby: it gives the model 0 s and 14 ns
+  (the kick-started run's settling start), while the oscillator bench's wake
+  run showed the core starting about 65 ns after vco_en. The relock figures
+  therefore leave that start-up out.
 - No block is laid out, and the control logic has not been through the flow.
 
 Open items
