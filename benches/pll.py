@@ -43,6 +43,8 @@ PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
 LOCK_CANDIDATES = range(3, 12)
 BOLTZMANN = 1.380649e-23
+SENSE_OHM = 1e3
+PUMP_BAND_HZ = (1e4, 1e7)
 
 
 def bias_instance(corner, name="xbias", tank="vdd", enable="vdd", rename=None):
@@ -187,15 +189,21 @@ def fit_filter(response):
     """R1, C1, C2, R3, C3 that reproduce the measured transimpedance."""
     frequency = numpy.array(response["frequency_hz"])
     measured = numpy.array(response["z_real_ohm"]) + 1j * numpy.array(response["z_imag_ohm"])
-    keep = frequency <= 100e6
+    # five times the widest crossover; above it the varactor slices' bias networks add poles that the
+    # phase model, one step a reference cycle, does not need
+    keep = frequency <= 50e6
     frequency, measured = frequency[keep], measured[keep]
-    start = numpy.log([8e3, 15e-12, 0.3e-12, 8e3, 0.2e-12])
 
     def residual(logs):
         ratio = third_order(frequency, *numpy.exp(logs)) / measured
         return numpy.concatenate([numpy.log(numpy.abs(ratio)), numpy.angle(ratio)])
 
-    fit = least_squares(residual, start)
+    # the third pole trades R3 against C2 and C3, so start from a few splits and keep the closest
+    # bounds keep every part physical, so the model's resistor noise stays that of real resistors
+    bounds = numpy.log([[1e3, 1e-12, 1e-15, 100.0, 1e-16], [1e5, 1e-10, 1e-11, 1e5, 1e-11]])
+    fits = [least_squares(residual, numpy.log([8e3, 15e-12, c2, r3, 0.2e-12]), bounds=bounds)
+            for r3 in (2e3, 8e3, 16e3) for c2 in (0.1e-12, 0.3e-12, 0.6e-12)]
+    fit = min(fits, key=lambda candidate: candidate.cost)
     worst = numpy.max(numpy.abs(residual(fit.x)))
     if worst > 0.05:
         raise MeasurementError(f"the filter fit misses the AC response by {100 * worst:.1f} %")
@@ -302,7 +310,11 @@ def divider_jitter(corner, slew):
 
 
 def pump_noise_density(corner):
-    """Output current noise of the pump with both sources on, as in the reset overlap (.noise, default solver)."""
+    """Output current noise of the pump with both sources on, as in the reset overlap (.noise, default solver).
+
+    The noise is read across a noiseless 1 kohm sense resistor, so the bias cell's vmid, which
+    holds the far end, does not enter as pump current.
+    """
     vdd = corner.vdd
     body = [
         f"vdd vdd 0 {vdd}",
@@ -310,16 +322,28 @@ def pump_noise_density(corner):
         "vlow low 0 0",
         "xcp vdd low vdd low vdd low vmid ib_cp cpdum out vdd 0 cp",
         "xota out cpdum ib_ota vdd 0 cp_ota",
-        "rsense out hold 1k",
+        f"rsense out hold {SENSE_OHM:g} noisy=0",
         "vhold hold vmid 0 ac 0",
         "vstim stim 0 dc 0 ac 1",
         "rstim stim out 1e12",
     ]
-    control = ["noise v(out) vstim dec 10 1meg 100meg", "setplot noise1", "wrdata pump_noise.dat onoise_spectrum"]
+    control = ["noise v(out,hold) vstim dec 10 10k 100meg", "setplot noise1", "wrdata pump_noise.dat onoise_spectrum"]
     corner.run("pump_noise", corner.deck("pump current noise with both sources on", body, control, includes=(), options=()))
     frequency, columns = read_table(corner.folder / "pump_noise.dat", ["onoise"])
-    density = numpy.median(numpy.array(columns["onoise"]) ** 2) / 1e3 ** 2
-    return float(density)
+    return in_band_density(frequency, numpy.array(columns["onoise"]) / SENSE_OHM)
+
+
+def in_band_density(frequency, current):
+    """Mean current noise power in A^2/Hz from 10 kHz to 10 MHz, where the loop passes pump noise."""
+    frequency, current = numpy.asarray(frequency, dtype=float), numpy.asarray(current, dtype=float)
+    if frequency.shape != current.shape or frequency[0] > PUMP_BAND_HZ[0] or frequency[-1] < PUMP_BAND_HZ[1]:
+        raise MeasurementError("the pump noise spectrum does not cover 10 kHz to 10 MHz")
+    if not numpy.all(numpy.isfinite(current)) or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError("the pump noise spectrum is not a finite table in rising frequency")
+    low, high = PUMP_BAND_HZ
+    grid = numpy.geomspace(low, high, 400)
+    power = numpy.interp(grid, frequency, current**2)
+    return float(numpy.trapezoid(power, grid) / (high - low))
 
 
 def vco_phase_noise(corner, code, vctrl, initial):

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from edges import MeasurementError
-from pll import divider_jitter, fit_filter, pump_window, third_order, zero_charge_offset
+from pll import divider_jitter, fit_filter, in_band_density, pump_window, third_order, zero_charge_offset
 
 PLAN = {"r1_ohm": 8e3, "c1_f": 15e-12, "c2_f": 0.3e-12, "r3_ohm": 8e3, "c3_f": 0.2e-12}
 
@@ -28,10 +28,14 @@ def response(values):
     return {"frequency_hz": frequency.tolist(), "z_real_ohm": z.real.tolist(), "z_imag_ohm": z.imag.tolist()}
 
 
-def test_filter_fit_recovers_the_components():
+def test_filter_fit_recovers_the_zero_and_the_response():
+    # up to 50 MHz R3 trades against C2 and C3, so the fit promises R1, C1 and the response there
     fitted = fit_filter(response(PLAN))
-    for key, value in PLAN.items():
-        assert fitted[key] == pytest.approx(value, rel=0.02), key
+    for key in ("r1_ohm", "c1_f"):
+        assert fitted[key] == pytest.approx(PLAN[key], rel=0.02), key
+    frequency = numpy.logspace(4, math.log10(50e6), 40)
+    ratio = third_order(frequency, *(fitted[key] for key in PLAN)) / third_order(frequency, *PLAN.values())
+    assert numpy.max(numpy.abs(ratio - 1)) < 0.01
 
 
 def test_filter_fit_sees_a_factor_of_two_in_c1():
@@ -81,3 +85,27 @@ def test_pump_window_rejects_columns_of_unequal_length():
 def test_divider_jitter_of_a_known_slew():
     # kT/C on 10 fF at 27 C is 0.643 mV, over 40 V/ns
     assert divider_jitter(type("Corner", (), {"temperature": 27.0})(), 40e9) == pytest.approx(16.1e-15, rel=0.01)
+
+
+def test_in_band_density_of_a_flat_spectrum():
+    frequency = numpy.geomspace(1e4, 1e8, 41)
+    assert in_band_density(frequency, numpy.full(41, 14e-12)) == pytest.approx((14e-12) ** 2, rel=1e-3)
+
+
+def test_in_band_density_weights_the_band_linearly():
+    # 10 pA below 1 MHz and 20 pA above: the upper 9 MHz of the 10 MHz band dominate
+    frequency = numpy.geomspace(1e4, 1e8, 401)
+    current = numpy.where(frequency < 1e6, 10e-12, 20e-12)
+    expected = ((1e6 - 1e4) * 100e-24 + 9e6 * 400e-24) / (1e7 - 1e4)
+    assert in_band_density(frequency, current) == pytest.approx(expected, rel=0.01)
+    assert in_band_density(frequency, current[::-1]) < 0.5 * expected
+
+
+def test_in_band_density_refuses_a_short_or_garbled_spectrum():
+    with pytest.raises(MeasurementError):
+        in_band_density(numpy.geomspace(1e6, 1e8, 21), numpy.full(21, 1e-11))
+    frequency = numpy.geomspace(1e4, 1e8, 21)
+    current = numpy.full(21, 1e-11)
+    current[3] = numpy.nan
+    with pytest.raises(MeasurementError):
+        in_band_density(frequency, current)

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from edges import MeasurementError
@@ -39,3 +42,29 @@ def test_band_code_bits_in_order():
 def test_band_code_out_of_range():
     with pytest.raises(ValueError):
         band_sources(16, 1.2)
+
+
+CORNER_SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "corner.sh"
+
+
+def corner_header(corner, folder):
+    result = subprocess.run([str(CORNER_SCRIPT), corner, str(folder), "cat", "header.spice"], capture_output=True, text=True)
+    return result.returncode, result.stdout
+
+
+def test_corner_script_writes_a_crossing(tmp_path):
+    code, header = corner_header("ff_hot_low", tmp_path / "run")
+    assert code == 0
+    assert "mos_ff" in header and "res_bcs" in header
+    assert ".temp 125" in header and ".param vdd=1.14" in header
+
+
+def test_corner_script_keeps_transistors_and_passives_apart(tmp_path):
+    code, header = corner_header("ss_hot_fast_passives", tmp_path / "run")
+    assert code == 0
+    assert "mos_ss" in header and "res_bcs" in header and "cap_bcs" in header
+
+
+def test_corner_script_refuses_an_unknown_kit_corner(tmp_path):
+    assert corner_header("nokit:typ:27:1.2", tmp_path / "a")[0] == 2
+    assert corner_header("hot", tmp_path / "b")[0] == 2

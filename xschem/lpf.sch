@@ -7,26 +7,26 @@ E {}
 C {ipin.sym} -1000 -600 0 0 {name=p1 lab=in}
 C {opin.sym} -1000 -580 0 0 {name=p2 lab=out}
 C {iopin.sym} -1000 -560 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 w=1u l=30.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 w=1u l=31.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -700 -370 0 0 {name=l2 lab=zero}
-T {8 kohm} -655 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -440 -400 0 0 {name=C1 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+T {8.2 kohm with 12.7 pf: zero at 1.5 mhz, bandwidth 6 to 10.3 mhz over the kvco spread} -655 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -440 -400 0 0 {name=C1 model=cap_cmim w=100u l=85u m=1 spiceprefix=X}
 C {lab_pin.sym} -440 -430 0 0 {name=l3 lab=zero}
 C {lab_pin.sym} -440 -370 0 0 {name=l4 lab=vss}
-T {15 pf} -395 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -180 -400 0 0 {name=C2 model=cap_cmim w=14.14u l=14.14u m=1 spiceprefix=X}
+T {12.7 pf, smaller than 15 pf so relock from mid-rail settles in 0.5 us at ss_hot} -395 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -180 -400 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l5 lab=in}
 C {lab_pin.sym} -180 -370 0 0 {name=l6 lab=vss}
-T {0.3 pf} -135 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 80 -400 0 0 {name=R3 w=1u l=30.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {24 ff, the drains of the pump and the ota add about 0.3 pf, so the pole stays near 60 mhz and 55 deg hold at the kvco extremes} -135 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 80 -400 0 0 {name=R3 w=1u l=3.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 80 -430 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 80 -370 0 0 {name=l8 lab=out}
-T {8 kohm} 125 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -400 0 0 {name=C3 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
+T {1 kohm: with the varactor load its pole lies above 100 mhz} 125 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 -400 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 340 -430 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 340 -370 0 0 {name=l10 lab=vss}
-T {0.1 pf, varactors add the rest of 0.15 pf} 385 -460 0 0 0.2 0.2 {}
+T {38 ff, varactors add about 0.1 pf; spur stays far under -42 dbc} 385 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CW model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l11 lab=out}
 C {lab_pin.sym} 600 -370 0 0 {name=l12 lab=vss}
