@@ -28,6 +28,10 @@ lock loop vco pfdcp: netlists
 logic reset:
 	signoff sim signoff/pll.toml $@
 
+# shortest bench of each block at the crossing corners, outside CI
+crossings: netlists
+	benches/crossings.sh
+
 # from the last signoff run of the configuration
 plots:
 	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock

@@ -41,9 +41,10 @@ cat > "$dir/header.spice" <<HEADER
 .temp $temp
 .param vdd=$vdd
 HEADER
-: > "$dir/cells.spice"
+# the cells written out in full, as benches read subcircuit ports from this file
+echo "* cells for $corner" > "$dir/cells.spice"
 for netlist in "$root"/build/netlist/*.spice; do
-  [ -e "$netlist" ] && echo ".include $netlist" >> "$dir/cells.spice"
+  [ -e "$netlist" ] && cat "$netlist" >> "$dir/cells.spice"
 done
 
 export SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$dir

@@ -120,3 +120,60 @@ and settles slowly with the 51 deg margin. The jitter estimate is 99 % pump
 noise: the pump's .noise is taken with both sources on, behind an 18:1
 mirror of the bias reference, and whether the up and down halves' shared
 reference noise cancels in the net current has not been checked yet.
+
+Loop rows met on the second attempt
+-----------------------------------
+
+Two causes were found for the rows missed on the first attempt. The pump's
+noise was read across its 1 kohm sense resistor to the bias cell's vmid, so
+the bias cell's own noise on vmid entered as pump current (181 pA/rtHz at
+10 MHz against 13 pA/rtHz across the resistor alone). The noise is now read
+as v(out,hold) across a noiseless sense resistor and averaged over 10 kHz to
+10 MHz. The filter's third pole (R3 8 kohm with C3 and the varactor load) and
+C2 cost 5 to 8 deg at the Kvco extremes. R3 is now 1 kohm, C2 24 fF and C3
+38 fF, and C1 is 12.7 pF, which also brings the relock at ss_hot inside. The
+filter fit of the loop bench starts from several splits of R3 against C2 and
+C3 and is bounded to physical values up to 50 MHz.
+
+.. list-table:: ``signoff sim`` of the loop bench at commit 681e9e9's circuits (schematic and model)
+   :header-rows: 1
+
+   * - corner
+     - bandwidth (MHz)
+     - phase margin (deg)
+     - relock (us)
+     - jitter (ps, estimate)
+   * - tt
+     - 6.77 to 10.22
+     - 58.9
+     - 0.255
+     - 0.199
+   * - ss_hot
+     - 5.99 to 9.77
+     - 57.7
+     - 0.471
+     - 0.214
+   * - ff_cold
+     - 6.99 to 9.05
+     - 56.2
+     - 0.260
+     - 0.177
+
+The lock bench at the same circuits gave 6.7, 11.8 and 9.1 ps of phase
+error with model errors of 5.1, 16.3 and 4.2 % at tt, ss_hot and ff_cold,
+and the pump bench a spur of -71.5 dBc at ff_cold.
+
+First drift runs on transistors
+-------------------------------
+
+A first drift run at tt chose the band at mid-rail at one temperature and
+supply extreme and closed the loop at the other, from the filter preset to
+vmid. Both directions locked with vctrl inside the window (0.489 V and
+0.621 V at the end). Read from the tables, the phase error first stayed under
+20 ps about 0.50 us (cold search, hot loop) and 0.53 us (hot search, cold
+loop) after the standby exit. The bench stopped before printing its figures,
+because its edge pairing needed an fb edge near every reference edge. The
+first fb edge came 8 to 46 ns after the divider's release, and until then the
+PFD saw reference edges alone and pumped vctrl up to 1.06 to 1.16 V, from
+which most of the settling time is spent coming back. The preset also let
+vctrl fall to 0.42 to 0.45 V as vco_en rose. Both causes are still open.
