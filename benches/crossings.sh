@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
-# shortest bench of each block at the crossing corners, two runs at a time
+# shortest bench of each block at the crossing corners, three runs at a time
 # usage: benches/crossings.sh [DECK...]   (decks by name, one a block by default)
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/crossings
 corners=(ss_cold ff_hot_low ss_hot_fast_passives ff_cold_slow_passives)
-slots=2
+slots=3
 
 # longest first, so the short decks fill the last slots
-decks=(bias offset divider clk_out cp_window bank_dnl core_startup)
+decks=(bias pfd_pump divider clk_out cp_window bank_dnl core_startup)
 summary=$out/summary.txt
 if [ $# -gt 0 ]; then
   decks=("$@")

@@ -44,7 +44,11 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        biases; pump reference independent of supply and resistor corner;
        nominal bandwidth 7.8 MHz.
      - Slices and bias built; ``bandwidth_low``, ``bandwidth_high`` and
-       ``phase_margin`` pending under ``loop``.
+       ``phase_margin`` met on the ``loop`` bench at three corners after
+       the filter's second attempt (``doc/failures/loop.rst``). At the
+       crossings (``make crossings``, ``doc/crossings.rst``) Icp x R1 moves
+       by -12 to +16 %, so the pump reference does not yet cancel the
+       resistor corner; listed under ``run_crossings``.
    * - R4
      - The search kept the last code judged fast, up to a step plus one
        count from target, and never counted code 0.
@@ -107,7 +111,9 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        the ``logic`` bench checks the release on every acquisition. The
        model prints the relock from a stale PFD state apart
        (``relock_stale_pfd_us``); the wake run on transistors is pending
-       under ``run_wake``.
+       under ``run_wake``. The first drift runs on transistors showed the
+       first fb edge 8 to 46 ns after the divider's release
+       (``doc/failures/loop.rst``).
    * - S3
      - The kept band leaves only 0.15 % of tuning for drift; a fall of coil
        Q from 10 to 8 alone costs 0.28 %, so a loop calibrated cold can lose
@@ -115,8 +121,11 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - high
      - Budget drift at a fixed code, including the coil's temperature
        coefficient, and size step and varactor reach to hold it.
-     - Pending under ``drift``: search at one temperature and supply
-       extreme, relock at the other.
+     - ``drift_hold`` on the ``vco`` bench covers the reach. The first
+       drift runs on transistors at tt, search at one extreme and relock at
+       the other, locked both ways in about 0.50 and 0.53 us read from
+       their tables (``doc/failures/loop.rst``); the bench is pending under
+       ``run_drift``.
    * - S4
      - If fb stops between windows, the counter keeps its old target count
        and lock stays high with no output clock.
@@ -159,7 +168,8 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        measured slope near lock.
      - ``pfdcp`` bench (``gain_near_a`` against Icp) at three corners;
        ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
-       ``loop`` bench.
+       ``loop`` bench. The slope is still 110 % and 109 % at the fast
+       crossings (``doc/crossings.rst``), listed under ``run_crossings``.
    * - A1-2
      - A CML output centred at 0.79 V cannot drive an inverter that trips at
        0.60 V at ss_hot with a usable duty cycle, and each later stage adds
