@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists lock loop vco logic reset plots test unit signoff crossings wake clean
+.PHONY: all netlists lock loop vco logic reset plots test unit signoff crossings wake drift clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -31,6 +31,12 @@ logic reset:
 # shortest bench of each block at the crossing corners, outside CI
 crossings: netlists
 	benches/crossings.sh
+
+# wake from standby and drift between the extremes on the whole deck, outside CI
+wake drift: netlists
+	@mkdir -p build/standby/$@_$(CORNER)
+	benches/corner.sh $(CORNER) build/standby/$@_$(CORNER) python3 $(CURDIR)/benches/standby.py $@ \
+	  > build/standby/$@_$(CORNER)/figures.txt; status=$$?; cat build/standby/$@_$(CORNER)/figures.txt; exit $$status
 
 # from the last signoff run of the configuration
 plots:

@@ -142,7 +142,10 @@ let t_ref_stop = tran1.t_ref_stop
 let t_first = tran1.t_first
 let release = tran1.release
 let n = length(time)
-let window = (time ge t_start) & (time lt t_stop)
+* count windows start and end a quarter period before an edge of their own clock, so that
+* no edge sits on a window end, where a sample on the crossing could be counted at both ends
+let fb_shift = (t_stop - t_start)/16
+let window = (time ge t_start - fb_shift) & (time lt t_stop - fb_shift)
 let samples = mean(window)
 
 let above = (v(clkp) - v(clkn)) gt 0
@@ -168,7 +171,8 @@ let lead = (time ge release) & (time lt t_first)
 let above = (v(clkp) - v(clkn)) gt 0
 let first_fb_cycles = floor(mean((above[1,n-1] gt above[0,n-2]) & lead[1,n-1])*(n-1) + 0.5)
 
-let ref_window = (time ge t_ref_start) & (time lt t_ref_stop)
+let ctl_shift = 2.5e-9
+let ref_window = (time ge t_ref_start - ctl_shift) & (time lt t_ref_stop - ctl_shift)
 let above = v(ref_in) gt half
 let n_ref = mean((above[1,n-1] gt above[0,n-2]) & ref_window[1,n-1])*(n-1)
 let above = v(clk_ctl) gt half

@@ -482,8 +482,11 @@ def phase_noise(corner, code, vctrl, initial=()):
     plan = kick_plan(period, SETTLE)
     stop = plan[-1][3] + SLOT_CYCLES["tank"] * period
     name = f"isf_b{code}_v{int(round(vctrl * 1000))}"
-    reference = simulate(corner, code, vctrl, plan, 0.0, stop, name + "_reference", initial)
-    kicked = simulate(corner, code, vctrl, plan, 1.0, stop, name + "_kicked", initial)
+    runs = corner.side_by_side({
+        "reference": lambda worker: simulate(worker, code, vctrl, plan, 0.0, stop, name + "_reference", initial),
+        "kicked": lambda worker: simulate(worker, code, vctrl, plan, 1.0, stop, name + "_kicked", initial),
+    })
+    reference, kicked = runs["reference"], runs["kicked"]
     result = measure(reference, kicked, plan, stop, header_temperature(corner.header), corner.vdd)
     result["run_s"] = time.monotonic() - started
     result["note"] = "estimate from impulse sensitivity and device noise densities, not a periodic noise analysis"

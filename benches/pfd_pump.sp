@@ -21,6 +21,16 @@ vhold hold 0 {hold_v}
 vclr clr 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 vref ref_source 0 pulse(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 
+* pumps held on, for the static up and down currents at this corner
+iup_static vdd up_static_ib 20u
+xup_static high 0 0 high high 0 vmid up_static_ib up_static_dum up_static_out vdd 0 cp
+vup_static up_static_out hold 0
+vup_static_dum up_static_dum hold 0
+idn_static vdd dn_static_ib 20u
+xdn_static 0 high high 0 high 0 vmid dn_static_ib dn_static_dum dn_static_out vdd 0 cp
+vdn_static dn_static_out hold 0
+vdn_static_dum dn_static_dum hold 0
+
 * fb minus ref, ps
 xlead300 ref_source clr hold vmid high vdd 0 chain lag=-300p
 xlead200 ref_source clr hold vmid high vdd 0 chain lag=-200p
@@ -172,7 +182,21 @@ let offset_mean = mean(offsets)
 let charge_mean = mean(charges)
 let gain_near_ua = 1000*mean((offsets-offset_mean)*(charges-charge_mean))/mean((offsets-offset_mean)^2)
 let gain_wide_ua = 1000*(charge_lag300_fc-charge_lead300_fc)/600
-let icp_ua = 360
+
+* slopes against this corner's static pump current
+let up_static = 1e30
+let dn_static = 1e30
+meas tran up_static avg i(vup_static) from=5.5n to=15.5n
+meas tran dn_static avg i(vdn_static) from=5.5n to=15.5n
+if up_static > 1e29 | dn_static > 1e29
+  let failed = 1
+end
+let icp_up_ua = up_static*1e6
+let icp_dn_ua = -dn_static*1e6
+if icp_up_ua le 0 | icp_dn_ua le 0
+  let failed = 1
+end
+let icp_ua = (icp_up_ua+icp_dn_ua)/2
 let near_pct = 100*gain_near_ua/icp_ua
 let wide_pct = 100*gain_wide_ua/icp_ua
 let zero_charge_ps = offset_mean-1000*charge_mean/gain_near_ua
@@ -187,6 +211,9 @@ if up_width > 1n | dn_width > 1n
   let failed = 1
 end
 let overlap_ps = (up_width+dn_width)/2*1e12
+echo "icp_up_ua = $&icp_up_ua"
+echo "icp_dn_ua = $&icp_dn_ua"
+echo "icp_ua = $&icp_ua"
 echo "gain_near_ua = $&gain_near_ua"
 echo "gain_wide_ua = $&gain_wide_ua"
 echo "gain_near_pct = $&near_pct"

@@ -17,7 +17,6 @@ REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 50e-12
 START = 1e-9
-ICP = 360e-6
 MID_RAIL = 0.58
 NEAR_PS = (-20, -10, -5, 0, 5, 10, 20)
 WIDE_PS = 300
@@ -158,7 +157,18 @@ def sweep(corner):
         "vsense probe hold 0",
         ".ends",
     ]
-    vectors = {}
+    # two pumps held on, for the static current the slopes are judged against
+    body += [
+        ".subckt held hold en vmid vdd vss up upb dn dnb",
+        "xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd vss bias",
+        "xcp up upb dn dnb en vss vmid ib_cp cpdum probe vdd vss cp",
+        "xota probe cpdum ib_ota vdd vss cp_ota",
+        "vsense probe hold 0",
+        ".ends",
+        "xheld_up hold en vmid vdd 0 vdd 0 0 vdd held",
+        "xheld_down hold en vmid vdd 0 0 vdd vdd 0 held",
+    ]
+    vectors = {"held_up": "i(v.xheld_up.vsense)", "held_down": "i(v.xheld_down.vsense)"}
     for offset in SWEEP_PS:
         label = f"lead{-offset}" if offset < 0 else f"lag{offset}"
         body.append(f"x{label} ref_source clr hold en vmid vdd 0 chain lag={offset}p")
@@ -169,7 +179,16 @@ def sweep(corner):
     begin = START + (SWEEP_CYCLES[0] - 0.1) * PERIOD
     end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
     cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
-    return {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+    charges = {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+    up, down = (integral(times, columns[name], begin, end) / (end - begin) for name in ("held_up", "held_down"))
+    return charges, static_current(up, -down)
+
+
+def static_current(up, down):
+    """Mean of the up and down currents of the pumps held on, both given as positive."""
+    if not (math.isfinite(up) and math.isfinite(down)) or up <= 0 or down <= 0:
+        raise MeasurementError(f"held pumps give {up:.3e} A up and {down:.3e} A down")
+    return (up + down) / 2
 
 
 def ripple(corner, offset):
@@ -194,23 +213,29 @@ def ripple(corner, offset):
 def main():
     corner = Corner("pfdcp")
 
-    charges = sweep(corner)
-    gain_near, gain_wide, zero = pump_gains(charges)
+    # the pump's charge and ripple, and the oscillator's gain, side by side
+    def pump(worker):
+        charges, icp = sweep(worker)
+        gains = pump_gains(charges)
+        return gains, icp, ripple(worker, gains[2])
+
+    def oscillator(worker):
+        initial = settle(worker, 8, MID_RAIL)
+        code, _ = find_band(worker, MID_RAIL, initial=initial)
+        return code, control_for(worker, code, initial=initial)[1]
+
+    results = corner.side_by_side({"pump": pump, "oscillator": oscillator})
+    (gain_near, gain_wide, zero), icp, (amplitude, vctrl_end) = results["pump"]
+    code, kvco = results["oscillator"]
+
     print(f"gain_near_a = {gain_near:.6e}")
     print(f"gain_wide_a = {gain_wide:.6e}")
-    print(f"gain_near_pct = {100 * gain_near / ICP:.2f}")
-    print(f"gain_wide_pct = {100 * gain_wide / ICP:.2f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"gain_near_pct = {100 * gain_near / icp:.2f}")
+    print(f"gain_wide_pct = {100 * gain_wide / icp:.2f}")
     print(f"zero_charge_ps = {zero * 1e12:.2f}")
-    sys.stdout.flush()
-
-    amplitude, vctrl_end = ripple(corner, zero)
     print(f"ripple_200mhz_uv = {amplitude * 1e6:.3f}")
     print(f"vctrl_end_v = {vctrl_end:.4f}")
-    sys.stdout.flush()
-
-    initial = settle(corner, 8, MID_RAIL)
-    code, _ = find_band(corner, MID_RAIL, initial=initial)
-    _, kvco = control_for(corner, code, initial=initial)
     print(f"band = {code}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"spur_dbc = {spur_dbc(kvco, amplitude):.2f}")

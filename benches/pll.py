@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
 from oscillator import LOAD, VCO_STEP, divider_reset, forced, kick, settle, subcircuit_nets, top_level
 import isf
-from spicerun import Corner, band_sources, main_guard, read_table
+from spicerun import WORKERS, Corner, band_sources, main_guard, read_table
 
 import model
 from model.parameters import LoopParameters, Tuning
@@ -212,11 +212,16 @@ def fit_filter(response):
 
 
 def sweep_oscillator(corner, name, points, initial, divider_running=False):
-    """Tank frequency at each (band, vctrl) point, visited in order in one run, DWELL apiece."""
+    """Tank frequency at each (band, vctrl) point, visited in order in one run, DWELL apiece.
+
+    The first point is visited twice and read the second time, because the
+    amplitude loop, started from band 8's levels, moves the first reading by
+    about 0.05 %.
+    """
     vdd = corner.vdd
     levels = {"b0": [], "b1": [], "b2": [], "b3": [], "vctrl": []}
     moment = OSCILLATOR_START - DWELL
-    for code, vctrl in points:
+    for code, vctrl in [points[0], *points]:
         for index in range(4):
             levels[f"b{index}"] += [moment, vdd * ((code >> index) & 1)]
         levels["vctrl"] += [moment, vctrl]
@@ -237,7 +242,7 @@ def sweep_oscillator(corner, name, points, initial, divider_running=False):
     edges = crossings(times, columns["tank"], 0.0, "rise")
     found = []
     for index, point in enumerate(points):
-        end = OSCILLATOR_START + index * DWELL
+        end = OSCILLATOR_START + (index + 1) * DWELL
         inside = [moment for moment in edges if end - MEASURED <= moment <= end]
         if len(inside) < 10:
             raise MeasurementError(f"band {point[0]} at {point[1]:.3f} V does not oscillate")
@@ -245,16 +250,33 @@ def sweep_oscillator(corner, name, points, initial, divider_running=False):
     return found, times, columns
 
 
+def sweep_side_by_side(corner, name, points, initial, divider_running=False):
+    """sweep_oscillator over the points split into consecutive groups, one worker each; frequencies in order."""
+    size = math.ceil(len(points) / WORKERS)
+    parts = [points[index:index + size] for index in range(0, len(points), size)]
+    jobs = {f"{name}_{index}": (lambda worker, part=part: sweep_oscillator(worker, name, part, initial, divider_running))
+            for index, part in enumerate(parts)}
+    results = list(corner.side_by_side(jobs).values())
+    found = [frequency for part_found, _, _ in results for frequency in part_found]
+    _, times, columns = results[0]
+    return found, times, columns
+
+
 def characterise(corner, full=True):
-    """Every parameter of the model from block runs at this corner; without full, only what the lock run needs."""
+    """Every parameter of the model from block runs at this corner; without full, only what the lock run needs.
+
+    Runs that do not need each other's results go side by side, each in its own folder.
+    """
     pump, window, vmid = pump_static(corner)
-    charge, on_time = pump_charge(corner, vmid)
+    first = corner.side_by_side({"pump_charge": lambda worker: pump_charge(worker, vmid),
+                                 "settle": lambda worker: settle(worker, 8, vmid)})
+    charge, on_time = first["pump_charge"]
+    initial = first["settle"]
     offset = zero_charge_offset(charge)
 
     # bands at mid-rail, every band for the search, from the amplitude loop's settled levels
-    initial = settle(corner, 8, vmid)
     codes = list(range(16)) if full else list(LOCK_CANDIDATES)
-    found, _, _ = sweep_oscillator(corner, "bands_mid", [(code, vmid) for code in codes], initial)
+    found, _, _ = sweep_side_by_side(corner, "bands_mid", [(code, vmid) for code in codes], initial)
     middle = dict(zip(codes, found))
     lock_band = min(middle, key=lambda code: abs(middle[code] - TARGET_HZ))
     if full:
@@ -264,9 +286,15 @@ def characterise(corner, full=True):
     if not serving:
         raise MeasurementError("no band lies near a target at mid-rail")
 
-    # those that may serve a target at the window's ends, with the divider running
+    # those that may serve a target at the window's ends, with the divider running, beside the short runs
     end_points = [(code, voltage) for code in serving for voltage in window]
-    ends, times, columns = sweep_oscillator(corner, "bands_ends", end_points, initial, divider_running=True)
+    jobs = {"bands_ends": lambda worker: sweep_side_by_side(worker, "bands_ends", end_points, initial, divider_running=True),
+            "filter": lambda worker: filter_response(worker, lock_band, vmid)}
+    if full:
+        jobs["pump_noise"] = pump_noise_density
+        jobs["isf"] = lambda worker: vco_phase_noise(worker, lock_band, vmid, initial)
+    results = corner.side_by_side(jobs, workers=len(jobs))
+    ends, times, columns = results["bands_ends"]
     tuning = []
     for code in codes:
         samples = {vmid: middle[code]}
@@ -276,12 +304,12 @@ def characterise(corner, full=True):
         voltages = sorted(samples)
         tuning.append({"code": code, "vctrl_v": voltages, "frequency_hz": [samples[v] for v in voltages]})
 
-    response = filter_response(corner, lock_band, vmid)
+    response = results["filter"]
     noise = None
     if full:
         fb_slew = fb_slope(times, columns["fb"], crossings(times, columns["fb"], corner.vdd / 2, "rise"))
-        noise = {"pump_a2_per_hz": pump_noise_density(corner), "pump_on_s": on_time, "filter_v2_per_hz": None,
-                 "vco_dbc_1mhz": vco_phase_noise(corner, lock_band, vmid, initial),
+        noise = {"pump_a2_per_hz": results["pump_noise"], "pump_on_s": on_time, "filter_v2_per_hz": None,
+                 "vco_dbc_1mhz": results["isf"],
                  "divider_s_rms": divider_jitter(corner, fb_slew), "reference_dbc_floor": -150.0}
     characterisation = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temperature,

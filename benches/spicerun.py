@@ -1,17 +1,20 @@
 """ngspice runs for the command benches, on the corner that signoff gives."""
 
+import copy
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from edges import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/pll_top.spice")
+WORKERS = 3
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
 
@@ -39,6 +42,26 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "spice/spiceinit", self.folder / ".spiceinit")
         self.runs = 0
+
+    def worker(self, name):
+        """The same corner, running in a folder of its own below this one."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "spice/spiceinit", other.folder / ".spiceinit")
+        other.runs = 0
+        return other
+
+    def side_by_side(self, jobs, workers=WORKERS):
+        """Each job(corner) in its own worker folder, at most workers at a time; results by name.
+
+        Every job is waited for before the first failure is raised, so no ngspice run outlives the bench.
+        """
+        corners = {name: self.worker(name) for name in jobs}
+        with ThreadPoolExecutor(max(1, workers)) as pool:
+            futures = {name: pool.submit(job, corners[name]) for name, job in jobs.items()}
+        self.runs += sum(corner.runs for corner in corners.values())
+        return {name: future.result() for name, future in futures.items()}
 
     def deck(self, title, body, control, includes=UPPER_LEVELS, options=("method=trap", "klu")):
         lines = [title, f".include {self.header}", f".include {self.netlist}"]

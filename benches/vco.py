@@ -5,6 +5,7 @@ import bisect
 import math
 import re
 import sys
+import threading
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -12,7 +13,7 @@ from types import SimpleNamespace
 from edges import MeasurementError, crossings, read_table
 from isf import phase_noise
 from oscillator import TARGET_HZ, VCO_STEP, kick, settle, top_level
-from spicerun import ROOT, UPPER_LEVELS, Corner, main_guard
+from spicerun import ROOT, UPPER_LEVELS, WORKERS, Corner, main_guard
 
 CODES = list(range(16))
 TOP = "pll_top"
@@ -82,14 +83,19 @@ PORT_LEVELS = {"vdd": "vdd", "vss": "0", "vco_en": "vdd", "pfd_clr": "vdd", "ref
                "cp_en": "0", "preset": "0", "b0": "0", "b1": "0", "b2": "0", "b3": "0", "div_rst_n": "div_rst_n"}
 
 
+PRINTING = threading.Lock()
+
+
 def say(text):
-    print(f"vco: {text}", file=sys.stderr, flush=True)
+    with PRINTING:
+        print(f"vco: {text}", file=sys.stderr, flush=True)
 
 
 def show(name, value):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}", flush=True)
+    with PRINTING:
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 # netlist reading
@@ -770,6 +776,18 @@ def sweep_bands(corner, low, high, initial, codes=CODES, ramp=RAMP, name="bands"
     return {code: Curve(segments) for code, segments in curves.items()}
 
 
+def sweep_bands_side_by_side(corner, low, high, initial, codes=CODES):
+    """sweep_bands over consecutive groups of codes, one worker each."""
+    size = math.ceil(len(codes) / WORKERS)
+    groups = [codes[index:index + size] for index in range(0, len(codes), size)]
+    jobs = {f"bands_{group[0]}_{group[-1]}": (lambda worker, group=group: sweep_bands(worker, low, high, initial, group))
+            for group in groups}
+    curves = {}
+    for part in corner.side_by_side(jobs).values():
+        curves.update(part)
+    return curves
+
+
 # stress, output clock and pushing
 
 def measure_held(corner, cells, high, code, vctrl, initial):
@@ -838,29 +856,33 @@ def measure_hold(corner, cells, low, high, predicted, target=TARGET_HZ):
     at_middle = {name: {} for name in extremes}
     curves = {name: {} for name in extremes}
 
-    def run(name, candidates):
+    def run(worker, name, candidates):
         temperature, vdd = extremes[name]
         tag = "_".join(map(str, candidates))
-        measured, swept = extreme_run(corner, f"hold_{name}_b{tag}", temperature, vdd, middles[name], candidates, low, high)
+        measured, swept = extreme_run(worker, f"hold_{name}_b{tag}", temperature, vdd, middles[name], candidates, low, high)
         at_middle[name].update(measured)
         curves[name].update(swept)
 
-    chosen = {}
-    for name in extremes:
+    def choose(worker, name):
         candidates = [code for code in (predicted, predicted - 1, predicted + 1) if code in CODES]
-        run(name, candidates)
+        run(worker, name, candidates)
         following = next_candidate(at_middle[name], target)
         while following is not None:
-            run(name, [following])
+            run(worker, name, [following])
             following = next_candidate(at_middle[name], target)
-        chosen[name] = nearest(at_middle[name], target)
+        return nearest(at_middle[name], target)
+
+    # each extreme in a worker of its own, as they share nothing until the reaches are compared
+    chosen = corner.side_by_side({name: (lambda worker, name=name: choose(worker, name)) for name in extremes})
+    for name in extremes:
         show(f"hold_band_{name}", chosen[name])
         show(f"hold_vmid_{name}_v", middles[name])
+    missing = {other: chosen[name] for name, other in (("cold", "hot"), ("hot", "cold")) if chosen[name] not in curves[other]}
+    corner.side_by_side({f"{other}_again": (lambda worker, other=other, code=code: run(worker, other, [code]))
+                         for other, code in missing.items()})
     margins = {}
     for name, other in (("cold", "hot"), ("hot", "cold")):
         code = chosen[name]
-        if code not in curves[other]:
-            run(other, [code])
         f_min, f_max, _, _ = curves[other][code].reach(low, high)
         margins[name] = hold_reach(curves[other][code].at(middles[other])[0], f_min, f_max)
         show(f"hold_{name}_to_{other}_pct", margins[name])
@@ -942,7 +964,7 @@ def main():
     show("pump_ua", current * 1e6)
 
     initial = settle(corner, 8, middle)
-    curves = sweep_bands(corner, low, high, initial)
+    curves = sweep_bands_side_by_side(corner, low, high, initial)
     reaches, slopes = {}, []
     for code, curve in sorted(curves.items()):
         f_min, f_max, slope_min, slope_max = curve.reach(low, high)
@@ -971,7 +993,15 @@ def main():
     show("lock_vctrl_v", vctrl)
     show("lock_kvco_mhz_per_v", curves[code].at(vctrl)[1] / 1e6)
 
-    (stress, device, pair), amplitude, frequency, swing, duty, pushing = measure_held(corner, cells, high, code, vctrl, settle(corner, 0, high))
+    # the held run, the divider search, the drift row and the phase noise need only the bands
+    results = corner.side_by_side({
+        "held": lambda worker: measure_held(worker, cells, high, code, vctrl, initial),
+        "divider": lambda worker: measure_divider(worker, cells, f_high),
+        "hold": lambda worker: measure_hold(worker, cells, low, high, code),
+        "isf": lambda worker: phase_noise(worker, code, vctrl, initial),
+    }, workers=4)
+
+    (stress, device, pair), amplitude, frequency, swing, duty, pushing = results["held"]
     show("stress_v", stress)
     show("stress_amplitude_v", amplitude)
     say(f"largest stress is {pair} of {device}")
@@ -980,7 +1010,7 @@ def main():
     show("out_duty_pct", duty)
     show("pushing_mhz_per_v", pushing / 1e6)
 
-    passed, failed = measure_divider(corner, cells, f_high)
+    passed, failed = results["divider"]
     if passed is None:
         say(f"divider chain fails at every margin tried, down to {100 * failed:+.1f} %")
         passed = failed
@@ -989,9 +1019,9 @@ def main():
     show("div_margin_pct", 100 * passed)
     show("div_max_ghz", f_high * (1 + passed) / 1e9)
 
-    show("hold_margin_pct", measure_hold(corner, cells, low, high, code))
+    show("hold_margin_pct", results["hold"])
 
-    noise = phase_noise(corner, code, vctrl, initial)
+    noise = results["isf"]
     say(f"phase noise: {noise['note']}")
     for name in ("pn_1mhz_dbc", "fom_db", "core_power_mw"):
         show(name, noise[name])

@@ -91,15 +91,30 @@ Not run:
 * ``pll_ctrl``, which is logic and is checked by the logic and reset benches
   without a corner.
 
+The closed-loop bandwidth and margin are taken at the two passive crossings
+from the loop bench, which characterises the blocks at the corner with the
+bias cell feeding the pump and fits the loop model to them (about 25 minutes
+on one core)::
+
+    benches/corner.sh ss_hot_fast_passives build/crossings/loop_ss_hot_fast_passives python3 "$PWD/benches/pll.py" loop
+    benches/corner.sh ff_cold_slow_passives build/crossings/loop_ff_cold_slow_passives python3 "$PWD/benches/pll.py" loop
+
+The corner script changes into the run folder, so the bench must be named by
+its full path. The runs below used ``benches/pll.py`` of 8affb7c, which runs
+one ngspice process at a time.
+
 Results
 -------
 
-Every figure comes from the schematic netlists (no block is laid out), from
-the ``make crossings`` run on this machine. Figures are rounded from
-``build/crossings/summary.txt``. Limits named as rows come from the
-specification. Budgets come from the architecture's block table and loop
-budget. Where a budget is given at tt only, it is applied at every corner
-here.
+Every figure comes from the schematic netlists (no block is laid out). The
+first ``make crossings`` run on this machine gave every row. After the
+changes listed under Reruns, the ``divider.sp`` and ``pfd_pump.sp`` rows were
+run again and the loop rows were added, with the decks of the commit that
+brought them and the cells of commit 8affb7c.
+Rows marked "first run" were not run again. Figures are rounded from each
+run's printed figures. Limits named as rows come from the specification.
+Budgets come from the architecture's block table and loop budget. Where a
+budget is given at tt only, it is applied at every corner here.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +125,48 @@ here.
      - ff_hot_low
      - ss_hot_fast_passives
      - ff_cold_slow_passives
-   * - start-up gain (``core_startup.sp``)
+   * - start-up gain (``core_startup.sp``, first run)
      - row ``core_startup``, at least 2
      - 5.66 pass
      - 3.39 pass
      - 2.67 pass
      - 8.68 pass
-   * - bank step error (``bank_dnl.sp``, LSB)
+   * - bank step error (``bank_dnl.sp``, LSB, first run)
      - row ``bank_linearity``, at most 0.5
      - 0.095 pass
      - 0.151 pass
      - 0.149 pass
      - 0.098 pass
-   * - pump window, up and down within 5 % (``cp_window.sp``, V)
+   * - pump window, up and down within 5 % (``cp_window.sp``, V, first run)
      - covers 0.35 to 0.75 V
      - 0.210 to 0.824 pass
      - 0.342 to 0.835 pass
      - 0.295 to 0.794 pass
      - 0.321 to 0.987 pass
-   * - up / down at 0.58 V (``cp_window.sp``, uA)
+   * - up / down at 0.58 V (``cp_window.sp``, uA, first run)
      - mismatch within 5 %
      - 343.3 / 350.3 pass
      - 373.9 / 370.4 pass
      - 356.8 / 359.0 pass
      - 368.4 / 365.0 pass
-   * - slope within +-20 ps of lock, against 360 uA (``pfd_pump.sp``, %)
+   * - static pump current, mean of up and down at 0.58 V (``pfd_pump.sp``, uA)
+     - none, the slope's denominator
+     - 346.8
+     - 372.2
+     - 357.9
+     - 366.7
+   * - slope within +-20 ps of lock, against the static pump current (``pfd_pump.sp``, %)
      - 90 to 107 (review A1-1)
-     - 103.1 pass
-     - **110.1 miss**
-     - 104.9 pass
-     - **108.8 miss**
+     - **107.07 miss**
+     - 106.5 pass
+     - 105.6 pass
+     - 106.8 pass
+   * - slope over +-300 ps, against the static pump current (``pfd_pump.sp``, %)
+     - none
+     - 99.3
+     - 96.7
+     - 98.2
+     - 97.2
    * - reset overlap (``pfd_pump.sp``, ps)
      - under 200 (PFD reset delay)
      - **232.6 miss**
@@ -152,36 +179,48 @@ here.
      - 2.6 pass
      - 15.4 pass
      - 1.7 pass
-   * - Icp x R1 (``bias.sp``, mV)
-     - 155.0 at tt +-5 % (loop budget)
-     - **165.4 miss**
-     - **143.3 miss**
-     - **179.9 miss**
-     - **137.1 miss**
-   * - pump reference (``bias.sp``, uA)
+   * - Icp x R1 (``bias.sp``, mV, first run)
+     - none alone, see Icp x R1 below
+     - 165.4
+     - 143.3
+     - 179.9
+     - 137.1
+   * - pump reference (``bias.sp``, uA, first run)
      - none, 19.9 at tt
      - 19.5
      - 20.1
      - 25.2
      - 16.2
-   * - vmid (``bias.sp``, V)
+   * - vmid (``bias.sp``, V, first run)
      - inside the pump window of the same corner
      - 0.605 pass
      - 0.525 pass
      - 0.658 pass
      - 0.502 pass
-   * - bias power (``bias.sp``, mW)
+   * - bias power (``bias.sp``, mW, first run)
      - budget 0.6
      - 0.26 pass
      - 0.27 pass
      - 0.33 pass
      - 0.25 pass
+   * - closed-loop bandwidth, smallest / largest (loop bench, MHz, model)
+     - rows ``bandwidth_low`` and ``bandwidth_high``, 5.6 and 10.4
+     - not run
+     - not run
+     - **not measured, miss**
+     - 6.65 / 9.01 pass
+   * - phase margin, smallest (loop bench, deg, model)
+     - row ``phase_margin``, at least 55
+     - not run
+     - not run
+     - **not measured, miss**
+     - 61.8 pass
    * - division ratio fb (``divider.sp``)
      - exactly 32
      - 32 pass
      - 32 pass
      - 32 pass
-     - **25.6 miss**
+     - 32 pass
    * - clk_half duty (``divider.sp``, %)
      - 45 to 55 (``cml2cmos`` budget)
      - 49.5 pass
@@ -194,31 +233,65 @@ here.
      - 1.69 pass
      - 1.56 pass
      - 2.11 pass
-   * - clk_out swing (``clk_out.sp``, % of vdd)
+   * - clk_out swing (``clk_out.sp``, % of vdd, first run)
      - row ``output_swing``, at least 80
      - 102.2 pass
      - 98.2 pass
      - 91.9 pass
      - 102.4 pass
-   * - clk_out duty (``clk_out.sp``, %)
+   * - clk_out duty (``clk_out.sp``, %, first run)
      - row ``output_duty``, 45 to 55
      - 50.7 pass
      - 52.0 pass
      - 51.9 pass
      - 50.7 pass
-   * - output path power (``clk_out.sp``, mW)
+   * - output path power (``clk_out.sp``, mW, first run)
      - budget 13
      - 8.2 pass
      - 10.3 pass
      - 8.5 pass
      - 11.7 pass
 
-``divider.sp`` at ff_cold_slow_passives exits with its failure flag set, so
-``make crossings`` ends with an error. Every other run exits cleanly with all
-its figures.
+The loop figures come from the loop model fitted to the blocks at that
+corner, with the transistor pump, filter, bias and oscillator runs of the
+same bench. The loop bench at ss_hot_fast_passives stopped at its pump
+window check, so it gave no loop figures (see Icp x R1 below).
 
-The run times below are wall-clock seconds with three runs side by side on
-this machine. The whole ``make crossings`` took 16 minutes.
+The same ``pfd_pump.sp`` deck was also run at the sign-off corners for
+comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (``pfd_pump.sp``)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - static pump current (uA)
+     - 362.0
+     - 355.8
+     - 369.5
+   * - slope within +-20 ps of lock, against it (%)
+     - 106.4
+     - 105.4
+     - 106.9
+   * - reset overlap (ps)
+     - 178.3
+     - 247.8
+     - 132.2
+   * - zero-charge offset (ps)
+     - 8.9
+     - 17.5
+     - 0.3
+
+Run times
+---------
+
+The run times below are wall-clock seconds on this machine, which also ran
+other benches at the time. The first ``make crossings`` took 16 minutes with
+three runs side by side. The reruns of ``divider.sp`` ran three side by
+side through ``benches/crossings.sh divider``, the reruns of ``pfd_pump.sp``
+two or three side by side through ``benches/ngspice.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -228,88 +301,142 @@ this machine. The whole ``make crossings`` took 16 minutes.
      - ff_hot_low
      - ss_hot_fast_passives
      - ff_cold_slow_passives
-   * - ``bias.sp``
+   * - ``bias.sp`` (first run)
      - 30
      - 23
      - 25
      - 586
-   * - ``core_startup.sp``
+   * - ``core_startup.sp`` (first run)
      - 1
      - 0
      - 1
      - 0
-   * - ``bank_dnl.sp``
+   * - ``bank_dnl.sp`` (first run)
      - 1
      - 1
      - 0
      - 1
-   * - ``cp_window.sp``
+   * - ``cp_window.sp`` (first run)
      - 1
      - 1
      - 2
      - 1
    * - ``pfd_pump.sp``
-     - 272
-     - 272
-     - 275
-     - 236
+     - 300
+     - 295
+     - 297
+     - 288
    * - ``divider.sp``
-     - 37
-     - 36
-     - 36
-     - 37
-   * - ``clk_out.sp``
+     - 34
+     - 34
+     - 34
+     - 35
+   * - ``clk_out.sp`` (first run)
      - 8
      - 8
      - 8
      - 8
+   * - loop bench
+     - not run
+     - not run
+     - 2 (stopped)
+     - 1439
 
 ``bias.sp`` at ff_cold_slow_passives took 20 times as long as at the other
 crossings, with no time-step error in its log. Its figures agree with the
 trend of the others.
 
+Reruns
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - run again
+   * - ``divider.sp`` counts its edges in windows that end a quarter period
+       before an edge (Division ratio below)
+     - ``benches/crossings.sh divider`` at the four crossings
+   * - ``pfd_pump.sp`` divides its slopes by the static pump current measured
+       in the same run (Pump slope near lock below)
+     - ``benches/ngspice.sh benches/pfd_pump.sp CORNER FOLDER`` at the four
+       crossings and at tt, ss_hot and ff_cold
+   * - none, the bias cell is unchanged
+     - the loop bench at the two passive crossings, ``bias.sp`` at tt,
+       ss_hot and ff_cold (155.0, 166.2 and 144.8 mV of Icp x R1)
+
+No circuit was changed, so the rows marked "first run" still hold for the
+circuits of 8affb7c. The two shorter PFD reset paths under Reset overlap
+were run only at ss_hot and were not kept.
+
 Misses
 ------
 
 Pump slope near lock
-  The slope within +-20 ps of lock is 110.1 % at ff_hot_low and 108.8 % at
-  ff_cold_slow_passives against the +7 % allowed. Both are fast-transistor
-  corners, and the datasheet already gives 107.0 % at tt and 109.7 % at
-  ff_cold, so this is the open slope item seen again and not a new failure
-  of the crossings. The passives and temperature move it by about 1 %.
+  The deck first divided the slope by a fixed 360 uA, while the static
+  current of its pumps moves from 346.8 to 372.2 uA over the crossings. The
+  budget line holds the slope against the corner's own Icp, so the deck now
+  measures that current with two pumps held on in the same run (Design
+  failures: PFD and charge pump, section Slope taken against the nominal
+  current). Against it, ff_hot_low and ff_cold_slow_passives pass
+  with 106.5 and 106.8 %, and ss_cold now misses with 107.07 %. The slope
+  is 105.4 to 107.1 % at every corner run, so the line is met only by a
+  small margin or not at all. This is the open slope item of the PFD and
+  pump.
 
 Reset overlap
-  The overlap is 232.6 ps at ss_cold and 246.9 ps at ss_hot_fast_passives
-  against 200 ps. It follows the transistors (ss gives 233 to 247 ps, ff 133
-  to 169 ps) and hardly the temperature or the passives. The datasheet gives
-  248 ps at ss_hot, so ss_cold adds a second slow corner to the same item.
+  The overlap is 232.6 ps at ss_cold, 246.9 ps at ss_hot_fast_passives and
+  247.8 ps at ss_hot against 200 ps. It follows the transistors (ss gives
+  233 to 248 ps, ff 132 to 169 ps) and hardly the temperature or the
+  passives. Cutting the reset path raises the slope near lock by about
+  0.25 % a picosecond at ss_hot (171.9 ps gave 124.0 %, 224.2 ps gave
+  111.4 %), because the pump's output charge for a short pulse has not
+  settled (Design failures: PFD and charge pump, section Reset overlap
+  against the slope near lock). Meeting the overlap would therefore
+  break the slope line at every slow corner, so the PFD was not changed and
+  the offset and spur benches were not run again. The slope at ff_hot_low
+  and ff_cold (106.5 and 106.9 %) shows no dead zone with the present
+  overlap.
 
 Icp x R1
-  The product of the pump reference and a filter-like rppd moves by +6.7 %
-  at ss_cold, -7.5 % at ff_hot_low, +16.1 % at ss_hot_fast_passives and
-  -11.5 % at ff_cold_slow_passives from its 155.0 mV at tt, against the
-  +-5 % line of the loop-gain budget. The pump reference itself moves from
-  19.9 uA to 25.2 uA and 16.2 uA at the two passive crossings, so the
-  reference does not cancel the resistor corner as the bias cell intends. On
-  matched corners the product rises with slow transistors, in step with
-  vmid, which follows the MOS threshold. The reference voltage appears to
-  follow the threshold in the same way, but this was not isolated. The
-  pump benches use ideal 20 uA references, so none of them shows this, and
-  the closed-loop bandwidth at these crossings was not run.
+  ``bias.sp`` prints the pump reference current times an rppd of the loop
+  filter's type (1 um by 30 um, 7.78 kohm at tt). The reference and this
+  resistor are both rppd and their ratio stays at 0.339 at every corner, so
+  the line measures the reference voltage of the bias cell scaled by about
+  0.34. That
+  voltage is the gate-source voltage of a device at its zero-TC point. It
+  hardly moves with temperature at one process (ss_cold 165.4 mV against
+  ss_hot 166.2 mV, +0.5 %), and over temperature and supply together ff_hot_low
+  gives 143.3 mV against 144.8 mV at ff_cold (-1.0 %). Both pairs stay
+  within the +-5 % that the loop budget allows over supply and temperature.
+  The voltage follows the MOS threshold, though, and also its own current,
+  so with the passives opposite to the transistors the product reaches
+  179.9 mV (+16.1 % from 155.0 mV at tt) and 137.1 mV (-11.5 %). The budget
+  line does not cover process, and the loop rows judge it instead (the
+  failure notes titled Bias, section Reference voltage following the
+  threshold and its own current).
+
+  At ff_cold_slow_passives the loop holds with 6.65 to 9.01 MHz and
+  61.8 deg of margin, and the bench's pump gain there is 324.5 uA. At
+  ss_hot_fast_passives the bench stopped at its pump window check. With the
+  bias feeding the pump, ``vmid`` is 0.658 V and the buffer's error there is
+  22.4 mV against the bench's 20 mV, so the loop was not characterised and
+  its bandwidth and margin are not known at that crossing. The fix belongs
+  in the bias reference and is not built yet, so this stays a miss.
 
 Division ratio at ff_cold_slow_passives
-  ``divider.sp`` counts five fb edges in its window of four fb periods and
-  prints a ratio of 25.6. The chain itself appears to divide correctly:
-  ``div2_cml`` and ``cml2cmos`` each divide by exactly 2, fb has a duty cycle
-  of 49.8 %, and the window from the fourth-last to the last fb edge is
-  exactly 20.000 ns, four periods of 200 MHz. Both window ends fall exactly
-  on the 0.78125 ps sample grid of the deck's ``linearize``, where they fall
-  between samples at the other corners, so the edge at the end of the window
-  is counted as well. The miss then lies in the deck's edge count at the
-  window boundary, not in the divider. The row stays a miss until the deck
-  counts it correctly and is run again.
+  The chain divides correctly. The first deck, run again at that corner
+  with its waveforms saved, shows exactly 32 input cycles in each of the
+  seven fb cycles after the reset, and fb rises every 5.000 ns. Both ends of
+  the window lie on fb rising edges, which at this corner cross half the
+  supply on a sample of the deck's 0.78125 ps grid, so the edge at each end
+  counted as inside the window. That gave five edges and a ratio of 25.6
+  (Divider design failures, section Edge count on the window ends). With
+  the counting windows moved a quarter period, the four crossings give 32,
+  and the deck exits cleanly.
 
 The vmid spread grows to 0.502 to 0.658 V at the crossings, against 0.530
 to 0.609 V over the three sign-off corners. It stays inside every pump window
-measured here, but the drift hold of the oscillator bench was not run at the
-crossings.
+measured with ideal references here, but with the bias cell feeding the pump
+the buffer holds within 20 mV only up to 0.64 V at ss_hot_fast_passives. The
+drift hold of the oscillator bench was not run at the crossings.

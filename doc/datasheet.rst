@@ -271,27 +271,37 @@ and fb from 50 ohm with 50 ps edges, output held at 0.58 V):
      - 0.27 to 0.90
      - 0.30 to 0.78
      - 0.37 to 1.00
-   * - slope within +-20 ps of lock, against 360 uA (%)
-     - 107.0
-     - 104.2
-     - 109.7
-   * - slope over +-300 ps, against 360 uA (%)
-     - 98.5
-     - 97.2
-     - 99.3
+   * - static pump current, up and down held on at 0.58 V (uA)
+     - 362.0
+     - 355.8
+     - 369.5
+   * - slope within +-20 ps of lock, against the static current (%)
+     - 106.4
+     - 105.4
+     - 106.9
+   * - slope over +-300 ps, against the static current (%)
+     - 97.9
+     - 98.4
+     - 96.8
    * - reset overlap (ps)
      - 178
      - 248
      - 132
    * - offset for zero net charge, fb lagging (ps)
-     - 8.2
-     - 17.3
-     - -1.0
+     - 8.9
+     - 17.5
+     - 0.3
 
-The slope within +-20 ps of lock is still above the +7 % of A1-1 at tt and
-ff_cold, and the reset overlap at ss_hot is over the plan's 200 ps. The later
-input's pulse is still settling when the reset reaches it, so it ends a few
-ps early. The static offset of about 15 ps in the first lock run came mainly
+The slope within +-20 ps of lock stays inside the +7 / -10 % of Icp that
+the loop budget gives it (review A1-1) at the three corners. The reset
+overlap at ss_hot is over the plan's 200 ps, and a shorter reset path raises
+the slope near lock by about 0.25 % for each ps removed, so the overlap was
+kept (see the pump's design failures). The later input's pulse is still
+settling when the reset reaches it, so it ends a few ps early. The rows from
+the static current to the zero-charge offset come from
+``benches/ngspice.sh benches/pfd_pump.sp CORNER`` with ideal 20 uA pump
+references, on the PFD and pump of commit 8affb7c, which are unchanged since.
+The static offset of about 15 ps in the first lock run came mainly
 from the fb edge: div16's output inverter gives a 66 ps edge against 40 ps
 for ref through 50 ohm, and the PFD input switches later on the slower edge.
 Smaller PFD inputs (0.5 um / 1 um) halved that part; the rest lies in
@@ -537,17 +547,26 @@ Known limits
   bottom bands, under the 55 deg of the specification, and the bandwidth at
   tt reaches 10.49 MHz in band 1 at 0.31 V.
 - The relock from standby takes 0.568 us at ss_hot.
-- The pump slope within +-20 ps of lock is 7 % (tt) to 14 % (ff_cold) over
-  Icp, and the PFD's reset overlap is 248 ps at ss_hot.
-- vmid follows the MOS threshold (0.53 to 0.61 V over the corners).
-- At start-up and on wake the tank swing overshoots for about 15 ns before
-  the amplitude loop settles, which puts up to 1.76 V on a bank switch at
-  ff_cold.
-- The loop bench does not yet measure the divider's delay or the
-  oscillator's start-up time from standby: it gives the model 0 s and 14 ns
-  (the kick-started run's settling start), while the oscillator bench's wake
-  run showed the core starting about 65 ns after vco_en. The relock figures
-  therefore leave that start-up out.
+- The bandwidth rows are met with 0.5 % (ss_hot, least) and 0.9 % (tt, most)
+  to spare. The loop bench's band readings move by up to 3 MHz when the order
+  of the points in a run changes, which is about 2 % of Kvco, so the margin
+  is smaller than that repeatability.
+- The PFD's reset overlap is 248 ps at ss_hot, over the plan's 200 ps,
+  because a shorter reset path raises the pump slope near lock.
+- vmid and Icp x R1 follow the MOS threshold of the bias cell's reference
+  (vmid 0.50 to 0.66 V over the corners and crossings). At ss process with
+  fast passives, 125 C and 1.14 V, vmid is 0.658 V, where the pump's buffer
+  misses its 20 mV, so the loop bench does not run there (see Crossing
+  corners).
+- At power-up the tank swing overshoots for about 15 ns before the
+  amplitude loop settles, which puts up to 1.76 V on a bank switch at
+  ff_cold. On wake from standby the core now starts within 2 ns of vco_en
+  without that overshoot (see Standby and wake).
+- On wake the divider is released about 0.3 ns after a reference edge, and
+  fb leads the next reference edge by 1.2 to 1.8 ns. The model's relock row
+  starts from a few tens of ps, so it reads 0.25 us at tt where the
+  transistor wake takes 0.39 us (0.385 us at ss_hot against 0.455 us for the
+  row). Both transistor figures meet 0.5 us.
 - No block is laid out, and the control logic has not been through the flow.
 
 Open items

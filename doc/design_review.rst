@@ -44,11 +44,13 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        biases; pump reference independent of supply and resistor corner;
        nominal bandwidth 7.8 MHz.
      - Slices and bias built; ``bandwidth_low``, ``bandwidth_high`` and
-       ``phase_margin`` met on the ``loop`` bench at three corners after
-       the filter's second attempt (``doc/failures/loop.rst``). At the
-       crossings (``make crossings``, ``doc/crossings.rst``) Icp x R1 moves
-       by -12 to +16 %, so the pump reference does not yet cancel the
-       resistor corner; listed under ``run_crossings``.
+       ``phase_margin`` met on the ``loop`` bench at three corners with R1
+       at 8.1 kohm (closed-loop design failures, third bandwidth attempt),
+       with 0.5 to 0.9 % to spare. The pump reference cancels the resistor
+       corner, but it follows the MOS threshold, so Icp x R1 moves by -12
+       to +16 % at the crossings (Crossing corners, ``make crossings``).
+       The loop holds at ff_cold_slow_passives and cannot be characterised
+       at ss_hot_fast_passives; listed under ``run_crossings``.
    * - R4
      - The search kept the last code judged fast, up to a step plus one
        count from target, and never counted code 0.
@@ -110,10 +112,10 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - ``pfd`` clear built; the ``lock`` bench releases it that way, and
        the ``logic`` bench checks the release on every acquisition. The
        model prints the relock from a stale PFD state apart
-       (``relock_stale_pfd_us``); the wake run on transistors is pending
-       under ``run_wake``. The first drift runs on transistors showed the
-       first fb edge 8 to 46 ns after the divider's release
-       (``doc/failures/loop.rst``).
+       (``relock_stale_pfd_us``). ``make wake`` on transistors with the PFD
+       cleared settles in 0.39 us at tt and 0.385 us at ss_hot (Standby and
+       wake). It starts with fb 1.2 to 1.8 ns ahead, which the model's row
+       does not yet follow; listed under ``run_wake``.
    * - S3
      - The kept band leaves only 0.15 % of tuning for drift; a fall of coil
        Q from 10 to 8 alone costs 0.28 %, so a loop calibrated cold can lose
@@ -121,11 +123,10 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - high
      - Budget drift at a fixed code, including the coil's temperature
        coefficient, and size step and varactor reach to hold it.
-     - ``drift_hold`` on the ``vco`` bench covers the reach. The first
-       drift runs on transistors at tt, search at one extreme and relock at
-       the other, locked both ways in about 0.50 and 0.53 us read from
-       their tables (``doc/failures/loop.rst``); the bench is pending under
-       ``run_drift``.
+     - ``drift_hold`` on the ``vco`` bench covers the reach. ``make
+       drift`` at tt, search at one extreme and relock at the other, locks
+       both ways in 0.385 and 0.395 us with vctrl inside the window
+       (Standby and wake).
    * - S4
      - If fb stops between windows, the counter keeps its old target count
        and lock stays high with no output clock.
@@ -166,10 +167,12 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        +-20 ps of lock is within +7 / -10 % of Icp at every corner; Icp set
        from the measured Kvco of the serving bands; the model takes the
        measured slope near lock.
-     - ``pfdcp`` bench (``gain_near_a`` against Icp) at three corners;
+     - ``pfdcp`` bench (``gain_near_pct`` against the static current of
+       pumps held on in the same run) at three corners;
        ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
-       ``loop`` bench. The slope is still 110 % and 109 % at the fast
-       crossings (``doc/crossings.rst``), listed under ``run_crossings``.
+       ``loop`` bench. ``pfd_pump.sp`` gives 105.4 to 106.9 % at the three
+       corners and 107.07 % at ss_cold (Crossing corners), listed under
+       ``run_crossings``.
    * - A1-2
      - A CML output centred at 0.79 V cannot drive an inverter that trips at
        0.60 V at ss_hot with a usable duty cycle, and each later stage adds

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from edges import MeasurementError
-from pfdcp import NEAR_PS, SWEEP_PS, fit_line, pump_gains, spur_dbc, tone, worst_ripple
+from pfdcp import NEAR_PS, SWEEP_PS, fit_line, pump_gains, spur_dbc, static_current, tone, worst_ripple
 
 REFERENCE = 200e6
 
@@ -111,3 +111,17 @@ def test_spur_without_gain_or_ripple_fails():
         spur_dbc(0.0, 10e-6)
     with pytest.raises(MeasurementError):
         spur_dbc(400e6, float("nan"))
+
+
+def test_static_current_is_the_mean_of_up_and_down():
+    assert static_current(350e-6, 370e-6) == pytest.approx(360e-6)
+    assert static_current(370e-6, 350e-6) == pytest.approx(360e-6)
+
+
+def test_static_current_rejects_a_pump_that_does_not_flow():
+    with pytest.raises(MeasurementError):
+        static_current(360e-6, -360e-6)
+    with pytest.raises(MeasurementError):
+        static_current(0.0, 360e-6)
+    with pytest.raises(MeasurementError):
+        static_current(float("nan"), 360e-6)

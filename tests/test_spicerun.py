@@ -68,3 +68,66 @@ def test_corner_script_keeps_transistors_and_passives_apart(tmp_path):
 def test_corner_script_refuses_an_unknown_kit_corner(tmp_path):
     assert corner_header("nokit:typ:27:1.2", tmp_path / "a")[0] == 2
     assert corner_header("hot", tmp_path / "b")[0] == 2
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    from spicerun import Corner
+
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return Corner("test")
+
+
+def test_side_by_side_gives_each_job_its_folder(corner):
+    def job(value):
+        def run(worker):
+            worker.runs += value
+            (worker.folder / "out.txt").write_text(str(value))
+            return worker.folder
+        return run
+
+    results = corner.side_by_side({"first": job(1), "second": job(2)})
+    assert results["first"] == corner.folder / "first" and results["second"] == corner.folder / "second"
+    assert (results["first"] / ".spiceinit").is_file()
+    assert (results["second"] / "out.txt").read_text() == "2"
+    assert corner.runs == 3
+
+
+def test_side_by_side_keeps_to_its_worker_count(corner):
+    import threading
+
+    lock = threading.Lock()
+    running, most = [0], [0]
+    gate = threading.Barrier(2)
+
+    def job(worker):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        gate.wait(timeout=30)
+        with lock:
+            running[0] -= 1
+
+    corner.side_by_side({f"job{index}": job for index in range(4)}, workers=2)
+    assert most[0] == 2
+
+
+def test_side_by_side_raises_after_every_job_ends(corner):
+    finished = []
+
+    def failing(worker):
+        raise MeasurementError("no oscillation")
+
+    def passing(worker):
+        finished.append(worker.folder.name)
+        return 1
+
+    with pytest.raises(MeasurementError):
+        corner.side_by_side({"bad": failing, "good": passing, "later": passing}, workers=1)
+    assert sorted(finished) == ["good", "later"]

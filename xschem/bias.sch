@@ -34,7 +34,7 @@ C {lab_pin.sym} -780 -80 0 0 {name=l6 lab=en_n}
 C {lab_pin.sym} -780 -20 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -780 -50 0 0 {name=l8 lab=vss}
 T {logic inverter} -750 -70 0 0 0.2 0.2 {}
-T {threshold reference, always on for vmid} -100 -450 0 0 0.2 0.2 {}
+T {threshold reference, always on, gates the switched mirrors} -100 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -300 0 0 {name=M3 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -300 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} -80 -330 0 0 {name=l10 lab=vdd}
@@ -81,9 +81,9 @@ C {lab_pin.sym} 420 420 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 420 480 0 0 {name=l37 lab=vref}
 C {lab_pin.sym} 420 450 0 0 {name=l38 lab=vss}
 T {kick into r1, fades as vref rises} 450 430 0 0 0.2 0.2 {}
-T {mid-rail, kept on in standby for the preset} 1100 -450 0 0 0.2 0.2 {}
+T {mid-rail, kept on in standby for the preset, from its own reference} 1100 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=M7 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -300 0 0 {name=l39 lab=pbias}
+C {lab_pin.sym} 1080 -300 0 0 {name=l39 lab=pmid}
 C {lab_pin.sym} 1120 -330 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 1120 -270 0 0 {name=l41 lab=vmid}
 C {lab_pin.sym} 1120 -300 0 0 {name=l42 lab=vdd}
@@ -311,9 +311,60 @@ C {sg13g2_pr/cap_cmim.sym} 9000 200 0 0 {name=C2 model=cap_cmim w=11.55e-6 l=11.
 C {lab_pin.sym} 9000 170 0 0 {name=l179 lab=vbdeg}
 C {lab_pin.sym} 9000 230 0 0 {name=l180 lab=vss}
 T {0.2 pf against tank feedthrough} 9050 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 450 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 450 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8980 450 0 0 {name=l181 lab=en_n}
 C {lab_pin.sym} 9020 420 0 0 {name=l182 lab=vbdeg}
-C {lab_pin.sym} 9020 480 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 9020 480 0 0 {name=l183 lab=pmid}
 C {lab_pin.sym} 9020 450 0 0 {name=l184 lab=vss}
-T {cleared in standby, so the core wakes below its working point} 9050 430 0 0 0.2 0.2 {}
+T {holds vbdeg at pmid in standby, near its working level, so the core starts at once on wake. 1u for 0.5 v of drive at 0.7 v} 9050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 700 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8980 700 0 0 {name=l185 lab=vco_en}
+C {lab_pin.sym} 9020 670 0 0 {name=l186 lab=pmid}
+C {lab_pin.sym} 9020 730 0 0 {name=l187 lab=vbdeg}
+C {lab_pin.sym} 9020 700 0 0 {name=l188 lab=vdd}
+T {other half of the hold switch, twice the nmos for its mobility} 9050 680 0 0 0.2 0.2 {}
+T {copy of the threshold reference for vmid alone. On wake the mirrors' gate line lifts pbias by 0.2 v for about 50 ns, which would starve m7 and pull the preset filter down} 10000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10000 -300 0 0 {name=M39 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9980 -300 0 0 {name=l189 lab=pmid}
+C {lab_pin.sym} 10020 -330 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 10020 -270 0 0 {name=l191 lab=pmid}
+C {lab_pin.sym} 10020 -300 0 0 {name=l192 lab=vdd}
+T {same as m3, so vmid keeps its level} 10050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10000 -50 0 0 {name=M40 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9980 -50 0 0 {name=l193 lab=pmid}
+C {lab_pin.sym} 10020 -80 0 0 {name=l194 lab=vdd}
+C {lab_pin.sym} 10020 -20 0 0 {name=l195 lab=follow_mid}
+C {lab_pin.sym} 10020 -50 0 0 {name=l196 lab=vdd}
+T {same as m4} 10050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10000 200 0 0 {name=M41 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9980 200 0 0 {name=l197 lab=follow_mid}
+C {lab_pin.sym} 10020 170 0 0 {name=l198 lab=pmid}
+C {lab_pin.sym} 10020 230 0 0 {name=l199 lab=vref_mid}
+C {lab_pin.sym} 10020 200 0 0 {name=l200 lab=vss}
+T {same as m5} 10050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10000 450 0 0 {name=M42 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9980 450 0 0 {name=l201 lab=vref_mid}
+C {lab_pin.sym} 10020 420 0 0 {name=l202 lab=follow_mid}
+C {lab_pin.sym} 10020 480 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 10020 450 0 0 {name=l204 lab=vss}
+T {same as m6} 10050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 10400 -300 0 0 {name=R16 w=0.5u l=44.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 10400 -330 0 0 {name=l205 lab=vref_mid}
+C {lab_pin.sym} 10400 -270 0 0 {name=l206 lab=vss}
+T {same as r1, so vmid stays 1.24 vref} 10450 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10400 -50 0 0 {name=M43 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10380 -50 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 10420 -80 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 10420 -20 0 0 {name=l209 lab=startup_mid}
+C {lab_pin.sym} 10420 -50 0 0 {name=l210 lab=vdd}
+T {start-up as m9, m10 and m12} 10450 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10400 200 0 0 {name=M44 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10380 200 0 0 {name=l211 lab=vref_mid}
+C {lab_pin.sym} 10420 170 0 0 {name=l212 lab=startup_mid}
+C {lab_pin.sym} 10420 230 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 10420 200 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10400 450 0 0 {name=M45 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10380 450 0 0 {name=l215 lab=startup_mid}
+C {lab_pin.sym} 10420 420 0 0 {name=l216 lab=pmid}
+C {lab_pin.sym} 10420 480 0 0 {name=l217 lab=vref_mid}
+C {lab_pin.sym} 10420 450 0 0 {name=l218 lab=vss}

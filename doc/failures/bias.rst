@@ -154,3 +154,80 @@ the resistor corner. The reference and ``vmid`` stay on in standby, because
 the pump presets the filter to ``vmid`` there. The reference voltage still
 follows the MOS threshold, so ``vmid`` is 0.53 V at ff_cold, 0.57 V at tt and
 0.61 V at ss_hot.
+
+Reference voltage following the threshold and its own current
+-------------------------------------------------------------
+
+The pump reference is the gate-source voltage of M6 (``vref``) across R1,
+mirrored to ``ib_cp``. R1 and the loop filter's R1 are both rppd, and the
+ratio of a filter-like rppd (1 um by 30 um, as in ``bias.sp``) to the
+reference's R1 is 0.339 at every sign-off corner and crossing, so the
+resistor corner cancels as intended. Icp x R1 therefore follows ``vref``
+alone, and so does ``vmid`` (1.24 ``vref``). A DC operating point of the cell
+with the circuits of 8affb7c gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vref (mV)
+     - reference R1 (kohm)
+     - ib_cp (uA)
+     - Icp x R1 (mV)
+   * - tt
+     - 449.4
+     - 22.9
+     - 19.9
+     - 155.0
+   * - ss_cold
+     - 485.6
+     - 25.0
+     - 19.5
+     - 165.4
+   * - ss_hot
+     - 486.5
+     - 25.7
+     - 19.1
+     - 166.2
+   * - ss_hot_fast_passives
+     - 529.2
+     - 21.0
+     - 25.2
+     - 179.9
+   * - ff_cold
+     - 414.2
+     - 20.5
+     - 20.8
+     - 144.8
+   * - ff_hot_low
+     - 413.7
+     - 21.0
+     - 20.1
+     - 143.3
+   * - ff_cold_slow_passives
+     - 390.7
+     - 25.0
+     - 16.2
+     - 137.1
+
+M6 runs at its zero-TC point, so ``vref`` hardly moves with temperature at
+one process (485.6 and 486.5 mV at ss_cold and ss_hot). It follows the MOS
+threshold, and because M6 is in strong inversion it also rises by 90 to
+150 mV per e-fold of its own current (ff_cold and ss_hot). When the passives lie opposite to the
+transistors, the resistor moves the current and the current moves ``vref``
+the same way as the threshold does. The pump current was not made to follow
+Kvco, which the cell has no input for.
+
+At ff_cold_slow_passives the loop still holds (bandwidth 6.65 to 9.01 MHz,
+margin 61.8 deg). At ss_hot_fast_passives the loop bench stops before it
+characterises the loop. ``vmid`` is 0.658 V there and the pump runs at
+435 uA up and 451 uA down, and the pump buffer's error at ``vmid`` is
+22.4 mV against the bench's 20 mV. The buffer stays within 20 mV only from
+0.33 to 0.64 V at that crossing. The bandwidth and margin there are not
+known.
+
+The fix is a reference voltage that follows neither the threshold nor its
+own current, for example a current-mode sum of a base-emitter voltage and a
+PTAT term from the kit's npn13G2 into rppd in place of M6. It moves ``vmid``
+and every bias current at the sign-off corners as well, so the oscillator,
+drift and loop benches must be run again with it. It is not built yet.

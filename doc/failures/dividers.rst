@@ -131,3 +131,18 @@ cml2cmos first had a 2 um / 1 um self-biased inverter after the input
 stage. With 7.9 GHz and 0.22 V at ss_hot its 3.95 GHz output had a duty
 cycle of 43.7 %, and 41.9 % with the input pair's current raised from 200
 to 300 uA. A 3 um / 1.5 um self-biased inverter gives 47.0 % there.
+
+Edge count on the window ends (testbench)
+-----------------------------------------
+
+``divider.sp`` counted five fb rising edges in its window of four fb cycles
+at ff_cold_slow_passives and reported a ratio of 25.6 with its failure flag
+set. The chain divided correctly: the saved waveform had exactly 32 rising
+input crossings between every pair of fb rising edges, and fb rose every
+5.000 ns. The window ran from one fb rising edge to another, and at this
+corner both edges crossed half the supply exactly halfway between two time
+points, on a point of the 0.78125 ps grid of ``linearize``. The edge at
+each end then counted as inside the window, which gave five. The counting
+windows now start and end a quarter of their own clock's period before an
+edge (1.25 ns for fb, 2.5 ns for clk_ctl), so no counted edge sits on a
+window end. With that deck the four crossing runs give a ratio of 32.

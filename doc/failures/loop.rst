@@ -176,4 +176,156 @@ because its edge pairing needed an fb edge near every reference edge. The
 first fb edge came 8 to 46 ns after the divider's release, and until then the
 PFD saw reference edges alone and pumped vctrl up to 1.06 to 1.16 V, from
 which most of the settling time is spent coming back. The preset also let
-vctrl fall to 0.42 to 0.45 V as vco_en rose. Both causes are still open.
+vctrl fall to 0.42 to 0.45 V as vco_en rose. Both causes are described in the
+next two sections.
+
+Oscillator started late on wake
+-------------------------------
+
+In standby M30 of the bias cell held vbdeg, the gate bias of M3 and M4, at
+ground. On wake the amplitude loop had to charge it from there through its
+20 uA second stage and the 1 pF Miller capacitor, while the mirrors' own gate
+line was still settling, so the core did not start until 70 to 100 ns after
+vco_en rose (70 ns at -40 C and 1.26 V, 83 ns at 27 C, 102 ns at 125 C and
+1.14 V). These figures, and those below for the same two faults, come from
+200 ns runs of the whole deck with the pump off, the preset on and vco_en
+raised by hand, at tt process at those three points (schematic, circuits of
+commit 8affb7c with the bias cell before and after the fix). The logic
+releases the divider 60 ns after vco_en, so div16 had no clock at its release and the first fb edge came 12 to 48 ns
+late. The divider and its timing were not at fault. In standby vbdeg is now
+held at pmid (see the next section) by the switch M30 and M38. pmid lies
+within 0.1 V of the level that the amplitude loop settles vbdeg to, so the
+core starts within 2 ns of vco_en, the amplitude has settled when the
+divider is released, and the tank frequency is then within 0.1 % of its
+settled value. The first fb edge now comes 3.0 to 3.3 ns after the release
+at 27 C and at both extremes, as div16's count gives. The logic's wake length
+(WAKE_CYCLES, 5 clk_ctl cycles) is unchanged.
+
+Mid-rail pulled down on wake
+----------------------------
+
+The preset switch ties the pump output to the bias cell's vmid, which M7
+feeds into R2 (about 14 kohm). M7 mirrored pbias, the gate line of the
+threshold reference. In standby the switched gate line of the current
+mirrors (pout) is held at vdd, and on wake its 140 um2 of gate is connected
+to pbias, which rose by 0.18 to 0.21 V for about 50 ns. M7 nearly turned off,
+and vmid, with the preset filter on it, fell to 0.39 to 0.41 V. The switch
+itself was not the limit, since its on-resistance is a small part of vmid's
+source resistance. M7 now takes its gate from pmid, its own copy of the
+threshold reference (M39 to M45 and R16, the same devices as M3 to M6, M9,
+M10, M12 and R1), which no switched load touches, so vmid keeps its level
+and its corner behaviour. On wake the pump output now rises to 0.66 to 0.70 V
+for a few nanoseconds as the tank's common mode comes up through the
+varactor slices' coupling capacitors, and is back at vmid within 10 ns. C1
+sits within 6 mV of vmid when the preset is released.
+
+Both changes leave the bias cell's levels with vco_en high as they were, so
+the oscillator, pump and loop figures stay put. ``signoff sim`` of the lock
+and loop benches at tt on the circuits of commit 8affb7c with the bias cell
+before and after the fix (schematic and model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - phase error in lock (ps)
+     - 6.7
+     - 6.67
+   * - model error (%)
+     - 5.1
+     - 5.11
+   * - power (mW)
+     - 14.4
+     - 14.45
+   * - bandwidth (MHz)
+     - 6.63 to 10.42
+     - 6.63 to 10.42
+   * - phase margin (deg)
+     - 58.8
+     - 58.8
+   * - relock (us)
+     - 0.250
+     - 0.250
+   * - jitter (ps, estimate)
+     - 0.199
+     - 0.198
+
+The lock figures before the change are those recorded above for the
+circuits of 681e9e9. The loop figures before and after it come from the loop
+bench with its characterisation runs side by side and its first band
+reading repeated (section "Band readings taken too soon after a band
+change"), which reads 10.42 MHz at tt with or without the change.
+
+Wake start error larger than the model's (open)
+-----------------------------------------------
+
+The relock row of the model starts the loop from the error that a divider
+released on a reference edge would give (one divided period plus the
+divider delay, a few tens of ps). On transistors the divider is released
+about 0.3 ns after a reference edge and div16 sits high in reset, so its
+first rising fb edge comes about 3 ns later and fb leads the next reference
+edge by 1.2 to 1.8 ns (the wake and drift runs, given in Standby and wake,
+section Results). The relock on transistors at tt was 0.39 us against
+0.25 us for the model's row, and the model started from the transistor
+run's own first edge gave 0.395 us. At ss_hot the transistor wake started
+from -1234 ps and stayed under 20 ps from 0.385 us after the wake command,
+read from the run's table of offsets, against 0.455 us for the model's row.
+The bench stopped there with an error, because the model started from the
+same edge had not settled by the end of the run, so that comparison is
+missing. Both transistor figures meet the 0.5 us of the specification, but
+the model's row does not describe the real start. Not yet mended. The divider's reset state or the release edge would have to put the
+first fb edge near the next reference edge, and the model's start would have
+to follow it.
+
+
+Band readings taken too soon after a band change (third bandwidth attempt)
+--------------------------------------------------------------------------
+
+The loop bench reads each band's frequency over the last 3 ns of a 15 ns
+dwell, and the first point of a run comes straight after the start from band
+8's settled levels. Split over three runs side by side, the first reading of
+each run came out about 0.05 % (3 MHz) above the same band read later in a
+run. The first point of the window-end run was band 1 at the bottom of the
+window, which sets the widest bandwidth, so Kvco there was read 1.7 % low.
+Each run now visits its first point twice and reads it the second time.
+With that, ``signoff sim`` of the ``loop`` bench read 10.42 MHz at tt
+(band 1, 0.31 V) against 10.4 MHz, with R1 at 8.2 kohm.
+
+The bandwidth then spans 10.42 / 5.72 = 1.82 over the corners and the serving
+bands' window ends, against 1.86 allowed. Most of the spread is Kvco, which
+is 20 % steeper in the lower half of the window than in the upper and
+follows f^3 from band to band. R1 was first cut to 7.9 kohm with C1 at
+13.1 pF (same zero), which gave 6.39 to 9.97 MHz at tt but 5.47 MHz at
+ss_hot. R1 is now 8.1 kohm (31.3 um) with C1 at 12.7 pF, which places the
+loop gain midway. ``signoff sim`` of ``loop`` with those values, on the
+circuits of commit 8affb7c otherwise (schematic, model). Its bias cell
+precedes the wake fixes above, which move bw_max at tt by 0.0005 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth (MHz)
+     - phase margin (deg)
+     - relock (us)
+   * - tt
+     - 6.57 to 10.31
+     - 58.6
+     - 0.250
+   * - ss_hot
+     - 5.63 to 9.89
+     - 57.7
+     - 0.455
+   * - ff_cold
+     - 6.93 to 8.71
+     - 56.0
+     - 0.255
+
+Both bandwidth rows are met with 0.5 to 0.9 % to spare. The readings move by
+up to 3 MHz (about 2 % of Kvco) when the order of the points in a run
+changes, so the margin is smaller than the bench's own repeatability under
+such a change, although each run repeats exactly. A band-dependent pump
+current, or varactor slices that flatten Kvco over the window, would give
+the margin that the row needs.

@@ -131,3 +131,50 @@ asymmetry (the later input's pulse ends a few ps early) and from the 248 ps
 reset overlap at ss_hot, which multiplies the up and down mismatch. Shorter
 overlap and a reset that ends both pulses from one edge are the next
 candidates; neither is built yet, so the row stays open with this figure.
+
+Slope taken against the nominal current (testbench)
+---------------------------------------------------
+
+``pfd_pump.sp`` divided its slopes by a fixed 360 uA, while its pumps take
+an ideal 20 uA reference. The static pump current at 0.58 V still moves with
+the mirror and the switches from corner to corner (343 to 374 uA at the
+crossings), and the loop-gain budget line holds the slope against that
+current, not against the nominal one. The deck now holds two more pumps on
+(one up, one down) with their output and dummy at the hold level, and
+divides both slopes by the mean of their two currents over the same window.
+The PFD and pump figures themselves are unchanged by this. Against the
+corner's own current the slope within 20 ps of lock is 106.4 % at tt,
+105.4 % at ss_hot, 106.9 % at ff_cold and 106.5 % at ff_hot_low, but
+107.07 % at ss_cold, which is still just over the +7 % line.
+
+Reset overlap against the slope near lock
+-----------------------------------------
+
+The reset overlap is 248 ps at ss_hot and 233 ps at ss_cold against the
+200 ps of the PFD's budget. Two shorter reset paths were tried at ss_hot on
+``pfd_pump.sp``, with the slope taken against the corner's static current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reset path
+     - overlap (ps)
+     - slope within 20 ps of lock (%)
+   * - sensed at up and dn (present)
+     - 247.8
+     - 105.4
+   * - sensed at up and dn, reset NAND 20 um, output NAND3 foot 4 um
+     - 224.2
+     - 111.4
+   * - sensed at up_drive and dn_drive, two stages earlier
+     - 171.9
+     - 124.0
+
+The slope rises by about 0.25 % for every picosecond of overlap removed,
+whichever stages are cut. The excess lies in the pump's output charge
+around the switching edges of the two pulses. The charge that the buffer's
+input draws during the pulse returns within the same cycle. A shorter
+overlap therefore breaks the slope line at every slow corner, and neither
+path was kept. The overlap stays over 200 ps at ss_hot, ss_cold and
+ss_hot_fast_passives until the pump delivers a settled charge within a
+pulse of well under 200 ps at ss. That pump is not built yet.

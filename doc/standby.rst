@@ -1,0 +1,187 @@
+Standby and wake
+================
+
+In standby the loop keeps its band code, and the oscillator, the pump and the
+dividers are off. The filter is preset to vmid, so a wake starts the loop
+from the kept band at mid-rail and needs no band search. The threshold
+reference, vmid and its own reference copy stay on in standby. The switched
+mirrors that feed the pump, dividers and output stages are off, and the gate
+bias of the degeneration devices (vbdeg) is held at pmid, near its working
+level, so the core starts within 2 ns of vco_en.
+
+Sequence
+--------
+
+``pll_ctrl`` moves the analog controls on clk_ctl edges (100 MHz). Standby
+sets every pin on one edge. On wake the STANDBY state raises vco_en, WAKE
+counts WAKE_CYCLES edges, and ACQUIRE then closes the loop in two steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clk_ctl edge
+     - vco_en
+     - cp_en
+     - preset
+     - div_rst_n
+     - pfd_clr
+   * - standby entry
+     - low
+     - low
+     - asserted
+     - low
+     - asserted
+   * - wake (0)
+     - high
+     - low
+     - asserted
+     - low
+     - asserted
+   * - WAKE_CYCLES (5)
+     - high
+     - high
+     - released
+     - low
+     - asserted
+   * - WAKE_CYCLES + 1
+     - high
+     - high
+     - released
+     - high
+     - released
+
+The divider is released about 0.3 ns after a reference edge (the delay of
+div2_ref and of the logic), and its first rising fb edge comes 3.0 to 3.3 ns
+later, before the next reference edge. The PFD therefore starts from a
+cleared state with fb leading by 1.4 to 1.8 ns. The pump saturates low over
+the first cycles (vctrl reaches 0.10 to 0.19 V) and most of the relock time
+is spent on this phase error, not on the frequency error of the kept band.
+
+Transistor runs
+---------------
+
+``benches/standby.py`` runs the whole transistor deck of the lock bench
+(``pll_top`` with clk_out into 200 fF and the reference from 50 ohm with
+50 ps edges) and drives the control pins as ``pll_ctrl`` does. The pins move
+100 ps after the clk_ctl rises, which a short run of the same deck locates.
+WAKE_CYCLES is read from the RTL, so the run follows any change of it. A
+3 uA pulse of 10 ps into one tank node at vco_en stands for the noise that
+starts a real oscillator, because a simulated tank at rest is balanced and
+would not start.
+
+``make wake`` locks the loop in the band nearest 6.4 GHz at vmid, enters
+standby after 30 reference cycles, waits 60 ns for the tank to stop and
+wakes. ``make drift`` chooses the band at vmid at one temperature and supply
+extreme in its own short runs, then starts the loop at the other extreme
+from standby with the filter preset, in both directions, with the corner's
+process. Both take ``CORNER=`` (tt by default) and write to
+``build/standby/wake_CORNER`` or ``build/standby/drift_CORNER``.
+
+Times are counted from the wake command (the clk_ctl edge that raises
+vco_en), except first_fb_ns, which is counted from the divider's release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - relock_us
+     - time until the phase error stays under 20 ps, every reference edge
+       after it paired with an fb edge for at least 20 cycles
+   * - first_fb_ns
+     - first rising fb edge after div_rst_n is released
+   * - vctrl_min_v, vctrl_max_v
+     - range of vctrl after the wake
+   * - vctrl_end_v, vctrl_in_window
+     - vctrl at the end of the run and whether it lies inside the pump's
+       window at that corner
+   * - relock_model_us
+     - the phase model started from the first paired edge of the same run,
+       at that edge's phase error and vctrl (wake only)
+
+A missing fb edge, a run that has not settled 20 cycles before its end, an
+unlocked loop before standby, a tank that still swings at the wake, vctrl
+outside the pump window at the end, or a table that cannot be read ends the
+run with a non-zero exit.
+
+Results
+-------
+
+The runs below were made on the schematic, with ``make wake`` and ``make
+drift`` at tt, on the circuits of commit 8affb7c with the bias cell of the two
+wake fixes (closed-loop design failures, sections "Oscillator started late
+on wake" and "Mid-rail pulled down on wake"). The filter's R1 was 8.2 kohm in
+these runs against 8.1 kohm now. The model's figure is the phase model from
+the block characterisation of the same run. ``make wake CORNER=ss_hot`` (R1
+at 8.1 kohm) settled under 20 ps 0.385 us after the wake command from a first
+error of -1234 ps, read from its table of offsets, and then stopped with an
+error because the model started from the same edge had not settled by the
+end of the run. The wake was not run at ff_cold.
+
+.. list-table:: Wake from standby, tt (``make wake``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - band kept
+     - 7
+   * - phase error in lock before standby
+     - 1.3 ps
+   * - tank at the wake
+     - 0.1 nV
+   * - first fb edge after the release
+     - 2.95 ns
+   * - phase error at the first reference edge
+     - -1765 ps (fb leading)
+   * - vctrl after the wake
+     - 0.10 to 0.76 V
+   * - relock (transistors)
+     - 0.390 us
+   * - relock (model, same start)
+     - 0.395 us
+   * - vctrl at the end, pump window
+     - 0.600 V, 0.31 to 0.82 V
+   * - phase error over the last 20 cycles
+     - 5.7 ps
+
+.. list-table:: Drift between the extremes, tt process (``make drift``)
+   :header-rows: 1
+
+   * - figure
+     - search at -40 C, 1.26 V, loop at 125 C, 1.14 V
+     - search at 125 C, 1.14 V, loop at -40 C, 1.26 V
+   * - band chosen (frequency at vmid)
+     - 7 (6.383 GHz)
+     - 7 (6.388 GHz)
+   * - vmid at the search, at the loop
+     - 0.572 V, 0.565 V
+     - 0.565 V, 0.572 V
+   * - first fb edge after the release
+     - 3.26 ns
+     - 3.00 ns
+   * - phase error at the first reference edge
+     - -1432 ps
+     - -1735 ps
+   * - vctrl after the wake
+     - 0.19 to 0.70 V
+     - 0.10 to 0.72 V
+   * - settling under 20 ps
+     - 0.385 us
+     - 0.395 us
+   * - vctrl at the end, pump window
+     - 0.600 V, 0.35 to 0.74 V
+     - 0.617 V, 0.31 to 0.90 V
+   * - phase error over the last 20 cycles
+     - 7.5 ps
+     - 2.9 ps
+
+The first drift runs, before the two fixes given in the closed-loop design
+failures (sections "Oscillator started late on wake" and "Mid-rail pulled
+down on wake"), settled in about 0.50 and 0.53 us. The drift run above
+printed ``ngspice_runs = 0``, because its count left out the runs at the two
+extremes. The count was mended after the run.
+
+``make wake CORNER=ss_hot`` failed: the phase model, started from the
+run's first edge (-1234 ps), did not settle inside the run, so the bench
+exited non-zero. Read from its offsets table, the transistors settled under
+20 ps 0.385 us after the wake. The wake was not run at ff_cold.
