@@ -390,7 +390,7 @@ in the same run, ramps vctrl up and down over it in every band (10 ns each
 way, the two curves averaged), drives the divider chain above the top band,
 reads the device stress in band 0 at the top of the window, clk_out at
 6.4 GHz into 200 fF, the drift row at the two extremes, and the phase-noise
-estimate. Figures from ``signoff sim`` of the bench at each corner:
+estimate. Figures from the clean-clone CI run of commit ba98bba (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -405,51 +405,49 @@ estimate. Figures from ``signoff sim`` of the bench at each corner:
      - 0.337 to 0.938
    * - range in the window (GHz)
      - 6.005 to 6.784
-     - 5.870 to 6.634
-     - 6.138 to 6.910
+     - 5.870 to 6.635
+     - 6.139 to 6.910
    * - smallest overlap of adjacent bands (MHz)
      - 104
-     - 67
+     - 66
      - 134
    * - Kvco over the window (MHz/V)
-     - 183 to 392
-     - 200 to 375
-     - 170 to 411
+     - 181 to 393
+     - 199 to 376
+     - 168 to 411
    * - lock band, vctrl for 6.4 GHz (V)
-     - 7, 0.596
-     - 4, 0.578
-     - 9, 0.522
+     - 7, 0.595
+     - 4, 0.575
+     - 9, 0.520
    * - divider margin over the top band (%)
      - at least 40
      - 20
      - at least 40
    * - largest device voltage, band 0 (V)
-     - 1.450
-     - 1.407
+     - 1.449
+     - 1.405
      - 1.495
    * - clk_out swing / duty (%)
-     - 102.1 / 50.7
-     - 92.2 / 51.4
+     - 102.3 / 51.2
+     - 92.1 / 51.8
      - 102.2 / 51.1
    * - supply pushing (MHz/V)
-     - -290
-     - -285
+     - -289
+     - -283
      - -290
    * - drift hold margin (%)
      - 0.85
-     - 1.31
-     - 0.83
+     - 1.30
+     - 0.82
    * - phase noise at 1 MHz, estimate (dBc/Hz)
      - -111.1
      - -109.1
-     - not run
+     - -113.6
    * - figure of merit (dB)
      - 186.0
-     - 182.5
-     - not run
+     - 182.4
+     - 189.3
 
-The phase-noise run at ff_cold had not finished when this page was written,
-so its cells say "not run"; CI runs it with the rest of the bench.
 The divider margin search stops at its own ceiling of +40 % (tt) or at the
 first failing step. The phase noise is an estimate from 24 charge kicks in one
 transient (the impulse sensitivity) and the devices' noise densities over the
@@ -483,62 +481,66 @@ percent of the start error. Every oscillator run starts from the levels of one
      - ss_hot
      - ff_cold
    * - loop bandwidth, least / most (MHz), model
-     - 6.98 / 10.49
-     - 6.14 / 9.78
-     - 7.09 / 9.33
+     - 6.57 / 10.31
+     - 5.63 / 9.89
+     - 6.93 / 8.71
    * - phase margin, least (deg), model
-     - 53.1
-     - 51.1
-     - 53.1
+     - 58.6
+     - 57.7
+     - 56.0
    * - cold start with band search (us), model
-     - 7.60
-     - 8.79
-     - 7.60
+     - 7.58
+     - 8.73
+     - 7.58
    * - relock from standby, PFD cleared (us), model
-     - 0.271
-     - 0.568
-     - 0.276
+     - 0.250
+     - 0.455
+     - 0.255
    * - relock with a stale PFD state (us), model
-     - 0.512
-     - 0.95
-     - 0.563
+     - 0.568
+     - 0.922
+     - 0.547
    * - jitter 10 kHz to 100 MHz (ps rms), model, estimate
-     - 1.52
-     - 2.03
-     - 1.02
+     - 0.197
+     - 0.213
+     - 0.176
    * - reference spur (dBc), pfdcp bench
-     - -86.5
-     - -89.5
-     - -79.5
+     - -76.2
+     - -80.2
+     - -71.5
+   * - pump slope within +-20 ps of lock, against the static current (%), pfdcp bench
+     - 106.3
+     - 105.4
+     - 106.8
    * - phase error in lock (ps), transistors
-     - 6.3
-     - 10.4
-     - 9.4
+     - 6.7
+     - 12.5
+     - 9.1
    * - start error (ps), transistors
      - 274
      - 274
      - 274
    * - model error (% of start error)
-     - 4.8
-     - 15.7
-     - 4.7
+     - 5.1
+     - 16.6
+     - 4.0
    * - supply power in lock, clk_out into 200 fF (mW)
-     - 14.4
-     - 13.0
-     - 16.1
+     - 14.5
+     - 13.1
+     - 16.2
    * - lock band, vctrl at the end (V)
-     - 7, 0.591
-     - 4, 0.575
+     - 7, 0.588
+     - 4, 0.576
      - 9, 0.531
 
-The tt and ss_hot figures come from the clean-clone CI run of commit
-335f8ee; the ff_cold loop and lock figures from ``signoff sim`` of the same
-benches after the divider reset was moved past the operating point (at ff_cold
-div16's unclocked nodes left the operating point singular). The static phase
-error under mismatch (offset bench, 30 fixed-seed samples at tt) lies between
--8.2 and 26.1 ps at mean +- 3 sigma. The jitter estimate is almost all pump
-noise (see the design failures), and the reference's noise is assumed to be a
--150 dBc/Hz floor at 200 MHz.
+Every figure comes from the clean-clone CI run of commit ba98bba. The loop
+bench's characterisation runs go side by side, three at a time, each in a
+folder of its own, and each run visits its first band twice and reads it the
+second time. The static phase error under mismatch (offset bench, 30
+fixed-seed samples at tt) lies between -7.1 and 20.5 ps at mean +- 3 sigma,
+and the offset without mismatch is 7.9, 16.3 and -0.7 ps at tt, ss_hot and
+ff_cold. The jitter estimate is almost all pump noise, and the reference's
+noise is assumed to be a -150 dBc/Hz floor at 200 MHz.
 
 Known limits
 ------------

@@ -22,54 +22,59 @@ bias: tank amplitude loop setting the M3/M4 gate bias, pump and tail references,
 
 The figures below come from the transistor schematic (no block is laid out
 yet) and, where marked, from the phase-domain model fed by block simulations
-at the same corner. The loop, lock, pfdcp, offset, logic and reset figures at
-tt and ss_hot come from the clean-clone CI run of commit 335f8ee; the vco
-bench at every corner and the loop and lock benches at ff_cold come from
-`signoff sim` runs of the same benches after the fixes recorded in
-`doc/failures/loop.rst`. Phase noise and jitter are estimates.
+at the same corner. Every figure comes from the clean-clone CI run of commit
+ba98bba (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
+are estimates.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.005 / 6.784 | 5.870 / 6.634 | 6.138 / 6.910 | vco bench |
-| smallest band overlap (MHz) | at least 10 | 104 | 67 | 134 | vco bench |
+| lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.005 / 6.784 | 5.870 / 6.635 | 6.139 / 6.910 | vco bench |
+| smallest band overlap (MHz) | at least 10 | 104 | 66 | 134 | vco bench |
 | divider margin over the top band (%) | at least 5 | at least 40 | 20 | at least 40 | vco bench |
-| largest device voltage, band 0 (V) | 1.65 | 1.450 | 1.407 | 1.495 | vco bench |
-| clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.1 / 50.7 | 92.2 / 51.4 | 102.2 / 51.1 | vco bench |
-| drift hold margin (%) | at least 0 | 0.85 | 1.31 | 0.83 | vco bench |
-| phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | -111.1 | -109.1 | not run | vco bench |
-| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.98 / **10.49** | 6.14 / 9.78 | 7.09 / 9.33 | model |
-| phase margin, least (deg) | 55 | **53.1** | **51.1** | **53.1** | model |
-| cold start with band search (us) | 12 | 7.60 | 8.79 | 7.60 | model |
-| relock from standby (us) | 0.5 | 0.271 | **0.568** | 0.276 | model |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | **1.52** | **2.03** | 1.02 | model |
-| reference spur (dBc) | -42 | -86.5 | -89.5 | -79.5 | pfdcp bench |
-| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -8.2 to 26.1 | | | offset bench |
-| offset without mismatch (ps) | +-40 | 8.3 | 16.6 | -0.3 | offset bench |
-| phase error in lock, last 20 of 90 cycles (ps) | 40 | 6.3 | 10.4 | 9.4 | lock bench |
+| largest device voltage, band 0 (V) | 1.65 | 1.449 | 1.405 | 1.495 | vco bench |
+| clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.3 / 51.2 | 92.1 / 51.8 | 102.2 / 51.1 | vco bench |
+| drift hold margin (%) | at least 0 | 0.85 | 1.30 | 0.82 | vco bench |
+| phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | **-111.1** | **-109.1** | **-113.6** | vco bench |
+| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.57 / 10.31 | 5.63 / 9.89 | 6.93 / 8.71 | model |
+| phase margin, least (deg) | 55 | 58.6 | 57.7 | 56.0 | model |
+| cold start with band search (us) | 12 | 7.58 | 8.73 | 7.58 | model |
+| relock from standby (us) | 0.5 | 0.250 | 0.455 | 0.255 | model |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.197 | 0.213 | 0.176 | model |
+| reference spur (dBc) | -42 | -76.2 | -80.2 | -71.5 | pfdcp bench |
+| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -7.1 to 20.5 | | | offset bench |
+| offset without mismatch (ps) | +-40 | 7.9 | 16.3 | -0.7 | offset bench |
+| phase error in lock, last 20 of 90 cycles (ps) | 40 | 6.7 | 12.5 | 9.1 | lock bench |
 | start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
-| model against transistors (% of start error) | 20 | 4.8 | 15.7 | 4.7 | lock bench |
-| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.4 | 13.0 | 16.1 | lock bench |
+| model against transistors (% of start error) | 20 | 5.1 | 16.6 | 4.0 | lock bench |
+| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.5 | 13.1 | 16.2 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
 
-Figures in bold miss their limit; those rows stand in `signoff/pending` with
-their attempts recorded in `doc/failures/`. The loop now locks on transistors
-at all three corners: the current-mode divide-by-2 and output path gave the
-loop its feedback clock at ss_hot (design review F1). The flow of the control
-logic and the layout of the core and bank are not built yet.
+The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
+which is a stretch row and gates nothing. Every other row is met. The
+bandwidth rows hold with 0.5 % (ss_hot) and 0.9 % (tt) to spare, which is
+less than the loop bench's repeatability when the order of its band readings
+changes (see the datasheet's known limits). On transistors, the wake from
+standby (`make wake`, outside CI) settles in 0.39 us at tt and 0.385 us at
+ss_hot. The flow of the control logic and the layout of the core and bank
+are not built yet.
 
 ![Lock transient at three corners, transistors and model](doc/lock_transient.png)
 
 ![Tuning curves at three corners](doc/tuning_curves.png)
 
-Times on this machine (8 cores, every bench's corners side by side, the
-machine fully loaded): the vco bench took about 42 minutes a corner, lock
-about 21 (its closed-loop run 12 to 13), loop about 28, pfdcp about 15, and
-the 30 offset samples about 4 minutes in all. The specification rows of
-`signoff/pll.toml` took 45 minutes in the CI run of commit 335f8ee; with
-the faults (the filter fault reruns the loop bench at every corner) a whole
-CI run is estimated at 80 to 90 minutes, over the 45 minutes aimed at, so
-the bench run times are the next thing to cut.
+Both plots are drawn by `doc/plots/lock_transient.py` and
+`doc/plots/tuning_curves.py` from the lock and vco benches of the same CI run.
+
+The clean-clone CI run of commit ba98bba took 75 minutes on this machine
+(8 cores): 59 minutes for the specification rows of `signoff/pll.toml`, with
+each bench running its characterisation runs three or four at a time, and
+16 minutes for the two faults (the filter fault reruns the loop bench at
+every corner). On a machine half as fast it would take about 150 minutes,
+over the 120 allowed and far over the 45 aimed at. The side-by-side runs
+shortened each bench (the vco bench from about 42 to 37 minutes a corner
+with the machine loaded) but not the total work, which still fills the
+cores, so the next cut must remove simulated time, not reorder it.
 
 ## Use
 
