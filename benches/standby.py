@@ -13,8 +13,9 @@ import numpy
 
 from edges import MeasurementError, crossings, worst_magnitude
 from oscillator import find_band, settle
-from pll import PERIOD, REFERENCE_HZ, TARGET_HZ, characterise, loop_run, pump_static
+from pll import PERIOD, REFERENCE_HZ, RESET_RELEASE, TARGET_HZ, characterise, loop_run, pump_static
 from spicerun import Corner, SimulationError, main_guard
+from vco import COLD, HOT
 
 from model.parameters import LoopParameters, Tuning
 from model.phase import PhaseModel
@@ -27,9 +28,8 @@ LOCK_CYCLES = 30
 STANDBY_CYCLES = 6
 RELOCK_HORIZON = 0.8e-6
 FIRST_EDGE_STOP = 20e-9
-RESET_RELEASE = 3e-9
 TANK_STOPPED = 0.02
-DRIFT_EXTREMES = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
+DRIFT_EXTREMES = {"cold": COLD, "hot": HOT}
 
 # the logic's flops switch this long after the clk_ctl edge
 CLOCK_TO_OUTPUT = 100e-12
