@@ -185,7 +185,11 @@ Blocks
 ------
 
 Each figure below comes from the named testbench on the schematic, run with
-``benches/ngspice.sh DECK CORNER``.
+``benches/ngspice.sh DECK CORNER`` on the cells of commit 8affb7c or earlier,
+and was not run again on commit ba98bba. That commit changed the filter's R1
+(8.2 to 8.1 kohm) and the bias cell's standby switches and vmid gate line,
+which leave its levels with vco_en high unchanged (Standby and wake); the
+oscillator bench, loop and lock figures further down come from ba98bba.
 
 Bias (``bias.sp`` at tt, quiet tank; ``vco_sweep.sp`` and ``bias_core.sp``
 with the core):
