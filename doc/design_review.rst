@@ -191,7 +191,10 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
      - vmid made independent of the supply near 0.58 V; each band reaches
        at least +-1.3 % around it; coil temperature coefficient in the coil
        model.
-     - ``drift_hold`` on the ``vco`` bench at three corners.
+     - ``drift_hold`` on the ``vco`` bench at three corners; ``make
+       drift`` at tt (Standby and wake). At ss_hot_fast_passives vmid is
+       0.658 V, because its reference follows the MOS threshold (Crossing
+       corners); listed under ``run_crossings``.
    * - A1-4
      - A current-limited core lets the amplitude follow the coil's Q, so the
        stress passes 1.65 V at ff_cold in band 0 while ss_hot in band 15
