@@ -19,7 +19,7 @@ from model.search import band_search  # noqa: E402
 
 RESET, BIAS_WAIT, SEARCH, ACQUIRE, LOCKED, LOST, FAIL, STANDBY, WAKE = range(9)
 STATE_NAMES = ["RESET", "BIAS_WAIT", "SEARCH", "ACQUIRE", "LOCKED", "LOST", "FAIL", "STANDBY", "WAKE"]
-CTRL, BAND, ICP, STATUS, COUNT_LO, COUNT_HI = range(6)
+CTRL, BAND, RESERVED, STATUS, COUNT_LO, COUNT_HI = range(6)
 ENABLE, STANDBY_BIT, AUTO_RECAL, OVERRIDE = 1, 2, 4, 8
 
 SEARCH_TARGET = 512
@@ -447,13 +447,20 @@ async def write_during_search(h):
     await h.start(target_hz / DIVIDE)
     await h.wait_state(SEARCH, 2.0)
     await RisingEdge(dut.measure_valid)
-    await h.write(ICP, 3)
     await h.write(BAND, 5)
     await h.write(CTRL, ENABLE | AUTO_RECAL)
     await h.write(STATUS, 0xFF)
-    h.check(h.value("icp") == 3, f"icp {h.value('icp')} after the write")
-    readback = await h.read(ICP)
-    h.check(readback == 3, f"ICP reads {readback}")
+
+    # band_reg only reaches the pins under band_override, so the registers are compared inside
+    registers = ("ctrl_enable", "ctrl_standby", "ctrl_auto_recal", "ctrl_override", "band_reg", "loss")
+    before = {name: h.value(name) for name in registers}
+    await h.write(RESERVED, 0xFF)
+    after = {name: h.value(name) for name in registers}
+    h.check(after == before, f"a write to address {RESERVED} changed the registers from {before} to {after}")
+    control = await h.read(CTRL)
+    h.check(control == ENABLE | AUTO_RECAL, f"CTRL reads {control:#04x} after the register writes")
+    reserved = await h.read(RESERVED)
+    h.check(reserved == 0, f"address {RESERVED} reads {reserved:#04x} after a write of 0xff")
     h.check(h.state() == SEARCH, f"search left for {STATE_NAMES[h.state()]} after register writes")
     await h.wait_state(ACQUIRE, 8.0)
     h.require(len(h.searches) == 1, f"{len(h.searches)} searches")
@@ -463,7 +470,7 @@ async def write_during_search(h):
     count = (await h.read(COUNT_HI) & 0x07) * 256 + await h.read(COUNT_LO)
     h.check(count == last, f"COUNT reads {count}, last window counted {last}")
     await h.wait_lock(5.0)
-    return f"code {result.code}, ICP 3, locked"
+    return f"code {result.code}, address {RESERVED} reads 0, locked"
 
 
 SAFE = {"vco_en": 0, "cp_en": 0, "preset": 1, "pfd_clr": 1, "div_rst_n": 0, "lock": 0, "cal_fail": 0}

@@ -12,7 +12,6 @@ module reset_tb;
   logic [7:0] reg_rdata;
   logic       lock, cal_fail, vco_en, cp_en, preset, pfd_clr, div_rst_n;
   logic [3:0] band;
-  logic [1:0] icp;
 
   pll_ctrl dut (.*);
 
@@ -21,7 +20,7 @@ module reset_tb;
   integer checked = 0;
   logic   running = 1'b0;
 
-  wire [25:0] outputs = {reg_rdata, lock, cal_fail, band, icp, vco_en, cp_en, preset, pfd_clr, div_rst_n, 4'b0000};
+  wire [18:0] outputs = {reg_rdata, lock, cal_fail, band, vco_en, cp_en, preset, pfd_clr, div_rst_n};
 
   always #5 clk_ctl = ~clk_ctl;
 
@@ -46,7 +45,7 @@ module reset_tb;
 
   task automatic check_outputs;
     integer bit_index;
-    for (bit_index = 4; bit_index < 26; bit_index++)
+    for (bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
         unknown++;
     checked++;

@@ -85,10 +85,10 @@ Registers
      - 1
      - 8
      - the kept code, or the written code under band_override
-   * - ICP
+   * - reserved
      - 2
-     - 0
-     - bits 1:0, pump current for characterisation
+     -
+     - reads 0, writes are ignored
    * - STATUS
      - 3
      -

@@ -9,7 +9,6 @@ module pll_ctrl (
   output logic       lock,
   output logic       cal_fail,
   output logic [3:0] band,
-  output logic [1:0] icp,
   output logic       vco_en,
   output logic       cp_en,
   output logic       preset,
@@ -33,9 +32,9 @@ module pll_ctrl (
   localparam int LOCK_WINDOWS = 4;
   localparam int RETRIES = 2;
 
+  // address 2 is reserved
   localparam logic [3:0] ADDR_CTRL = 4'd0;
   localparam logic [3:0] ADDR_BAND = 4'd1;
-  localparam logic [3:0] ADDR_ICP = 4'd2;
   localparam logic [3:0] ADDR_STATUS = 4'd3;
   localparam logic [3:0] ADDR_COUNT_LO = 4'd4;
   localparam logic [3:0] ADDR_COUNT_HI = 4'd5;
@@ -100,7 +99,6 @@ module pll_ctrl (
   // registers
   logic       ctrl_enable, ctrl_standby, ctrl_auto_recal, ctrl_override;
   logic [3:0] band_reg;
-  logic [1:0] icp_reg;
   logic       status_clear;
 
   assign status_clear = reg_we && reg_addr == ADDR_STATUS && reg_wdata[3];
@@ -112,7 +110,6 @@ module pll_ctrl (
       ctrl_auto_recal <= 1'b1;
       ctrl_override <= 1'b0;
       band_reg <= 4'd8;
-      icp_reg <= 2'd0;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CTRL: begin
@@ -122,7 +119,6 @@ module pll_ctrl (
           ctrl_override <= reg_wdata[3];
         end
         ADDR_BAND: band_reg <= reg_wdata[3:0];
-        ADDR_ICP: icp_reg <= reg_wdata[1:0];
         default: ;
       endcase
     end
@@ -503,7 +499,6 @@ module pll_ctrl (
   assign lock = lock_q & ~stall;
   assign cp_en = cp_en_q & ~stall;
   assign cal_fail = cal_fail_q;
-  assign icp = icp_reg;
 
   // register read
   always_ff @(posedge clk_ctl or negedge rst_ctl_n)
@@ -513,7 +508,6 @@ module pll_ctrl (
       case (reg_addr)
         ADDR_CTRL: reg_rdata <= {4'd0, ctrl_override, ctrl_auto_recal, ctrl_standby, ctrl_enable};
         ADDR_BAND: reg_rdata <= {4'd0, ctrl_override ? band_reg : kept_code};
-        ADDR_ICP: reg_rdata <= {6'd0, icp_reg};
         ADDR_STATUS: reg_rdata <= {state, loss | stall_sync, cal_fail_q, cal_done, lock_q & ~stall_sync};
         ADDR_COUNT_LO: reg_rdata <= measure_count[7:0];
         ADDR_COUNT_HI: reg_rdata <= {measure_timeout, 4'd0, measure_count[10:8]};
