@@ -4,8 +4,8 @@ bias testbench, outputs into their loads, start-up, standby and wake
 
 * each output loaded like its user in the pump and the oscillator
 .subckt slice_load bias vctrl vss
-xrp bias gate_p vss rppd w=0.5u l=60u b=0
-xrn bias gate_n vss rppd w=0.5u l=60u b=0
+xrp bias gate_p vss rppd w=0.5u l=19.56u b=0
+xrn bias gate_n vss rppd w=0.5u l=19.56u b=0
 xcp gate_p vss cap_cmim w=8u l=8u
 xcn gate_n vss cap_cmim w=8u l=8u
 xvarp vctrl gate_p vctrl vss sg13_lv_nmos w=6.4u l=0.3u ng=4 rfmode=1

@@ -143,29 +143,29 @@ C {lab_pin.sym} 3020 -270 0 0 {name=l75 lab=ib_out}
 C {lab_pin.sym} 3020 -300 0 0 {name=l76 lab=vdd}
 T {20 ua} 3050 -320 0 0 0.2 0.2 {}
 T {varactor bias ladder} 3700 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=M15 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3680 -300 0 0 {name=l77 lab=en_n}
 C {lab_pin.sym} 3720 -330 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 3720 -270 0 0 {name=l79 lab=vbv5}
 C {lab_pin.sym} 3720 -300 0 0 {name=l80 lab=vdd}
-T {about 0.3 kohm, small against a step} 3750 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 -50 0 0 {name=R4 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 50 ohm, 5 mv at the ladder current} 3750 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 -50 0 0 {name=R4 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 -80 0 0 {name=l81 lab=vbv5}
 C {lab_pin.sym} 3700 -20 0 0 {name=l82 lab=vbv4}
-T {20 kohm a step, 10 ua} 3750 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3700 200 0 0 {name=R5 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2 kohm a step, 100 ua. The taps carry no decoupling, because the ladder is switched with vco_en and must settle well inside the 50 ns wake} 3750 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3700 200 0 0 {name=R5 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 170 0 0 {name=l83 lab=vbv4}
 C {lab_pin.sym} 3700 230 0 0 {name=l84 lab=vbv3}
-C {sg13g2_pr/rppd.sym} 3700 450 0 0 {name=R6 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 450 0 0 {name=R6 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3700 420 0 0 {name=l85 lab=vbv3}
 C {lab_pin.sym} 3700 480 0 0 {name=l86 lab=vbv2}
-C {sg13g2_pr/rppd.sym} 4200 -300 0 0 {name=R7 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 -300 0 0 {name=R7 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -330 0 0 {name=l87 lab=vbv2}
 C {lab_pin.sym} 4200 -270 0 0 {name=l88 lab=vbv1}
-C {sg13g2_pr/rppd.sym} 4200 -50 0 0 {name=R8 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 -50 0 0 {name=R8 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -80 0 0 {name=l89 lab=vbv1}
 C {lab_pin.sym} 4200 -20 0 0 {name=l90 lab=ladder_low}
-C {sg13g2_pr/rppd.sym} 4200 200 0 0 {name=R9 w=0.5u l=39.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 200 0 0 {name=R9 w=2u l=15.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 170 0 0 {name=l91 lab=ladder_low}
 C {lab_pin.sym} 4200 230 0 0 {name=l92 lab=vss}
 T {sink bias} 4900 -450 0 0 0.2 0.2 {}

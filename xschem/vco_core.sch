@@ -103,10 +103,10 @@ C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CVP1 model=cap_cmim w=8.00e-6 l=8.0
 C {lab_pin.sym} 700 170 0 0 {name=l62 lab=outp}
 C {lab_pin.sym} 700 230 0 0 {name=l63 lab=vp1}
 T {dc block, about 3x varactor} 730 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 850 300 0 0 {name=RVP1 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 300 0 0 {name=RVP1 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 270 0 0 {name=l64 lab=vp1}
 C {lab_pin.sym} 850 330 0 0 {name=l65 lab=vbv1}
-T {slice gate bias} 880 250 0 0 0.2 0.2 {}
+T {10 kohm gives a third of the noise power of 31 kohm for 8 % more tank loss} 880 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 400 0 0 {name=MVP1 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 400 0 0 {name=l66 lab=vp1}
 C {lab_pin.sym} 720 370 0 0 {name=l67 lab=vctrl}
@@ -117,10 +117,10 @@ C {sg13g2_pr/cap_cmim.sym} 700 650 0 0 {name=CVN1 model=cap_cmim w=8.00e-6 l=8.0
 C {lab_pin.sym} 700 620 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 700 680 0 0 {name=l71 lab=vn1}
 T {dc block, about 3x varactor} 730 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 850 750 0 0 {name=RVN1 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 750 0 0 {name=RVN1 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 720 0 0 {name=l72 lab=vn1}
 C {lab_pin.sym} 850 780 0 0 {name=l73 lab=vbv1}
-T {slice gate bias} 880 700 0 0 0.2 0.2 {}
+T {10 kohm, as rvp1} 880 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 700 850 0 0 {name=MVN1 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 850 0 0 {name=l74 lab=vn1}
 C {lab_pin.sym} 720 820 0 0 {name=l75 lab=vctrl}
@@ -130,7 +130,7 @@ T {about 300 mhz/v near 6.4 ghz} 740 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 200 0 0 {name=CVP2 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 0 {name=l78 lab=outp}
 C {lab_pin.sym} 1000 230 0 0 {name=l79 lab=vp2}
-C {sg13g2_pr/rppd.sym} 1150 300 0 0 {name=RVP2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 300 0 0 {name=RVP2 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 270 0 0 {name=l80 lab=vp2}
 C {lab_pin.sym} 1150 330 0 0 {name=l81 lab=vbv2}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 400 0 0 {name=MVP2 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1020 400 0 0 {name=l85 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 650 0 0 {name=CVN2 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 620 0 0 {name=l86 lab=outn}
 C {lab_pin.sym} 1000 680 0 0 {name=l87 lab=vn2}
-C {sg13g2_pr/rppd.sym} 1150 750 0 0 {name=RVN2 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 750 0 0 {name=RVN2 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 720 0 0 {name=l88 lab=vn2}
 C {lab_pin.sym} 1150 780 0 0 {name=l89 lab=vbv2}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 850 0 0 {name=MVN2 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1020 850 0 0 {name=l93 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=CVP3 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l94 lab=outp}
 C {lab_pin.sym} 1300 230 0 0 {name=l95 lab=vp3}
-C {sg13g2_pr/rppd.sym} 1450 300 0 0 {name=RVP3 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 300 0 0 {name=RVP3 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 270 0 0 {name=l96 lab=vp3}
 C {lab_pin.sym} 1450 330 0 0 {name=l97 lab=vbv3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 400 0 0 {name=MVP3 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1320 400 0 0 {name=l101 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 650 0 0 {name=CVN3 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 620 0 0 {name=l102 lab=outn}
 C {lab_pin.sym} 1300 680 0 0 {name=l103 lab=vn3}
-C {sg13g2_pr/rppd.sym} 1450 750 0 0 {name=RVN3 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 750 0 0 {name=RVN3 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 720 0 0 {name=l104 lab=vn3}
 C {lab_pin.sym} 1450 780 0 0 {name=l105 lab=vbv3}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1300 850 0 0 {name=MVN3 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1320 850 0 0 {name=l109 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CVP4 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l110 lab=outp}
 C {lab_pin.sym} 1600 230 0 0 {name=l111 lab=vp4}
-C {sg13g2_pr/rppd.sym} 1750 300 0 0 {name=RVP4 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1750 300 0 0 {name=RVP4 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 270 0 0 {name=l112 lab=vp4}
 C {lab_pin.sym} 1750 330 0 0 {name=l113 lab=vbv4}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 400 0 0 {name=MVP4 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1620 400 0 0 {name=l117 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 650 0 0 {name=CVN4 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 620 0 0 {name=l118 lab=outn}
 C {lab_pin.sym} 1600 680 0 0 {name=l119 lab=vn4}
-C {sg13g2_pr/rppd.sym} 1750 750 0 0 {name=RVN4 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1750 750 0 0 {name=RVN4 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 720 0 0 {name=l120 lab=vn4}
 C {lab_pin.sym} 1750 780 0 0 {name=l121 lab=vbv4}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1600 850 0 0 {name=MVN4 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1620 850 0 0 {name=l125 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=CVP5 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 170 0 0 {name=l126 lab=outp}
 C {lab_pin.sym} 1900 230 0 0 {name=l127 lab=vp5}
-C {sg13g2_pr/rppd.sym} 2050 300 0 0 {name=RVP5 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2050 300 0 0 {name=RVP5 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2050 270 0 0 {name=l128 lab=vp5}
 C {lab_pin.sym} 2050 330 0 0 {name=l129 lab=vbv5}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 400 0 0 {name=MVP5 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1920 400 0 0 {name=l133 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1900 650 0 0 {name=CVN5 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 620 0 0 {name=l134 lab=outn}
 C {lab_pin.sym} 1900 680 0 0 {name=l135 lab=vn5}
-C {sg13g2_pr/rppd.sym} 2050 750 0 0 {name=RVN5 w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2050 750 0 0 {name=RVN5 w=0.5u l=19.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2050 720 0 0 {name=l136 lab=vn5}
 C {lab_pin.sym} 2050 780 0 0 {name=l137 lab=vbv5}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 850 0 0 {name=MVN5 l=0.3u w=6.4u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
