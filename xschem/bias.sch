@@ -81,17 +81,6 @@ C {lab_pin.sym} 420 420 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 420 480 0 0 {name=l37 lab=vref}
 C {lab_pin.sym} 420 450 0 0 {name=l38 lab=vss}
 T {kick into r1, fades as vref rises} 450 430 0 0 0.2 0.2 {}
-T {mid-rail, kept on in standby for the preset, from its own reference} 1100 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=M7 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 -300 0 0 {name=l39 lab=pmid}
-C {lab_pin.sym} 1120 -330 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} 1120 -270 0 0 {name=l41 lab=vmid}
-C {lab_pin.sym} 1120 -300 0 0 {name=l42 lab=vdd}
-T {40 ua, twice the diode} 1150 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 -50 0 0 {name=R2 w=0.5u l=27.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -80 0 0 {name=l43 lab=vmid}
-C {lab_pin.sym} 1100 -20 0 0 {name=l44 lab=vss}
-T {0.62 of r1, so vmid is 1.24 vref} 1150 -70 0 0 0.2 0.2 {}
 T {switched gate line} 1800 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -300 0 0 {name=l45 lab=vco_en}
@@ -323,13 +312,13 @@ C {lab_pin.sym} 9020 670 0 0 {name=l186 lab=pmid}
 C {lab_pin.sym} 9020 730 0 0 {name=l187 lab=vbdeg}
 C {lab_pin.sym} 9020 700 0 0 {name=l188 lab=vdd}
 T {other half of the hold switch, twice the nmos for its mobility} 9050 680 0 0 0.2 0.2 {}
-T {copy of the threshold reference for vmid alone. On wake the mirrors' gate line lifts pbias by 0.2 v for about 50 ns, which would starve m7 and pull the preset filter down} 10000 -450 0 0 0.2 0.2 {}
+T {copy of the threshold reference for the vmid replica alone. On wake the mirrors' gate line lifts pbias by 0.2 v for about 50 ns, which would pull vmid and the preset filter down} 10000 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10000 -300 0 0 {name=M39 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9980 -300 0 0 {name=l189 lab=pmid}
 C {lab_pin.sym} 10020 -330 0 0 {name=l190 lab=vdd}
 C {lab_pin.sym} 10020 -270 0 0 {name=l191 lab=pmid}
 C {lab_pin.sym} 10020 -300 0 0 {name=l192 lab=vdd}
-T {same as m3, so vmid keeps its level} 10050 -320 0 0 0.2 0.2 {}
+T {same as m3, so pmid mirrors give the pump's 20 ua} 10050 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10000 -50 0 0 {name=M40 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9980 -50 0 0 {name=l193 lab=pmid}
 C {lab_pin.sym} 10020 -80 0 0 {name=l194 lab=vdd}
@@ -351,7 +340,7 @@ T {same as m6} 10050 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 10400 -300 0 0 {name=R16 w=0.5u l=44.86u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 10400 -330 0 0 {name=l205 lab=vref_mid}
 C {lab_pin.sym} 10400 -270 0 0 {name=l206 lab=vss}
-T {same as r1, so vmid stays 1.24 vref} 10450 -320 0 0 0.2 0.2 {}
+T {same as r1} 10450 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10400 -50 0 0 {name=M43 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10380 -50 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 10420 -80 0 0 {name=l208 lab=vdd}
@@ -368,3 +357,244 @@ C {lab_pin.sym} 10380 450 0 0 {name=l215 lab=startup_mid}
 C {lab_pin.sym} 10420 420 0 0 {name=l216 lab=pmid}
 C {lab_pin.sym} 10420 480 0 0 {name=l217 lab=vref_mid}
 C {lab_pin.sym} 10420 450 0 0 {name=l218 lab=vss}
+T {vmid from a replica of the pump's output stack, always on. Each edge node carries a 1/18 slice of the up source and of the down sink and settles where the two differ by a fixed share of the current. vmid is the mean of the two edge levels} 11000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11000 -300 0 0 {name=M46 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10980 -300 0 0 {name=l219 lab=pmid}
+C {lab_pin.sym} 11020 -330 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 11020 -270 0 0 {name=l221 lab=ib_replica}
+C {lab_pin.sym} 11020 -300 0 0 {name=l222 lab=vdd}
+T {20 ua, as ib_cp} 11050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 -50 0 0 {name=M47 l=2u w=19.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10980 -50 0 0 {name=l223 lab=ib_replica}
+C {lab_pin.sym} 11020 -80 0 0 {name=l224 lab=ib_replica}
+C {lab_pin.sym} 11020 -20 0 0 {name=l225 lab=replica_reference_degen}
+C {lab_pin.sym} 11020 -50 0 0 {name=l226 lab=vss}
+T {copy of mbd} 11050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11000 200 0 0 {name=R17 w=1u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11000 170 0 0 {name=l227 lab=replica_reference_degen}
+C {lab_pin.sym} 11000 230 0 0 {name=l228 lab=vss}
+T {copy of rbd} 11050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 450 0 0 {name=M48 l=2u w=19.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10980 450 0 0 {name=l229 lab=ib_replica}
+C {lab_pin.sym} 11020 420 0 0 {name=l230 lab=source_bias_replica}
+C {lab_pin.sym} 11020 480 0 0 {name=l231 lab=replica_mirror_degen}
+C {lab_pin.sym} 11020 450 0 0 {name=l232 lab=vss}
+T {one finger of mbm} 11050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11500 -300 0 0 {name=R18 w=1u l=16.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11500 -330 0 0 {name=l233 lab=replica_mirror_degen}
+C {lab_pin.sym} 11500 -270 0 0 {name=l234 lab=vss}
+T {five times rbm. The replica resistors are 1 um wide and their lengths are set for the ratio, which holds within 0.7 % over the corners} 11550 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11500 -50 0 0 {name=M49 l=0.8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11480 -50 0 0 {name=l235 lab=source_bias_replica}
+C {lab_pin.sym} 11520 -80 0 0 {name=l236 lab=replica_source_degen}
+C {lab_pin.sym} 11520 -20 0 0 {name=l237 lab=source_bias_replica}
+C {lab_pin.sym} 11520 -50 0 0 {name=l238 lab=vdd}
+T {one finger of mbp} 11550 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11500 200 0 0 {name=R19 w=1u l=12.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11500 170 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 11500 230 0 0 {name=l240 lab=replica_source_degen}
+T {five times rbp} 11550 180 0 0 0.2 0.2 {}
+T {low edge} 12000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12000 -300 0 0 {name=M50 l=0.8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11980 -300 0 0 {name=l241 lab=source_bias_replica}
+C {lab_pin.sym} 12020 -330 0 0 {name=l242 lab=low_source_degen}
+C {lab_pin.sym} 12020 -270 0 0 {name=l243 lab=up_low}
+C {lab_pin.sym} 12020 -300 0 0 {name=l244 lab=vdd}
+T {one finger of msc} 12050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 12000 -50 0 0 {name=R20 w=1u l=12.10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 12000 -80 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 12000 -20 0 0 {name=l246 lab=low_source_degen}
+T {18 times rsc} 12050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12000 200 0 0 {name=M51 l=0.13u w=1.11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11980 200 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 12020 170 0 0 {name=l248 lab=up_low}
+C {lab_pin.sym} 12020 230 0 0 {name=l249 lab=edge_low}
+C {lab_pin.sym} 12020 200 0 0 {name=l250 lab=vdd}
+T {mwu at 1/18} 12050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12000 450 0 0 {name=M52 l=0.16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11980 450 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 12020 420 0 0 {name=l252 lab=edge_low}
+C {lab_pin.sym} 12020 480 0 0 {name=l253 lab=down_low}
+C {lab_pin.sym} 12020 450 0 0 {name=l254 lab=vss}
+T {stands for mwd at 1/18. A 0.44 um finger at minimum length carried 0.6 to 4.3 % less than 1/18 of the pump's sink through the narrow-width effect, and this size holds within 0.4 % over the corners} 12050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12500 -300 0 0 {name=M53 l=2u w=19.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12480 -300 0 0 {name=l255 lab=ib_replica}
+C {lab_pin.sym} 12520 -330 0 0 {name=l256 lab=down_low}
+C {lab_pin.sym} 12520 -270 0 0 {name=l257 lab=low_sink_degen}
+C {lab_pin.sym} 12520 -300 0 0 {name=l258 lab=vss}
+T {one finger of msk} 12550 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 12500 -50 0 0 {name=R21 w=1u l=16.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 12500 -80 0 0 {name=l259 lab=low_sink_degen}
+C {lab_pin.sym} 12500 -20 0 0 {name=l260 lab=vss}
+T {18 times rsk} 12550 -70 0 0 0.2 0.2 {}
+T {high edge} 13000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13000 -300 0 0 {name=M54 l=0.8u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12980 -300 0 0 {name=l261 lab=source_bias_replica}
+C {lab_pin.sym} 13020 -330 0 0 {name=l262 lab=high_source_degen}
+C {lab_pin.sym} 13020 -270 0 0 {name=l263 lab=up_high}
+C {lab_pin.sym} 13020 -300 0 0 {name=l264 lab=vdd}
+T {as m50} 13050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 13000 -50 0 0 {name=R22 w=1u l=12.10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 13000 -80 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 13000 -20 0 0 {name=l266 lab=high_source_degen}
+T {as r20} 13050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13000 200 0 0 {name=M55 l=0.13u w=1.11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12980 200 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 13020 170 0 0 {name=l268 lab=up_high}
+C {lab_pin.sym} 13020 230 0 0 {name=l269 lab=edge_high}
+C {lab_pin.sym} 13020 200 0 0 {name=l270 lab=vdd}
+T {as m51} 13050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13000 450 0 0 {name=M56 l=0.16u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12980 450 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 13020 420 0 0 {name=l272 lab=edge_high}
+C {lab_pin.sym} 13020 480 0 0 {name=l273 lab=down_high}
+C {lab_pin.sym} 13020 450 0 0 {name=l274 lab=vss}
+T {as m52} 13050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13500 -300 0 0 {name=M57 l=2u w=19.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13480 -300 0 0 {name=l275 lab=ib_replica}
+C {lab_pin.sym} 13520 -330 0 0 {name=l276 lab=down_high}
+C {lab_pin.sym} 13520 -270 0 0 {name=l277 lab=high_sink_degen}
+C {lab_pin.sym} 13520 -300 0 0 {name=l278 lab=vss}
+T {as m53} 13550 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 13500 -50 0 0 {name=R23 w=1u l=16.14u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 13500 -80 0 0 {name=l279 lab=high_sink_degen}
+C {lab_pin.sym} 13500 -20 0 0 {name=l280 lab=vss}
+T {as r21} 13550 -70 0 0 0.2 0.2 {}
+T {edge currents, whole fingers for the ratios} 14000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 14000 -300 0 0 {name=M58 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13980 -300 0 0 {name=l281 lab=pmid}
+C {lab_pin.sym} 14020 -330 0 0 {name=l282 lab=vdd}
+C {lab_pin.sym} 14020 -270 0 0 {name=l283 lab=sink_reference}
+C {lab_pin.sym} 14020 -300 0 0 {name=l284 lab=vdd}
+T {one finger of m39, 5 ua} 14050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14000 -50 0 0 {name=M59 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13980 -50 0 0 {name=l285 lab=sink_reference}
+C {lab_pin.sym} 14020 -80 0 0 {name=l286 lab=sink_reference}
+C {lab_pin.sym} 14020 -20 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 14020 -50 0 0 {name=l288 lab=vss}
+T {0.5 ua a finger} 14050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14000 200 0 0 {name=M60 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13980 200 0 0 {name=l289 lab=sink_reference}
+C {lab_pin.sym} 14020 170 0 0 {name=l290 lab=edge_low}
+C {lab_pin.sym} 14020 230 0 0 {name=l291 lab=vss}
+C {lab_pin.sym} 14020 200 0 0 {name=l292 lab=vss}
+T {1 ua, 1/20 of the replica current. The pump's window ends where up exceeds down by 3.7 to 5 %} 14050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 14000 450 0 0 {name=M61 l=4u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13980 450 0 0 {name=l293 lab=sink_reference}
+C {lab_pin.sym} 14020 420 0 0 {name=l294 lab=source_delta}
+C {lab_pin.sym} 14020 480 0 0 {name=l295 lab=vss}
+C {lab_pin.sym} 14020 450 0 0 {name=l296 lab=vss}
+T {2 ua} 14050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 14500 -300 0 0 {name=M62 l=4u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14480 -300 0 0 {name=l297 lab=source_delta}
+C {lab_pin.sym} 14520 -330 0 0 {name=l298 lab=vdd}
+C {lab_pin.sym} 14520 -270 0 0 {name=l299 lab=source_delta}
+C {lab_pin.sym} 14520 -300 0 0 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 14500 -50 0 0 {name=M63 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14480 -50 0 0 {name=l301 lab=source_delta}
+C {lab_pin.sym} 14520 -80 0 0 {name=l302 lab=vdd}
+C {lab_pin.sym} 14520 -20 0 0 {name=l303 lab=edge_high}
+C {lab_pin.sym} 14520 -50 0 0 {name=l304 lab=vdd}
+T {0.67 ua into the high edge, 1/30. The window's top is where down exceeds up by 2.1 to 3.3 %} 14550 -70 0 0 0.2 0.2 {}
+T {low edge buffer, pmos input for 0.2 to 0.4 v} 15000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15000 -300 0 0 {name=M64 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14980 -300 0 0 {name=l305 lab=pmid}
+C {lab_pin.sym} 15020 -330 0 0 {name=l306 lab=vdd}
+C {lab_pin.sym} 15020 -270 0 0 {name=l307 lab=tail_low}
+C {lab_pin.sym} 15020 -300 0 0 {name=l308 lab=vdd}
+T {5 ua} 15050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15000 -50 0 0 {name=M65 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14980 -50 0 0 {name=l309 lab=edge_low}
+C {lab_pin.sym} 15020 -80 0 0 {name=l310 lab=tail_low}
+C {lab_pin.sym} 15020 -20 0 0 {name=l311 lab=first_low}
+C {lab_pin.sym} 15020 -50 0 0 {name=l312 lab=tail_low}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15000 200 0 0 {name=M66 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 14980 200 0 0 {name=l313 lab=out_low}
+C {lab_pin.sym} 15020 170 0 0 {name=l314 lab=tail_low}
+C {lab_pin.sym} 15020 230 0 0 {name=l315 lab=mirror_low}
+C {lab_pin.sym} 15020 200 0 0 {name=l316 lab=tail_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15000 450 0 0 {name=M67 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 14980 450 0 0 {name=l317 lab=mirror_low}
+C {lab_pin.sym} 15020 420 0 0 {name=l318 lab=mirror_low}
+C {lab_pin.sym} 15020 480 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 15020 450 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15500 -300 0 0 {name=M68 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15480 -300 0 0 {name=l321 lab=mirror_low}
+C {lab_pin.sym} 15520 -330 0 0 {name=l322 lab=first_low}
+C {lab_pin.sym} 15520 -270 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 15520 -300 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15500 -50 0 0 {name=M69 l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15480 -50 0 0 {name=l325 lab=first_low}
+C {lab_pin.sym} 15520 -80 0 0 {name=l326 lab=out_low}
+C {lab_pin.sym} 15520 -20 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 15520 -50 0 0 {name=l328 lab=vss}
+T {sinks the averaging current} 15550 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15500 200 0 0 {name=M70 l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15480 200 0 0 {name=l329 lab=pmid}
+C {lab_pin.sym} 15520 170 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 15520 230 0 0 {name=l331 lab=out_low}
+C {lab_pin.sym} 15520 200 0 0 {name=l332 lab=vdd}
+T {5 ua} 15550 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 15500 450 0 0 {name=R24 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 15500 420 0 0 {name=l333 lab=first_low}
+C {lab_pin.sym} 15500 480 0 0 {name=l334 lab=zero_low}
+T {5 kohm, above 1/gm of m69} 15550 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 16000 -300 0 0 {name=C5 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 16000 -330 0 0 {name=l335 lab=zero_low}
+C {lab_pin.sym} 16000 -270 0 0 {name=l336 lab=out_low}
+T {0.5 pf} 16050 -320 0 0 0.2 0.2 {}
+T {high edge buffer, nmos input for 0.55 to 1 v} 16500 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16500 -300 0 0 {name=M71 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16480 -300 0 0 {name=l337 lab=sink_reference}
+C {lab_pin.sym} 16520 -330 0 0 {name=l338 lab=tail_high}
+C {lab_pin.sym} 16520 -270 0 0 {name=l339 lab=vss}
+C {lab_pin.sym} 16520 -300 0 0 {name=l340 lab=vss}
+T {5 ua} 16550 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16500 -50 0 0 {name=M72 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16480 -50 0 0 {name=l341 lab=edge_high}
+C {lab_pin.sym} 16520 -80 0 0 {name=l342 lab=first_high}
+C {lab_pin.sym} 16520 -20 0 0 {name=l343 lab=tail_high}
+C {lab_pin.sym} 16520 -50 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16500 200 0 0 {name=M73 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16480 200 0 0 {name=l345 lab=out_high}
+C {lab_pin.sym} 16520 170 0 0 {name=l346 lab=mirror_high}
+C {lab_pin.sym} 16520 230 0 0 {name=l347 lab=tail_high}
+C {lab_pin.sym} 16520 200 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 16500 450 0 0 {name=M74 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 16480 450 0 0 {name=l349 lab=mirror_high}
+C {lab_pin.sym} 16520 420 0 0 {name=l350 lab=vdd}
+C {lab_pin.sym} 16520 480 0 0 {name=l351 lab=mirror_high}
+C {lab_pin.sym} 16520 450 0 0 {name=l352 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 17000 -300 0 0 {name=M75 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 16980 -300 0 0 {name=l353 lab=mirror_high}
+C {lab_pin.sym} 17020 -330 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 17020 -270 0 0 {name=l355 lab=first_high}
+C {lab_pin.sym} 17020 -300 0 0 {name=l356 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 17000 -50 0 0 {name=M76 l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 16980 -50 0 0 {name=l357 lab=first_high}
+C {lab_pin.sym} 17020 -80 0 0 {name=l358 lab=vdd}
+C {lab_pin.sym} 17020 -20 0 0 {name=l359 lab=out_high}
+C {lab_pin.sym} 17020 -50 0 0 {name=l360 lab=vdd}
+T {sources the averaging current} 17050 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 17000 200 0 0 {name=M77 l=4u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16980 200 0 0 {name=l361 lab=sink_reference}
+C {lab_pin.sym} 17020 170 0 0 {name=l362 lab=out_high}
+C {lab_pin.sym} 17020 230 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 17020 200 0 0 {name=l364 lab=vss}
+T {5 ua} 17050 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 17000 450 0 0 {name=R25 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 17000 420 0 0 {name=l365 lab=first_high}
+C {lab_pin.sym} 17000 480 0 0 {name=l366 lab=zero_high}
+T {as r24} 17050 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 17500 -300 0 0 {name=C6 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 17500 -330 0 0 {name=l367 lab=zero_high}
+C {lab_pin.sym} 17500 -270 0 0 {name=l368 lab=out_high}
+T {0.5 pf} 17550 -320 0 0 0.2 0.2 {}
+T {mean of the two edges} 18000 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 18000 -300 0 0 {name=R26 w=0.5u l=59.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 18000 -330 0 0 {name=l369 lab=out_low}
+C {lab_pin.sym} 18000 -270 0 0 {name=l370 lab=vmid}
+T {30 kohm, so vmid has 15 kohm of source resistance} 18050 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 18000 -50 0 0 {name=R27 w=0.5u l=59.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 18000 -80 0 0 {name=l371 lab=out_high}
+C {lab_pin.sym} 18000 -20 0 0 {name=l372 lab=vmid}
