@@ -231,3 +231,331 @@ own current, for example a current-mode sum of a base-emitter voltage and a
 PTAT term from the kit's npn13G2 into rppd in place of M6. It moves ``vmid``
 and every bias current at the sign-off corners as well, so the oscillator,
 drift and loop benches must be run again with it. It is not built yet.
+
+Varactor bias noise
+-------------------
+
+The phase-noise estimate of the oscillator bench counts the pair, the
+degeneration devices and the coil, but not the varactor bias network. A trial
+run at tt (band 7, vctrl 0.58 V) gave 176 and 207 MHz/V for two slices whose
+bias lines were stepped by 20 mV. With 31 kohm on each slice gate and 27 to
+30 kohm behind the three lower ladder taps, their thermal noise alone came to
+about -105.6 dBc/Hz at 1 MHz, against -111.1 dBc/Hz for the sources counted.
+
+The ladder ran 10 uA through six 20 kohm steps, and each slice gate hung on
+30.6 kohm of rppd (0.5 um by 60 um). The taps cannot be decoupled, because the
+ladder is switched with ``vco_en`` and any corner low enough to filter 1 MHz
+would leave the taps low for about a microsecond after a wake.
+
+The ladder now has 2.0 kohm steps (rppd 2 um by 15.23 um, 100 uA), still from
+``vdd`` through M15, so every tap stays proportional to the supply. M15 is
+40 um wide and drops 5 mV. Nothing is placed on the taps. The slice gate
+resistors (RVP1 to RVN5 in ``vco_core``) are 10.07 kohm (0.5 um by 19.56 um),
+and the slice loads in ``bias.sp`` were changed to match. The coupling
+capacitors are unchanged.
+
+Sensitivity of the tank frequency to each slice line, from one transient at
+tt, band 7, vctrl 0.58 V on the cells of commit d4bb084. The run was a one-off
+script through ``benches/corner.sh tt FOLDER`` and is not kept. It started
+from the levels of ``settle()`` in ``benches/oscillator.py``, put a 20 mV step
+source in series with each slice line at the oscillator's input, raised the
+lines one after the other from 1 to 5 and lowered them from 5 to 1, and read
+the frequency over 6 ns starting 3 ns after each step. Each figure is the mean
+of the rise and the fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slice line
+     - vbv1
+     - vbv2
+     - vbv3
+     - vbv4
+     - vbv5
+   * - tap voltage at tt (V)
+     - 0.398
+     - 0.597
+     - 0.797
+     - 0.996
+     - 1.195
+   * - sensitivity (MHz/V)
+     - -4.8
+     - -3.7
+     - -87.3
+     - -146.5
+     - -94.9
+   * - rise / fall, for the repeatability (MHz/V)
+     - -5.9 / -3.6
+     - -0.5 / -6.8
+     - -85.0 / -89.7
+     - -150.4 / -142.7
+     - -100.9 / -88.9
+
+The five sensitivities add up to 337 MHz/V, inside the 181 to 393 MHz/V that
+the datasheet gives for Kvco over the window at tt. The trial's 176 and
+207 MHz/V were not reproduced, and the largest here is 146.5 MHz/V. The same
+run on the cells before the change drifted by 3.4 MHz over its length, because
+the old ladder and gate resistors settle far more slowly than the 3 ns allowed
+after each step, so its steps were not used. The sensitivities follow the tap
+voltages, which are unchanged, and hardly the gate resistors, so the figures
+above are used for both estimates below.
+
+Phase noise at 1 MHz from these resistors, worked by hand with L = K^2 * 4kTR
+/ (2 * f^2) for each independent resistor at 27 C. This is an estimate. A gate
+resistor moves one side of its slice, which carries half of the slice's
+capacitance, so it is taken with K/2, and the two sides of a slice are
+independent. A ladder resistor moves every tap at once: a noise voltage e in
+step j changes a tap below it by e(6-n)/6 and a tap above it by -en/6 (n the
+tap's position in steps from vss), and K for that resistor is the sum of each
+tap's sensitivity times its change per volt of e. M15 (about 50 ohm, 0.4 % of
+the ladder) is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (dBc/Hz at 1 MHz, estimate)
+     - before (20 kohm steps, 30.6 kohm gates)
+     - after (2.0 kohm steps, 10.07 kohm gates)
+   * - ladder, six resistors
+     - -111.1
+     - -121.0
+   * - slice gate resistors, ten
+     - -113.2
+     - -118.0
+   * - sum
+     - -109.0
+     - -116.2
+
+Treating each tap instead as an independent source of its own Thevenin
+resistance would give 2.2 dB less for the ladder. Added to the -111.1 dBc/Hz
+counted by the bench, the sum is about -106.9 dBc/Hz before and -109.9 dBc/Hz
+after.
+
+Start-up gain of the core (``benches/ngspice.sh benches/core_startup.sp
+CORNER``, row ``core_startup``, at least 2). The figures before are the same
+deck with the 60 um gate resistors put back into the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after (commit d4bb084)
+   * - tt
+     - 5.20
+     - 4.79
+   * - ss_hot
+     - 2.63
+     - 2.48
+   * - ff_cold
+     - 8.54
+     - 7.64
+   * - ss_cold
+     - 5.66
+     - 5.13
+   * - ff_hot_low
+     - 3.39
+     - 3.17
+   * - ss_hot_fast_passives
+     - 2.67
+     - 2.49
+   * - ff_cold_slow_passives
+     - 8.68
+     - 7.90
+
+The tank's loss conductance at tt rises from 1503 to 1632 uS (8.6 %). In
+``bias.sp`` at tt the first tap now reaches 99 % 12.2 ns after the wake
+instead of 95.8 ns (commit d4bb084 against f4a15ce). The cell's supply power
+rises by 107 uW with the ladder alone (332.7 to 440.1 uW at tt). The bias
+figures with the vmid replica of the next section are given there.
+
+The shorter gate resistors also raise the frequency. At tt, band 7 and 0.58 V,
+the oscillator runs at 6.434 GHz with the new gate resistors and 6.397 GHz
+with the old ones and the new ladder (``settle()`` and ``frequency()`` of
+``benches/oscillator.py``, one-off runs). The kit's rppd carries 5.8 fF to the
+substrate at 0.5 um by 60 um and 2.0 fF at 19.56 um, and that capacitance sat
+on each of the ten gate nodes. The oscillator bench (band coverage, overlap,
+drift hold, phase noise) has not been run on the new cells.
+
+vmid off the window centre
+--------------------------
+
+The loop bench takes the pump's window as the contiguous range around ``vmid``
+where up and down agree within 5 % and ``cp_ota`` holds the dummy within 20 mV
+(``pump_static`` and ``pump_window`` in ``benches/pll.py``). ``vmid`` was 1.24
+times the threshold-referenced ``vref`` and did not follow that window. At
+ss_hot_fast_passives ``vmid`` sat outside it and the bench stopped.
+
+In the idle pump both currents flow into the dummy, so the buffer's error is
+the difference of up and down divided by its transconductance, plus at most
+5 mV of its own offset. The error is flat in the middle of the window and
+steep at its ends, so the centre is set by the two ends alone. At the corners
+and crossings the window ends where up exceeds down by 3.7 to 5.0 % and where
+down exceeds up by 2.1 to 3.3 %. The buffer's 20 mV sets both ends except at
+ff_cold and ff_cold_slow_passives, where the 5 % match sets the low end. The
+threshold of M6 follows none of this.
+
+``vmid`` now comes from a replica of the pump's output stack, fed from
+``pmid`` only, so it stays on in standby, and nothing of it hangs on ``pout``,
+which is connected on wake. M46 gives 20 uA, as ``ib_cp``, into copies of the
+pump's reference diode (M47, R17) and of one finger each of its source
+reference (M48, R18, M49, R19). Two edge nodes each carry one finger of the up
+source and one of the down sink with 18 times their degeneration resistors and
+switches scaled to 1/18, a 1/18 slice of the pump. The low edge also sinks
+1/20 of the replica current (M60) and the high edge is fed 1/30 of it (M63),
+so each settles where up and down differ by that share. A PMOS-input and an
+NMOS-input two-stage buffer follow the two edges, and two 30 kohm resistors
+take their mean to ``vmid``, which therefore has 15 kohm of source resistance
+as before. The old branch (M7 and R2) is removed.
+
+Three choices set the replica's accuracy. A 0.44 um finger of the down switch
+at minimum length, the straight 1/18 of MWD, carried 0.6 to 4.3 % less than
+1/18 of the pump's sink over the corners, through the narrow-width effect, and
+with it the mean of the edges lay 13 to 49 mV above the window centre in a
+trial netlist with ideal offset currents. A 0.6 um by 0.16 um switch matches
+within 0.4 % at every corner and crossing between 0.3 and 0.8 V. The replica
+resistors are 1 um wide with lengths set for the ratios, which hold within
+0.7 %. The two offset shares were chosen with ideal current sources in a trial
+netlist, where 1/20 and 1/30 left the mean of the edges within 7 mV of the
+window centre at every corner.
+
+Window and ``vmid`` with the bias cell feeding the pump exactly as
+``pump_static`` does, from a one-off script that imports ``pump_static`` from
+``benches/pll.py``, run as ``benches/corner.sh CORNER FOLDER python3 SCRIPT``
+and not kept. The window ends are those of ``pump_window`` on the bench's
+10 mV grid, and the centre is their mean. Before means the cells of commit
+f4a15ce, after the cells of commit 0ac3485 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vmid before (V)
+     - window before (V)
+     - vmid - centre before (mV)
+     - vmid after (V)
+     - window after (V)
+     - vmid - centre after (mV)
+   * - tt
+     - 0.567
+     - 0.31 to 0.82
+     - 2.4
+     - 0.564
+     - 0.31 to 0.82
+     - -0.6
+   * - ss_hot
+     - 0.609
+     - 0.32 to 0.71
+     - 93.7
+     - 0.522
+     - 0.32 to 0.71
+     - 7.4
+   * - ff_cold
+     - 0.530
+     - 0.36 to 0.93
+     - -114.9
+     - 0.649
+     - 0.36 to 0.93
+     - 4.3
+   * - ss_cold
+     - 0.605
+     - 0.23 to 0.73
+     - 124.9
+     - 0.486
+     - 0.23 to 0.73
+     - 5.7
+   * - ff_hot_low
+     - 0.525
+     - 0.39 to 0.77
+     - -55.3
+     - 0.569
+     - 0.39 to 0.77
+     - -10.6
+   * - ss_hot_fast_passives
+     - 0.658
+     - none, the buffer misses at vmid
+     - 172, from the centre of the window after
+     - 0.486
+     - 0.33 to 0.64
+     - 0.8
+   * - ff_cold_slow_passives
+     - 0.502
+     - 0.39 to 0.96
+     - -173.0
+     - 0.680
+     - 0.39 to 0.96
+     - 4.5
+
+With the ends interpolated to the 5 % and 20 mV limits instead, ``vmid`` lies
+-6.7 to 8.9 mV from the centre after the change. The window itself does not
+move, since the pump and its references are unchanged. ``vmid`` also follows
+the window with the supply and temperature at tt process: 0.519 and 0.616 V at
+1.14 and 1.26 V and 27 C (centres 0.518 and 0.615 V), 0.611 V at -40 C and
+1.26 V and 0.544 V at 125 C and 1.14 V (centres 0.608 and 0.543 V). Before the
+change the last two were 0.572 and 0.565 V.
+
+``benches/ngspice.sh benches/bias.sp CORNER`` on the cells of commit 0ac3485
+(quiet tank, outputs into their loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before (f4a15ce)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vmid (V)
+     - 0.567
+     - 0.564
+     - 0.522
+     - 0.649
+   * - vmid at 1.14 / 1.26 V (V)
+     - 0.563 / 0.571
+     - 0.519 / 0.616
+     - 0.522 / 0.607
+     - 0.538 / 0.649
+   * - ib_cp (uA)
+     - 19.9
+     - 19.9
+     - 19.1
+     - 20.8
+   * - supply power (uW)
+     - 332.7
+     - 535.9
+     - 467.1
+     - 615.0
+   * - standby power (uW)
+     - 154.1
+     - 249.9
+     - 220.0
+     - 283.8
+   * - preset filter at 99 % of vmid after power-up (ns)
+     - 1025
+     - 1135
+     - 1413
+     - 920
+   * - ib_cp at 95 % after the wake (ns)
+     - 63.1
+     - 63.5
+     - 84.2
+     - 49.4
+   * - vbdeg at 99 % after the wake (ns)
+     - 93.8
+     - 94.0
+     - 121.9
+     - 71.4
+   * - vbv1 at 99 % after the wake (ns)
+     - 95.8
+     - 12.5
+     - 15.3
+     - 10.2
+
+Every run printed ``meas_failures = 0``. The budget of the bias cell is 0.7 mW
+at tt. A 5 uA step into ``vmid``, with and without 13 pF behind a preset
+switch, settled without ringing at tt, ss_hot and ff_cold (one-off
+transients). Not run on these cells: the loop bench, whose printed
+``vmid_offset_mv`` is the committed check of this, the oscillator bench and
+its drift row, ``make wake`` and ``make crossings``, and any mismatch samples.
+The replica's edges move by 2 to 4 mV for each 0.1 % of error between its up
+and down currents, so its mismatch has not been bounded.
