@@ -294,11 +294,19 @@ of the rise and the fall.
 The five sensitivities add up to 337 MHz/V, inside the 181 to 393 MHz/V that
 the datasheet gives for Kvco over the window at tt. The trial's 176 and
 207 MHz/V were not reproduced, and the largest here is 146.5 MHz/V. The same
-run on the cells before the change drifted by 3.4 MHz over its length, because
-the old ladder and gate resistors settle far more slowly than the 3 ns allowed
-after each step, so its steps were not used. The sensitivities follow the tap
+run on the cells before the change drifted by 3.4 MHz over its length, so its
+steps were not used. Two further runs of the same kind read the frequency over
+8 ns starting 12 ns after each step. On the cells of commit d4bb084 this gave
+-4.1, -4.1, -89.8, -149.4 and -93.5 MHz/V (341 MHz/V in all), with rise and
+fall within 0.5 MHz/V of each other on vbv2 to vbv5. On the cells of commit
+f4a15ce it still drifted by 2.8 MHz, and rise and fall differed by up to
+61 MHz/V (vbv1), so the old run is not spoilt by the settling after each step
+alone. The cause of that drift was not found. The sensitivities follow the tap
 voltages, which are unchanged, and hardly the gate resistors, so the figures
-above are used for both estimates below.
+of the table above are used for both estimates below. The means of the second
+run on the old cells (-37.3, -10.3, -77.4, -132.2 and -96.2 MHz/V) give the
+same sum before the change (-109.0 dBc/Hz), and the second run on the new
+cells gives -116.1 dBc/Hz after it.
 
 Phase noise at 1 MHz from these resistors, worked by hand with L = K^2 * 4kTR
 / (2 * f^2) for each independent resistor at 27 C. This is an estimate. A gate
@@ -554,7 +562,12 @@ change the last two were 0.572 and 0.565 V.
 Every run printed ``meas_failures = 0``. The budget of the bias cell is 0.7 mW
 at tt. A 5 uA step into ``vmid``, with and without 13 pF behind a preset
 switch, settled without ringing at tt, ss_hot and ff_cold (one-off
-transients). Not run on these cells: the loop bench, whose printed
+transients). A one-off copy of ``bias.sp`` with four measurements added, run
+on the same cells, showed that ``vmid`` with the preset filter on it never
+fell below its operating level from 0.1 us after standby entry to the end of
+the run. It was at most 10.0, 17.1 and 5.5 mV above it (tt, ss_hot, ff_cold)
+just after standby entry, and at most 3.7, 3.1 and 4.4 mV above it in the
+first 0.5 us after the wake. Not run on these cells: the loop bench, whose printed
 ``vmid_offset_mv`` is the committed check of this, the oscillator bench and
 its drift row, ``make wake`` and ``make crossings``, and any mismatch samples.
 The replica's edges move by 2 to 4 mV for each 0.1 % of error between its up
