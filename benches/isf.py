@@ -8,32 +8,22 @@ phase-noise model, never a simulated spectrum.
 import bisect
 import math
 import sys
-import time
 from pathlib import Path
 
 import numpy
 
 from edges import MeasurementError, crossings
-from oscillator import TARGET_HZ, divider_reset, forced, frequency, kick, settle, top_level
+from oscillator import (CENTRE_TAP, COIL_HALVES, DEGENERATION, HEADER, INCLUDES, PAIR, SOURCES, TANK, TARGET_HZ, deck, device,
+                        frequency, inductor, kick, net, restart_lines, settle)
 from spicerun import Corner, main_guard
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 
-# hierarchical names in pll_top
-TANK = ("xpll.outp", "xpll.outn")
-SOURCE = ("xpll.xvco.xcore.sp", "xpll.xvco.xcore.sn")
-CENTRE_TAP = "xpll.xvco.ct"
-PAIR = ("n.xpll.xvco.xcore.xm1.nsg13_lv_nmos", "n.xpll.xvco.xcore.xm2.nsg13_lv_nmos")
-DEGENERATION = ("n.xpll.xvco.xcore.xm3.nsg13_lv_nmos", "n.xpll.xvco.xcore.xm4.nsg13_lv_nmos")
-HEADER = "n.xpll.xvco.xcore.xmh.nsg13_lv_pmos"
-COIL_HALVES = (("l.xpll.xvco.xcoil.lp", "xpll.xvco.xcoil.ap", CENTRE_TAP),
-               ("l.xpll.xvco.xcoil.ln", CENTRE_TAP, "xpll.xvco.xcoil.an"))
-
 STEPS_PER_CYCLE = 200
 
-# from the levels of oscillator.settle() the amplitude settles within 3 ns of the
-# start-up kick; the slow frequency drift that remains is common to both runs and cancels
+# from a corrected restart the amplitude settles within 3 ns of the start-up kick;
+# the slow frequency drift that remains is common to both runs and cancels
 SETTLE = 10e-9
 SLOT_CYCLES = {"tank": 3, "source": 6}
 PHASES = {"tank": 12, "source": 6}
@@ -41,10 +31,8 @@ CHECKED = {"tank": (0, 3), "source": (0, 2)}
 PULSE_EDGE = 1e-12
 PULSE_FLAT = 2e-12
 CHARGE = {"tank": 2e-15, "source": 10e-15}
-DIVIDER_RUNNING = True
 OFFSET_HZ = 1e6
 GRID = 72
-GUESS_WINDOW = (6e-9, 10e-9)
 
 
 def dbc_at(offset_hz, pn_1mhz_dbc):
@@ -283,7 +271,7 @@ def check_ratio(pairs):
 
 def kick_sources(plan, scale):
     """One PWL current source a kicked node; a scale of zero keeps the same breakpoints."""
-    targets = {"tank": TANK[0], "source": SOURCE[0], "opposite": TANK[1]}
+    targets = {"tank": net(TANK[0]), "source": net(SOURCES[0]), "opposite": net(TANK[1])}
     lines = []
     for node, target in targets.items():
         points = ["0 0"]
@@ -300,27 +288,25 @@ def kick_sources(plan, scale):
 
 
 def vectors():
-    columns = {"p": f"v({TANK[0]})", "n": f"v({TANK[1]})", "header": f"@{HEADER}[ids]"}
-    for side, device in zip("pn", PAIR):
-        columns[f"pair_{side}"] = f"@{device}[sid]"
-    for side, device in zip("pn", DEGENERATION):
-        columns[f"degeneration_{side}"] = f"@{device}[sid]"
-    for side, (inductor, plus, minus) in zip("pn", COIL_HALVES):
-        columns[f"coil_{side}"] = f"i({inductor})"
-        columns[f"coil_plus_{side}"] = f"v({plus})"
-        columns[f"coil_minus_{side}"] = f"v({minus})"
+    columns = {"p": f"v({net(TANK[0])})", "n": f"v({net(TANK[1])})", "header": f"@{device(HEADER, 'sg13_lv_pmos')}[ids]"}
+    for side, name in zip("pn", PAIR):
+        columns[f"pair_{side}"] = f"@{device(name, 'sg13_lv_nmos')}[sid]"
+    for side, name in zip("pn", DEGENERATION):
+        columns[f"degeneration_{side}"] = f"@{device(name, 'sg13_lv_nmos')}[sid]"
+    for side, (coil, plus, minus) in zip("pn", COIL_HALVES):
+        columns[f"coil_{side}"] = f"i({inductor(coil)})"
+        columns[f"coil_plus_{side}"] = f"v({net(plus)})"
+        columns[f"coil_minus_{side}"] = f"v({net(minus)})"
     return columns
 
 
-def simulate(corner, code, vctrl, plan, scale, stop, name, initial):
-    body = top_level(corner, code) + forced(vctrl) + kick(corner) + list(initial)
-    body.append(divider_reset(corner.vdd, DIVIDER_RUNNING))
-    body += kick_sources(plan, scale)
+def simulate(corner, code, vctrl, plan, scale, stop, name, start):
+    body = deck(corner.vdd, code, vctrl) + kick(corner.vdd) + list(start) + kick_sources(plan, scale)
     columns = vectors()
     saves = sorted({expression for expression in columns.values()})
     step = 1 / TARGET_HZ / STEPS_PER_CYCLE
     return corner.transient(name, f"impulse sensitivity, band {code}, vctrl {vctrl}", body, step, stop,
-                            columns, saves=saves, start=SETTLE - 1e-9)
+                            columns, saves=saves, start=SETTLE - 1e-9, includes=INCLUDES)
 
 
 # measurement
@@ -473,24 +459,35 @@ def measure(reference, kicked, plan, stop, temperature, vdd):
     return result
 
 
-def phase_noise(corner, code, vctrl, initial=()):
-    """Phase noise estimate at 1 MHz and its figure of merit, band code at vctrl, from the settled levels given."""
-    started = time.monotonic()
-    guess = frequency(corner, code, vctrl, settled=GUESS_WINDOW[0], stop=GUESS_WINDOW[1], divider_running=DIVIDER_RUNNING,
-                      initial=initial)
+def phase_noise_jobs(corner, code, vctrl, levels, guess):
+    """The reference and kicked runs as jobs for side_by_side, and the function that turns their results into the estimate.
+
+    guess is the band's frequency at vctrl, read before, which places the kicks.
+    Both runs start from the same corrected restart.
+    """
     period = 1 / guess
     plan = kick_plan(period, SETTLE)
     stop = plan[-1][3] + SLOT_CYCLES["tank"] * period
     name = f"isf_b{code}_v{int(round(vctrl * 1000))}"
-    runs = corner.side_by_side({
-        "reference": lambda worker: simulate(worker, code, vctrl, plan, 0.0, stop, name + "_reference", initial),
-        "kicked": lambda worker: simulate(worker, code, vctrl, plan, 1.0, stop, name + "_kicked", initial),
-    })
-    reference, kicked = runs["reference"], runs["kicked"]
-    result = measure(reference, kicked, plan, stop, header_temperature(corner.header), corner.vdd)
-    result["run_s"] = time.monotonic() - started
-    result["note"] = "estimate from impulse sensitivity and device noise densities, not a periodic noise analysis"
-    return result
+    start = restart_lines(corner, name, code, vctrl, levels)
+    jobs = {
+        f"{name}_reference": lambda worker: simulate(worker, code, vctrl, plan, 0.0, stop, name + "_reference", start),
+        f"{name}_kicked": lambda worker: simulate(worker, code, vctrl, plan, 1.0, stop, name + "_kicked", start),
+    }
+
+    def finish(results):
+        result = measure(results[f"{name}_reference"], results[f"{name}_kicked"], plan, stop, header_temperature(corner.header),
+                         corner.vdd)
+        result["note"] = "estimate from impulse sensitivity and device noise densities, not a periodic noise analysis"
+        return result
+
+    return jobs, finish
+
+
+def phase_noise(corner, code, vctrl, levels):
+    """Phase noise estimate at 1 MHz and its figure of merit, band code at vctrl, from the settled levels given."""
+    jobs, finish = phase_noise_jobs(corner, code, vctrl, levels, frequency(corner, code, vctrl, levels))
+    return finish(corner.side_by_side(jobs))
 
 
 def main():

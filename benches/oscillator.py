@@ -1,14 +1,65 @@
-"""Oscillator runs on the whole transistor top level with vctrl forced."""
+"""Oscillator runs on the oscillator deck: the VCO, its bias and the blocks that load the tank, vctrl forced."""
 
-from edges import MeasurementError, crossings
+import bisect
+
+from edges import MeasurementError, average, crossings
 from spicerun import band_sources
 
 TARGET_HZ = 6.4e9
 VCO_STEP = 1 / TARGET_HZ / 50
-SETTLED = 14e-9
-STOP = 20e-9
 LOAD = "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1"
+INCLUDES = ("spice/coil.spice", "spice/vco.spice", "spice/oscillator.spice")
 RESET_RELEASE = 2e-9
+EDGE = 20e-12
+
+# instances of the oscillator deck and of the whole top level; both hold the nets below
+INSTANCE = "xosc"
+TOP_INSTANCE = "xpll"
+
+# nets and devices the benches read, named below either instance
+TANK = ("outp", "outn")
+HALVES = ("half_p", "half_n")
+CORE = "xvco.xcore"
+BANK = "xvco.xbank"
+SOURCES = (f"{CORE}.sp", f"{CORE}.sn")
+CENTRE_TAP = "xvco.ct"
+PAIR = (f"{CORE}.xm1", f"{CORE}.xm2")
+DEGENERATION = (f"{CORE}.xm3", f"{CORE}.xm4")
+HEADER = f"{CORE}.xmh"
+COIL_HALVES = (("xvco.xcoil.lp", "xvco.xcoil.ap", CENTRE_TAP), ("xvco.xcoil.ln", CENTRE_TAP, "xvco.xcoil.an"))
+BIAS_NETS = ("vbdeg", "vbv1", "vbv2", "vbv3", "vbv4", "vbv5", "vmid")
+# cells whose inner nets hang on their first two ports through capacitors
+COUPLED_CELLS = (("vco_core", CORE), ("cap_bank", BANK), ("clk_buf", "xbuf"))
+
+
+def net(name, instance=INSTANCE):
+    return f"{instance}.{name}"
+
+
+def device(name, model, instance=INSTANCE):
+    """An operating-point vector's device path, for a kit device that is a subcircuit around one model."""
+    return f"n.{instance}.{name}.n{model}"
+
+
+def inductor(name, instance=INSTANCE):
+    return f"l.{instance}.{name}"
+
+
+def tank_expression(instance=INSTANCE):
+    return f"v({net(TANK[0], instance)})-v({net(TANK[1], instance)})"
+
+
+# deck
+
+def oscillator(vdd, enabled=True):
+    """The oscillator instance, clk_out into 200 fF and vco_en; band, vctrl and supply come from the caller."""
+    return [f"{INSTANCE} clk_out clk_half vctrl b0 b1 b2 b3 vco_en vdd 0 oscillator", LOAD,
+            f"vco_en vco_en 0 {vdd if enabled else 0}"]
+
+
+def forced(vctrl):
+    """vctrl held through 100 ohm, so the filter and varactors load a real source."""
+    return [f"vforce vforce 0 {vctrl}", "rforce vforce vctrl 100"]
 
 
 def divider_reset(vdd, running):
@@ -22,84 +73,53 @@ def divider_reset(vdd, running):
     return f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})"
 
 
-def top_level(corner, code, vco_en=True):
-    """pll_top with the pump off, the reference held low and clk_out into 200 fF."""
-    vdd = corner.vdd
-    return [
-        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
-        LOAD,
-        f"vdd vdd 0 {vdd}",
-        *band_sources(code, vdd),
-        f"vco_en vco_en 0 {vdd if vco_en else 0}",
-        "vcp_en cp_en 0 0",
-        "vpreset preset 0 0",
-        f"vclr pfd_clr 0 {vdd}",
-        "vref ref_in 0 0",
-        "vrst_n rst_n 0 0",
-    ]
+def feedback(vdd):
+    """div16 on clk_half with the PFD's fb input as its load, as in pll_top with the PFD cleared."""
+    return ["xdiv16 clk_half div_rst_n fb vdd 0 div16", "xpfd ref_in fb pfd_clr up upb dn dnb vdd 0 pfd", "vref ref_in 0 0",
+            f"vclr pfd_clr 0 {vdd}", divider_reset(vdd, True)]
 
 
-def forced(vctrl):
-    """vctrl held through 100 ohm, so the filter and varactors load a real source."""
-    return [f"vforce vforce 0 {vctrl}", "rforce vforce vctrl 100"]
+def deck(vdd, code, vctrl, with_feedback=False):
+    lines = oscillator(vdd) + [f"vdd vdd 0 {vdd}", *band_sources(code, vdd), *forced(vctrl)]
+    return lines + (feedback(vdd) if with_feedback else [])
 
 
-def kick(corner):
-    """Start-up kick on the tank, and the divide-by-2 latches set apart, which would otherwise start balanced."""
-    vdd = corner.vdd
-    return [f".ic v(xpll.outp)={vdd + 0.05} v(xpll.outn)={vdd - 0.05} v(xpll.half_p)={vdd} v(xpll.half_n)={vdd - 0.3}"]
+KICK_CHARGE = 0.12e-12
+KICK_START = 10e-12
+KICK_WIDTH = 10e-12
 
 
-def frequency(corner, code, vctrl, settled=SETTLED, stop=STOP, divider_running=False, initial=()):
-    """Tank frequency in band code at a forced control voltage, from the levels of settle() when given."""
-    name = f"osc_b{code}_v{int(round(vctrl * 1000))}"
-    reset = divider_reset(corner.vdd, divider_running)
-    body = top_level(corner, code) + forced(vctrl) + [reset] + kick(corner) + list(initial)
-    times, columns = corner.transient(name, f"oscillator, band {code}, vctrl {vctrl}", body, VCO_STEP, stop,
-                                      {"tank": "v(xpll.outp)-v(xpll.outn)"})
-    edges = [moment for moment in crossings(times, columns["tank"], 0.0, "rise") if moment > settled]
-    if len(edges) < 10:
-        raise MeasurementError(f"band {code} at {vctrl} V does not oscillate ({len(edges)} edges after {settled * 1e9:.0f} ns)")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def kick(vdd, instance=INSTANCE):
+    """Start-up kick: a charge pulse across the tank just after the operating point, and the divide-by-2 latches set apart.
+
+    A charge pulse moves the tank's AC-coupled nets with it, where an initial
+    tank voltage at the operating point would offset them. The latches would
+    otherwise start balanced.
+    """
+    current = KICK_CHARGE / (KICK_WIDTH + 1e-12)
+    start, stop = KICK_START, KICK_START + KICK_WIDTH
+    points = f"0 0 {start:.4e} 0 {start + 1e-12:.4e} {current:.5g} {stop:.4e} {current:.5g} {stop + 1e-12:.4e} 0"
+    return [f"ikick {net(TANK[1], instance)} {net(TANK[0], instance)} pwl({points})",
+            f".ic v({net(HALVES[0], instance)})={vdd} v({net(HALVES[1], instance)})={vdd - 0.3}"]
 
 
-def find_band(corner, vctrl, target=TARGET_HZ, initial=()):
-    """Band whose frequency at vctrl lies nearest the target; a higher code is slower."""
-    measured = {}
-    low, high = 0, 15
-    while low <= high:
-        code = (low + high) // 2
-        measured[code] = frequency(corner, code, vctrl, initial=initial)
-        if measured[code] > target:
-            low = code + 1
-        else:
-            high = code - 1
-    for code in (high, low):
-        if 0 <= code <= 15 and code not in measured:
-            measured[code] = frequency(corner, code, vctrl, initial=initial)
-    best = min(measured, key=lambda code: abs(measured[code] - target))
-    return best, measured
-
-
-def control_for(corner, code, target=TARGET_HZ, first=(0.45, 0.65), limits=(0.2, 1.0), initial=()):
-    """Control voltage that gives the target in band code (secant steps), and the local gain in Hz/V."""
-    points = [(voltage, frequency(corner, code, voltage, initial=initial)) for voltage in first]
-    for _ in range(2):
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        if f2 == f1:
-            raise MeasurementError(f"band {code} does not tune with vctrl")
-        guess = min(max(v2 + (target - f2) * (v2 - v1) / (f2 - f1), limits[0]), limits[1])
-        points.append((guess, frequency(corner, code, guess, initial=initial)))
-    (v1, f1), (v2, f2) = points[-2], points[-1]
-    if f2 == f1:
-        raise MeasurementError(f"band {code} does not tune with vctrl")
-    gain = (f2 - f1) / (v2 - v1)
-    return v2 + (target - f2) / gain, gain
-
+# netlist reading
 
 def subcircuit_nets(corner, cell):
     """Ports of a subcircuit in the corner's netlist, and for each net the kinds of device on it."""
-    ports, kinds, inside = None, {}, False
+    ports, lines = subcircuit(corner, cell)
+    kinds = {}
+    for words in lines:
+        if words[0][0].lower() in "xrcm":
+            plain = [word for word in words[1:] if "=" not in word]
+            resistor = words[0][0].lower() == "r" or plain[-1].lower() in ("rppd", "rsil", "rhigh")
+            for name in plain[:-1]:
+                kinds.setdefault(name, set()).add("resistor" if resistor else "other")
+    return ports, kinds
+
+
+def subcircuit(corner, cell):
+    ports, lines, inside = None, [], False
     for line in corner.netlist.read_text().splitlines():
         words = line.split()
         if not words:
@@ -108,44 +128,262 @@ def subcircuit_nets(corner, cell):
             ports, inside = words[2:], True
         elif inside and words[0].lower() == ".ends":
             break
-        elif inside and words[0][0].lower() in "xrcm":
-            plain = [word for word in words[1:] if "=" not in word]
-            resistor = words[0][0].lower() == "r" or plain[-1].lower() in ("rppd", "rsil", "rhigh")
-            for net in plain[:-1]:
-                kinds.setdefault(net, set()).add("resistor" if resistor else "other")
+        elif inside and not words[0].startswith("*"):
+            lines.append(words)
     if ports is None:
         raise MeasurementError(f"no subcircuit {cell} in {corner.netlist}")
-    return ports, kinds
+    return ports, lines
 
 
-SETTLING = 90e-9
-BIAS_NETS = ("vbdeg", "vbv1", "vbv2", "vbv3", "vbv4", "vbv5", "vmid")
+def coupled_nets(corner, cell, prefix):
+    """Inner nets of cell that hang on its first two ports (the tank) through a capacitor and are biased through a resistor.
 
-
-def settle(corner, code, vctrl, stop=SETTLING):
-    """Bias and core node voltages once the amplitude loop has settled, as .ic lines for later runs.
-
-    The bias holds the tank amplitude with a loop that takes about 70 ns from
-    power-up, and the frequency moves by up to 2 % meanwhile, so short runs start
-    from these levels instead of from rest.
+    In steady oscillation such a net's mean is its bias, but a run started at
+    the operating point shifts its mean by the rectified swing, which then
+    relaxes through the resistor (about 25 ns on the varactor slices at tt).
     """
-    # KLU cannot hold a net at an initial level when only kit resistors touch it,
-    # so purely resistive nets are left to settle by themselves, which they do at once
-    nodes, kinds = [], {}
-    for cell, prefix in (("bias", "xpll.xbias."), ("vco_core", "xpll.xvco.xcore.")):
-        ports, nets = subcircuit_nets(corner, cell)
-        for net, found in nets.items():
-            kinds.setdefault(net if net in ports else prefix + net, set()).update(found)
-    for net, found in sorted(kinds.items()):
-        if found == {"resistor"}:
+    ports, lines = subcircuit(corner, cell)
+    tank = set(ports[:2])
+    coupled, resistive = set(), set()
+    for words in lines:
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 3:
             continue
-        if net in BIAS_NETS:
-            nodes.append(f"xpll.{net}")
-        elif net.startswith("xpll."):
-            nodes.append(net)
-    body = top_level(corner, code) + forced(vctrl) + [f"vdivrst div_rst_n 0 0"] + kick(corner)
-    vectors = {node: f"v({node})" for node in nodes}
+        model, terminals = plain[-1].lower(), plain[:-1]
+        if model == "cap_cmim" and len(terminals) == 2 and tank & set(terminals):
+            coupled.update(set(terminals) - tank)
+        elif model in ("rppd", "rsil", "rhigh"):
+            resistive.update(terminals[:2])
+    return sorted(f"{prefix}.{name}" for name in coupled & resistive if name not in ports)
+
+
+def settling_nets(corner):
+    """Nets of the bias and the core that the settled levels hold, by name below the instance.
+
+    KLU cannot hold a net at an initial level when only kit resistors touch it,
+    so purely resistive nets are left to settle by themselves, which they do at once.
+    """
+    found = []
+    for cell, prefix in (("bias", "xbias"), ("vco_core", CORE), ("clk_buf", "xbuf")):
+        ports, kinds = subcircuit_nets(corner, cell)
+        for name, kind in sorted(kinds.items()):
+            if kind == {"resistor"}:
+                continue
+            if name in ports:
+                if name in BIAS_NETS:
+                    found.append(name)
+            else:
+                found.append(f"{prefix}.{name}")
+    return sorted(set(found))
+
+
+# settled levels
+
+SETTLING = 120e-9
+SETTLED_WINDOW = 2e-9
+DRIFT_SPAN = 10e-9
+DRIFT_LIMIT = 0.5e6
+PROBE = 3.5e-9
+PROBE_FROM = 1e-9
+PROBES = 2
+
+
+class Levels(dict):
+    """Settled net levels by name below the instance, from one settling run, and the oscillator's state there."""
+
+    def __init__(self, values, code, vctrl, frequency, amplitude):
+        super().__init__(values)
+        self.code, self.vctrl, self.frequency, self.amplitude = code, vctrl, frequency, amplitude
+
+    def lines(self, instance=INSTANCE):
+        return initial_lines(self, instance)
+
+
+def initial_lines(values, instance=INSTANCE):
+    if not values:
+        return []
+    return [".ic " + " ".join(f"v({net(name, instance)})={value:.5f}" for name, value in values.items())]
+
+
+def cycle_mean(times, values, rises, start, stop):
+    """Mean of values over the whole tank cycles between start and stop."""
+    inside = [moment for moment in rises if start <= moment <= stop]
+    if len(inside) < 3:
+        raise MeasurementError(f"{len(inside)} tank cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return average(times, values, inside[0], inside[-1])
+
+
+def cycle_frequency(rises, start, stop, minimum=5):
+    inside = [moment for moment in rises if start <= moment <= stop]
+    if len(inside) < minimum:
+        raise MeasurementError(f"{len(inside)} tank cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def settled(frequencies, limit=DRIFT_LIMIT):
+    """The last reading, when the readings over the drift span differ by less than the limit."""
+    if len(frequencies) < 2:
+        raise MeasurementError("too few readings to judge settling")
+    drift = max(frequencies) - min(frequencies)
+    if drift > limit:
+        raise MeasurementError(f"the oscillator still moves by {drift / 1e6:.2f} MHz at the end of its settling run")
+    return frequencies[-1]
+
+
+def settle(corner, code, vctrl, stop=SETTLING, start_from=None):
+    """Bias and core levels once the amplitude loop and the varactor slices have settled, for later runs.
+
+    From rest the amplitude loop takes about 70 ns at tt and the varactor slice
+    nets another 50 ns, so the run fails when the frequency still moves over
+    its last 10 ns. start_from gives levels to begin with instead of rest.
+    """
+    names = settling_nets(corner)
+    vdd = corner.vdd
+    body = deck(vdd, code, vctrl) + kick(vdd)
+    if start_from is not None:
+        body += restart_lines(corner, f"settle_b{code}", code, vctrl, start_from)
+    vectors = {"tank": tank_expression(), **{name: f"v({net(name)})" for name in names}}
+    first = stop - DRIFT_SPAN - SETTLED_WINDOW
     times, columns = corner.transient(f"settle_b{code}", f"amplitude loop settling, band {code}", body, VCO_STEP, stop,
-                                      vectors, start=stop - 2e-9)
-    # averages over the last cycles, since the gate nets of the core swing with the tank
-    return [".ic " + " ".join(f"v({node})={sum(columns[node]) / len(columns[node]):.5f}" for node in nodes)]
+                                      vectors, start=first, includes=INCLUDES)
+    rises = crossings(times, columns["tank"], 0.0, "rise")
+    readings = [cycle_frequency(rises, moment - SETTLED_WINDOW, moment)
+                for moment in (first + SETTLED_WINDOW, first + SETTLED_WINDOW + DRIFT_SPAN / 2, stop)]
+    frequency = settled(readings)
+    window = stop - SETTLED_WINDOW
+    values = {name: cycle_mean(times, columns[name], rises, window, stop) for name in names}
+    index = bisect.bisect_left(times, window)
+    amplitude = (max(columns["tank"][index:]) - min(columns["tank"][index:])) / 2
+    return Levels(values, code, vctrl, frequency, amplitude)
+
+
+def restart_lines(corner, name, code, vctrl, levels, with_feedback=False):
+    """.ic lines for a run started in band code at vctrl from settled levels, with the tank's coupled nets corrected.
+
+    Short probe runs from the kick measure how far each coupled net's mean
+    moves from its target (its settled level, or its operating point where it
+    has none), and the next start takes that much off, twice over.
+    """
+    coupled = sum((coupled_nets(corner, cell, prefix) for cell, prefix in COUPLED_CELLS), [])
+    start = dict(levels)
+    targets = {}
+    vdd = corner.vdd
+    for probe in range(PROBES):
+        body = deck(vdd, code, vctrl, with_feedback) + kick(vdd) + initial_lines(start)
+        vectors = {"tank": tank_expression(), **{node: f"v({net(node)})" for node in coupled}}
+        times, columns = corner.transient(f"{name}_probe{probe}", f"restart probe, band {code}, vctrl {vctrl:.3f}", body,
+                                          VCO_STEP, PROBE, vectors, includes=INCLUDES)
+        rises = crossings(times, columns["tank"], 0.0, "rise")
+        for node in coupled:
+            targets.setdefault(node, levels.get(node, columns[node][0]))
+            mean = cycle_mean(times, columns[node], rises, PROBE_FROM, PROBE)
+            start[node] = start.get(node, columns[node][0]) - (mean - targets[node])
+    return initial_lines(start)
+
+
+# band readings
+
+FIRST_DWELL = 7e-9
+DWELL = 5e-9
+MEASURED = 2e-9
+
+
+def band_schedule(vdd, codes, first=FIRST_DWELL, dwell=DWELL):
+    """Band sources stepping through codes, and each code's span."""
+    bits = [[] for _ in range(4)]
+    spans, moment = [], 0.0
+    for index, code in enumerate(codes):
+        if not 0 <= code <= 15:
+            raise ValueError(f"band code {code} out of range")
+        length = first if index == 0 else dwell
+        for bit, points in enumerate(bits):
+            value = vdd * ((code >> bit) & 1)
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points += [(moment, points[-1][1]), (moment + EDGE, value)]
+        spans.append((moment, moment + length))
+        moment += length
+    lines = []
+    for bit, points in enumerate(bits):
+        if len(points) == 1:
+            lines.append(f"vb{bit} b{bit} 0 {points[0][1]}")
+        else:
+            lines.append(f"vb{bit} b{bit} 0 pwl(" + " ".join(f"{when:.6e} {value:g}" for when, value in points) + ")")
+    return lines, spans
+
+
+def chain(corner, name, codes, vctrl, levels, first=FIRST_DWELL, dwell=DWELL, measured=MEASURED, hold=0.0, vectors=None,
+          with_feedback=False):
+    """Tank frequency of each band in codes at vctrl, stepped through in one run from a corrected restart.
+
+    Neighbouring codes differ a little in amplitude, so the amplitude loop and
+    the coupled nets follow each step within a few ns, where a restart far
+    from the settled band would take tens. Each band is read over the last
+    `measured` of its dwell. The last band is then held `hold` longer for the
+    extra vectors, and the run's table comes back with the readings.
+    """
+    vdd = corner.vdd
+    sources, spans = band_schedule(vdd, codes, first, dwell)
+    stop = spans[-1][1] + hold
+    body = oscillator(vdd) + [f"vdd vdd 0 {vdd}", *sources, *forced(vctrl)] + kick(vdd)
+    if with_feedback:
+        body += feedback(vdd)
+    body += restart_lines(corner, name, codes[0], vctrl, levels, with_feedback)
+    wanted = {"tank": tank_expression(), **(vectors or {})}
+    title = f"bands {codes[0]} to {codes[-1]} at vctrl {vctrl:.3f}"
+    times, columns = corner.transient(name, title, body, VCO_STEP, stop, wanted, includes=INCLUDES)
+    rises = crossings(times, columns["tank"], 0.0, "rise")
+    found = []
+    for code, (_, end) in zip(codes, spans):
+        try:
+            found.append(cycle_frequency(rises, end - measured, end, minimum=10))
+        except MeasurementError:
+            raise MeasurementError(f"band {code} at {vctrl:.3f} V does not oscillate") from None
+    return found, times, columns
+
+
+def frequency(corner, code, vctrl, levels, name=None):
+    """Tank frequency in band code at vctrl, from a corrected restart."""
+    return chain(corner, name or f"osc_b{code}_v{round(vctrl * 1000)}", [code], vctrl, levels)[0][0]
+
+
+def find_band(corner, vctrl, levels, target=TARGET_HZ):
+    """Band whose frequency at vctrl lies nearest the target, stepping from the settled band towards it; a higher code is slower.
+
+    Returns the band and the frequencies read.
+    """
+    if abs(vctrl - levels.vctrl) > 1e-6:
+        raise MeasurementError(f"levels settled at {levels.vctrl:.3f} V, band wanted at {vctrl:.3f} V")
+    measured = {levels.code: levels.frequency}
+    step = 1 if levels.frequency > target else -1
+    codes = [code for code in range(levels.code + step, 16 if step > 0 else -1, step)][:3]
+    while codes:
+        found, _, _ = chain(corner, f"find_{codes[0]}_{codes[-1]}", codes, vctrl, levels)
+        for code, value in zip(codes, found):
+            measured[code] = value
+            if (value > target) != (levels.frequency > target):
+                return nearest(measured, target), measured
+        following = codes[-1] + step
+        codes = [code for code in range(following, following + 3 * step, step) if 0 <= code <= 15]
+    return nearest(measured, target), measured
+
+
+def nearest(measured, target=TARGET_HZ):
+    return min(measured, key=lambda code: abs(measured[code] - target))
+
+
+def control_for(corner, code, levels, target=TARGET_HZ, first=(0.45, 0.65), limits=(0.2, 1.0)):
+    """Control voltage that gives the target in band code (secant steps), and the local gain in Hz/V."""
+    points = [(voltage, frequency(corner, code, voltage, levels)) for voltage in first]
+    for _ in range(2):
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        if f2 == f1:
+            raise MeasurementError(f"band {code} does not tune with vctrl")
+        guess = min(max(v2 + (target - f2) * (v2 - v1) / (f2 - f1), limits[0]), limits[1])
+        points.append((guess, frequency(corner, code, guess, levels)))
+    (v1, f1), (v2, f2) = points[-2], points[-1]
+    if f2 == f1:
+        raise MeasurementError(f"band {code} does not tune with vctrl")
+    gain = (f2 - f1) / (v2 - v1)
+    return v2 + (target - f2) / gain, gain

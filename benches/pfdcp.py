@@ -20,7 +20,8 @@ START = 1e-9
 MID_RAIL = 0.58
 NEAR_PS = (-20, -10, -5, 0, 5, 10, 20)
 WIDE_PS = 300
-SWEEP_PS = (-300, -200, -100, -50) + NEAR_PS + (50, 100, 200, 300)
+# only the offsets that pump_gains reads; each is a pump of its own in the sweep deck
+SWEEP_PS = (-WIDE_PS,) + NEAR_PS + (WIDE_PS,)
 SWEEP_CYCLES = (1, 3)
 LOCK_CYCLES = 14
 RIPPLE_WINDOWS = ((6, 8), (8, 10), (10, 12), (12, 14))
@@ -220,9 +221,9 @@ def main():
         return gains, icp, ripple(worker, gains[2])
 
     def oscillator(worker):
-        initial = settle(worker, 8, MID_RAIL)
-        code, _ = find_band(worker, MID_RAIL, initial=initial)
-        return code, control_for(worker, code, initial=initial)[1]
+        levels = settle(worker, 8, MID_RAIL)
+        code, _ = find_band(worker, MID_RAIL, levels)
+        return code, control_for(worker, code, levels)[1]
 
     results = corner.side_by_side({"pump": pump, "oscillator": oscillator})
     (gain_near, gain_wide, zero), icp, (amplitude, vctrl_end) = results["pump"]

@@ -16,9 +16,10 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
-from oscillator import LOAD, VCO_STEP, divider_reset, forced, kick, settle, subcircuit_nets, top_level
+from oscillator import (HALVES, LOAD, TANK, TOP_INSTANCE, VCO_STEP, chain, find_band, initial_lines, nearest, net, settle,
+                        subcircuit_nets)
 import isf
-from spicerun import WORKERS, Corner, band_sources, main_guard, read_table
+from spicerun import Corner, band_sources, main_guard, read_table
 
 import model
 from model.parameters import LoopParameters, Tuning
@@ -36,12 +37,11 @@ CYCLES = 90
 SETTLED_CYCLES = 20
 PUMP_OFFSETS = (-300, -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80, 150, 300)
 OSCILLATOR_START = 14e-9
-DWELL = 15e-9
-MEASURED = 3e-9
+SETTLED_BAND = 8
 SERVING_REACH = 0.015
 PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
-LOCK_CANDIDATES = range(3, 12)
+FEEDBACK_HOLD = 10e-9
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -131,7 +131,8 @@ def pump_charge(corner, vmid):
         "vsense out hold 0",
         f"vhold hold 0 {vmid:.5f}",
     ]
-    times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, 2e-12, stop,
+    # 5 ps moves the table by under 0.05 fC and the offset by 0.01 ps against 2 ps, at 0.4 times the run time
+    times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, 5e-12, stop,
                                       {"current": "i(vsense)", "up": "v(up)"}, includes=())
     times = numpy.array(times)
     current = numpy.array(columns["current"])
@@ -211,105 +212,89 @@ def fit_filter(response):
     return {"r1_ohm": r1, "c1_f": c1, "c2_f": c2, "r3_ohm": r3, "c3_f": c3}
 
 
-def sweep_oscillator(corner, name, points, initial, divider_running=False):
-    """Tank frequency at each (band, vctrl) point, visited in order in one run, DWELL apiece.
-
-    The first point is visited twice and read the second time, because the
-    amplitude loop, started from band 8's levels, moves the first reading by
-    about 0.05 %.
-    """
-    vdd = corner.vdd
-    levels = {"b0": [], "b1": [], "b2": [], "b3": [], "vctrl": []}
-    moment = OSCILLATOR_START - DWELL
-    for code, vctrl in [points[0], *points]:
-        for index in range(4):
-            levels[f"b{index}"] += [moment, vdd * ((code >> index) & 1)]
-        levels["vctrl"] += [moment, vctrl]
-        moment += DWELL
-    stop = moment
-
-    def pwl(node, values):
-        text = [f"0 {values[1]}"]
-        for index in range(2, len(values), 2):
-            text += [f"{values[index] - 0.1e-9:.6e} {values[index - 1]}", f"{values[index]:.6e} {values[index + 1]}"]
-        return f"v{node} {'vforce' if node == 'vctrl' else node} 0 pwl({' '.join(text)})"
-
-    body = [line for line in top_level(corner, points[0][0]) if not line.startswith(("vb0", "vb1", "vb2", "vb3"))]
-    body += [pwl(node, values) for node, values in levels.items()]
-    body += ["rforce vforce vctrl 100", divider_reset(vdd, divider_running)] + kick(corner) + initial
-    times, columns = corner.transient(name, "oscillator over bands and control voltages", body, VCO_STEP, stop,
-                                      {"tank": "v(xpll.outp)-v(xpll.outn)", "fb": "v(fb)"})
-    edges = crossings(times, columns["tank"], 0.0, "rise")
-    found = []
-    for index, point in enumerate(points):
-        end = OSCILLATOR_START + (index + 1) * DWELL
-        inside = [moment for moment in edges if end - MEASURED <= moment <= end]
-        if len(inside) < 10:
-            raise MeasurementError(f"band {point[0]} at {point[1]:.3f} V does not oscillate")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return found, times, columns
+def chains(codes, settled=SETTLED_BAND):
+    """codes as one chain up from the settled band and one down from below it, each in stepping order."""
+    up = sorted(code for code in codes if code >= settled)
+    down = sorted((code for code in codes if code < settled), reverse=True)
+    return [tuple(group) for group in (up, down) if group]
 
 
-def sweep_side_by_side(corner, name, points, initial, divider_running=False):
-    """sweep_oscillator over the points split into consecutive groups, one worker each; frequencies in order."""
-    size = math.ceil(len(points) / WORKERS)
-    parts = [points[index:index + size] for index in range(0, len(points), size)]
-    jobs = {f"{name}_{index}": (lambda worker, part=part: sweep_oscillator(worker, name, part, initial, divider_running))
-            for index, part in enumerate(parts)}
-    results = list(corner.side_by_side(jobs).values())
-    found = [frequency for part_found, _, _ in results for frequency in part_found]
-    _, times, columns = results[0]
-    return found, times, columns
+def chain_jobs(levels, codes, voltage, prefix):
+    return {f"{prefix}_v{round(voltage * 1000)}_b{group[0]}_{group[-1]}":
+            (lambda worker, group=group: (voltage, group, chain(worker, f"{prefix}_v{round(voltage * 1000)}_b{group[0]}_{group[-1]}",
+                                                               list(group), voltage, levels)[0]))
+            for group in chains(codes)}
+
+
+def readings(results):
+    """{code: {vctrl: frequency}} from chain jobs' results."""
+    found = {}
+    for voltage, group, frequencies in results:
+        for code, value in zip(group, frequencies):
+            found.setdefault(code, {})[voltage] = value
+    return found
+
+
+def vmid_offset(vmid, window):
+    """vmid less the centre of the pump window, in V; a window that does not hold vmid fails."""
+    low, high = window
+    if not low < vmid < high:
+        raise MeasurementError(f"vmid {vmid:.3f} V lies outside the pump window {low:.3f} to {high:.3f} V")
+    return vmid - (low + high) / 2
 
 
 def characterise(corner, full=True):
     """Every parameter of the model from block runs at this corner; without full, only what the lock run needs.
 
-    Runs that do not need each other's results go side by side, each in its own folder.
+    Runs that do not need each other's results go side by side in one wave
+    at a time, each in its own folder.
     """
     pump, window, vmid = pump_static(corner)
     first = corner.side_by_side({"pump_charge": lambda worker: pump_charge(worker, vmid),
-                                 "settle": lambda worker: settle(worker, 8, vmid)})
+                                 "settle": lambda worker: settle(worker, SETTLED_BAND, vmid)})
     charge, on_time = first["pump_charge"]
-    initial = first["settle"]
+    levels = first["settle"]
     offset = zero_charge_offset(charge)
 
-    # bands at mid-rail, every band for the search, from the amplitude loop's settled levels
-    codes = list(range(16)) if full else list(LOCK_CANDIDATES)
-    found, _, _ = sweep_side_by_side(corner, "bands_mid", [(code, vmid) for code in codes], initial)
-    middle = dict(zip(codes, found))
-    lock_band = min(middle, key=lambda code: abs(middle[code] - TARGET_HZ))
+    # bands at mid-rail: every band for the search, or those next to the target for the lock run
     if full:
-        serving = sorted({code for target in TARGETS for code in codes if abs(target / middle[code] - 1) <= SERVING_REACH})
+        middle = {code: points[vmid] for code, points in readings(corner.side_by_side(chain_jobs(levels, range(16), vmid, "mid")).values()).items()}
+    else:
+        _, middle = find_band(corner, vmid, levels, TARGET_HZ)
+    lock_band = nearest(middle, TARGET_HZ)
+    if full:
+        serving = sorted({code for target in TARGETS for code in middle if abs(target / middle[code] - 1) <= SERVING_REACH})
     else:
         serving = [lock_band]
     if not serving:
         raise MeasurementError("no band lies near a target at mid-rail")
 
-    # those that may serve a target at the window's ends, with the divider running, beside the short runs
-    end_points = [(code, voltage) for code in serving for voltage in window]
-    jobs = {"bands_ends": lambda worker: sweep_side_by_side(worker, "bands_ends", end_points, initial, divider_running=True),
-            "filter": lambda worker: filter_response(worker, lock_band, vmid)}
+    # the serving bands at the window's ends, beside the short runs
+    jobs = {"filter": lambda worker: filter_response(worker, lock_band, vmid)}
+    for voltage in window:
+        jobs.update(chain_jobs(levels, serving, voltage, "ends"))
     if full:
         jobs["pump_noise"] = pump_noise_density
-        jobs["isf"] = lambda worker: vco_phase_noise(worker, lock_band, vmid, initial)
-    results = corner.side_by_side(jobs, workers=len(jobs))
-    ends, times, columns = results["bands_ends"]
+        jobs["feedback"] = lambda worker: chain(worker, "feedback", [lock_band], vmid, levels, hold=FEEDBACK_HOLD,
+                                                vectors={"fb": "v(fb)"}, with_feedback=True)
+        noise_jobs, noise_finish = isf.phase_noise_jobs(corner, lock_band, vmid, levels, middle[lock_band])
+        jobs.update(noise_jobs)
+    results = corner.side_by_side(jobs)
+    ends = readings(result for name, result in results.items() if name.startswith("ends_"))
     tuning = []
-    for code in codes:
-        samples = {vmid: middle[code]}
-        for (point_code, voltage), frequency in zip(end_points, ends):
-            if point_code == code:
-                samples[voltage] = frequency
+    for code in sorted(middle):
+        samples = {vmid: middle[code], **ends.get(code, {})}
         voltages = sorted(samples)
         tuning.append({"code": code, "vctrl_v": voltages, "frequency_hz": [samples[v] for v in voltages]})
 
     response = results["filter"]
-    noise = None
+    noise = phase = None
     if full:
+        _, times, columns = results["feedback"]
         fb_slew = fb_slope(times, columns["fb"], crossings(times, columns["fb"], corner.vdd / 2, "rise"))
+        phase = noise_finish(results)
         noise = {"pump_a2_per_hz": results["pump_noise"], "pump_on_s": on_time, "filter_v2_per_hz": None,
-                 "vco_dbc_1mhz": results["isf"],
+                 "vco_dbc_1mhz": phase["pn_1mhz_dbc"],
                  "divider_s_rms": divider_jitter(corner, fb_slew), "reference_dbc_floor": -150.0}
     characterisation = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temperature,
@@ -320,7 +305,7 @@ def characterise(corner, full=True):
         "divider_delay_s": 0.0, "vco_start_s": OSCILLATOR_START,
         "noise": noise,
     }
-    return characterisation, initial
+    return characterisation, levels, phase
 
 
 def fb_slope(times, values, edges):
@@ -374,12 +359,14 @@ def in_band_density(frequency, current):
     return float(numpy.trapezoid(power, grid) / (high - low))
 
 
-def vco_phase_noise(corner, code, vctrl, initial):
-    return isf.phase_noise(corner, code, vctrl, initial)["pn_1mhz_dbc"]
+def tank_start(vdd):
+    """Start-up kick of the whole deck: tank and divide-by-2 latches set apart at the operating point."""
+    return [f".ic v({net(TANK[0], TOP_INSTANCE)})={vdd + 0.05} v({net(TANK[1], TOP_INSTANCE)})={vdd - 0.05} "
+            f"v({net(HALVES[0], TOP_INSTANCE)})={vdd} v({net(HALVES[1], TOP_INSTANCE)})={vdd - 0.3}"]
 
 
-def loop_run(corner, name, code, vstart, initial, reference_delay, clear_until, stop, reference_on):
-    """The whole transistor deck, pump on, filter preset to vstart."""
+def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, stop, reference_on):
+    """The whole transistor deck, pump on, filter preset to vstart, from the oscillator deck's settled levels when given."""
     vdd = corner.vdd
     half = PERIOD / 2
     if reference_on:
@@ -401,21 +388,21 @@ def loop_run(corner, name, code, vstart, initial, reference_delay, clear_until, 
         f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {vdd})",
         "vrst_n rst_n div_rst_n 0",
         f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
-        *kick(corner),
-        *initial,
+        *tank_start(vdd),
+        *initial_lines(levels, TOP_INSTANCE),
     ]
     vectors = {"ref": "v(ref_in)", "fb": "v(fb)", "vctrl": "v(vctrl)", "supply": "i(vdd)", "clk_out": "v(clk_out)"}
     return corner.transient(name, f"closed loop, band {code}", body, VCO_STEP, stop, vectors)
 
 
-def closed_loop(corner, tuning, loop, initial):
+def closed_loop(corner, tuning, loop, levels):
     """Lock from preset codes and voltages, started off in phase and frequency, and the model from the same start."""
     vmid = loop.vmid
     code = min(tuning.codes, key=lambda band: abs(tuning.frequency(band, vmid) - TARGET_HZ))
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    times, columns = loop_run(corner, "first_edge", code, vstart, initial, 0, 20e-9, 15e-9, reference_on=False)
+    times, columns = loop_run(corner, "first_edge", code, vstart, levels, 0, 20e-9, 15e-9, reference_on=False)
     first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
     if not first:
         raise MeasurementError("no feedback edge after the divider's reset")
@@ -424,7 +411,7 @@ def closed_loop(corner, tuning, loop, initial):
     clear_until = reference_first - PERIOD / 2
     stop = reference_first + CYCLES * PERIOD
 
-    times, columns = loop_run(corner, "loop", code, vstart, initial, reference_delay, clear_until, stop, reference_on=True)
+    times, columns = loop_run(corner, "loop", code, vstart, levels, reference_delay, clear_until, stop, reference_on=True)
     threshold = corner.vdd / 2
     reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear_until]
     offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)
@@ -464,15 +451,18 @@ def main():
         sys.exit("usage: pll.py loop|lock")
     bench = sys.argv[1]
     corner = Corner(bench)
-    characterisation, initial = characterise(corner, full=bench == "loop")
+    characterisation, levels, phase = characterise(corner, full=bench == "loop")
     (corner.folder / "characterisation.json").write_text(json.dumps(characterisation, indent=1))
     if bench == "loop":
         figures = model.figures(characterisation)
-        print("# jitter figures are estimates from .noise and simulated sensitivities")
+        figures["vmid_offset_mv"] = 1e3 * vmid_offset(characterisation["vmid_v"], characterisation["window_v"])
+        for name in ("pn_1mhz_dbc", "fom_db", "core_power_mw"):
+            figures[f"vco_{name}"] = phase[name]
+        print("# jitter and phase-noise figures are estimates from .noise and simulated sensitivities")
     else:
         loop = LoopParameters.from_dict(characterisation)
         tuning = Tuning.from_dict(characterisation)
-        figures = closed_loop(corner, tuning, loop, initial)
+        figures = closed_loop(corner, tuning, loop, levels)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice_runs = {corner.runs}")

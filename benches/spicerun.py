@@ -13,8 +13,9 @@ from pathlib import Path
 from edges import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-UPPER_LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/pll_top.spice")
-WORKERS = 3
+UPPER_LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/pll_top.spice", "spice/oscillator.spice")
+# signoff runs up to eight bench corners at once, so a bench takes an eighth of the machine
+WORKERS = max(1, (os.cpu_count() or 1) // 8)
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
 
@@ -50,6 +51,19 @@ class Corner:
         other.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "spice/spiceinit", other.folder / ".spiceinit")
         other.runs = 0
+        return other
+
+    def at(self, name, temperature, vdd):
+        """The same process at another temperature and supply, with a header and folder of its own."""
+        other = self.worker(name)
+        other.vdd, other.temperature, other.name = vdd, temperature, f"{self.name}_{name}"
+        text = self.header.read_text()
+        text, found_temp = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", text)
+        text, found_vdd = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if found_temp != 1 or found_vdd != 1:
+            raise SimulationError(f"{self.header} does not set .temp and vdd once each")
+        other.header = other.folder / "header.spice"
+        other.header.write_text(text)
         return other
 
     def side_by_side(self, jobs, workers=WORKERS):

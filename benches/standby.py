@@ -183,7 +183,7 @@ def peak(times, values, start, stop):
     return max(inside)
 
 
-def probe(corner, code, vstart, initial, running):
+def probe(corner, code, vstart, levels, running):
     """First fb edge after the divider's release (None when the oscillator is off), where clk_ctl rises,
     and how long ref_in takes to cross mid-rail after its source's edge.
 
@@ -193,7 +193,7 @@ def probe(corner, code, vstart, initial, running):
     levels = dict(STANDBY_LEVELS, rst_n=0, vco_en=int(running))
     changes = {"rst_n": [(PERIOD / 2, 1)], "div_rst_n": [(RESET_RELEASE, 1)] if running else []}
     run = Sequenced(corner, control_sources(corner.vdd, levels, changes), {"clk_ctl": "v(clk_ctl)"})
-    times, columns = loop_run(run, "probe", code, vstart, initial, 0.0, 0.0, FIRST_EDGE_STOP, reference_on=True)
+    times, columns = loop_run(run, "probe", code, vstart, levels, 0.0, 0.0, FIRST_EDGE_STOP, reference_on=True)
     threshold = corner.vdd / 2
     first = first_after(crossings(times, columns["fb"], threshold, "rise"), RESET_RELEASE) if running else None
     clocks = [edge for edge in crossings(times, columns["clk_ctl"], threshold, "rise") if edge > PERIOD / 2]
@@ -203,14 +203,14 @@ def probe(corner, code, vstart, initial, running):
     return first, clocks[0] - index * PERIOD, index % 2, crossings(times, columns["ref"], threshold, "rise")[0]
 
 
-def sequence_run(corner, name, code, vstart, initial, first_fb=None):
+def sequence_run(corner, name, code, vstart, levels, first_fb=None):
     """Standby entered from lock (when first_fb is given) or held from the start, then the logic's wake sequence."""
     vdd = corner.vdd
     wake_cycles = rtl_parameter(LOGIC.read_text(), "WAKE_CYCLES")
     in_lock = first_fb is not None
 
     # the reference keeps its phase to rst_n's release, so clk_ctl rises as in the probe
-    _, clock_delay, parity, lag = probe(corner, code, vstart, initial, running=False)
+    _, clock_delay, parity, lag = probe(corner, code, vstart, levels, running=False)
     reference_delay = (first_fb - lag) % PERIOD if in_lock else 1e-9
     release = reference_delay + PERIOD / 2
     clocks = [reference_delay + (parity + 2 * index) * PERIOD + clock_delay for index in range(2000)]
@@ -235,7 +235,7 @@ def sequence_run(corner, name, code, vstart, initial, first_fb=None):
     controls = control_sources(vdd, start_levels, changes) + [kick]
     vectors = {"clk_ctl": "v(clk_ctl)", "tank": "v(xpll.outp)-v(xpll.outn)", "vmid": "v(xpll.vmid)"}
     run = Sequenced(corner, controls, vectors)
-    times, columns = loop_run(run, name, code, vstart, initial, reference_delay, 0.0, stop, reference_on=True)
+    times, columns = loop_run(run, name, code, vstart, levels, reference_delay, 0.0, stop, reference_on=True)
     moments = [changes_at[0] for pin in sequence.values() for changes_at in pin]
     if in_lock:
         moments.append(clocks[standby_index] + CLOCK_TO_OUTPUT)
@@ -274,15 +274,15 @@ def relock_figures(corner, times, columns, events, window):
 
 
 def wake(corner):
-    characterisation, initial = characterise(corner, full=False)
+    characterisation, levels, _ = characterise(corner, full=False)
     (corner.folder / "characterisation.json").write_text(json.dumps(characterisation, indent=1))
     loop = LoopParameters.from_dict(characterisation)
     tuning = Tuning.from_dict(characterisation)
     code = min(tuning.codes, key=lambda band: abs(tuning.frequency(band, loop.vmid) - TARGET_HZ))
     vlock = tuning.control_for(code, TARGET_HZ)
 
-    first_fb = probe(corner, code, vlock, initial, running=True)[0]
-    times, columns, events = sequence_run(corner, "wake", code, vlock, initial, first_fb=first_fb)
+    first_fb = probe(corner, code, vlock, levels, running=True)[0]
+    times, columns, events = sequence_run(corner, "wake", code, vlock, levels, first_fb=first_fb)
 
     # in lock before standby, and the tank stopped before the wake
     threshold = corner.vdd / 2
@@ -317,17 +317,7 @@ def wake(corner):
 
 def extreme(corner, name, folder):
     """The same process at one temperature and supply extreme, with its own header and folder."""
-    temperature, vdd = DRIFT_EXTREMES[name]
-    other = corner.worker(folder)
-    other.vdd, other.temperature, other.name = vdd, temperature, f"{corner.name}_{name}"
-    text = corner.header.read_text()
-    text, found_temp = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", text)
-    text, found_vdd = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
-    if found_temp != 1 or found_vdd != 1:
-        raise SimulationError(f"{corner.header} does not set .temp and vdd once each")
-    other.header = other.folder / "header.spice"
-    other.header.write_text(text)
-    return other
+    return corner.at(folder, *DRIFT_EXTREMES[name])
 
 
 def drift_direction(corner, search, close):
@@ -336,7 +326,7 @@ def drift_direction(corner, search, close):
     closing = extreme(corner, close, "loop")
     try:
         _, _, vmid_search = pump_static(searching)
-        code, measured = find_band(searching, vmid_search, initial=settle(searching, 8, vmid_search))
+        code, measured = find_band(searching, vmid_search, settle(searching, 8, vmid_search))
         _, window, vmid = pump_static(closing)
         times, columns, events = sequence_run(closing, "drift", code, vmid, [])
     finally:

@@ -8,17 +8,16 @@ import sys
 import threading
 import time
 from pathlib import Path
-from types import SimpleNamespace
 
 from edges import MeasurementError, crossings, read_table
-from isf import phase_noise
-from oscillator import TARGET_HZ, VCO_STEP, kick, settle, top_level
-from spicerun import ROOT, UPPER_LEVELS, WORKERS, Corner, main_guard
+from oscillator import (CORE, INCLUDES, INSTANCE, TARGET_HZ, VCO_STEP, chain, coupled_nets, cycle_frequency, find_band,
+                        frequency, kick, oscillator, restart_lines, settle, tank_expression)
+from spicerun import ROOT, UPPER_LEVELS, Corner, main_guard
 
 CODES = list(range(16))
 TOP = "pll_top"
+OSCILLATOR = "oscillator"
 SCHEMATICS = "build/netlist"
-INSTANCE = "xpll"
 
 # pump window
 SWEEP = (0.2, 1.0, 0.005)
@@ -35,36 +34,28 @@ FALLBACK_PUMP_REFERENCE = 20e-6
 FALLBACK_BUFFER_REFERENCE = 10e-6
 FALLBACK_MIDDLE = 0.58
 
-# band sweep: one run through every band, a triangle of vctrl in each
-# A run from rest starts with START at its first setting, because the amplitude
-# loop overshoots after the kick and holds the amplitude within 2 % only after
-# about 70 ns at tt. Runs at the corner's own temperature and supply start from
-# the levels of oscillator.settle() and need only START_SETTLED.
-START = 90e-9
-START_SETTLED = 30e-9
-SWITCH_HOLD = 6e-9
-RAMP = 10e-9
-RAMP_MARGIN = 0.04
-FIT_HALF_WIDTH = 0.04
-FIT_POINTS = 5
-GRID = 40
+# bands: two chains at each control voltage, away from the settled band in both directions
+SETTLED_BAND = 8
+CHAINS = (tuple(range(SETTLED_BAND, 16)), tuple(range(SETTLED_BAND - 1, -1, -1)))
 
-# held settings after the first
+# held settings
 SETTLED = 16e-9
 MEASURED = 4e-9
 EDGE = 20e-12
 SUPPLY_EDGE = 1e-9
-RESET_RELEASE = 2e-9
 
 # output clock, stress, pushing
 OUTPUT_CYCLES = 40
 STRESS_SPAN = 4e-9
-STRESS_CHECK = 10e-9
+# band 0 is reached last at the top of the window and held while the amplitude loop pulls it in
+STRESS_HOLD = 24e-9
+AMPLITUDE_TOLERANCE = 0.02
 PUSH = 0.02
 
 # drift extremes (temperature, supply)
 COLD = (-40.0, 1.26)
 HOT = (125.0, 1.14)
+EXTREME_SETTLING = 60e-9
 
 # divider chain
 RATIO = 32
@@ -74,11 +65,9 @@ DRIVE_RESISTANCE = 50
 DRIVE_CAPACITANCE = 0.5e-12
 RELEASE = 3e-9
 FEEDBACK_PERIODS = 4
-MARGIN_FIRST = 0.05
-MARGIN_STEP = 0.05
-MARGIN_FLOOR = -0.3
-MARGIN_CEILING = 0.6
-MARGIN_RUNS = 6
+# the row needs 5 %; beyond it a bracket of the largest margin is enough
+MARGIN_LADDER = (0.05, 0.4, 0.2, 0.1)
+MARGIN_BELOW = -0.1
 PORT_LEVELS = {"vdd": "vdd", "vss": "0", "vco_en": "vdd", "pfd_clr": "vdd", "ref_in": "0", "rst_n": "0",
                "cp_en": "0", "preset": "0", "b0": "0", "b1": "0", "b2": "0", "b3": "0", "div_rst_n": "div_rst_n"}
 
@@ -96,7 +85,6 @@ def show(name, value):
         raise MeasurementError(f"{name} is {value}")
     with PRINTING:
         print(f"{name} = {value:.6g}", flush=True)
-
 
 # netlist reading
 
@@ -231,26 +219,26 @@ def mos_devices(cells, cell, path, connections):
     return devices
 
 
-def top_connections(body):
+def top_connections(body, instance):
     for line in body:
         tokens = line.lower().split()
-        if tokens and tokens[0] == INSTANCE:
+        if tokens and tokens[0] == instance:
             return tokens[1:-1]
-    raise MeasurementError(f"no instance {INSTANCE} in the deck")
+    raise MeasurementError(f"no instance {instance} in the deck")
 
 
-def oscillator_devices(cells, body):
-    """Every core, bank and varactor device: the MOS devices under the top level's vco instance."""
-    top = cells.get(TOP)
-    if top is None:
-        raise MeasurementError(f"no subcircuit {TOP}")
-    mapping = dict(zip(top.ports, top_connections(body)))
-    found = [instance for instance in top.instances if instance.cell == "vco"]
+def oscillator_devices(cells, body, top=OSCILLATOR, instance=INSTANCE):
+    """Every core, bank and varactor device: the MOS devices under the vco instance of the deck's top level."""
+    cell = cells.get(top)
+    if cell is None:
+        raise MeasurementError(f"no subcircuit {top}")
+    mapping = dict(zip(cell.ports, top_connections(body, instance)))
+    found = [child for child in cell.instances if child.cell == "vco"]
     if len(found) != 1:
-        raise MeasurementError(f"{TOP} holds {len(found)} vco instances")
+        raise MeasurementError(f"{top} holds {len(found)} vco instances")
     vco = found[0]
-    nodes = [mapping.get(local, f"{INSTANCE}.{local}") for local in vco.nodes]
-    devices = mos_devices(cells, "vco", f"{INSTANCE}.{vco.name}", nodes)
+    nodes = [mapping.get(local, f"{instance}.{local}") for local in vco.nodes]
+    devices = mos_devices(cells, "vco", f"{instance}.{vco.name}", nodes)
     if not devices:
         raise MeasurementError("no devices under the vco instance")
     return devices
@@ -356,67 +344,82 @@ def pump_window(voltages, up, down, buffer_errors, middle, tolerance=PUMP_TOLERA
     return edge(range(above - 1, -1, -1)), edge(range(above, count)), mean
 
 
-# band curves
 
-def sample(times, values, moment):
-    return interpolate(times, values, moment)
+# bands
 
+class Band:
+    """One band's frequencies at rising control voltages, straight between the readings."""
 
-def cycle_points(times, tank, control, start, stop):
-    """(control voltage, frequency) of each whole tank cycle between start and stop, control taken mid-cycle."""
-    rises = [moment for moment in crossings(times, tank, 0.0, "rise") if start <= moment <= stop]
-    if len(rises) < 3:
-        raise MeasurementError(f"{len(rises)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return [(sample(times, control, (first + second) / 2), 1 / (second - first)) for first, second in zip(rises, rises[1:])]
-
-
-def local_fit(points, voltage, half_width=FIT_HALF_WIDTH, minimum=FIT_POINTS):
-    """Frequency and slope at voltage from a straight line through the cycles within half_width of it."""
-    near = [(v, f) for v, f in points if abs(v - voltage) <= half_width]
-    if len(near) < minimum or not min(v for v, _ in near) < voltage < max(v for v, _ in near):
-        raise MeasurementError(f"{len(near)} cycles about {voltage:.3f} V, too few to fit")
-    count = len(near)
-    mean_v = sum(v for v, _ in near) / count
-    mean_f = sum(f for _, f in near) / count
-    spread = sum((v - mean_v) ** 2 for v, _ in near)
-    if spread <= 0:
-        raise MeasurementError(f"control voltage does not move about {voltage:.3f} V")
-    slope = sum((v - mean_v) * (f - mean_f) for v, f in near) / spread
-    return mean_f + slope * (voltage - mean_v), slope
-
-
-class Curve:
-    """Frequency against vctrl of one band, the mean of its rising and falling ramps."""
-
-    def __init__(self, segments):
-        if not segments:
-            raise MeasurementError("band curve without cycles")
-        self.segments = segments
+    def __init__(self, code, voltages, frequencies):
+        if len(voltages) < 2 or len(voltages) != len(frequencies):
+            raise MeasurementError(f"band {code} needs two readings or more, one a voltage")
+        if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
+            raise MeasurementError(f"band {code} readings are not at rising control voltages")
+        if not all(math.isfinite(value) and value > 0 for value in frequencies):
+            raise MeasurementError(f"band {code} has a reading that is not a frequency")
+        if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+            text = ", ".join(f"{value / 1e9:.5f}" for value in frequencies)
+            raise MeasurementError(f"band {code} does not rise with vctrl ({text} GHz)")
+        self.code = code
+        self.voltages = list(voltages)
+        self.frequencies = list(frequencies)
 
     def at(self, voltage):
-        fits = [local_fit(points, voltage) for points in self.segments]
-        return sum(f for f, _ in fits) / len(fits), sum(slope for _, slope in fits) / len(fits)
+        """Frequency at voltage, and the slope of the segment that holds it."""
+        if not self.voltages[0] <= voltage <= self.voltages[-1]:
+            raise MeasurementError(f"{voltage:.4g} V lies outside band {self.code}'s readings")
+        index = min(max(bisect.bisect_right(self.voltages, voltage), 1), len(self.voltages) - 1)
+        slope = self.slopes()[index - 1]
+        return self.frequencies[index - 1] + slope * (voltage - self.voltages[index - 1]), slope
 
-    def reach(self, low, high, steps=GRID):
-        """Lowest and highest frequency, lowest and highest slope over low to high."""
-        values = [self.at(low + (high - low) * index / steps) for index in range(steps + 1)]
-        frequencies = [f for f, _ in values]
-        slopes = [slope for _, slope in values]
-        return min(frequencies), max(frequencies), min(slopes), max(slopes)
+    def slopes(self):
+        pairs = list(zip(zip(self.voltages, self.frequencies), zip(self.voltages[1:], self.frequencies[1:])))
+        return [(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in pairs]
 
-    def solve(self, target, low, high, iterations=40):
+    def reach(self):
+        return self.frequencies[0], self.frequencies[-1]
+
+    def solve(self, target, low, high):
         """vctrl in low to high where the band gives target, or None."""
+        low, high = max(low, self.voltages[0]), min(high, self.voltages[-1])
         f_low, f_high = self.at(low)[0], self.at(high)[0]
-        if not min(f_low, f_high) <= target <= max(f_low, f_high):
+        if not f_low <= target <= f_high:
             return None
-        for _ in range(iterations):
-            middle = (low + high) / 2
-            f_middle = self.at(middle)[0]
-            if (f_middle < target) == (f_low < target):
-                low, f_low = middle, f_middle
-            else:
-                high = middle
-        return (low + high) / 2
+        for first, second, f_first, f_second in zip(self.voltages, self.voltages[1:], self.frequencies, self.frequencies[1:]):
+            if f_first <= target <= f_second:
+                voltage = first + (target - f_first) * (second - first) / (f_second - f_first)
+                return min(max(voltage, low), high)
+        return None
+
+
+def band_jobs(levels, voltages, chains=CHAINS, hold=0.0, vectors=None):
+    """One chain of codes a job at each control voltage; the last chain at the top voltage is held for extra vectors."""
+    jobs = {}
+    top = max(voltages)
+    for voltage in voltages:
+        for codes in chains:
+            extra = codes is chains[-1] and voltage == top
+            jobs[name_of(codes, voltage)] = (lambda worker, codes=codes, voltage=voltage, extra=extra:
+                          (voltage, codes, chain(worker, name_of(codes, voltage), list(codes), voltage, levels,
+                                                 hold=hold if extra else 0.0, vectors=vectors if extra else None)))
+    return jobs
+
+
+def name_of(codes, voltage):
+    return f"bands_v{round(voltage * 1000)}_b{codes[0]}_{codes[-1]}"
+
+
+def collect_bands(results):
+    """A Band for each code from the chains' readings."""
+    readings = {}
+    for voltage, codes, (found, _, _) in results:
+        for code, value in zip(codes, found):
+            readings.setdefault(code, {})[voltage] = value
+    bands = {}
+    for code, points in sorted(readings.items()):
+        voltages = sorted(points)
+        bands[code] = Band(code, voltages, [points[voltage] for voltage in voltages])
+    return bands
 
 
 def band_ranges(reaches):
@@ -509,13 +512,6 @@ def swing_and_duty(times, values, vdd, cycles=OUTPUT_CYCLES, start=0.0):
     return 100 * (min(highs) - max(lows)) / vdd, 100 * high_time / total
 
 
-def frequency_between(times, tank, start, stop):
-    rises = [moment for moment in crossings(times, tank, 0.0, "rise") if start <= moment <= stop]
-    if len(rises) < 5:
-        raise MeasurementError(f"{len(rises)} tank cycles between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
-
-
 def hold_reach(at_middle, at_low, at_high, target=TARGET_HZ):
     """Reach left beyond the target at the far extreme, in % of the target, in the direction the band has drifted.
 
@@ -525,23 +521,6 @@ def hold_reach(at_middle, at_low, at_high, target=TARGET_HZ):
     if at_middle <= target:
         return 100 * (highest - target) / target
     return 100 * (target - lowest) / target
-
-
-def next_candidate(measured, target=TARGET_HZ, codes=CODES):
-    """The band to try next when the measured bands do not bracket the target, or None.
-
-    measured maps a code to its frequency; a higher code is slower.
-    """
-    if not measured:
-        raise MeasurementError("no band measured")
-    if min(measured.values()) <= target <= max(measured.values()):
-        return None
-    following = max(measured) + 1 if min(measured.values()) > target else min(measured) - 1
-    return following if following in codes else None
-
-
-def nearest(measured, target=TARGET_HZ):
-    return min(measured, key=lambda code: abs(measured[code] - target))
 
 
 def divides_exactly(rises, falls, input_hz, ratio=RATIO, periods=FEEDBACK_PERIODS):
@@ -555,56 +534,43 @@ def divides_exactly(rises, falls, input_hz, ratio=RATIO, periods=FEEDBACK_PERIOD
     return True
 
 
-def largest_margin(divides, first=MARGIN_FIRST, step=MARGIN_STEP, floor=MARGIN_FLOOR, ceiling=MARGIN_CEILING, runs=MARGIN_RUNS):
-    """Largest margin m for which divides(m) holds, widening by doubling steps, then halving.
+def largest_margin(divides, ladder=MARGIN_LADDER, below=MARGIN_BELOW):
+    """Largest margin tried for which divides(m) holds, and the smallest that failed, from a short ladder.
 
-    Returns the largest passing and the smallest failing margin tried; either
-    is None when the search met its floor or ceiling first.
+    The first margin is the row's; when it passes the ladder goes to its top
+    and then halves the distance to the last pass, stopping at the first
+    pass. When the first fails, one run below it brackets the limit. Either
+    result is None when no margin tried passed or failed.
     """
     passed = failed = None
-    margin = first
-    widening = step
-    for _ in range(runs):
+    for margin in ladder:
         if divides(margin):
             passed = margin
+            if failed is not None or margin == ladder[1]:
+                break
         else:
             failed = margin
-        if passed is not None and failed is not None:
-            if failed < passed:
-                raise MeasurementError(f"chain divides at {passed:+.3f} but not at {failed:+.3f}")
-            margin = (passed + failed) / 2
-        elif failed is None:
-            margin = passed + widening
-            if margin > ceiling:
+            if passed is None:
+                if divides(below):
+                    passed = below
                 break
-            widening *= 2
-        else:
-            margin = failed - widening
-            if margin < floor:
-                break
-            widening *= 2
     return passed, failed
 
 
 # simulation
 
-def supply(vdd):
-    """Stand-in for the corner in top_level and kick, with a supply of its own."""
-    return SimpleNamespace(vdd=vdd)
-
-
-def simulate(corner, name, title, body, stop, vectors, step=VCO_STEP, start=0.0, options=(), saves=None):
+def simulate(corner, name, title, body, stop, vectors, step=VCO_STEP, start=0.0, options=(), saves=None, includes=UPPER_LEVELS):
     """One transient that writes only the vectors read back, with extra options in the control block."""
     saves = saves or sorted({node for expression in vectors.values() for node in re.findall(r"v\([^)]*\)", expression)})
     lines = list(body)
     for index in range(0, len(saves), 8):
         lines.append(".save " + " ".join(saves[index:index + 8]))
     control = [f"tran {step:.4g} {stop:.6e} {start:.6e}", f"wrdata {name}.dat {' '.join(vectors.values())}"]
-    corner.run(name, corner.deck(title, lines, control, options=("method=trap", "klu", *options)))
+    corner.run(name, corner.deck(title, lines, control, includes, options=("method=trap", "klu", *options)))
     return read_table(corner.folder / f"{name}.dat", list(vectors))
 
 
-def levels(points):
+def pwl_text(points):
     """A PWL source text from (time, value) corners, or a DC value when it never moves."""
     if all(value == points[0][1] for _, value in points):
         return f"{points[0][1]:.6g}"
@@ -642,24 +608,10 @@ def schedule(vdd, segments):
         rail.append((moment + duration, level))
         spans.append((moment, moment + duration))
         moment += duration
-    lines = [f"vb{bit} b{bit} 0 {levels(points)}" for bit, points in enumerate(bits)]
-    lines += [f"vforce vforce 0 {levels(control)}", "rforce vforce vctrl 100", f"vdd vdd 0 {levels(rail)}"]
+    lines = [f"vb{bit} b{bit} 0 {pwl_text(points)}" for bit, points in enumerate(bits)]
+    lines += [f"vforce vforce 0 {pwl_text(control)}", "rforce vforce vctrl 100", f"vdd vdd 0 {pwl_text(rail)}"]
     return lines, spans
 
-
-def oscillator_body(source, segments, initial=()):
-    """pll_top with the pump off, clk_out into 200 fF, band, vctrl and supply scheduled.
-
-    The dividers are held in reset through the operating point, where their
-    dynamic nodes have no clock and leave the matrix singular, and run after.
-    """
-    lines = [line for line in top_level(source, segments[0][0]) if line.split()[0] not in ("vb0", "vb1", "vb2", "vb3", "vdd")]
-    sources, spans = schedule(source.vdd, segments)
-    reset = f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {source.vdd})"
-    return lines + sources + [reset] + kick(source) + list(initial), spans
-
-
-TANK = {"tank": "v(xpll.outp)-v(xpll.outn)"}
 
 
 # pump
@@ -752,144 +704,94 @@ def bias_middle(corner, cells, temperature, vdd):
     raise MeasurementError(f"no mid-rail level in {log}")
 
 
-# bands
-
-def sweep_bands(corner, low, high, initial, codes=CODES, ramp=RAMP, name="bands"):
-    """One run through the bands, each ramped up and down over the window; a curve for each band.
-
-    The bands follow each other in one run, so the slow bias nodes of the
-    varactors settle once at the start, not once a band.
-    """
-    bottom, top = low - RAMP_MARGIN, high + RAMP_MARGIN
-    segments = [(codes[0], bottom, START_SETTLED)]
-    for index, code in enumerate(codes):
-        if index:
-            segments.append((code, bottom, SWITCH_HOLD))
-        segments += [(code, (bottom, top), ramp), (code, (top, bottom), ramp)]
-    body, spans = oscillator_body(corner, segments, initial)
-    times, columns = simulate(corner, name, f"bands {codes[0]} to {codes[-1]}, vctrl {bottom:.3f} to {top:.3f} V", body,
-                              spans[-1][1], dict(TANK, vctrl="v(vctrl)"))
-    curves = {}
-    for (code, vctrl, _), span in zip(segments, spans):
-        if isinstance(vctrl, tuple):
-            curves.setdefault(code, []).append(cycle_points(times, columns["tank"], columns["vctrl"], *span))
-    return {code: Curve(segments) for code, segments in curves.items()}
-
-
-def sweep_bands_side_by_side(corner, low, high, initial, codes=CODES):
-    """sweep_bands over consecutive groups of codes, one worker each."""
-    size = math.ceil(len(codes) / WORKERS)
-    groups = [codes[index:index + size] for index in range(0, len(codes), size)]
-    jobs = {f"bands_{group[0]}_{group[-1]}": (lambda worker, group=group: sweep_bands(worker, low, high, initial, group))
-            for group in groups}
-    curves = {}
-    for part in corner.side_by_side(jobs).values():
-        curves.update(part)
-    return curves
-
 
 # stress, output clock and pushing
 
-def measure_held(corner, cells, high, code, vctrl, initial):
-    """One run: band 0 at the top of the window for the stress, then the lock point for clk_out, then at vdd -2 % and +2 %.
-
-    Returns the stress (volts, device, pair), the tank amplitude, the
-    frequency, swing and duty of clk_out, and the supply pushing in Hz/V.
-    """
-    output = SETTLED + (OUTPUT_CYCLES + 2) / TARGET_HZ
-    segments = [(0, high, START + STRESS_SPAN), (code, vctrl, output),
-                (code, vctrl, SETTLED + MEASURED, corner.vdd * (1 - PUSH)), (code, vctrl, SETTLED + MEASURED, corner.vdd * (1 + PUSH))]
-    body, spans = oscillator_body(corner, segments, initial)
-    devices = oscillator_devices(cells, body)
-    nodes = sorted({node for _, drain, gate, source in devices for node in (drain, gate, source)} - {"0"})
-    vectors = dict(TANK, clk_out="v(clk_out)", **{node: f"v({node})" for node in nodes})
-    times, columns = simulate(corner, "held", f"band 0 at {high:.3f} V, then band {code} at {vctrl:.3f} V", body, spans[-1][1],
-                              vectors, start=START - STRESS_CHECK)
-
-    early = bisect.bisect_right(times, START - STRESS_CHECK + STRESS_SPAN)
-    begin = bisect.bisect_left(times, START)
-    end = bisect.bisect_right(times, spans[0][1])
-    first = max(abs(value) for value in columns["tank"][:early])
-    second = max(abs(value) for value in columns["tank"][begin:end])
-    if abs(second - first) > 0.02 * second:
+def stress_of(devices, nodes, times, columns, stop):
+    """Stress over the last STRESS_SPAN of a run, once the tank amplitude has held within 2 % over the span before."""
+    early = bisect.bisect_left(times, stop - 2 * STRESS_SPAN)
+    begin = bisect.bisect_left(times, stop - STRESS_SPAN)
+    first = max(abs(value) for value in columns["tank"][early:begin])
+    second = max(abs(value) for value in columns["tank"][begin:])
+    if abs(second - first) > AMPLITUDE_TOLERANCE * second:
         raise MeasurementError(f"tank amplitude in band 0 still moves from {first:.3f} to {second:.3f} V")
-    stress = device_stress(devices, {node: columns[node][begin:end] for node in nodes})
+    return device_stress(devices, {node: columns[node][begin:] for node in nodes}), second / 2
 
-    begin = spans[1][0] + SETTLED
-    frequency = frequency_between(times, columns["tank"], begin, spans[1][1])
-    swing, duty = swing_and_duty(times, columns["clk_out"], corner.vdd, start=begin)
 
-    low_supply, high_supply = (frequency_between(times, columns["tank"], stop - MEASURED, stop) for _, stop in spans[2:])
-    pushing = (high_supply - low_supply) / (2 * PUSH * corner.vdd)
-    return stress, second / 2, frequency, swing, duty, pushing
+def measure_held(corner, code, vctrl, levels):
+    """One run in the lock band at its lock point: clk_out at the target, then the supply at -2 % and +2 %.
+
+    Returns the frequency, swing and duty of clk_out, and the supply pushing in Hz/V.
+    """
+    vdd = corner.vdd
+    output = SETTLED + (OUTPUT_CYCLES + 2) / TARGET_HZ
+    segments = [(code, vctrl, output), (code, vctrl, SETTLED + MEASURED, vdd * (1 - PUSH)),
+                (code, vctrl, SETTLED + MEASURED, vdd * (1 + PUSH))]
+    sources, spans = schedule(vdd, segments)
+    body = oscillator(vdd) + sources + kick(vdd) + restart_lines(corner, "held", code, vctrl, levels)
+    times, columns = simulate(corner, "held", f"band {code} at {vctrl:.3f} V, then the supply moved", body, spans[-1][1],
+                              {"tank": tank_expression(), "clk_out": "v(clk_out)"}, includes=INCLUDES)
+    rises = crossings(times, columns["tank"], 0.0, "rise")
+    # clk_buf's duty-cycle loop takes about 10 ns after the restart
+    frequency = cycle_frequency(rises, SETTLED, spans[0][1])
+    swing, duty = swing_and_duty(times, columns["clk_out"], vdd, start=SETTLED)
+    low_supply, high_supply = (cycle_frequency(rises, stop - MEASURED, stop) for _, stop in spans[1:])
+    pushing = (high_supply - low_supply) / (2 * PUSH * vdd)
+    return frequency, swing, duty, pushing
 
 
 # drift
 
-def extreme_run(corner, name, temperature, vdd, middle, candidates, low, high):
-    """At one temperature and supply: each candidate band's frequency at mid-rail, and its curve over the window."""
-    bottom, top = low - RAMP_MARGIN, high + RAMP_MARGIN
-    segments = [(candidates[0], middle, START)] + [(code, middle, SETTLED + MEASURED) for code in candidates[1:]]
-    held = len(segments)
-    for code in candidates:
-        segments += [(code, bottom, SWITCH_HOLD), (code, (bottom, top), RAMP), (code, (top, bottom), RAMP)]
-    body, spans = oscillator_body(supply(vdd), segments)
-    title = f"bands {', '.join(map(str, candidates))} at {temperature} C and {vdd} V"
-    times, columns = simulate(corner, name, title, body, spans[-1][1], dict(TANK, vctrl="v(vctrl)"), options=(f"temp={temperature}",))
-    at_middle = {code: frequency_between(times, columns["tank"], stop - MEASURED, stop) for code, (_, stop) in zip(candidates, spans)}
-    curves = {}
-    for (code, vctrl, _), span in zip(segments[held:], spans[held:]):
-        if isinstance(vctrl, tuple):
-            curves.setdefault(code, []).append(cycle_points(times, columns["tank"], columns["vctrl"], *span))
-    return at_middle, {code: Curve(points) for code, points in curves.items()}
+def extreme_levels(corner, name, extreme, middle, code, levels):
+    """The corner's process at a temperature and supply extreme, and levels settled there from the corner's own.
 
-
-def measure_hold(corner, cells, low, high, predicted, target=TARGET_HZ):
-    """Smaller remaining reach of the band chosen at one extreme, at the other, in % of the target.
-
-    Each extreme runs once with the predicted band and its neighbours; a
-    further run follows only where the target is not bracketed by them or
-    where the other extreme chose a band outside them.
+    The nets on the tank's capacitors start from their own operating point at
+    the extreme, since their bias follows the supply.
     """
-    extremes = {"cold": COLD, "hot": HOT}
-    middles = {name: bias_middle(corner, cells, *extreme) for name, extreme in extremes.items()}
-    at_middle = {name: {} for name in extremes}
-    curves = {name: {} for name in extremes}
+    other = corner.at(name, *extreme)
+    coupled = set(coupled_nets(other, "vco_core", CORE))
+    start = {node: value for node, value in levels.items() if node not in coupled}
+    return other, settle(other, code, middle, stop=EXTREME_SETTLING, start_from=start)
 
-    def run(worker, name, candidates):
-        temperature, vdd = extremes[name]
-        tag = "_".join(map(str, candidates))
-        measured, swept = extreme_run(worker, f"hold_{name}_b{tag}", temperature, vdd, middles[name], candidates, low, high)
-        at_middle[name].update(measured)
-        curves[name].update(swept)
 
-    def choose(worker, name):
-        candidates = [code for code in (predicted, predicted - 1, predicted + 1) if code in CODES]
-        run(worker, name, candidates)
-        following = next_candidate(at_middle[name], target)
-        while following is not None:
-            run(worker, name, [following])
-            following = next_candidate(at_middle[name], target)
-        return nearest(at_middle[name], target)
+def hold_jobs(corner, cells, predicted, levels):
+    """Jobs that settle each extreme and find its band at its own mid-rail; each returns (corner, levels, band, readings)."""
+    middles = {name: bias_middle(corner, cells, *extreme) for name, extreme in (("cold", COLD), ("hot", HOT))}
 
-    # each extreme in a worker of its own, as they share nothing until the reaches are compared
-    chosen = corner.side_by_side({name: (lambda worker, name=name: choose(worker, name)) for name in extremes})
-    for name in extremes:
-        show(f"hold_band_{name}", chosen[name])
-        show(f"hold_vmid_{name}_v", middles[name])
-    missing = {other: chosen[name] for name, other in (("cold", "hot"), ("hot", "cold")) if chosen[name] not in curves[other]}
-    corner.side_by_side({f"{other}_again": (lambda worker, other=other, code=code: run(worker, other, [code]))
-                         for other, code in missing.items()})
+    def choose(name, extreme):
+        other, settled = extreme_levels(corner, name, extreme, middles[name], predicted, levels)
+        code, measured = find_band(other, middles[name], settled)
+        return other, settled, code, measured, middles[name]
+
+    return {f"hold_{name}": (lambda worker, name=name, extreme=extreme: choose(name, extreme))
+            for name, extreme in (("cold", COLD), ("hot", HOT))}
+
+
+def reach_jobs(found, low, high):
+    """Jobs reading, at each extreme, the band chosen at the other: at mid-rail where not read yet and at the window's ends."""
+    jobs = {}
+    for name, other in (("cold", "hot"), ("hot", "cold")):
+        extreme, settled, _, measured, middle = found[other]
+        code = found[name][2]
+        voltages = [voltage for voltage in (low, high)] + ([] if code in measured else [middle])
+        for voltage in voltages:
+            label = f"reach_{other}_b{code}_v{round(voltage * 1000)}"
+            jobs[label] = (lambda worker, extreme=extreme, settled=settled, code=code, voltage=voltage, label=label:
+                           frequency(extreme, code, voltage, settled, name=label))
+    return jobs
+
+
+def hold_margins(found, readings, low, high):
+    """Remaining reach of the band chosen at each extreme, at the other, in % of the target."""
     margins = {}
     for name, other in (("cold", "hot"), ("hot", "cold")):
-        code = chosen[name]
-        f_min, f_max, _, _ = curves[other][code].reach(low, high)
-        margins[name] = hold_reach(curves[other][code].at(middles[other])[0], f_min, f_max)
-        show(f"hold_{name}_to_{other}_pct", margins[name])
-    return min(margins.values())
-
-
-# divider chain
+        _, _, _, measured, middle = found[other]
+        code = found[name][2]
+        prefix = f"reach_{other}_b{code}_v"
+        at_middle = measured[code] if code in measured else readings[f"{prefix}{round(middle * 1000)}"]
+        at_low, at_high = readings[f"{prefix}{round(low * 1000)}"], readings[f"{prefix}{round(high * 1000)}"]
+        margins[name] = hold_reach(at_middle, at_low, at_high)
+    return margins
 
 def measure_divider(corner, cells, top_hz):
     """Largest margin above top_hz at which the chain of the top level divides by exactly 32."""
@@ -951,6 +853,7 @@ def measure_divider(corner, cells, top_hz):
     return largest_margin(divides)
 
 
+
 def main():
     started = time.monotonic()
     corner = Corner("vco")
@@ -963,23 +866,31 @@ def main():
     show("vmid_v", middle)
     show("pump_ua", current * 1e6)
 
-    initial = settle(corner, 8, middle)
-    curves = sweep_bands_side_by_side(corner, low, high, initial)
+    # bands at the window's ends and mid-rail, band 0 held at the top for the stress
+    levels = settle(corner, SETTLED_BAND, middle)
+    say(f"band {SETTLED_BAND} settles at {levels.frequency / 1e9:.5f} GHz at {middle:.3f} V")
+    devices = oscillator_devices(cells, oscillator(corner.vdd))
+    nodes = sorted({node for _, drain, gate, source in devices for node in (drain, gate, source)} - {"0"})
+    results = corner.side_by_side(band_jobs(levels, (low, middle, high), hold=STRESS_HOLD,
+                                            vectors={node: f"v({node})" for node in nodes}))
+    bands = collect_bands(results.values())
+    if sorted(bands) != CODES or any(len(band.voltages) != 3 for band in bands.values()):
+        raise MeasurementError("a band lacks a reading")
+
     reaches, slopes = {}, []
-    for code, curve in sorted(curves.items()):
-        f_min, f_max, slope_min, slope_max = curve.reach(low, high)
-        f_mid = curve.at(middle)[0]
+    for code, band in bands.items():
+        f_mid = band.at(middle)[0]
+        f_min, f_max = band.reach()
         reaches[code] = (f_min, f_max)
-        slopes += [slope_min, slope_max]
+        slopes += band.slopes()
         show(f"f_mid_ghz_b{code}", f_mid / 1e9)
         show(f"reach_down_pct_b{code}", 100 * (f_mid - f_min) / f_mid)
         show(f"reach_up_pct_b{code}", 100 * (f_max - f_mid) / f_mid)
     with open(corner.folder / "tuning.csv", "w") as table:
         table.write("code,vctrl_v,frequency_hz\n")
-        for code, curve in sorted(curves.items()):
-            for index in range(GRID + 1):
-                voltage = low + (high - low) * index / GRID
-                table.write(f"{code},{voltage:.4f},{curve.at(voltage)[0]:.6e}\n")
+        for code, band in bands.items():
+            for voltage, value in zip(band.voltages, band.frequencies):
+                table.write(f"{code},{voltage:.4f},{value:.6e}\n")
     f_low, f_high, overlap, pair = band_ranges(reaches)
     show("f_lo_ghz", f_low / 1e9)
     show("f_hi_ghz", f_high / 1e9)
@@ -988,29 +899,32 @@ def main():
     show("kvco_min_mhz_per_v", min(slopes) / 1e6)
     show("kvco_max_mhz_per_v", max(slopes) / 1e6)
 
-    code, vctrl = lock_point(curves, middle, low, high)
+    code, vctrl = lock_point(bands, middle, low, high)
     show("lock_band", code)
     show("lock_vctrl_v", vctrl)
-    show("lock_kvco_mhz_per_v", curves[code].at(vctrl)[1] / 1e6)
+    show("lock_kvco_mhz_per_v", bands[code].at(vctrl)[1] / 1e6)
 
-    # the held run, the divider search, the drift row and the phase noise need only the bands
-    results = corner.side_by_side({
-        "held": lambda worker: measure_held(worker, cells, high, code, vctrl, initial),
-        "divider": lambda worker: measure_divider(worker, cells, f_high),
-        "hold": lambda worker: measure_hold(worker, cells, low, high, code),
-        "isf": lambda worker: phase_noise(worker, code, vctrl, initial),
-    }, workers=4)
-
-    (stress, device, pair), amplitude, frequency, swing, duty, pushing = results["held"]
+    _, held_codes, (_, times, columns) = results[name_of(CHAINS[-1], high)]
+    if held_codes[-1] != 0:
+        raise MeasurementError("the chain at the top of the window does not end in band 0")
+    (stress, device, pair), amplitude = stress_of(devices, nodes, times, columns, times[-1])
     show("stress_v", stress)
     show("stress_amplitude_v", amplitude)
     say(f"largest stress is {pair} of {device}")
-    show("out_freq_ghz", frequency / 1e9)
+
+    # the held run, the divider search and the drift extremes need only the bands
+    found = corner.side_by_side({
+        "held": lambda worker: measure_held(worker, code, vctrl, levels),
+        "divider": lambda worker: measure_divider(worker, cells, f_high),
+        **hold_jobs(corner, cells, code, levels),
+    })
+    output_frequency, swing, duty, pushing = found["held"]
+    show("out_freq_ghz", output_frequency / 1e9)
     show("out_swing_pct", swing)
     show("out_duty_pct", duty)
     show("pushing_mhz_per_v", pushing / 1e6)
 
-    passed, failed = results["divider"]
+    passed, failed = found["divider"]
     if passed is None:
         say(f"divider chain fails at every margin tried, down to {100 * failed:+.1f} %")
         passed = failed
@@ -1019,13 +933,16 @@ def main():
     show("div_margin_pct", 100 * passed)
     show("div_max_ghz", f_high * (1 + passed) / 1e9)
 
-    show("hold_margin_pct", results["hold"])
+    extremes = {name: found[f"hold_{name}"] for name in ("cold", "hot")}
+    for name, (_, _, chosen, _, middle_there) in extremes.items():
+        show(f"hold_band_{name}", chosen)
+        show(f"hold_vmid_{name}_v", middle_there)
+    margins = hold_margins(extremes, corner.side_by_side(reach_jobs(extremes, low, high)), low, high)
+    show("hold_cold_to_hot_pct", margins["cold"])
+    show("hold_hot_to_cold_pct", margins["hot"])
+    show("hold_margin_pct", min(margins.values()))
 
-    noise = results["isf"]
-    say(f"phase noise: {noise['note']}")
-    for name in ("pn_1mhz_dbc", "fom_db", "core_power_mw"):
-        show(name, noise[name])
-
+    say("phase noise is estimated by the loop bench, whose jitter row needs it")
     say(f"{corner.runs} ngspice runs in {time.monotonic() - started:.0f} s")
 
 

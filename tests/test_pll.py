@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from edges import MeasurementError
-from pll import divider_jitter, fit_filter, in_band_density, pump_window, third_order, zero_charge_offset
+from pll import (chains, divider_jitter, fit_filter, in_band_density, pump_window, readings, third_order, vmid_offset,
+                 zero_charge_offset)
 
 PLAN = {"r1_ohm": 8e3, "c1_f": 15e-12, "c2_f": 0.3e-12, "r3_ohm": 8e3, "c3_f": 0.2e-12}
 
@@ -109,3 +110,27 @@ def test_in_band_density_refuses_a_short_or_garbled_spectrum():
     current[3] = numpy.nan
     with pytest.raises(MeasurementError):
         in_band_density(frequency, current)
+
+
+def test_vmid_offset_from_the_window_centre():
+    assert vmid_offset(0.5674, (0.31, 0.82)) == pytest.approx(0.0024)
+    assert vmid_offset(0.55, (0.31, 0.82)) == pytest.approx(-0.015)
+    assert vmid_offset(0.60, (0.40, 0.70)) == pytest.approx(0.05)
+
+
+def test_vmid_outside_the_window_fails():
+    for window in ((0.60, 0.82), (0.31, 0.55), (0.31, 0.5674)):
+        with pytest.raises(MeasurementError):
+            vmid_offset(0.5674, window)
+
+
+def test_chains_step_away_from_the_settled_band():
+    assert chains(range(16)) == [tuple(range(8, 16)), tuple(range(7, -1, -1))]
+    assert chains([12, 3, 9, 1]) == [(9, 12), (3, 1)]
+    assert chains([5]) == [(5,)]
+    assert chains([8]) == [(8,)]
+
+
+def test_readings_gather_chains_by_band_and_voltage():
+    results = [(0.31, (8, 9), [6.25e9, 6.21e9]), (0.82, (7,), [6.47e9]), (0.31, (7,), [6.30e9])]
+    assert readings(results) == {8: {0.31: 6.25e9}, 9: {0.31: 6.21e9}, 7: {0.82: 6.47e9, 0.31: 6.30e9}}

@@ -3,67 +3,53 @@ import math
 import pytest
 
 from edges import MeasurementError
-from vco import (Curve, add_directions, band_ranges, cycle_points, device_stress, divider_chain, divides_exactly, hold_reach,
-                 largest_margin, local_fit, lock_point, mos_devices, nearest, next_candidate, oscillator_devices, pump_window,
-                 read_cells, schedule, swing_and_duty)
+from vco import (Band, add_directions, band_ranges, collect_bands, device_stress, divider_chain, divides_exactly, hold_margins,
+                 hold_reach, largest_margin, lock_point, mos_devices, oscillator_devices, pump_window, read_cells, schedule,
+                 stress_of, swing_and_duty)
 
-STEP = 2e-12
-
-
-def ramped_tank(f0, gain, v0, rate, duration, lag=0.0):
-    """Tank whose frequency is f0 + gain (v - v0 - lag) while v ramps at rate from v0."""
-    times, tank, control = [], [], []
-    phase = 0.0
-    for index in range(int(duration / STEP)):
-        moment = index * STEP
-        voltage = v0 + rate * moment
-        times.append(moment)
-        control.append(voltage)
-        tank.append(0.4 * math.sin(phase))
-        phase += 2 * math.pi * (f0 + gain * (voltage - v0 - lag)) * STEP
-    return times, tank, control
+def test_band_reads_between_its_points():
+    band = Band(4, [0.3, 0.55, 0.8], [6.30e9, 6.39e9, 6.465e9])
+    assert band.at(0.3) == (pytest.approx(6.30e9), pytest.approx(360e6))
+    assert band.at(0.425)[0] == pytest.approx(6.345e9)
+    frequency, slope = band.at(0.7)
+    assert frequency == pytest.approx(6.435e9)
+    assert slope == pytest.approx(300e6)
+    assert band.slopes() == [pytest.approx(360e6), pytest.approx(300e6)]
+    assert band.reach() == (6.30e9, 6.465e9)
+    assert band.solve(6.4e9, 0.3, 0.8) == pytest.approx(0.55 + 0.01e9 / 300e6)
+    assert band.solve(6.32e9, 0.35, 0.8) == pytest.approx(0.3 + 0.02e9 / 360e6)
+    assert band.solve(6.5e9, 0.3, 0.8) is None
+    assert band.solve(6.31e9, 0.35, 0.8) is None
 
 
-def test_cycle_frequency_follows_the_ramp():
-    times, tank, control = ramped_tank(6.4e9, 350e6, 0.4, 0.5 / 40e-9, 40e-9)
-    points = cycle_points(times, tank, control, 1e-9, 39e-9)
-    frequency, slope = local_fit(points, 0.6)
-    assert frequency == pytest.approx(6.4e9 + 350e6 * 0.2, abs=0.2e6)
-    assert slope == pytest.approx(350e6, rel=0.01)
-
-
-def test_falling_gain_gives_a_negative_slope():
-    times, tank, control = ramped_tank(6.4e9, -300e6, 0.4, 0.5 / 40e-9, 40e-9)
-    frequency, slope = local_fit(cycle_points(times, tank, control, 1e-9, 39e-9), 0.5)
-    assert frequency == pytest.approx(6.4e9 - 30e6, abs=0.2e6)
-    assert slope == pytest.approx(-300e6, rel=0.01)
-
-
-def test_rising_and_falling_ramps_cancel_a_lag():
-    rise = ramped_tank(6.4e9, 350e6, 0.4, 0.5 / 40e-9, 40e-9, lag=0.01)
-    fall = ramped_tank(6.4e9 + 350e6 * 0.5, 350e6, 0.9, -0.5 / 40e-9, 40e-9, lag=-0.01)
-    up = cycle_points(*rise, 1e-9, 39e-9)
-    down = cycle_points(*fall, 1e-9, 39e-9)
-    assert local_fit(up, 0.6)[0] == pytest.approx(6.47e9 - 3.5e6, abs=0.2e6)
-    curve = Curve([up, down])
-    assert curve.at(0.6)[0] == pytest.approx(6.47e9, abs=0.2e6)
-    f_min, f_max, slope_min, slope_max = curve.reach(0.45, 0.85)
-    assert f_min == pytest.approx(6.4175e9, abs=0.3e6)
-    assert f_max == pytest.approx(6.5575e9, abs=0.3e6)
-    assert slope_min == pytest.approx(350e6, rel=0.02)
-    assert curve.solve(6.5e9, 0.45, 0.85) == pytest.approx(0.4 + 0.1e9 / 350e6, abs=1e-3)
-    assert curve.solve(6.6e9, 0.45, 0.85) is None
-
-
-def test_fit_outside_the_ramp_fails():
-    times, tank, control = ramped_tank(6.4e9, 350e6, 0.4, 0.5 / 40e-9, 20e-9)
-    points = cycle_points(times, tank, control, 1e-9, 19e-9)
+def test_band_that_does_not_rise_fails():
     with pytest.raises(MeasurementError):
-        local_fit(points, 0.9)
+        Band(4, [0.3, 0.55, 0.8], [6.30e9, 6.29e9, 6.465e9])
     with pytest.raises(MeasurementError):
-        cycle_points(times, [0.1] * len(times), control, 0, 19e-9)
+        Band(4, [0.3, 0.55, 0.8], [6.30e9, 6.39e9, 6.38e9])
     with pytest.raises(MeasurementError):
-        Curve([])
+        Band(4, [0.3, 0.55, 0.8], [6.465e9, 6.39e9, 6.30e9])
+    with pytest.raises(MeasurementError):
+        Band(4, [0.8, 0.55, 0.3], [6.30e9, 6.39e9, 6.465e9])
+    with pytest.raises(MeasurementError):
+        Band(4, [0.3, 0.55], [6.30e9, 6.39e9, 6.465e9])
+    with pytest.raises(MeasurementError):
+        Band(4, [0.3, 0.55, 0.8], [6.30e9, float("nan"), 6.465e9])
+    with pytest.raises(MeasurementError):
+        Band(4, [0.3, 0.55, 0.8], [6.30e9, 6.39e9, 6.465e9]).at(0.9)
+
+
+def test_bands_gather_from_chains_in_any_order():
+    results = [(0.8, (8, 9), ([6.42e9, 6.38e9], None, None)), (0.3, (9, 8), ([6.21e9, 6.25e9], None, None)),
+               (0.55, (8, 9), ([6.34e9, 6.30e9], None, None))]
+    for order in (results, results[::-1]):
+        bands = collect_bands(order)
+        assert sorted(bands) == [8, 9]
+        assert bands[8].voltages == [0.3, 0.55, 0.8]
+        assert bands[8].frequencies == [6.25e9, 6.34e9, 6.42e9]
+        assert bands[9].frequencies == [6.21e9, 6.30e9, 6.38e9]
+    with pytest.raises(MeasurementError):
+        collect_bands([(0.3, (8,), ([6.4e9], None, None)), (0.8, (8,), ([6.3e9], None, None))])
 
 
 def test_band_range_and_overlap():
@@ -212,24 +198,40 @@ def test_hold_reach_follows_the_drift():
     assert hold_reach(6.50e9, 6.42e9, 6.58e9) == pytest.approx(-100 * 0.02 / 6.4)
 
 
-def test_band_walk_brackets_the_target_from_either_side():
-    table = {code: 6.62e9 - 0.05e9 * code for code in range(16)}
-    measured = {3: table[3], 2: table[2]}
-    assert next_candidate(measured) == 4
-    measured[4] = table[4]
-    measured[5] = table[5]
-    assert next_candidate(measured) is None
-    assert nearest(measured) == 4
-    measured = {9: table[9], 10: table[10], 8: table[8]}
-    assert next_candidate(measured) == 7
-    measured = {7: 6.38e9, 6: 6.43e9}
-    assert next_candidate(measured) is None
-    assert nearest(measured) == 7
-    assert nearest({6: 6.43e9, 7: 6.38e9}) == 7
-    assert next_candidate({0: 6.3e9}) is None
-    assert next_candidate({15: 6.5e9}) is None
-    with pytest.raises(MeasurementError):
-        next_candidate({})
+def test_hold_margins_take_each_band_at_the_other_extreme():
+    # band 7 chosen cold runs slow when hot, band 6 chosen hot runs fast when cold
+    found = {"cold": (None, None, 7, {7: 6.42e9, 6: 6.46e9}, 0.57), "hot": (None, None, 6, {6: 6.43e9, 7: 6.37e9}, 0.56)}
+    readings = {"reach_hot_b7_v300": 6.31e9, "reach_hot_b7_v800": 6.45e9, "reach_cold_b6_v300": 6.36e9, "reach_cold_b6_v800": 6.53e9}
+    margins = hold_margins(found, readings, 0.3, 0.8)
+    assert margins["cold"] == pytest.approx(100 * 0.05 / 6.4)
+    assert margins["hot"] == pytest.approx(100 * 0.04 / 6.4)
+    found["hot"] = (None, None, 6, {6: 6.43e9}, 0.56)
+    with pytest.raises(KeyError):
+        hold_margins(found, readings, 0.3, 0.8)
+    readings["reach_hot_b7_v560"] = 6.38e9
+    assert hold_margins(found, readings, 0.3, 0.8)["cold"] == pytest.approx(100 * 0.05 / 6.4)
+
+
+def ringing(amplitudes, step=1e-12, frequency=6.4e9, span=1e-9):
+    """Tank whose peak is amplitudes[k] over the k-th span, and device nodes that follow it."""
+    times, tank = [], []
+    for index in range(int(len(amplitudes) * span / step)):
+        moment = index * step
+        times.append(moment)
+        tank.append(amplitudes[int(moment / span)] * math.sin(2 * math.pi * frequency * moment))
+    return times, {"tank": tank, "d": [1.2 + value / 2 for value in tank], "g": [0.6 - value / 2 for value in tank]}
+
+
+def test_stress_waits_for_the_amplitude():
+    times, columns = ringing([0.64] * 8)
+    (stress, device, pair), amplitude = stress_of([("m1", "d", "g", "0")], ["d", "g"], times, columns, times[-1])
+    assert stress == pytest.approx(1.52, abs=2e-3)
+    assert (device, pair) == ("m1", "vds")
+    assert amplitude == pytest.approx(0.32, abs=1e-3)
+    for moving in ([0.70] * 4 + [0.66] * 4, [0.62] * 4 + [0.66] * 4):
+        times, columns = ringing(moving)
+        with pytest.raises(MeasurementError):
+            stress_of([("m1", "d", "g", "0")], ["d", "g"], times, columns, times[-1])
 
 
 def test_division_by_exactly_32():
@@ -244,21 +246,23 @@ def test_division_by_exactly_32():
     assert not divides_exactly(rises, uneven, frequency)
 
 
-def test_margin_search_brackets_the_limit():
+def search(limit):
     calls = []
 
     def divides(margin):
         calls.append(margin)
-        return margin <= 0.17
+        return margin <= limit
 
-    passed, failed = largest_margin(divides)
-    assert passed <= 0.17 < failed
-    assert failed - passed < 0.03
-    assert len(calls) == 6
-    passed, failed = largest_margin(lambda margin: margin <= -0.02)
-    assert passed <= -0.02 < failed
-    assert largest_margin(lambda margin: False)[0] is None
-    assert largest_margin(lambda margin: True)[1] is None
+    return largest_margin(divides), calls
+
+
+def test_margin_search_brackets_the_limit():
+    assert search(0.17) == ((0.1, 0.2), [0.05, 0.4, 0.2, 0.1])
+    assert search(0.25) == ((0.2, 0.4), [0.05, 0.4, 0.2])
+    assert search(0.07) == ((0.05, 0.1), [0.05, 0.4, 0.2, 0.1])
+    assert search(0.45) == ((0.4, None), [0.05, 0.4])
+    assert search(-0.02) == ((-0.1, 0.05), [0.05, -0.1])
+    assert search(-0.2) == ((None, 0.05), [0.05, -0.1])
 
 
 NETLIST = """* cells
@@ -304,7 +308,7 @@ def test_devices_take_top_level_names(tmp_path):
     cells = netlist(tmp_path)
     assert cells["conv"].instances[0].nodes == ["out", "inp", "vss", "vss"]
     body = ["xpll ref_in fb rst_n vdd 0 pll_top"]
-    assert oscillator_devices(cells, body) == [("xpll.xvco.xcore.xm1", "xpll.tankp", "xpll.tankn", "xpll.xvco.xcore.s")]
+    assert oscillator_devices(cells, body, "pll_top", "xpll") == [("xpll.xvco.xcore.xm1", "xpll.tankp", "xpll.tankn", "xpll.xvco.xcore.s")]
     assert mos_devices(cells, "core", "x1", ["a", "b", "vdd", "0"]) == [("x1.xm1", "a", "b", "x1.s")]
 
 
