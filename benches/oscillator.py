@@ -314,14 +314,16 @@ def band_schedule(vdd, codes, first=FIRST_DWELL, dwell=DWELL):
 
 
 def chain(corner, name, codes, vctrl, levels, first=FIRST_DWELL, dwell=DWELL, measured=MEASURED, hold=0.0, vectors=None,
-          with_feedback=False):
+          with_feedback=False, corrected=True):
     """Tank frequency of each band in codes at vctrl, stepped through in one run from a corrected restart.
 
     Neighbouring codes differ a little in amplitude, so the amplitude loop and
     the coupled nets follow each step within a few ns, where a restart far
     from the settled band would take tens. Each band is read over the last
     `measured` of its dwell. The last band is then held `hold` longer for the
-    extra vectors, and the run's table comes back with the readings.
+    extra vectors, and the run's table comes back with the readings. Without
+    correction the run starts from the levels as they are, for a run that
+    reads no frequency.
     """
     vdd = corner.vdd
     sources, spans = band_schedule(vdd, codes, first, dwell)
@@ -329,7 +331,7 @@ def chain(corner, name, codes, vctrl, levels, first=FIRST_DWELL, dwell=DWELL, me
     body = oscillator(vdd) + [f"vdd vdd 0 {vdd}", *sources, *forced(vctrl)] + kick(vdd)
     if with_feedback:
         body += feedback(vdd)
-    body += restart_lines(corner, name, codes[0], vctrl, levels, with_feedback)
+    body += restart_lines(corner, name, codes[0], vctrl, levels, with_feedback) if corrected else initial_lines(levels)
     wanted = {"tank": tank_expression(), **(vectors or {})}
     title = f"bands {codes[0]} to {codes[-1]} at vctrl {vctrl:.3f}"
     times, columns = corner.transient(name, title, body, VCO_STEP, stop, wanted, includes=INCLUDES)

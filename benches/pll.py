@@ -41,7 +41,8 @@ SETTLED_BAND = 8
 SERVING_REACH = 0.015
 PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
-FEEDBACK_HOLD = 10e-9
+# the first fb rise comes 3 to 4 ns after the divider's release at 2 ns
+FEEDBACK_HOLD = 3e-9
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -276,7 +277,7 @@ def characterise(corner, full=True):
     if full:
         jobs["pump_noise"] = pump_noise_density
         jobs["feedback"] = lambda worker: chain(worker, "feedback", [lock_band], vmid, levels, hold=FEEDBACK_HOLD,
-                                                vectors={"fb": "v(fb)"}, with_feedback=True)
+                                                vectors={"fb": "v(fb)"}, with_feedback=True, corrected=False)
         noise_jobs, noise_finish = isf.phase_noise_jobs(corner, lock_band, vmid, levels, middle[lock_band])
         jobs.update(noise_jobs)
     results = corner.side_by_side(jobs)

@@ -329,3 +329,79 @@ changes, so the margin is smaller than the bench's own repeatability under
 such a change, although each run repeats exactly. A band-dependent pump
 current, or varactor slices that flatten Kvco over the window, would give
 the margin that the row needs.
+
+Window ends read before the varactor slices settle
+--------------------------------------------------
+
+With the oscillator runs moved to the oscillator deck and every reading
+taken in a chain of bands from a corrected restart of one settling run,
+``signoff sim signoff/pll.toml loop`` read bandwidth_high at 10.51 MHz at tt
+(band 1, 0.31 V) against 10.4 MHz, where the bench before read 10.31 MHz.
+bw_min at ss_hot rose from 5.63 to 6.90 MHz, and ``signoff sim`` of the
+``lock`` bench at ss_hot read model_agreement at 21.4 % against 20 % (16.6 %
+before). All of these are schematic and model figures from the benches of
+commit 5bc6772 on the cells of f4a15ce.
+
+Each varactor slice's gate hangs on 31 kohm of rppd from a ladder tap of 27
+to 30 kohm, and these nets settle with a time constant of 20 to 35 ns. A
+step of vctrl in band 8 on the oscillator deck (tt, 0.826 to 0.307 V through
+100 ohm) gave 91 % of the frequency change within 1.5 ns and the rest over
+about 100 ns. A restart from the operating point moves the slice nets by the
+rectified swing (about 25 mV) in the same way. The loop bench read each
+window end 12 to 15 ns after a 0.51 V step, and the vco bench read the ends
+on 10 ns ramps, so both came short of the settled frequency at the ends.
+
+The settled frequencies below come from one transient of the oscillator deck
+per corner in band 8, 150 ns at each voltage from rest (uncommitted script,
+not a bench). The two benches' points differ slightly in voltage, so each
+column is compared at the voltage of the bench named.
+
+.. list-table:: band 8 (GHz)
+   :header-rows: 1
+
+   * - reading
+     - tt 0.307 V
+     - tt 0.567 V
+     - tt 0.826 V
+     - ss_hot 0.609 V
+     - ss_hot 0.71 V
+   * - settled, 150 ns
+     - 6.25192
+     - 6.34412
+     - 6.42216
+     - 6.2283
+     - 6.25609
+   * - vco bench of this change (tt), loop bench (ss_hot)
+     - 6.25111
+     - 6.34407
+     - 6.42098
+     - 6.22821
+     - 6.25611
+   * - vco bench before (tt), loop bench before (ss_hot)
+     - 6.25906
+     - 6.34395
+     - 6.41396
+     - 6.23001
+     - 6.25338
+
+The settling run was lengthened from 90 to 120 ns, because at 90 ns the
+slice nets were still 8 mV and the frequency 1.2 MHz from settled at tt. It
+now fails when its frequency moves by more than 0.5 MHz over its last 10 ns.
+
+The earlier readings made the tt chord below vmid 8 % shallow (326 against
+354 MHz/V) and the ss_hot chord above vmid 16 % shallow (231 against
+275 MHz/V). The chains read the settled chords within 1.5 % at tt and 0.2 %
+at ss_hot. The bandwidth rows are therefore judged on steeper Kvco than
+before, and bandwidth_high is missed at tt. With the settled tuning of the
+lock band, the lock bench's model agrees less well with the transistor loop
+at ss_hot. There the transistor phase error overshoots to -27 ps and ends at
+-12 ps, while the model's falls to its static offset of 19 ps without
+overshoot. The cause of that has not been traced. Both misses are open. The
+loop gain has to be centred again on settled readings (review A2-4), on the
+ladder and slice resistors that review A2-2 changes, which also set this
+time constant.
+
+Note that near the loop's crossover the slices follow only part of a vctrl
+change, so the settled Kvco that the model takes overstates the loop gain
+there by up to the 9 % that settles slowly. The model does not carry this
+yet.
