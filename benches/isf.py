@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 from edges import MeasurementError, crossings
-from oscillator import (CENTRE_TAP, COIL_HALVES, DEGENERATION, HEADER, INCLUDES, PAIR, SOURCES, TANK, TARGET_HZ, deck, device,
+from oscillator import (COIL_HALVES, DEGENERATION, HEADER, INCLUDES, PAIR, SOURCES, TANK, TARGET_HZ, deck, device,
                         frequency, inductor, kick, net, restart_lines, settle)
 from spicerun import Corner, main_guard
 

@@ -51,10 +51,9 @@ def tank_expression(instance=INSTANCE):
 
 # deck
 
-def oscillator(vdd, enabled=True):
+def oscillator(vdd):
     """The oscillator instance, clk_out into 200 fF and vco_en; band, vctrl and supply come from the caller."""
-    return [f"{INSTANCE} clk_out clk_half vctrl b0 b1 b2 b3 vco_en vdd 0 oscillator", LOAD,
-            f"vco_en vco_en 0 {vdd if enabled else 0}"]
+    return [f"{INSTANCE} clk_out clk_half vctrl b0 b1 b2 b3 vco_en vdd 0 oscillator", LOAD, f"vco_en vco_en 0 {vdd}"]
 
 
 def forced(vctrl):
