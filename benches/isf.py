@@ -24,7 +24,7 @@ STEPS_PER_CYCLE = 200
 
 # from a corrected restart the amplitude settles within 3 ns of the start-up kick;
 # the slow frequency drift that remains is common to both runs and cancels
-SETTLE = 10e-9
+SETTLE = 5e-9
 SLOT_CYCLES = {"tank": 3, "source": 6}
 PHASES = {"tank": 12, "source": 6}
 CHECKED = {"tank": (0, 3), "source": (0, 2)}

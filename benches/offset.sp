@@ -35,9 +35,9 @@ set lag_a = 0
 set lag_b = 10e-12
 alterparam lag = 0
 reset
-tran 2p 16n 0
+tran 5p 11n 0
 let charge = 1e30
-meas tran charge integ i(vsense) from=5.5n to=15.5n
+meas tran charge integ i(vsense) from=5.5n to=10.5n
 if charge > 1e29
   echo "offset: charge at lag 0 not measured"
   quit 1
@@ -48,9 +48,9 @@ set slope_value = 0
 repeat 3
   alterparam lag = $lag_b
   reset
-  tran 2p 16n 0
+  tran 5p 11n 0
   let charge = 1e30
-  meas tran charge integ i(vsense) from=5.5n to=15.5n
+  meas tran charge integ i(vsense) from=5.5n to=10.5n
   if charge > 1e29
     echo "offset: charge at lag $lag_b not measured"
     quit 1

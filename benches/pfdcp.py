@@ -25,7 +25,7 @@ SWEEP_PS = (-WIDE_PS,) + NEAR_PS + (WIDE_PS,)
 SWEEP_CYCLES = (1, 3)
 LOCK_CYCLES = 14
 RIPPLE_WINDOWS = ((6, 8), (8, 10), (10, 12), (12, 14))
-STEP = 2e-12
+STEP = 5e-12
 HARMONICS = 8
 
 # varactor share of C3 in the filter's design

@@ -310,8 +310,9 @@ def characterise(corner, full=True):
 
 
 def fb_slope(times, values, edges):
-    if len(edges) < 2:
-        raise MeasurementError("no fb edges in the oscillator run")
+    """Slew of fb at its last rising edge, from the two samples about it."""
+    if not edges:
+        raise MeasurementError("no fb edge in the oscillator run")
     moment = edges[-1]
     index = numpy.searchsorted(times, moment)
     return (values[index] - values[index - 1]) / (times[index] - times[index - 1])

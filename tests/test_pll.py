@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from edges import MeasurementError
-from pll import (chains, divider_jitter, fit_filter, in_band_density, pump_window, readings, third_order, vmid_offset,
+from pll import (chains, divider_jitter, fb_slope, fit_filter, in_band_density, pump_window, readings, third_order, vmid_offset,
                  zero_charge_offset)
 
 PLAN = {"r1_ohm": 8e3, "c1_f": 15e-12, "c2_f": 0.3e-12, "r3_ohm": 8e3, "c3_f": 0.2e-12}
@@ -134,3 +134,16 @@ def test_chains_step_away_from_the_settled_band():
 def test_readings_gather_chains_by_band_and_voltage():
     results = [(0.31, (8, 9), [6.25e9, 6.21e9]), (0.82, (7,), [6.47e9]), (0.31, (7,), [6.30e9])]
     assert readings(results) == {8: {0.31: 6.25e9}, 9: {0.31: 6.21e9}, 7: {0.82: 6.47e9, 0.31: 6.30e9}}
+
+
+def test_fb_slope_reads_the_last_rising_edge():
+    times = [0.0, 1e-11, 2e-11, 3e-11, 4e-11]
+    values = [0.0, 0.6, 1.2, 0.6, 0.0]
+    assert fb_slope(times, values, [0.5e-11]) == pytest.approx(0.6 / 1e-11)
+    ramp = [0.0, 0.3, 0.6, 0.9, 1.2]
+    assert fb_slope(times, ramp, [0.5e-11, 3.5e-11]) == pytest.approx(0.3 / 1e-11)
+
+
+def test_fb_slope_without_an_edge_fails():
+    with pytest.raises(MeasurementError):
+        fb_slope([0.0, 1e-11], [0.0, 0.0], [])

@@ -387,6 +387,11 @@ column is compared at the voltage of the bench named.
 The settling run was lengthened from 90 to 120 ns, because at 90 ns the
 slice nets were still 8 mV and the frequency 1.2 MHz from settled at tt. It
 now fails when its frequency moves by more than 0.5 MHz over its last 10 ns.
+With the quiet varactor bias (10 kohm slice gates, 2 kohm ladder steps) the
+slice nets settle within a few ns, and a 120 ns run of the oscillator deck
+from rest at tt (band 8, vmid) read 6379.08, 6379.31, 6379.39 and
+6379.36 MHz over the 5 ns before 80, 90, 100 and 120 ns, so the settling
+run is now 100 ns.
 
 The earlier readings made the tt chord below vmid 8 % shallow (326 against
 354 MHz/V) and the ss_hot chord above vmid 16 % shallow (231 against
@@ -405,3 +410,60 @@ Note that near the loop's crossover the slices follow only part of a vctrl
 change, so the settled Kvco that the model takes overstates the loop gain
 there by up to the 9 % that settles slowly. The model does not carry this
 yet.
+
+Loop centred on settled readings
+--------------------------------
+
+The quiet varactor bias and vmid on the pump window (Bias design failures)
+moved the loop's operating points. ``signoff sim`` of the ``loop`` bench of
+commit 5bc6772 on the cells of 2adebe8 (filter with R1 8.1 kohm and C1
+12.7 pF) read 7.06 to 10.80 MHz at tt, 7.52 to 11.08 MHz at ss_hot and 7.00
+to 10.00 MHz at ff_cold, with 56.8 deg of phase margin at ss_hot and 55.6 deg
+at ff_cold (model, schematic). bandwidth_high was missed at tt and ss_hot.
+The bandwidth over every serving point of the three corners now spans 1.58
+times, against 1.83 before, mostly because vmid sits in the middle of the
+narrow ss_hot window (0.522 V in 0.32 to 0.71 V, 0.609 V before), so the
+window ends of a band no longer sit on its steep and its flat side. The
+slices were therefore left as they are.
+
+The loop gain was then centred with the model on those three
+characterisations, scaling R1 and C1 of the fitted filter and its measured
+response by the same ratios. Lowering R1 alone took the margin at the
+lowest Kvco (band 15 at 0.93 V, ff_cold) under 57 deg, so C1 was raised as
+well, which moves the zero down. R1 is 7.2 kohm (1 um by 27.9 um) and C1
+17.9 pF (100 um by 119 um). The same bench at the three corners on the
+cells of this change gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+     - limit
+   * - bandwidth, least (MHz)
+     - 6.10
+     - 6.60
+     - 6.03
+     - at least 5.6
+   * - bandwidth, most (MHz)
+     - 9.21
+     - 9.67
+     - 8.57
+     - at most 10.4
+   * - phase margin, least (deg)
+     - 62.9
+     - 61.3
+     - 59.6
+     - at least 55
+   * - relock (us)
+     - 0.360
+     - 0.281
+     - 0.276
+     - at most 0.5
+
+Over the three corners the bandwidth spans 6.03 to 9.67 MHz (1.60 times),
+which leaves 7.6 % on bandwidth_low, 7.0 % on bandwidth_high and 4.6 deg on
+phase_margin. The lower zero slows the relock at tt from 0.26 to 0.36 us.
+
