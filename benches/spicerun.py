@@ -3,6 +3,7 @@
 import copy
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 UPPER_LEVELS = ("spice/coil.spice", "spice/vco.spice", "spice/pll_top.spice", "spice/oscillator.spice")
 # signoff runs up to eight bench corners at once, so a bench takes an eighth of the machine
 WORKERS = max(1, (os.cpu_count() or 1) // 8)
+STARTED = time.monotonic()
 FIGURE = re.compile(r"^([a-z_][a-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 
 
@@ -135,9 +137,21 @@ def band_sources(code, vdd, nodes=("b0", "b1", "b2", "b3")):
     return [f"v{node} {node} 0 {vdd * ((code >> index) & 1)}" for index, node in enumerate(nodes)]
 
 
+def run_cost():
+    """Wall seconds since the bench started and processor seconds of the bench and its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.monotonic() - STARTED, own.ru_utime + children.ru_utime
+
+
 def main_guard(bench, function):
-    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit."""
+    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit.
+
+    A bench that ends cleanly also prints its own cost, for the table of CI time.
+    """
     try:
         function()
     except (SimulationError, MeasurementError) as error:
         sys.exit(f"{bench}: {error}")
+    wall, processor = run_cost()
+    print(f"bench_wall_s = {wall:.1f}")
+    print(f"bench_cpu_s = {processor:.1f}")

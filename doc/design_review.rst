@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before circuit design by reviewers who worked
 concrete cases through it by hand and with small loop models. The findings
 and their fixes are below. A later reading of the plan and the specification
-added cases S1 to S5, and the first transistor runs found F1. Each row names the test or run that covers it, or the
-``signoff/pending`` key of the part that will.
+added cases S1 to S5, and the first transistor runs found F1. The changes
+made after the first transistor loop (A1) and after the corner runs (A2)
+were reviewed in the same way. Each row names the test or run that covers
+it, or the ``signoff/pending`` key of the part that will.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +194,9 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        at least +-1.3 % around it; coil temperature coefficient in the coil
        model.
      - ``drift_hold`` on the ``vco`` bench at three corners; ``make
-       drift`` at tt (Standby and wake). At ss_hot_fast_passives vmid is
-       0.658 V, because its reference follows the MOS threshold (Crossing
-       corners); listed under ``run_crossings``.
+       drift`` at tt (Standby and wake). vmid now comes from the pump's
+       replica (A2-3) and follows the window with the supply, which the
+       drift row holds at three corners.
    * - A1-4
      - A current-limited core lets the amplitude follow the coil's Q, so the
        stress passes 1.65 V at ff_cold in band 0 while ss_hot in band 15
@@ -204,3 +206,66 @@ added cases S1 to S5, and the first transistor runs found F1. Each row names the
        gate bias of M3/M4.
      - ``vco_device_stress``, ``vco_divider_margin`` and ``output_swing``
        on the ``vco`` bench at three corners.
+   * - A2-1
+     - div2_cml runs free for about 60 ns before div16 is released, so the
+       first fb edge falls anywhere in one 3.2 GHz period, and every wake
+       and cold start begins with fb 1.2 to 1.8 ns ahead. The model's
+       relock row starts from 21 ps, because the divider's latency enters
+       it as 0 s.
+     - high
+     - div2_cml and div16 released together by a flop clocked from ref_in,
+       div16's reset state chosen for a first edge about one reference
+       period after the release; the loop bench measures the latency and
+       the start, and the model starts from the worst first-edge error.
+     - Not built yet; listed under ``run_wake`` in ``signoff/pending``.
+   * - A2-2
+     - The varactor slice gates hang on 31 kohm of rppd from ladder taps of
+       27 to 30 kohm. Their thermal noise alone gives about -109 dBc/Hz at
+       1 MHz, which the phase-noise estimate does not count, and decoupling
+       the taps would leave them low for about 1 us after a wake.
+     - high
+     - Ladder at 2 kohm a step (100 uA) with nothing on its taps, its supply
+       slope kept; slice gate resistors 10 kohm. The noise of the ladder and
+       the gates falls to about -116 dBc/Hz by hand from the measured slice
+       sensitivities (Bias design failures, Varactor bias noise).
+     - ``core_startup`` at seven corners (``core_startup.sp``, 2.48 at
+       ss_hot the least); ``drift_hold`` on the ``vco`` bench; ``bias.sp``
+       (ladder taps at 99 % 10 to 15 ns after a wake); ``relock`` on the
+       ``loop`` bench. The estimate that counts every bias source is not
+       built yet; listed under ``phase_noise_sources``.
+   * - A2-3
+     - vmid follows the bias cell's threshold reference (0.50 to 0.66 V),
+       while the pump window's centre moves from 0.51 V at ss_hot to 0.64 V
+       at ff_cold. At ss process with fast passives cp_ota loses its match
+       at vmid and the loop cannot be characterised there.
+     - medium
+     - vmid from a replica of the pump's output stack at both window edges,
+       fed from pmid, which stays on in standby.
+     - ``vmid_offset_mv`` on the ``loop`` bench at three corners; the
+       window and vmid at the four crossings (Bias design failures, vmid off
+       the window centre); the ``loop`` bench at the two passive crossings
+       (Crossing corners).
+   * - A2-4
+     - The bandwidth over the serving points of the three corners spans
+       1.83 times against the 1.68 that 5 % to spare on both rows allows,
+       and the rows held by 0.5 and 0.9 %.
+     - high
+     - With vmid in the middle of each window the span fell to 1.58 without
+       moving the slices; the filter was then centred (R1 7.2 kohm, C1
+       17.9 pF).
+     - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
+       ``loop`` bench at three corners (Closed-loop design failures, Loop
+       centred on settled readings). On the extracted blocks: listed under
+       ``layout_vco_core`` and ``layout_cap_bank``.
+   * - A2-5
+     - A whole CI run took 75 minutes and about 420 minutes of processor
+       time before the drawn blocks and the flow, with the oscillator bench
+       at 37 minutes a corner.
+     - high
+     - Oscillator runs on the oscillator with its real loads, each band read
+       at the window's ends and vmid from one settling run, the phase-noise
+       run in the loop bench alone, one worker a bench and the lock bench
+       started first.
+     - The README's table of CI time by bench, from a whole run on a fresh
+       clone, with the trial extraction of ``vco_core`` and the trial flow
+       run beside it.

@@ -1,10 +1,11 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from edges import MeasurementError
-from spicerun import band_sources, figures
+from spicerun import band_sources, figures, run_cost
 
 
 def test_figures_read_named_values(tmp_path):
@@ -131,3 +132,11 @@ def test_side_by_side_raises_after_every_job_ends(corner):
     with pytest.raises(MeasurementError):
         corner.side_by_side({"bad": failing, "good": passing, "later": passing}, workers=1)
     assert sorted(finished) == ["good", "later"]
+
+
+def test_run_cost_counts_a_finished_child():
+    wall_before, processor_before = run_cost()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    wall_after, processor_after = run_cost()
+    assert wall_after > wall_before >= 0
+    assert processor_after - processor_before > 0.01
