@@ -178,7 +178,7 @@ def settling_nets(corner):
 
 # settled levels
 
-SETTLING = 100e-9
+SETTLING = 120e-9
 SETTLED_WINDOW = 2e-9
 DRIFT_SPAN = 10e-9
 DRIFT_LIMIT = 0.5e6

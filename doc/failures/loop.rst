@@ -390,8 +390,10 @@ now fails when its frequency moves by more than 0.5 MHz over its last 10 ns.
 With the quiet varactor bias (10 kohm slice gates, 2 kohm ladder steps) the
 slice nets settle within a few ns, and a 120 ns run of the oscillator deck
 from rest at tt (band 8, vmid) read 6379.08, 6379.31, 6379.39 and
-6379.36 MHz over the 5 ns before 80, 90, 100 and 120 ns, so the settling
-run is now 100 ns.
+6379.36 MHz over the 5 ns before 80, 90, 100 and 120 ns. A 100 ns run,
+though, still moved by 0.51 MHz over its last 10 ns at
+ff_cold_slow_passives (the loop bench through ``benches/corner.sh``), so the
+settling run stays at 120 ns.
 
 The earlier readings made the tt chord below vmid 8 % shallow (326 against
 354 MHz/V) and the ss_hot chord above vmid 16 % shallow (231 against
