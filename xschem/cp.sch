@@ -130,13 +130,13 @@ C {lab_pin.sym} 60 200 0 0 {name=l75 lab=active_n}
 C {lab_pin.sym} 100 170 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 100 230 0 0 {name=l77 lab=active}
 C {lab_pin.sym} 100 200 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MGU1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=MGU1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 200 0 0 {name=l79 lab=up}
 C {lab_pin.sym} 360 170 0 0 {name=l80 lab=up_gate}
 C {lab_pin.sym} 360 230 0 0 {name=l81 lab=up_gate_stack}
 C {lab_pin.sym} 360 200 0 0 {name=l82 lab=vss}
 T {up_gate = nand(up, active)} 385 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MGU2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MGU2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l83 lab=active}
 C {lab_pin.sym} 620 170 0 0 {name=l84 lab=up_gate_stack}
 C {lab_pin.sym} 620 230 0 0 {name=l85 lab=vss}
@@ -152,7 +152,7 @@ C {lab_pin.sym} -460 400 0 0 {name=l91 lab=active}
 C {lab_pin.sym} -420 370 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} -420 430 0 0 {name=l93 lab=up_gate}
 C {lab_pin.sym} -420 400 0 0 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 400 0 0 {name=MGUD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 400 0 0 {name=MGUD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 400 0 0 {name=l95 lab=upb}
 C {lab_pin.sym} -160 370 0 0 {name=l96 lab=up_dummy_gate}
 C {lab_pin.sym} -160 430 0 0 {name=l97 lab=vss}
@@ -163,17 +163,17 @@ C {lab_pin.sym} 60 400 0 0 {name=l99 lab=active_n}
 C {lab_pin.sym} 100 370 0 0 {name=l100 lab=up_dummy_gate}
 C {lab_pin.sym} 100 430 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 100 400 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MGUD3 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MGUD3 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 400 0 0 {name=l103 lab=active_n}
 C {lab_pin.sym} 360 370 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 360 430 0 0 {name=l105 lab=up_dummy_stack}
 C {lab_pin.sym} 360 400 0 0 {name=l106 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MGUD4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MGUD4 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l107 lab=upb}
 C {lab_pin.sym} 620 370 0 0 {name=l108 lab=up_dummy_stack}
 C {lab_pin.sym} 620 430 0 0 {name=l109 lab=up_dummy_gate}
 C {lab_pin.sym} 620 400 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 600 0 0 {name=l111 lab=dnb}
 C {lab_pin.sym} -680 570 0 0 {name=l112 lab=dn_gate}
 C {lab_pin.sym} -680 630 0 0 {name=l113 lab=vss}
@@ -196,9 +196,9 @@ C {lab_pin.sym} 100 570 0 0 {name=l124 lab=dn_gate_stack}
 C {lab_pin.sym} 100 630 0 0 {name=l125 lab=dn_gate}
 C {lab_pin.sym} 100 600 0 0 {name=l126 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 600 0 0 {name=MGDD1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 600 0 0 {name=l127 lab=dn}
+C {lab_pin.sym} 320 600 0 0 {name=l127 lab=dn_late}
 C {lab_pin.sym} 360 570 0 0 {name=l128 lab=dn_dummy_gate}
-C {lab_pin.sym} 360 630 0 0 {name=l129 lab=dn_dummy_stack}
+C {lab_pin.sym} 360 630 0 0 {name=l129 lab=dn_dummy_lock}
 C {lab_pin.sym} 360 600 0 0 {name=l130 lab=vss}
 T {dn_dummy_gate = nand(dn, active)} 385 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGDD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -227,3 +227,25 @@ C {lab_pin.sym} 60 800 0 0 {name=l147 lab=preset_n}
 C {lab_pin.sym} 100 770 0 0 {name=l148 lab=vmid}
 C {lab_pin.sym} 100 830 0 0 {name=l149 lab=out}
 C {lab_pin.sym} 100 800 0 0 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1000 0 0 {name=MGDD5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -720 1000 0 0 {name=l3000 lab=dn}
+C {lab_pin.sym} -680 970 0 0 {name=l3001 lab=dn_dummy_lock}
+C {lab_pin.sym} -680 1030 0 0 {name=l3002 lab=dn_dummy_stack}
+C {lab_pin.sym} -680 1000 0 0 {name=l3003 lab=vss}
+T {dn_dummy_gate = nand(dn, dn_late, active)} -655 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1000 0 0 {name=MGDD6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -460 1000 0 0 {name=l3004 lab=dn_late}
+C {lab_pin.sym} -420 1030 0 0 {name=l3005 lab=dn_dummy_gate}
+C {lab_pin.sym} -420 970 0 0 {name=l3006 lab=vdd}
+C {lab_pin.sym} -420 1000 0 0 {name=l3007 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1000 0 0 {name=MGDL1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 1000 0 0 {name=l3008 lab=dnb}
+C {lab_pin.sym} -160 970 0 0 {name=l3009 lab=dn_late}
+C {lab_pin.sym} -160 1030 0 0 {name=l3010 lab=vss}
+C {lab_pin.sym} -160 1000 0 0 {name=l3011 lab=vss}
+T {dn_late follows dn one stage later, so the dn switch is on before its dummy turns off} -135 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1000 0 0 {name=MGDL2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 1000 0 0 {name=l3012 lab=dnb}
+C {lab_pin.sym} 100 1030 0 0 {name=l3013 lab=dn_late}
+C {lab_pin.sym} 100 970 0 0 {name=l3014 lab=vdd}
+C {lab_pin.sym} 100 1000 0 0 {name=l3015 lab=vdd}
