@@ -48,7 +48,8 @@ the PMOS switch gates, the reverse for the NMOS switch gates), which brought
 the aligned charge from about -60 fC to a few femtocoulombs per cycle. The
 slope of charge against offset near zero is still about twice the pump
 current, because the shortest pulse (the overlap) only just turns the
-switches fully on. This is not fixed yet.
+switches fully on. The dn switch still had a gap at ss_hot, which the
+section Reset overlap and slope near lock, attempt 1 describes and removes.
 
 Switch gates never settled within the shortest pulse
 ----------------------------------------------------
@@ -80,7 +81,8 @@ On the pump bench (``pfd_pump.sp``, output held at 0.58 V) the slope within
 350 and 358 uA over +-300 ps and a nominal 360 uA. A longer overlap settles
 the pulses further, but the overlap is already 248 ps at ss_hot. Gating the
 last stage of up and dn with the reset, so that both pulses end on one edge,
-is the next step. This is not fixed yet.
+is the next step. This is not fixed yet. The later pulse's settling is
+described in the section Reset overlap and slope near lock, attempt 1.
 
 Static offset in lock came from the feedback edge
 -------------------------------------------------
@@ -177,4 +179,114 @@ input draws during the pulse returns within the same cycle. A shorter
 overlap therefore breaks the slope line at every slow corner, and neither
 path was kept. The overlap stays over 200 ps at ss_hot, ss_cold and
 ss_hot_fast_passives until the pump delivers a settled charge within a
-pulse of well under 200 ps at ss. That pump is not built yet.
+pulse of well under 200 ps at ss. The attempts below show that the PFD's own
+pulse widths caused most of this rise.
+
+Reset overlap and slope near lock, attempt 1
+--------------------------------------------
+
+Two causes were found, one in the pump and one in the PFD. Both were
+measured on scratch decks outside the project at ss_hot, with the pump
+driven either by a copy of the PFD's output chain or by the PFD itself.
+
+In the pump, an NMOS switch whose source sits near 0.37 V turns on only once
+its gate has risen to about 0.87 V, while its dummy turns off as soon as its
+gate has fallen by about 0.27 V. With aligned 1 ns pulses the dn switch and
+its dummy were both nearly off for about 20 ps after each dn edge, and
+dn_common fell 37 mV below its settled level. The switch works in triode, so
+the node recovered with a time constant of about 100 ps, and the dn current
+was still 14 % above the static current 150 ps after the pin edge (9 % at
+180 ps, the up current 6 % and 3 %). A weaker dummy pull-down delays the
+dummy, but its slow edge then pulls dn_common through the gate capacitance
+for as long as it lasts. The dn dummy gate is therefore now
+nand(dn, dn_late, active), with dn_late an inverter on dnb (MGDL1, MGDL2,
+MGDD5, MGDD6), so the dummy turns off on a fast edge one stage after the dn
+switch has turned on. The up side needed faster edges rather than later
+ones, so MGU1/MGU2 and MGUD3/MGUD4 were doubled. 150 ps after the pin edge
+the two currents are then within +2.8 and -2.1 % of the static current at
+ss_hot and within 1.2 % at tt and ff_cold. MGD1 (0.5 um) and MGUD1 (3 um) act
+on the turn-off edge only, which sets the offset but hardly the slope. They
+bring the zero-charge offset back from about -30 ps, which the new turn-on
+drive alone gave at every corner, to the range of the previous design.
+
+The PFD's own pulses caused most of the rise of the slope with a shorter
+overlap. With the pump above, sensing the reset at up_drive and dn_drive
+(173 ps at ss_hot) still gave a slope of 124.8 %, and the widths at the PFD
+pins already moved by 52.6 ps for 40 ps of offset. The later input's latch
+output is set shortly before the reset arrives, and it has not reached the
+rail by then. In a trial with a two-stage output chain, dn_n was still at
+0.10 V when the reset arrived, against -0.01 V on the side set 100 ps
+earlier, and the later pulse ended 13 ps early at 100 ps of offset. The
+overlap was therefore shortened without taking settling time from the set
+edge. The reset edge now travels through the output chains on strong
+devices (the pull-down of up_drive, the pull-up of up_mid and the pull-down
+of up, the reverse in the upb chain), and the set edge on weak ones, which
+also lightens each stage's load on the one before. The reset is sensed by
+its own small inverters on up_mid and dn_mid (MUR1/MUR2, MDR1/MDR2), so the
+sense gate no longer loads up and dn while it switches. MRS1/MRS2 and
+MUO6/MDO6 are 16 um.
+
+The cells of commit 6ea92a6 gave the figures below, from
+``benches/ngspice.sh benches/pfd_pump.sp CORNER`` on the schematic, with
+those of commit f4a15ce beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slope within 20 ps of lock (%)
+     - reset overlap (ps)
+     - zero-charge offset (ps)
+     - slope over +-300 ps (%)
+     - f4a15ce: slope (%), overlap (ps)
+   * - tt
+     - 103.4
+     - 126.4
+     - 1.2
+     - 96.7
+     - 106.4, 178.3
+   * - ss_hot
+     - 104.2
+     - 173.8
+     - 19.6
+     - 97.6
+     - 105.4, 247.8
+   * - ff_cold
+     - 103.1
+     - 93.2
+     - -9.3
+     - 95.2
+     - 106.9, 132.2
+   * - ss_cold
+     - 104.5
+     - 167.7
+     - 26.3
+     - 98.5
+     - 107.07, 232.6
+   * - ss_hot_fast_passives
+     - 103.7
+     - 175.2
+     - 17.9
+     - 97.3
+     - 105.6, 246.9
+   * - ff_hot_low
+     - 103.9
+     - 111.6
+     - -6.4
+     - 95.7
+     - 106.5, 169.4
+   * - ff_cold_slow_passives
+     - 104.0
+     - 92.5
+     - -8.1
+     - 95.8
+     - 106.8, 132.7
+
+Both lines hold at every corner. The offset bench without mismatch
+(``signoff sim signoff/pll.toml offset --corner CORNER --samples 0``) gave
+6.5 ps at tt, 23.7 ps at ss_hot and -4.0 ps at ff_cold, inside the +-40 ps of
+row ``phase_offset_corners`` (7.9, 16.3 and -0.7 ps before). The PFD took
+0.387 mW at tt on ``benches/ngspice.sh benches/pfd_power.sp tt``, against
+0.311 mW for the PFD of f4a15ce on the same deck and 0.3 mW in its budget.
+The strong devices and the slow set edges through them cost that power, so a
+second attempt followed.
