@@ -123,7 +123,7 @@ C {lab_pin.sym} -200 200 0 0 {name=l81 lab=up_hold}
 C {lab_pin.sym} -160 170 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} -160 230 0 0 {name=l83 lab=up_n}
 C {lab_pin.sym} -160 200 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MUO6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 200 0 0 {name=MUO6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 200 0 0 {name=l85 lab=reset_n}
 C {lab_pin.sym} 100 170 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 100 230 0 0 {name=l87 lab=up_n}
@@ -214,18 +214,18 @@ C {lab_pin.sym} -200 800 0 0 {name=l153 lab=dn_hold}
 C {lab_pin.sym} -160 770 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} -160 830 0 0 {name=l155 lab=dn_n}
 C {lab_pin.sym} -160 800 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 800 0 0 {name=MDO6 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 800 0 0 {name=MDO6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 800 0 0 {name=l157 lab=reset_n}
 C {lab_pin.sym} 100 770 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 100 830 0 0 {name=l159 lab=dn_n}
 C {lab_pin.sym} 100 800 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MRS1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 800 0 0 {name=MRS1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 800 0 0 {name=l161 lab=up_sense}
 C {lab_pin.sym} 360 770 0 0 {name=l162 lab=reset_n}
 C {lab_pin.sym} 360 830 0 0 {name=l163 lab=reset_stack}
 C {lab_pin.sym} 360 800 0 0 {name=l164 lab=vss}
 T {reset_n = not(up_sense and dn_sense or clr)} 385 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MRS2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MRS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 800 0 0 {name=l165 lab=dn_sense}
 C {lab_pin.sym} 620 770 0 0 {name=l166 lab=reset_stack}
 C {lab_pin.sym} 620 830 0 0 {name=l167 lab=vss}
@@ -250,23 +250,23 @@ C {lab_pin.sym} 60 1000 0 0 {name=l181 lab=dn_sense}
 C {lab_pin.sym} 100 970 0 0 {name=l182 lab=reset_clear}
 C {lab_pin.sym} 100 1030 0 0 {name=l183 lab=reset_n}
 C {lab_pin.sym} 100 1000 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1200 0 0 {name=MUB7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1200 0 0 {name=MUB7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 1200 0 0 {name=l193 lab=up_n}
 C {lab_pin.sym} -680 1170 0 0 {name=l194 lab=up_drive}
 C {lab_pin.sym} -680 1230 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} -680 1200 0 0 {name=l196 lab=vss}
 T {three inverters for up} -655 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1200 0 0 {name=MUB8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1200 0 0 {name=MUB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 1200 0 0 {name=l197 lab=up_n}
 C {lab_pin.sym} -420 1170 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} -420 1230 0 0 {name=l199 lab=up_drive}
 C {lab_pin.sym} -420 1200 0 0 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 1200 0 0 {name=MUB3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 1200 0 0 {name=MUB3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 1200 0 0 {name=l201 lab=up_pass}
 C {lab_pin.sym} -160 1170 0 0 {name=l202 lab=upb_mid}
 C {lab_pin.sym} -160 1230 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} -160 1200 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 1200 0 0 {name=MUB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 1200 0 0 {name=MUB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 1200 0 0 {name=l205 lab=up_pass}
 C {lab_pin.sym} 100 1170 0 0 {name=l206 lab=vdd}
 C {lab_pin.sym} 100 1230 0 0 {name=l207 lab=upb_mid}
@@ -282,32 +282,32 @@ C {lab_pin.sym} 580 1200 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 620 1170 0 0 {name=l214 lab=up_pass}
 C {lab_pin.sym} 620 1230 0 0 {name=l215 lab=up_n}
 C {lab_pin.sym} 620 1200 0 0 {name=l216 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1400 0 0 {name=MUB5 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1400 0 0 {name=MUB5 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 1400 0 0 {name=l217 lab=up_mid}
 C {lab_pin.sym} -680 1370 0 0 {name=l218 lab=up}
 C {lab_pin.sym} -680 1430 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} -680 1400 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1400 0 0 {name=MUB6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1400 0 0 {name=MUB6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 1400 0 0 {name=l221 lab=up_mid}
 C {lab_pin.sym} -420 1370 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} -420 1430 0 0 {name=l223 lab=up}
 C {lab_pin.sym} -420 1400 0 0 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1400 0 0 {name=MDB7 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1400 0 0 {name=MDB7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1400 0 0 {name=l233 lab=dn_n}
 C {lab_pin.sym} 360 1370 0 0 {name=l234 lab=dn_drive}
 C {lab_pin.sym} 360 1430 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 360 1400 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MDB8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=MDB8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1400 0 0 {name=l237 lab=dn_n}
 C {lab_pin.sym} 620 1370 0 0 {name=l238 lab=vdd}
 C {lab_pin.sym} 620 1430 0 0 {name=l239 lab=dn_drive}
 C {lab_pin.sym} 620 1400 0 0 {name=l240 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1600 0 0 {name=MDB3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1600 0 0 {name=MDB3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 1600 0 0 {name=l241 lab=dn_pass}
 C {lab_pin.sym} -680 1570 0 0 {name=l242 lab=dnb_mid}
 C {lab_pin.sym} -680 1630 0 0 {name=l243 lab=vss}
 C {lab_pin.sym} -680 1600 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 1600 0 0 {name=MDB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 1600 0 0 {name=MDB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 1600 0 0 {name=l245 lab=dn_pass}
 C {lab_pin.sym} -420 1570 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} -420 1630 0 0 {name=l247 lab=dnb_mid}
@@ -322,12 +322,12 @@ C {lab_pin.sym} 60 1600 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 100 1570 0 0 {name=l254 lab=dn_pass}
 C {lab_pin.sym} 100 1630 0 0 {name=l255 lab=dn_n}
 C {lab_pin.sym} 100 1600 0 0 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=MDB5 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1600 0 0 {name=MDB5 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1600 0 0 {name=l257 lab=dn_mid}
 C {lab_pin.sym} 360 1570 0 0 {name=l258 lab=dn}
 C {lab_pin.sym} 360 1630 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 360 1600 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MDB6 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MDB6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 1600 0 0 {name=l261 lab=dn_mid}
 C {lab_pin.sym} 620 1570 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 620 1630 0 0 {name=l263 lab=dn}
@@ -348,64 +348,64 @@ C {sg13g2_pr/cap_cmim.sym} 80 1800 0 0 {name=CWDB model=cap_cmim w=2.58u l=2.58u
 C {lab_pin.sym} 80 1770 0 0 {name=l271 lab=dnb}
 C {lab_pin.sym} 80 1830 0 0 {name=l272 lab=vss}
 T {wire load 10 fF} 125 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 2000 0 0 {name=MUBM1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2000 0 0 {name=MUBM1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 2000 0 0 {name=l1002 lab=up_drive}
 C {lab_pin.sym} -680 1970 0 0 {name=l1003 lab=up_mid}
 C {lab_pin.sym} -680 2030 0 0 {name=l1004 lab=vss}
 C {lab_pin.sym} -680 2000 0 0 {name=l1005 lab=vss}
 T {strong towards the reset edge, weak towards the set edge, to shorten the reset overlap} -655 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 2000 0 0 {name=MUBM2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 2000 0 0 {name=MUBM2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 2000 0 0 {name=l1007 lab=up_drive}
 C {lab_pin.sym} -420 1970 0 0 {name=l1008 lab=vdd}
 C {lab_pin.sym} -420 2030 0 0 {name=l1009 lab=up_mid}
 C {lab_pin.sym} -420 2000 0 0 {name=l1010 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 2000 0 0 {name=MUBF1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 2000 0 0 {name=MUBF1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 2000 0 0 {name=l1012 lab=upb_mid}
 C {lab_pin.sym} -160 1970 0 0 {name=l1013 lab=upb}
 C {lab_pin.sym} -160 2030 0 0 {name=l1014 lab=vss}
 C {lab_pin.sym} -160 2000 0 0 {name=l1015 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 2000 0 0 {name=MUBF2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2000 0 0 {name=MUBF2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 2000 0 0 {name=l1017 lab=upb_mid}
 C {lab_pin.sym} 100 1970 0 0 {name=l1018 lab=vdd}
 C {lab_pin.sym} 100 2030 0 0 {name=l1019 lab=upb}
 C {lab_pin.sym} 100 2000 0 0 {name=l1020 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 2000 0 0 {name=MDBM1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2000 0 0 {name=MDBM1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2000 0 0 {name=l1022 lab=dn_drive}
 C {lab_pin.sym} 360 1970 0 0 {name=l1023 lab=dn_mid}
 C {lab_pin.sym} 360 2030 0 0 {name=l1024 lab=vss}
 C {lab_pin.sym} 360 2000 0 0 {name=l1025 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MDBM2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MDBM2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 2000 0 0 {name=l1027 lab=dn_drive}
 C {lab_pin.sym} 620 1970 0 0 {name=l1028 lab=vdd}
 C {lab_pin.sym} 620 2030 0 0 {name=l1029 lab=dn_mid}
 C {lab_pin.sym} 620 2000 0 0 {name=l1030 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 2200 0 0 {name=MDBF1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 2200 0 0 {name=MDBF1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 2200 0 0 {name=l1032 lab=dnb_mid}
 C {lab_pin.sym} -680 2170 0 0 {name=l1033 lab=dnb}
 C {lab_pin.sym} -680 2230 0 0 {name=l1034 lab=vss}
 C {lab_pin.sym} -680 2200 0 0 {name=l1035 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 2200 0 0 {name=MDBF2 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 2200 0 0 {name=MDBF2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -460 2200 0 0 {name=l1037 lab=dnb_mid}
 C {lab_pin.sym} -420 2170 0 0 {name=l1038 lab=vdd}
 C {lab_pin.sym} -420 2230 0 0 {name=l1039 lab=dnb}
 C {lab_pin.sym} -420 2200 0 0 {name=l1040 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 2200 0 0 {name=MUR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 2200 0 0 {name=MUR1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 2200 0 0 {name=l3000 lab=up_mid}
 C {lab_pin.sym} -160 2170 0 0 {name=l3001 lab=up_sense}
 C {lab_pin.sym} -160 2230 0 0 {name=l3002 lab=vss}
 C {lab_pin.sym} -160 2200 0 0 {name=l3003 lab=vss}
 T {reset sense, apart from the outputs so that its switching does not load them} -135 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 2200 0 0 {name=MUR2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 2200 0 0 {name=MUR2 l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 2200 0 0 {name=l3004 lab=up_mid}
 C {lab_pin.sym} 100 2230 0 0 {name=l3005 lab=up_sense}
 C {lab_pin.sym} 100 2170 0 0 {name=l3006 lab=vdd}
 C {lab_pin.sym} 100 2200 0 0 {name=l3007 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=MDR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2200 0 0 {name=MDR1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2200 0 0 {name=l3008 lab=dn_mid}
 C {lab_pin.sym} 360 2170 0 0 {name=l3009 lab=dn_sense}
 C {lab_pin.sym} 360 2230 0 0 {name=l3010 lab=vss}
 C {lab_pin.sym} 360 2200 0 0 {name=l3011 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MDR2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MDR2 l=0.13u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 2200 0 0 {name=l3012 lab=dn_mid}
 C {lab_pin.sym} 620 2230 0 0 {name=l3013 lab=dn_sense}
 C {lab_pin.sym} 620 2170 0 0 {name=l3014 lab=vdd}
