@@ -108,9 +108,11 @@ Results
 
 Every figure comes from the schematic netlists (no block is laid out). The
 first ``make crossings`` run on this machine gave every row. After the
-changes listed under Reruns, the ``divider.sp`` and ``pfd_pump.sp`` rows were
-run again and the loop rows were added, with the decks of the commit that
-brought them and the cells of commit 8affb7c.
+changes listed under Reruns, the ``divider.sp`` rows were run again and the
+loop rows were added, with the decks of the commit that brought them and the
+cells of commit 8affb7c. The ``pfd_pump.sp``, ``cp_window.sp`` and
+``pfd_power.sp`` rows come from the cells of commit 1462732, whose PFD and
+pump switch drivers differ from 8affb7c.
 Rows marked "first run" were not run again. Figures are rounded from each
 run's printed figures. Limits named as rows come from the specification.
 Budgets come from the architecture's block table and loop budget. Where a
@@ -137,13 +139,13 @@ budget is given at tt only, it is applied at every corner here.
      - 0.151 pass
      - 0.149 pass
      - 0.098 pass
-   * - pump window, up and down within 5 % (``cp_window.sp``, V, first run)
+   * - pump window, up and down within 5 % (``cp_window.sp``, V)
      - covers 0.35 to 0.75 V
      - 0.210 to 0.824 pass
      - 0.342 to 0.835 pass
      - 0.295 to 0.794 pass
      - 0.321 to 0.987 pass
-   * - up / down at 0.58 V (``cp_window.sp``, uA, first run)
+   * - up / down at 0.58 V (``cp_window.sp``, uA)
      - mismatch within 5 %
      - 343.3 / 350.3 pass
      - 373.9 / 370.4 pass
@@ -157,28 +159,34 @@ budget is given at tt only, it is applied at every corner here.
      - 366.7
    * - slope within +-20 ps of lock, against the static pump current (``pfd_pump.sp``, %)
      - 90 to 107 (review A1-1)
-     - **107.07 miss**
-     - 106.5 pass
-     - 105.6 pass
-     - 106.8 pass
+     - 104.5 pass
+     - 103.8 pass
+     - 104.3 pass
+     - 103.5 pass
    * - slope over +-300 ps, against the static pump current (``pfd_pump.sp``, %)
      - none
-     - 99.3
-     - 96.7
-     - 98.2
-     - 97.2
+     - 98.9
+     - 95.8
+     - 97.6
+     - 95.8
    * - reset overlap (``pfd_pump.sp``, ps)
      - under 200 (PFD reset delay)
-     - **232.6 miss**
-     - 169.4 pass
-     - **246.9 miss**
-     - 132.7 pass
+     - 172.5 pass
+     - 114.2 pass
+     - 179.9 pass
+     - 94.4 pass
    * - zero-charge offset, fb lagging (``pfd_pump.sp``, ps)
      - row ``phase_offset_corners``, +-40
-     - 24.8 pass
-     - 2.6 pass
-     - 15.4 pass
-     - 1.7 pass
+     - 24.0 pass
+     - -13.3 pass
+     - 14.1 pass
+     - -14.7 pass
+   * - PFD power in lock (``pfd_power.sp``, mW)
+     - budget 0.3 at tt
+     - 0.276
+     - 0.302
+     - 0.275
+     - 0.363
    * - Icp x R1 (``bias.sp``, mV, first run)
      - none alone, see Icp x R1 below
      - 165.4
@@ -257,8 +265,7 @@ corner, with the transistor pump, filter, bias and oscillator runs of the
 same bench. The loop bench at ss_hot_fast_passives stopped at its pump
 window check, so it gave no loop figures (see Icp x R1 below).
 
-The same ``pfd_pump.sp`` deck was also run at the sign-off corners for
-comparison:
+The same decks were also run at the sign-off corners for comparison:
 
 .. list-table::
    :header-rows: 1
@@ -272,17 +279,31 @@ comparison:
      - 355.8
      - 369.5
    * - slope within +-20 ps of lock, against it (%)
-     - 106.4
-     - 105.4
-     - 106.9
+     - 103.5
+     - 105.0
+     - 102.5
    * - reset overlap (ps)
-     - 178.3
-     - 247.8
-     - 132.2
+     - 129.1
+     - 178.2
+     - 95.3
    * - zero-charge offset (ps)
-     - 8.9
-     - 17.5
-     - 0.3
+     - -5.2
+     - 15.8
+     - -15.8
+   * - PFD power in lock (``pfd_power.sp``, mW)
+     - 0.315
+     - 0.277
+     - 0.360
+
+On the cells of 8affb7c the slope near lock missed at ss_cold (107.07 %) and
+the reset overlap at ss_cold, ss_hot_fast_passives and ss_hot (232.6, 246.9
+and 247.8 ps), and cutting the reset path alone raised the slope. Two
+attempts on the PFD's output chains and reset sense and on the pump's switch
+drivers brought both lines inside their limits at every corner above (Design
+failures: PFD and charge pump, sections Reset overlap and slope near lock,
+attempts 1 and 2). On the same cells the offset bench without mismatch
+(``signoff sim signoff/pll.toml offset --corner CORNER --samples 0``) gives
+-1.4, 17.5 and -11.8 ps at tt, ss_hot and ff_cold.
 
 Run times
 ---------
@@ -290,8 +311,8 @@ Run times
 The run times below are wall-clock seconds on this machine, which also ran
 other benches at the time. The first ``make crossings`` took 16 minutes with
 three runs side by side. The reruns of ``divider.sp`` ran three side by
-side through ``benches/crossings.sh divider``, the reruns of ``pfd_pump.sp``
-two or three side by side through ``benches/ngspice.sh``.
+side through ``benches/crossings.sh divider``, the runs of ``pfd_pump.sp``
+on the cells of 1462732 two side by side through ``benches/ngspice.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -322,10 +343,10 @@ two or three side by side through ``benches/ngspice.sh``.
      - 2
      - 1
    * - ``pfd_pump.sp``
-     - 300
-     - 295
-     - 297
-     - 288
+     - 317
+     - 351
+     - 348
+     - 351
    * - ``divider.sp``
      - 34
      - 34
@@ -364,39 +385,18 @@ Reruns
    * - none, the bias cell is unchanged
      - the loop bench at the two passive crossings, ``bias.sp`` at tt,
        ss_hot and ff_cold (155.0, 166.2 and 144.8 mV of Icp x R1)
+   * - PFD output chains and reset sense, pump switch drivers (Design
+       failures: PFD and charge pump, sections Reset overlap and slope near
+       lock, attempts 1 and 2)
+     - ``pfd_pump.sp``, ``cp_window.sp`` and ``pfd_power.sp`` at the four
+       crossings and at tt, ss_hot and ff_cold
 
-No circuit was changed, so the rows marked "first run" still hold for the
-circuits of 8affb7c. The two shorter PFD reset paths under Reset overlap
-were run only at ss_hot and were not kept.
+The rows marked "first run" come from cells that these changes do not
+touch. The loop rows at the passive crossings were measured with the PFD
+and pump of 8affb7c and were not run again.
 
 Misses
 ------
-
-Pump slope near lock
-  The deck first divided the slope by a fixed 360 uA, while the static
-  current of its pumps moves from 346.8 to 372.2 uA over the crossings. The
-  budget line holds the slope against the corner's own Icp, so the deck now
-  measures that current with two pumps held on in the same run (Design
-  failures: PFD and charge pump, section Slope taken against the nominal
-  current). Against it, ff_hot_low and ff_cold_slow_passives pass
-  with 106.5 and 106.8 %, and ss_cold now misses with 107.07 %. The slope
-  is 105.4 to 107.1 % at every corner run, so the line is met only by a
-  small margin or not at all. This is the open slope item of the PFD and
-  pump.
-
-Reset overlap
-  The overlap is 232.6 ps at ss_cold, 246.9 ps at ss_hot_fast_passives and
-  247.8 ps at ss_hot against 200 ps. It follows the transistors (ss gives
-  233 to 248 ps, ff 132 to 169 ps) and hardly the temperature or the
-  passives. Cutting the reset path raises the slope near lock by about
-  0.25 % a picosecond at ss_hot (171.9 ps gave 124.0 %, 224.2 ps gave
-  111.4 %), because the pump's output charge for a short pulse has not
-  settled (Design failures: PFD and charge pump, section Reset overlap
-  against the slope near lock). Meeting the overlap would therefore
-  break the slope line at every slow corner, so the PFD was not changed and
-  the offset and spur benches were not run again. The slope at ff_hot_low
-  and ff_cold (106.5 and 106.9 %) shows no dead zone with the present
-  overlap.
 
 Icp x R1
   ``bias.sp`` prints the pump reference current times an rppd of the loop

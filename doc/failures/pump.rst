@@ -132,7 +132,9 @@ mismatch is 16.6 ps there (8.2 ps at tt). It comes from the PFD's turn-on
 asymmetry (the later input's pulse ends a few ps early) and from the 248 ps
 reset overlap at ss_hot, which multiplies the up and down mismatch. Shorter
 overlap and a reset that ends both pulses from one edge are the next
-candidates; neither is built yet, so the row stays open with this figure.
+candidates; neither is built yet, so the row stays open with this figure. The overlap
+was shortened later (section Reset overlap and slope near lock, attempt 2),
+and the samples were not run again.
 
 Slope taken against the nominal current (testbench)
 ---------------------------------------------------
@@ -206,8 +208,8 @@ ones, so MGU1/MGU2 and MGUD3/MGUD4 were doubled. 150 ps after the pin edge
 the two currents are then within +2.8 and -2.1 % of the static current at
 ss_hot and within 1.2 % at tt and ff_cold. MGD1 (0.5 um) and MGUD1 (3 um) act
 on the turn-off edge only, which sets the offset but hardly the slope. They
-bring the zero-charge offset back from about -30 ps, which the new turn-on
-drive alone gave at every corner, to the range of the previous design.
+bring the zero-charge offset back from -20 to -30 ps, which the new turn-on
+drive alone gave at the corners, to the range of the previous design.
 
 The PFD's own pulses caused most of the rise of the slope with a shorter
 overlap. With the pump above, sensing the reset at up_drive and dn_drive
@@ -290,3 +292,75 @@ row ``phase_offset_corners`` (7.9, 16.3 and -0.7 ps before). The PFD took
 0.311 mW for the PFD of f4a15ce on the same deck and 0.3 mW in its budget.
 The strong devices and the slow set edges through them cost that power, so a
 second attempt followed.
+
+Reset overlap and slope near lock, attempt 2
+--------------------------------------------
+
+The second attempt keeps the topology and the pump of attempt 1 and puts the
+PFD's output chains on smaller devices with the same skew. On their own, the
+smaller stages load each other less and shortened the overlap to about
+150 ps at ss_hot, which raised the slope again (109 % on a scratch probe).
+The reset sense was therefore weakened to bring the overlap back near
+180 ps: MRS1/MRS2 are 8 um, MUO6/MDO6 10 um and the sense inverters
+2 um / 9 um. The other changed widths (up side, the dn side alike) are
+MUB7 5 um, MUB8 2 um, MUBM1 1.5 um, MUBM2 12 um, MUB5 14 um, MUB6 8 um,
+MUB3 5 um, MUB4 2 um, MUBF1 4 um and MUBF2 16 um.
+
+The cells of commit 1462732 gave the figures below, from
+``benches/ngspice.sh benches/pfd_pump.sp CORNER`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slope within 20 ps of lock (%)
+     - reset overlap (ps)
+     - zero-charge offset (ps)
+     - slope over +-300 ps (%)
+   * - tt
+     - 103.5
+     - 129.1
+     - -5.2
+     - 96.9
+   * - ss_hot
+     - 105.0
+     - 178.2
+     - 15.8
+     - 98.0
+   * - ff_cold
+     - 102.5
+     - 95.3
+     - -15.8
+     - 95.2
+   * - ss_cold
+     - 104.5
+     - 172.5
+     - 24.0
+     - 98.9
+   * - ss_hot_fast_passives
+     - 104.3
+     - 179.9
+     - 14.1
+     - 97.6
+   * - ff_hot_low
+     - 103.8
+     - 114.2
+     - -13.3
+     - 95.8
+   * - ff_cold_slow_passives
+     - 103.5
+     - 94.4
+     - -14.7
+     - 95.8
+
+Both lines hold at every corner, with at least 20 ps left on the overlap
+and 2 % on the slope. The offset bench without mismatch gave -1.4 ps at tt,
+17.5 ps at ss_hot and -11.8 ps at ff_cold (row ``phase_offset_corners``,
++-40 ps). The PFD takes 0.315 mW at tt, 0.277 mW at ss_hot and 0.360 mW at
+ff_cold on ``benches/ngspice.sh benches/pfd_power.sp CORNER``, against
+0.311, 0.273 and 0.355 mW for the PFD of f4a15ce on the same deck. This
+design is kept. ``cp_window.sp`` gives the same window and currents as
+before at the three corners and the four crossings, since the drivers do
+not act on the static currents. The offset bench with mismatch (row
+``static_phase_error``), the pfdcp, loop and lock benches were not run again
+on these cells.
