@@ -200,7 +200,6 @@ C {lab_pin.sym} 320 600 0 0 {name=l127 lab=dn_late}
 C {lab_pin.sym} 360 570 0 0 {name=l128 lab=dn_dummy_gate}
 C {lab_pin.sym} 360 630 0 0 {name=l129 lab=dn_dummy_lock}
 C {lab_pin.sym} 360 600 0 0 {name=l130 lab=vss}
-T {dn_dummy_gate = nand(dn, active)} 385 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGDD2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l131 lab=active}
 C {lab_pin.sym} 620 570 0 0 {name=l132 lab=dn_dummy_stack}
