@@ -212,7 +212,7 @@ bring the zero-charge offset back from -20 to -30 ps, which the new turn-on
 drive alone gave at the corners, to the range of the previous design.
 
 The PFD's own pulses caused most of the rise of the slope with a shorter
-overlap. With the pump above, sensing the reset at up_drive and dn_drive
+overlap. With a pump driven this way, sensing the reset at up_drive and dn_drive
 (173 ps at ss_hot) still gave a slope of 124.8 %, and the widths at the PFD
 pins already moved by 52.6 ps for 40 ps of offset. The later input's latch
 output is set shortly before the reset arrives, and it has not reached the
