@@ -6,7 +6,9 @@ from edges import MeasurementError, average, crossings
 from spicerun import band_sources
 
 TARGET_HZ = 6.4e9
-VCO_STEP = 1 / TARGET_HZ / 50
+# at 36 steps a cycle the trapezoidal rule reads the tank 0.26 % slow at tt (0.13 % at 50 steps)
+# in three quarters of the run time
+VCO_STEP = 1 / TARGET_HZ / 36
 LOAD = "xload clk_out 0 cap_cmim w=11.55u l=11.55u m=1"
 INCLUDES = ("spice/coil.spice", "spice/vco.spice", "spice/oscillator.spice")
 RESET_RELEASE = 2e-9

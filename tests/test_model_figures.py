@@ -77,8 +77,28 @@ def figures():
     return model.figures(json.loads(CASE.read_text()))
 
 
+def same_values(stored, built):
+    """Equal structure and strings, and numbers equal to a few units in the last place, since NumPy's releases round differently."""
+    if isinstance(stored, dict):
+        return isinstance(built, dict) and stored.keys() == built.keys() and all(same_values(stored[key], built[key]) for key in stored)
+    if isinstance(stored, list):
+        return isinstance(built, list) and len(stored) == len(built) and all(map(same_values, stored, built))
+    if isinstance(stored, float) or isinstance(built, float):
+        return isinstance(built, (int, float)) and math.isclose(stored, built, rel_tol=1e-12, abs_tol=1e-300)
+    return stored == built
+
+
 def test_case_file_matches_its_generator():
-    assert json.loads(CASE.read_text()) == json.loads(json.dumps(build_case()))
+    assert same_values(json.loads(CASE.read_text()), json.loads(json.dumps(build_case())))
+
+
+def test_case_comparison_catches_a_changed_number():
+    case = json.loads(json.dumps(build_case()))
+    changed = json.loads(json.dumps(case))
+    changed["filter_ac"]["z_real_ohm"][3] *= 1 + 1e-9
+    assert same_values(case, case)
+    assert not same_values(case, changed)
+    assert not same_values(changed, case)
 
 
 def test_figures_of_the_typical_case(figures):

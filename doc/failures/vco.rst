@@ -93,3 +93,58 @@ Stress read as zero
 The stress figure of the first sweep was 2e-7 V. In an ngspice control
 block ``>`` redirects output to a file, so ``time > 140n`` wrote a file named
 ``140n`` and gave an empty mask. The comparison now uses ``gt``.
+
+Time step of the oscillator runs
+--------------------------------
+
+The oscillator runs took most of the processor time of a CI run, and at 50
+steps a cycle each reading cost more than its accuracy needed. The
+trapezoidal rule makes an LC tank run slow by about (2 pi f h)^2 / 12, so the
+time step sets a known frequency error. One settling run at tt (band 8,
+vctrl 0.564 V, cells of commit d61dfec) fed four runs of the same chain of
+bands 8 to 15, which differed only in the step. The error is taken against
+the value extrapolated from 100 and 50 steps a cycle (6.3882 GHz in band 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - steps a cycle
+     - band 8 (GHz)
+     - band 15 (GHz)
+     - error in band 8 (%)
+     - run time (s)
+   * - 100
+     - 6.3860
+     - 6.1178
+     - -0.03
+     - 69
+   * - 50
+     - 6.3796
+     - 6.1121
+     - -0.13
+     - 37
+   * - 36
+     - 6.3717
+     - 6.1052
+     - -0.26
+     - 28
+   * - 28
+     - 6.3622
+     - 6.0966
+     - -0.41
+     - 23
+
+The error grows with the square of the step as expected and moves every band
+alike, so the band steps and the gain change by under 1 %. The oscillator
+runs and the closed transistor loop now take 36 steps a cycle. Every tank
+frequency that the benches print therefore reads about 0.26 % (17 MHz) below
+the continuous-time value, which the range, overlap and drift rows carry
+with far more margin, and the model's tuning comes from runs at the same
+step as the transistor loop that it is compared with. At 36 steps a device
+peak falls at most 0.4 % of the swing between two samples, about 1 mV of
+stress. The divider margin search keeps 50 steps a cycle of its own input.
+
+The impulse-sensitivity runs had 200 steps a cycle. From one settling run
+at tt (band 8, 0.564 V) the estimate at 1 MHz was -111.08 dBc/Hz at 200,
+-111.11 at 100 and -111.14 at 70 steps a cycle, and the two runs took 153,
+80 and 59 s. They now take 100 steps a cycle.
