@@ -93,30 +93,28 @@ Not run:
 
 The closed-loop bandwidth and margin are taken at the two passive crossings
 from the loop bench, which characterises the blocks at the corner with the
-bias cell feeding the pump and fits the loop model to them (about 25 minutes
+bias cell feeding the pump and fits the loop model to them (about 10 minutes
 on one core)::
 
     benches/corner.sh ss_hot_fast_passives build/crossings/loop_ss_hot_fast_passives python3 "$PWD/benches/pll.py" loop
     benches/corner.sh ff_cold_slow_passives build/crossings/loop_ff_cold_slow_passives python3 "$PWD/benches/pll.py" loop
 
 The corner script changes into the run folder, so the bench must be named by
-its full path. The runs below used ``benches/pll.py`` of 8affb7c, which runs
-one ngspice process at a time.
+its full path.
 
 Results
 -------
 
-Every figure comes from the schematic netlists (no block is laid out). The
-first ``make crossings`` run on this machine gave every row. After the
-changes listed under Reruns, the ``divider.sp`` rows were run again and the
-loop rows were added, with the decks of the commit that brought them and the
-cells of commit 8affb7c. The ``pfd_pump.sp``, ``cp_window.sp`` and
-``pfd_power.sp`` rows come from the cells of commit 1462732, whose PFD and
-pump switch drivers differ from 8affb7c.
-Rows marked "first run" were not run again. Figures are rounded from each
-run's printed figures. Limits named as rows come from the specification.
-Budgets come from the architecture's block table and loop budget. Where a
-budget is given at tt only, it is applied at every corner here.
+Every figure comes from the schematic netlists (no block is laid out), with
+the cells and benches of commit d61dfec, from one ``make crossings`` run and
+the two loop bench runs above, except the PFD power, which comes from
+``pfd_power.sp`` on the PFD of 1462732 (unchanged since). The vmid offsets
+from the window centre come from the bias cell's failure notes (section vmid
+off the window centre), whose window is the loop bench's own, with the pump
+fed by the bias cell. Figures are rounded from each run's printed figures.
+Limits named as rows come from the specification. Budgets come from the
+architecture's block table and loop budget. Where a budget is given at tt
+only, it is applied at every corner here.
 
 .. list-table::
    :header-rows: 1
@@ -127,13 +125,13 @@ budget is given at tt only, it is applied at every corner here.
      - ff_hot_low
      - ss_hot_fast_passives
      - ff_cold_slow_passives
-   * - start-up gain (``core_startup.sp``, first run)
+   * - start-up gain (``core_startup.sp``)
      - row ``core_startup``, at least 2
-     - 5.66 pass
-     - 3.39 pass
-     - 2.67 pass
-     - 8.68 pass
-   * - bank step error (``bank_dnl.sp``, LSB, first run)
+     - 5.13 pass
+     - 3.17 pass
+     - 2.49 pass
+     - 7.90 pass
+   * - bank step error (``bank_dnl.sp``, LSB)
      - row ``bank_linearity``, at most 0.5
      - 0.095 pass
      - 0.151 pass
@@ -181,48 +179,60 @@ budget is given at tt only, it is applied at every corner here.
      - -13.3 pass
      - 14.1 pass
      - -14.7 pass
-   * - PFD power in lock (``pfd_power.sp``, mW)
+   * - PFD power in lock (``pfd_power.sp``, mW, cells of 1462732)
      - budget 0.3 at tt
      - 0.276
      - 0.302
      - 0.275
      - 0.363
-   * - Icp x R1 (``bias.sp``, mV, first run)
+   * - Icp x R1 (``bias.sp``, mV)
      - none alone, see Icp x R1 below
      - 165.4
      - 143.3
      - 179.9
      - 137.1
-   * - pump reference (``bias.sp``, uA, first run)
+   * - pump reference (``bias.sp``, uA)
      - none, 19.9 at tt
      - 19.5
      - 20.1
      - 25.2
      - 16.2
-   * - vmid (``bias.sp``, V, first run)
-     - inside the pump window of the same corner
-     - 0.605 pass
-     - 0.525 pass
-     - 0.658 pass
-     - 0.502 pass
-   * - bias power (``bias.sp``, mW, first run)
-     - budget 0.6
-     - 0.26 pass
-     - 0.27 pass
-     - 0.33 pass
-     - 0.25 pass
+   * - vmid (``bias.sp``, V)
+     - none alone
+     - 0.486
+     - 0.569
+     - 0.486
+     - 0.679
+   * - vmid less the centre of the pump window with ``cp_ota`` (mV)
+     - within 30 (review A2-3)
+     - 5.7 pass
+     - -10.6 pass
+     - 0.8 pass
+     - 4.5 pass
+   * - bias power (``bias.sp``, mW)
+     - budget 0.7
+     - 0.48 pass
+     - 0.52 pass
+     - 0.60 pass
+     - 0.49 pass
+   * - lowest / highest tank frequency in the pump window (loop bench, GHz)
+     - rows ``vco_range_low`` and ``vco_range_high``, 6.24 and 6.56
+     - not run
+     - not run
+     - **6.266 miss** / 6.92
+     - 5.92 / 6.663 pass
    * - closed-loop bandwidth, smallest / largest (loop bench, MHz, model)
      - rows ``bandwidth_low`` and ``bandwidth_high``, 5.6 and 10.4
      - not run
      - not run
-     - **not measured, miss**
-     - 6.65 / 9.01 pass
+     - **not measured**
+     - **5.15 miss** / 8.29
    * - phase margin, smallest (loop bench, deg, model)
      - row ``phase_margin``, at least 55
      - not run
      - not run
-     - **not measured, miss**
-     - 61.8 pass
+     - **not measured**
+     - 64.3 pass
    * - division ratio fb (``divider.sp``)
      - exactly 32
      - 32 pass
@@ -241,19 +251,19 @@ budget is given at tt only, it is applied at every corner here.
      - 1.69 pass
      - 1.56 pass
      - 2.11 pass
-   * - clk_out swing (``clk_out.sp``, % of vdd, first run)
+   * - clk_out swing (``clk_out.sp``, % of vdd)
      - row ``output_swing``, at least 80
      - 102.2 pass
      - 98.2 pass
      - 91.9 pass
      - 102.4 pass
-   * - clk_out duty (``clk_out.sp``, %, first run)
+   * - clk_out duty (``clk_out.sp``, %)
      - row ``output_duty``, 45 to 55
      - 50.7 pass
      - 52.0 pass
      - 51.9 pass
      - 50.7 pass
-   * - output path power (``clk_out.sp``, mW, first run)
+   * - output path power (``clk_out.sp``, mW)
      - budget 13
      - 8.2 pass
      - 10.3 pass
@@ -262,8 +272,9 @@ budget is given at tt only, it is applied at every corner here.
 
 The loop figures come from the loop model fitted to the blocks at that
 corner, with the transistor pump, filter, bias and oscillator runs of the
-same bench. The loop bench at ss_hot_fast_passives stopped at its pump
-window check, so it gave no loop figures (see Icp x R1 below).
+same bench. The tank frequencies are read at 50 steps a cycle, as the
+benches did at d61dfec. At ss_hot_fast_passives the bench stopped in the
+model, because no band reaches 6.24 GHz inside the window (see Misses).
 
 The same decks were also run at the sign-off corners for comparison:
 
@@ -308,11 +319,9 @@ attempts 1 and 2). On the same cells the offset bench without mismatch
 Run times
 ---------
 
-The run times below are wall-clock seconds on this machine, which also ran
-other benches at the time. The first ``make crossings`` took 16 minutes with
-three runs side by side. The reruns of ``divider.sp`` ran three side by
-side through ``benches/crossings.sh divider``, the runs of ``pfd_pump.sp``
-on the cells of 1462732 two side by side through ``benches/ngspice.sh``.
+Wall-clock seconds on this machine (8 cores), with three crossing runs side
+by side and up to four other ngspice runs beside them. The whole ``make
+crossings`` took 21 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -322,121 +331,99 @@ on the cells of 1462732 two side by side through ``benches/ngspice.sh``.
      - ff_hot_low
      - ss_hot_fast_passives
      - ff_cold_slow_passives
-   * - ``bias.sp`` (first run)
-     - 30
-     - 23
-     - 25
-     - 586
-   * - ``core_startup.sp`` (first run)
-     - 1
+   * - ``bias.sp``
+     - 52
+     - 46
+     - 49
+     - 49
+   * - ``core_startup.sp``
+     - 0
+     - 0
      - 0
      - 1
+   * - ``bank_dnl.sp``
      - 0
-   * - ``bank_dnl.sp`` (first run)
-     - 1
-     - 1
      - 0
      - 1
-   * - ``cp_window.sp`` (first run)
      - 1
+   * - ``cp_window.sp``
      - 1
+     - 0
      - 2
      - 1
    * - ``pfd_pump.sp``
-     - 317
-     - 351
-     - 348
-     - 351
+     - 323
+     - 308
+     - 323
+     - 315
    * - ``divider.sp``
-     - 34
-     - 34
-     - 34
-     - 35
-   * - ``clk_out.sp`` (first run)
+     - 39
+     - 36
+     - 36
+     - 42
+   * - ``clk_out.sp``
+     - 11
      - 8
-     - 8
-     - 8
-     - 8
+     - 9
+     - 9
    * - loop bench
      - not run
      - not run
-     - 2 (stopped)
-     - 1439
-
-``bias.sp`` at ff_cold_slow_passives took 20 times as long as at the other
-crossings, with no time-step error in its log. Its figures agree with the
-trend of the others.
-
-Reruns
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - change
-     - run again
-   * - ``divider.sp`` counts its edges in windows that end a quarter period
-       before an edge (Division ratio below)
-     - ``benches/crossings.sh divider`` at the four crossings
-   * - ``pfd_pump.sp`` divides its slopes by the static pump current measured
-       in the same run (Pump slope near lock below)
-     - ``benches/ngspice.sh benches/pfd_pump.sp CORNER FOLDER`` at the four
-       crossings and at tt, ss_hot and ff_cold
-   * - none, the bias cell is unchanged
-     - the loop bench at the two passive crossings, ``bias.sp`` at tt,
-       ss_hot and ff_cold (155.0, 166.2 and 144.8 mV of Icp x R1)
-   * - PFD output chains and reset sense, pump switch drivers (Design
-       failures: PFD and charge pump, sections Reset overlap and slope near
-       lock, attempts 1 and 2)
-     - ``pfd_pump.sp``, ``cp_window.sp`` and ``pfd_power.sp`` at the four
-       crossings and at tt, ss_hot and ff_cold
-
-The rows marked "first run" come from cells that these changes do not
-touch. The loop rows at the passive crossings were measured with the PFD
-and pump of 8affb7c and were not run again.
+     - 561 (stopped)
+     - 607
 
 Misses
 ------
+
+Range at ss_hot_fast_passives
+  Slow transistors with fast passives and 125 C lower the MIM capacitance of
+  the bank, the fixed tank capacitor and the varactor coupling, so every band
+  runs faster than at ss_hot. Band 15 reaches only 6.266 GHz at the bottom
+  of the pump window (0.33 V), 0.4 % above 6.24 GHz, while band 0 runs at
+  6.92 GHz at vmid. At ff_cold_slow_passives the opposite holds, and band 0
+  reaches 6.663 GHz at the top of the window. Every band lowered by 0.4 to
+  1.5 % would meet both crossings, so the coverage suffices and its centre
+  is 0.4 % too high. The centre moves with the wiring of the drawn core and
+  bank, so the band plan is set again on the extracted blocks. Until then this stays a miss, and
+  the loop bench gives no loop figures at that crossing.
 
 Icp x R1
   ``bias.sp`` prints the pump reference current times an rppd of the loop
   filter's type (1 um by 30 um, 7.78 kohm at tt). The reference and this
   resistor are both rppd and their ratio stays at 0.339 at every corner, so
   the line measures the reference voltage of the bias cell scaled by about
-  0.34. That
-  voltage is the gate-source voltage of a device at its zero-TC point. It
-  hardly moves with temperature at one process (ss_cold 165.4 mV against
-  ss_hot 166.2 mV, +0.5 %), and over temperature and supply together ff_hot_low
-  gives 143.3 mV against 144.8 mV at ff_cold (-1.0 %). Both pairs stay
-  within the +-5 % that the loop budget allows over supply and temperature.
-  The voltage follows the MOS threshold, though, and also its own current,
-  so with the passives opposite to the transistors the product reaches
-  179.9 mV (+16.1 % from 155.0 mV at tt) and 137.1 mV (-11.5 %). The budget
-  line does not cover process, and the loop rows judge it instead (the
-  failure notes titled Bias, section Reference voltage following the
+  0.34. That voltage is the gate-source voltage of a device at its zero-TC
+  point. It hardly moves with temperature at one process (ss_cold 165.4 mV
+  against ss_hot 166.2 mV, +0.5 %), and over temperature and supply together
+  ff_hot_low gives 143.3 mV against 144.8 mV at ff_cold (-1.0 %). Both pairs
+  stay within the +-5 % that the loop budget allows over supply and
+  temperature. The voltage follows the MOS threshold, though, and also its
+  own current, so with the passives opposite to the transistors the product
+  reaches 179.9 mV (+16.1 % from 155.0 mV at tt) and 137.1 mV (-11.5 %). The
+  budget line does not cover process, and the loop rows judge it instead
+  (the failure notes titled Bias, section Reference voltage following the
   threshold and its own current).
 
-  At ff_cold_slow_passives the loop holds with 6.65 to 9.01 MHz and
-  61.8 deg of margin, and the bench's pump gain there is 324.5 uA. At
-  ss_hot_fast_passives the bench stopped at its pump window check. With the
-  bias feeding the pump, ``vmid`` is 0.658 V and the buffer's error there is
-  22.4 mV against the bench's 20 mV, so the loop was not characterised and
-  its bandwidth and margin are not known at that crossing. The fix belongs
-  in the bias reference and is not built yet, so this stays a miss.
+  At ff_cold_slow_passives the pump gain is 327 uA, and in band 8 at the top
+  of the window (0.96 V), where Kvco is 271 MHz/V, the bandwidth falls to
+  5.15 MHz, 8 % under the 5.6 MHz of ``bandwidth_low``. On the cells of
+  8affb7c, with R1 at 8.1 kohm, it was 6.65 MHz there. The filter is now
+  centred on the three sign-off corners (R1 7.2 kohm), which leaves the
+  crossing outside. A reference that holds Icp x R1 over process (a PTAT
+  term from the kit's npn13G2 into rppd) is the fix. It is not built yet, so
+  this stays a miss.
 
 Division ratio at ff_cold_slow_passives
   The chain divides correctly. The first deck, run again at that corner
   with its waveforms saved, shows exactly 32 input cycles in each of the
   seven fb cycles after the reset, and fb rises every 5.000 ns. Both ends of
-  the window lie on fb rising edges, which at this corner cross half the
+  the window lay on fb rising edges, which at this corner cross half the
   supply on a sample of the deck's 0.78125 ps grid, so the edge at each end
   counted as inside the window. That gave five edges and a ratio of 25.6
   (Divider design failures, section Edge count on the window ends). With
   the counting windows moved a quarter period, the four crossings give 32,
   and the deck exits cleanly.
 
-The vmid spread grows to 0.502 to 0.658 V at the crossings, against 0.530
-to 0.609 V over the three sign-off corners. It stays inside every pump window
-measured with ideal references here, but with the bias cell feeding the pump
-the buffer holds within 20 mV only up to 0.64 V at ss_hot_fast_passives. The
-drift hold of the oscillator bench was not run at the crossings.
+vmid spreads from 0.486 to 0.679 V over the crossings and stays within
+11 mV of the centre of the pump window at each of them. The drift hold of
+the oscillator bench was not run at the crossings.

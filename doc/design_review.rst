@@ -47,12 +47,12 @@ it, or the ``signoff/pending`` key of the part that will.
        nominal bandwidth 7.8 MHz.
      - Slices and bias built; ``bandwidth_low``, ``bandwidth_high`` and
        ``phase_margin`` met on the ``loop`` bench at three corners with R1
-       at 8.1 kohm (closed-loop design failures, third bandwidth attempt),
-       with 0.5 to 0.9 % to spare. The pump reference cancels the resistor
-       corner, but it follows the MOS threshold, so Icp x R1 moves by -12
-       to +16 % at the crossings (Crossing corners, ``make crossings``).
-       The loop holds at ff_cold_slow_passives and cannot be characterised
-       at ss_hot_fast_passives; listed under ``run_crossings``.
+       at 7.2 kohm (closed-loop design failures, Loop centred on settled
+       readings). The pump reference cancels the resistor corner, but it
+       follows the MOS threshold, so Icp x R1 moves by -12 to +16 % at the
+       crossings (Crossing corners, ``make crossings``). The bandwidth
+       falls to 5.15 MHz at ff_cold_slow_passives, and no band reaches
+       6.24 GHz at ss_hot_fast_passives; listed under ``run_crossings``.
    * - R4
      - The search kept the last code judged fast, up to a step plus one
        count from target, and never counted code 0.
@@ -172,9 +172,9 @@ it, or the ``signoff/pending`` key of the part that will.
      - ``pfdcp`` bench (``gain_near_pct`` against the static current of
        pumps held on in the same run) at three corners;
        ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
-       ``loop`` bench. ``pfd_pump.sp`` gives 105.4 to 106.9 % at the three
-       corners and 107.07 % at ss_cold (Crossing corners), listed under
-       ``run_crossings``.
+       ``loop`` bench. ``pfd_pump.sp`` gives 102.5 to 105.0 % at the three
+       corners and 103.5 to 104.5 % at the four crossings (Crossing
+       corners).
    * - A1-2
      - A CML output centred at 0.79 V cannot drive an inverter that trips at
        0.60 V at ss_hot with a usable duty cycle, and each later stage adds
