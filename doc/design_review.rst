@@ -264,8 +264,9 @@ it, or the ``signoff/pending`` key of the part that will.
      - high
      - Oscillator runs on the oscillator with its real loads, each band read
        at the window's ends and vmid from one settling run, the phase-noise
-       run in the loop bench alone, one worker a bench and the lock bench
-       started first.
+       run in the loop bench alone, one worker a bench, and 36 time steps a
+       tank cycle (100 for the impulse sensitivity) from a step study
+       (Oscillator design failures, Time step of the oscillator runs).
      - The README's table of CI time by bench, from a whole run on a fresh
        clone, with the trial extraction of ``vco_core`` and the trial flow
        run beside it.
