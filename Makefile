@@ -8,12 +8,24 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlists lock loop vco logic reset plots test unit signoff crossings wake drift clean
+# the project's own Python, since a new machine's system Python takes no packages
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PACKAGES := pytest numpy scipy matplotlib cocotb
+
+.PHONY: all python netlists lock loop vco logic reset plots test unit signoff crossings wake drift clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
 
-netlists: $(NETLISTS)
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@touch $@
+
+netlists: $(NETLISTS) | python
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
@@ -25,7 +37,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 lock loop vco pfdcp: netlists
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-logic reset:
+logic reset: | python
 	signoff sim signoff/pll.toml $@
 
 # shortest bench of each block at the crossing corners, outside CI
@@ -39,11 +51,11 @@ wake drift: netlists
 	  > build/standby/$@_$(CORNER)/figures.txt; status=$$?; cat build/standby/$@_$(CORNER)/figures.txt; exit $$status
 
 # from the last signoff run of the configuration
-plots:
+plots: | python
 	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock
 	python3 doc/plots/tuning_curves.py build/signoff/pll/spec/vco
 
-unit:
+unit: | python
 	python3 -m pytest -q tests
 
 signoff: netlists
