@@ -9,6 +9,7 @@ import threading
 import time
 from pathlib import Path
 
+import isf
 from edges import MeasurementError, crossings, read_table
 from oscillator import (CORE, INCLUDES, INSTANCE, TARGET_HZ, VCO_STEP, chain, coupled_nets, cycle_frequency, find_band,
                         frequency, kick, oscillator, restart_lines, settle, tank_expression)
@@ -912,11 +913,13 @@ def main():
     show("stress_amplitude_v", amplitude)
     say(f"largest stress is {pair} of {device}")
 
-    # the held run, the divider search and the drift extremes need only the bands
+    # the held run, the divider search, the drift extremes and the phase noise need only the bands
+    noise_jobs, noise_finish = isf.phase_noise_jobs(corner, code, vctrl, levels, bands[code].at(vctrl)[0])
     found = corner.side_by_side({
         "held": lambda worker: measure_held(worker, code, vctrl, levels),
         "divider": lambda worker: measure_divider(worker, cells, f_high),
         **hold_jobs(corner, cells, code, levels),
+        **noise_jobs,
     })
     output_frequency, swing, duty, pushing = found["held"]
     show("out_freq_ghz", output_frequency / 1e9)
@@ -942,7 +945,11 @@ def main():
     show("hold_hot_to_cold_pct", margins["hot"])
     show("hold_margin_pct", min(margins.values()))
 
-    say("phase noise is estimated by the loop bench, whose jitter row needs it")
+    phase = noise_finish(found)
+    print("# phase noise and figure of merit are estimates from the impulse sensitivity and device noise densities")
+    show("pn_1mhz_dbc", phase["pn_1mhz_dbc"])
+    show("fom_db", phase["fom_db"])
+    show("core_power_mw", phase["core_power_mw"])
     say(f"{corner.runs} ngspice runs in {time.monotonic() - started:.0f} s")
 
 

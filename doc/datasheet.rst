@@ -162,11 +162,14 @@ in 0.18 um CMOS. The changes made in SG13G2 are these.
      - The kit has no inductor model.
    * - Tuning uses a 4-bit cap_cmim bank and five slices of sg13_lv_nmos
        varactors (rfmode=1), AC-coupled through cap_cmim, with their gates
-       biased from a ladder that follows the supply.
+       biased through 10 kohm of rppd from a ladder of 2.0 kohm steps
+       (100 uA) that follows the supply.
      - The band must be covered at every corner with about 350 MHz/V. The
        ladder's supply slope cancels most of the temperature drift of a kept
        code between the two extremes of the drift row. The kit's svaricap
-       stops a transient above 50 C.
+       stops a transient above 50 C. A ladder ten times weaker with 31 kohm
+       gates gave about -109 dBc/Hz at 1 MHz from its thermal noise alone
+       (Bias design failures, Varactor bias noise).
    * - A PMOS header at the coil's centre tap.
      - It turns the core off in standby.
    * - The first divide-by-2 is current mode, clocked from the tank through
@@ -178,46 +181,19 @@ in 0.18 um CMOS. The changes made in SG13G2 are these.
        divides 5.43 to 7.875 GHz by exactly 32 with ``cml2cmos`` and ``div16``
        at every corner (``divider.sp``).
 
-The core's phase noise on its oscillator bench is given with the oscillator
-figures below.
+The core's phase noise on its oscillator bench is given with the loop figures
+below.
 
 Blocks
 ------
 
-Each figure below comes from the named testbench on the schematic, run with
-``benches/ngspice.sh DECK CORNER`` on the cells of commit 8affb7c or earlier,
-and was not run again on commit ba98bba. That commit changed the filter's R1
-(8.2 to 8.1 kohm) and the bias cell's standby switches and vmid gate line,
-which leave its levels with vco_en high unchanged (Standby and wake); the
-oscillator bench, loop and lock figures further down come from ba98bba.
+The tables of this section come from each block's own testbench on the
+schematic, run with ``benches/ngspice.sh benches/DECK.sp CORNER``. The cell
+named beside each table is the last commit that changed the block, and the
+block is unchanged since.
 
-Bias (``bias.sp`` at tt, quiet tank; ``vco_sweep.sp`` and ``bias_core.sp``
-with the core):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - value
-   * - ib_cp, ib_div, ib_conv, ib_out (uA)
-     - 19.9 each
-   * - ib_ota (uA)
-     - 10.0
-   * - power, quiet tank (mW)
-     - 0.28
-   * - vmid at tt / ss_hot / ff_cold (V)
-     - 0.567 / 0.609 / 0.530
-   * - tank swing held, each node, three corners (V)
-     - 0.31 to 0.35
-   * - amplitude settling after a band step 0 to 15, ff_cold (ns)
-     - 20
-
-vmid follows the MOS threshold, so it spreads by 80 mV over the corners; a
-bandgap would be needed to hold it closer to 0.58 V. The reference and vmid
-stay on in standby, because the pump presets the filter to vmid there.
-
-Oscillator on its own sweep (``vco_sweep.sp``, real bias cell, 25 fF on each
-tank node standing in for the divider and output stage inputs):
+Bias (``bias.sp``, cells of commit 0ac3485, the slices loaded by their 10 kohm
+gate resistors):
 
 .. list-table::
    :header-rows: 1
@@ -226,39 +202,45 @@ tank node standing in for the divider and output stage inputs):
      - tt
      - ss_hot
      - ff_cold
-   * - range at 0.35 to 0.75 V (GHz)
-     - 6.033 to 6.793
-     - 5.883 to 6.654
-     - 6.172 to 6.903
-   * - smallest overlap of adjacent bands (MHz)
-     - 81
-     - 65
-     - 90
-   * - largest band step (%)
-     - 0.76
-     - 0.79
-     - 0.72
-   * - Kvco, 0.52 to 0.64 V (MHz/V)
-     - 309 to 409
-     - 265 to 378
-     - 320 to 422
-   * - largest device voltage, band 0 (V)
-     - 1.46
-     - 1.44
-     - 1.51
-   * - core power, most (mW)
-     - 1.49
-     - 2.27
-     - 1.10
+   * - ib_cp, ib_div, ib_conv, ib_out (uA)
+     - 19.9
+     - 19.1
+     - 20.8
+   * - ib_ota (uA)
+     - 10.0
+     - 9.6
+     - 10.5
+   * - vmid (V)
+     - 0.564
+     - 0.522
+     - 0.649
+   * - varactor ladder taps vbv1 to vbv5 (V)
+     - 0.398 to 1.195
+     - 0.378 to 1.134
+     - 0.419 to 1.256
+   * - ladder taps within 1 % after a wake (ns)
+     - 12.5
+     - 15.3
+     - 10.2
+   * - power with vco_en high, quiet tank (mW)
+     - 0.536
+     - 0.467
+     - 0.615
+   * - power in standby (mW)
+     - 0.250
+     - 0.220
+     - 0.284
 
-Start-up gain of the core (``core_startup.sp``, AC analysis of vco_core with
-the coil and the bank) is 5.18 at tt, 2.63 at ss_hot and 8.54 at ff_cold
-(row ``core_startup``, at least 2). The bank's largest step error
-(``bank_dnl.sp``) is 0.152 LSB at ff_cold (row ``bank_linearity``, at most
-0.5).
+vmid comes from a 1/18 replica of the pump's output stack at both ends of the
+pump window, fed from ``pmid`` only, and is the mean of the two ends. It stays
+on in standby, because the pump presets the filter to vmid there. The ladder
+that biases the varactor slices runs 100 uA through six 2.0 kohm steps from
+vdd, so its taps follow the supply, and nothing is placed on the taps, because
+the ladder is switched with vco_en and must settle within the 50 ns of a wake.
 
-Charge pump and PFD (``cp_window.sp``, ``pfd_pump.sp``, ``offset.sp``; ref
-and fb from 50 ohm with 50 ps edges, output held at 0.58 V):
+Charge pump and PFD (``cp_window.sp``, cells of commit 0290c6f and b3e2720,
+and ``pfd_pump.sp``, cells of commit 1462732; ref and fb from 50 ohm with 50
+ps edges, output held at 0.58 V):
 
 .. list-table::
    :header-rows: 1
@@ -275,44 +257,43 @@ and fb from 50 ohm with 50 ps edges, output held at 0.58 V):
      - 0.27 to 0.90
      - 0.30 to 0.78
      - 0.37 to 1.00
-   * - static pump current, up and down held on at 0.58 V (uA)
+   * - static pump current, up and down held on (uA)
      - 362.0
      - 355.8
      - 369.5
    * - slope within +-20 ps of lock, against the static current (%)
-     - 106.4
-     - 105.4
-     - 106.9
+     - 103.5
+     - 105.0
+     - 102.5
    * - slope over +-300 ps, against the static current (%)
-     - 97.9
-     - 98.4
-     - 96.8
+     - 96.9
+     - 98.0
+     - 95.2
    * - reset overlap (ps)
+     - 129
      - 178
-     - 248
-     - 132
-   * - offset for zero net charge, fb lagging (ps)
-     - 8.9
-     - 17.5
-     - 0.3
+     - 95
+   * - offset for zero net charge (ps)
+     - -5.2
+     - 15.8
+     - -15.8
+   * - PFD power at 200 MHz (mW, ``pfd_power.sp``)
+     - 0.315
+     - 0.277
+     - 0.360
 
-The slope within +-20 ps of lock stays inside the +7 / -10 % of Icp that
-the loop budget gives it (review A1-1) at the three corners. The reset
-overlap at ss_hot is over the plan's 200 ps, and a shorter reset path raises
-the slope near lock by about 0.25 % for each ps removed, so the overlap was
-kept (see the pump's design failures). The later input's pulse is still
-settling when the reset reaches it, so it ends a few ps early. The rows from
-the static current to the zero-charge offset come from
-``benches/ngspice.sh benches/pfd_pump.sp CORNER`` with ideal 20 uA pump
-references, on the PFD and pump of commit 8affb7c, which are unchanged since.
-The static offset of about 15 ps in the first lock run came mainly
-from the fb edge: div16's output inverter gives a 66 ps edge against 40 ps
-for ref through 50 ohm, and the PFD input switches later on the slower edge.
-Smaller PFD inputs (0.5 um / 1 um) halved that part; the rest lies in
-div16's output stage.
+The slope within +-20 ps of lock stays inside the +7 / -10 % of Icp that the
+loop budget gives it (review A1-1), and the reset overlap under the plan's 200
+ps, at the three corners and the four crossings (see the pump's design
+failures). The static offset of the first lock runs came mainly from the fb
+edge. div16's output inverter gives a 66 ps edge against 40 ps for ref through
+50 ohm, and the PFD input switches later on the slower edge. Smaller PFD
+inputs (0.5 um / 1 um) halved that part, and the rest lies in div16's output
+stage.
 
-Divider chain (``divider.sp``, tank-like drive from 50 ohm into a parallel
-LC centred at vdd - 40 mV, 20 uA into each bias port):
+Divider chain (``divider.sp``, cells of commit 2b89881 and ca42c2a; tank-like
+drive from 50 ohm into a parallel LC centred at vdd - 40 mV, 20 uA into each
+bias port):
 
 .. list-table::
    :header-rows: 1
@@ -346,11 +327,12 @@ LC centred at vdd - 40 mV, 20 uA into each bias port):
      - 16.6
      - 16.3
 
-At ss_hot with 0.22 V on the tank the divider needs its bias within about
-10 % of 20 uA; at 0.25 V it tolerates +-10 %.
+At ss_hot with 0.22 V on the tank the divider needs its bias within about 10 %
+of 20 uA; at 0.25 V it tolerates +-10 %.
 
-Output path (``clk_out.sp``, tank-like drive, clk_out into 200 fF, last 40
-cycles of an 80 ns run, 6.24 to 6.56 GHz and 0.22 to 0.4 V on the tank):
+Output path (``clk_out.sp``, cells of commit e470226; tank-like drive, clk_out
+into 200 fF, last 40 cycles of an 80 ns run, 6.24 to 6.56 GHz and 0.22 to 0.4
+V on the tank):
 
 .. list-table::
    :header-rows: 1
@@ -377,24 +359,33 @@ cycles of an 80 ns run, 6.24 to 6.56 GHz and 0.22 to 0.4 V on the tank):
      - 12.4 to 16.2
 
 ``out_cml`` is one NMOS pair on the tank followed by three AC-coupled
-push-pull stages, each NMOS gate held at its own drain level through rppd.
-The final inverter (30 um / 75 um) has its two gates AC-coupled and biased
-apart: the PMOS gate sits at 0.31 vdd from an rppd divider and the duty-cycle
-loop (an amplifier comparing the output averaged over 1 ns with vdd/2, with
-one dominant pole) sets the NMOS gate. A second CML stage was tried first and
-gave only 58 % swing at ss_hot.
+push-pull stages, each NMOS gate held at its own drain level through rppd. The
+final inverter (30 um / 75 um) has its two gates AC-coupled and biased apart.
+The PMOS gate sits at 0.31 vdd from an rppd divider and a duty-cycle loop sets
+the NMOS gate (an amplifier with one dominant pole compares the output,
+averaged over 1 ns, with vdd/2). A second CML stage was tried first and gave
+only 58 % swing at ss_hot.
+
+The start-up gain of the core on its own (``core_startup.sp``, AC analysis of
+vco_core with the coil and the bank, row ``core_startup``, at least 2) is 4.79 at tt, 2.48 at ss_hot and 7.64 at
+ff_cold. The bank's largest step error (``bank_dnl.sp``, row
+``bank_linearity``, at most 0.5 LSB) is 0.121, 0.097 and 0.152 LSB. Both come
+from the clean-clone CI run of commit 99c32f5.
 
 Oscillator bench
 ----------------
 
-The command bench ``vco`` runs the whole top level (``pll_top``) with the pump
-off and vctrl forced through 100 ohm, so the tank carries its real divider and
-output loads and the bias cell's amplitude loop. It measures the pump window
-in the same run, ramps vctrl up and down over it in every band (10 ns each
-way, the two curves averaged), drives the divider chain above the top band,
-reads the device stress in band 0 at the top of the window, clk_out at
-6.4 GHz into 200 fF, the drift row at the two extremes, and the phase-noise
-estimate. Figures from the clean-clone CI run of commit ba98bba (schematic):
+The command bench ``vco`` runs the oscillator (``vco``: core, bank, coil, bias
+cell and the tank's real loads, ``div2_cml``, ``cml2cmos``, ``div16`` and the
+output path) with vctrl forced through 100 ohm. One 120 ns run settles the
+amplitude loop at vmid, and every other run starts from its levels. The bench
+measures the pump window in the same corner, reads each band at vmid and at
+both ends of the window, drives the divider chain above the top band, reads
+the device stress in band 0 at the top of the window, clk_out at 6.4 GHz into
+200 fF, the supply pushing, the drift row between the two extremes and the
+core's phase-noise estimate at the lock point. Each run uses 36 time steps a tank cycle, which reads the frequency 0.26 % slow at
+tt (Oscillator design failures, Time step of the oscillator runs). Figures
+from the clean-clone CI run of commit 99c32f5 (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -407,22 +398,26 @@ estimate. Figures from the clean-clone CI run of commit ba98bba (schematic):
      - 0.307 to 0.826
      - 0.315 to 0.712
      - 0.337 to 0.938
+   * - vmid (V)
+     - 0.564
+     - 0.522
+     - 0.649
    * - range in the window (GHz)
-     - 6.005 to 6.784
-     - 5.870 to 6.635
-     - 6.139 to 6.910
+     - 6.021 to 6.830
+     - 5.888 to 6.675
+     - 6.151 to 6.959
    * - smallest overlap of adjacent bands (MHz)
-     - 104
-     - 66
-     - 134
+     - 122
+     - 80
+     - 156
    * - Kvco over the window (MHz/V)
-     - 181 to 393
-     - 199 to 376
-     - 168 to 411
+     - 277 to 440
+     - 270 to 426
+     - 285 to 446
    * - lock band, vctrl for 6.4 GHz (V)
-     - 7, 0.595
-     - 4, 0.575
-     - 9, 0.520
+     - 7, 0.513
+     - 4, 0.492
+     - 11, 0.654
    * - divider margin over the top band (%)
      - at least 40
      - 20
@@ -430,52 +425,40 @@ estimate. Figures from the clean-clone CI run of commit ba98bba (schematic):
    * - largest device voltage, band 0 (V)
      - 1.449
      - 1.405
-     - 1.495
+     - 1.496
    * - clk_out swing / duty (%)
-     - 102.3 / 51.2
-     - 92.1 / 51.8
-     - 102.2 / 51.1
+     - 102.2 / 51.3
+     - 92.4 / 51.8
+     - 102.1 / 51.1
    * - supply pushing (MHz/V)
-     - -289
-     - -283
-     - -290
+     - -244
+     - -249
+     - -281
    * - drift hold margin (%)
-     - 0.85
-     - 1.30
-     - 0.82
-   * - phase noise at 1 MHz, estimate (dBc/Hz)
-     - -111.1
-     - -109.1
-     - -113.6
-   * - figure of merit (dB)
-     - 186.0
-     - 182.4
-     - 189.3
+     - 1.34
+     - 0.47
+     - 1.31
 
-The divider margin search stops at its own ceiling of +40 % (tt) or at the
-first failing step. The phase noise is an estimate from 24 charge kicks in one
-transient (the impulse sensitivity) and the devices' noise densities over the
-cycle; it leaves out the header, the gate-bias and varactor-bias resistors
-and flicker noise. The paper's core reports -118 dBc/Hz at 1 MHz from
-5.03 GHz with 1.44 mW (section III, Table 1); frequency, supply, process and
-coil differ, so the two are not compared like for like.
+The divider margin search stops at its own ceiling of +40 % or at the first
+failing step.
 
 Closed loop and model
 ---------------------
 
 The command bench ``loop`` characterises the blocks at the corner (pump
 currents over its output range, the charge per cycle against the edge offset,
-every band at mid-rail and the bands near a target at the window's ends, the
+every band at vmid and the bands near each target at the window's ends, the
 loaded filter's AC response, the pump's noise and the oscillator's phase-noise
-estimate) and runs the model. ``lock`` characterises the lock band only, then
-runs the whole transistor deck from preset codes and voltages, started about
-275 ps and 0.2 % in frequency off lock, for 90 reference cycles, and runs the
-model from the transistor run's first edge. Phase error is the largest
-|ref - fb| edge offset at the PFD inputs over the last 20 reference cycles.
-``model_error_pct`` is the largest difference between the model's and the
-transistors' phase-error trajectories, cycle by cycle over the whole run, in
-percent of the start error. Every oscillator run starts from the levels of one
-90 ns run in which the amplitude loop has settled.
+estimate) and runs the model over every serving point, a band and target
+frequency that the search can pick. ``lock`` characterises the lock band only,
+then runs the whole transistor deck from preset codes and voltages, started
+about 275 ps and 0.2 % in frequency off lock, for 90 reference cycles, and
+runs the model from the transistor run's first edge. Phase error is the
+largest |ref - fb| edge offset at the PFD inputs over the last 20 reference
+cycles. ``model_error_pct`` is the largest difference between the model's and
+the transistors' phase-error trajectories, cycle by cycle over the whole run,
+in percent of the start error. Every figure below comes from the clean-clone
+CI run of commit 99c32f5 on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -485,94 +468,112 @@ percent of the start error. Every oscillator run starts from the levels of one
      - ss_hot
      - ff_cold
    * - loop bandwidth, least / most (MHz), model
-     - 6.57 / 10.31
-     - 5.63 / 9.89
-     - 6.93 / 8.71
+     - 6.01 / 9.03
+     - 6.51 / 9.52
+     - 5.88 / 8.32
+   * - margin to 5.6 / 10.4 MHz (%)
+     - 7.3 / 13.1
+     - 16.3 / 8.5
+     - 5.0 / 20.0
    * - phase margin, least (deg), model
-     - 58.6
-     - 57.7
-     - 56.0
+     - 62.9
+     - 61.4
+     - 59.3
+   * - vmid less the window centre (mV)
+     - -0.6
+     - 7.4
+     - 4.3
    * - cold start with band search (us), model
-     - 7.58
-     - 8.73
-     - 7.58
+     - 7.63
+     - 8.54
+     - 7.63
    * - relock from standby, PFD cleared (us), model
-     - 0.250
-     - 0.455
-     - 0.255
+     - 0.330
+     - 0.342
+     - 0.301
    * - relock with a stale PFD state (us), model
-     - 0.568
-     - 0.922
-     - 0.547
+     - 0.562
+     - 0.685
+     - 0.615
    * - jitter 10 kHz to 100 MHz (ps rms), model, estimate
-     - 0.197
-     - 0.213
-     - 0.176
+     - 0.198
+     - 0.203
+     - 0.178
+   * - core phase noise at 1 MHz (dBc/Hz), estimate
+     - -111.1
+     - -109.1
+     - -112.6
+   * - core figure of merit (dB), estimate
+     - 185.4
+     - 182.1
+     - 187.9
    * - reference spur (dBc), pfdcp bench
-     - -76.2
-     - -80.2
-     - -71.5
+     - -62.1
+     - -60.0
+     - -63.3
    * - pump slope within +-20 ps of lock, against the static current (%), pfdcp bench
-     - 106.3
-     - 105.4
-     - 106.8
+     - 103.5
+     - 105.0
+     - 102.0
    * - phase error in lock (ps), transistors
-     - 6.7
-     - 12.5
-     - 9.1
+     - 26.5
+     - 22.1
+     - 12.8
    * - start error (ps), transistors
      - 274
      - 274
      - 274
    * - model error (% of start error)
-     - 5.1
-     - 16.6
-     - 4.0
+     - 6.2
+     - 14.1
+     - 4.5
    * - supply power in lock, clk_out into 200 fF (mW)
-     - 14.5
-     - 13.1
-     - 16.2
-   * - lock band, vctrl at the end (V)
-     - 7, 0.588
-     - 4, 0.576
-     - 9, 0.531
+     - 14.8
+     - 13.4
+     - 16.6
 
-Every figure comes from the clean-clone CI run of commit ba98bba. The loop
-bench's characterisation runs go side by side, three at a time, each in a
-folder of its own, and each run visits its first band twice and reads it the
-second time. The static phase error under mismatch (offset bench, 30
-fixed-seed samples at tt) lies between -7.1 and 20.5 ps at mean +- 3 sigma,
-and the offset without mismatch is 7.9, 16.3 and -0.7 ps at tt, ss_hot and
-ff_cold. The jitter estimate is almost all pump noise, and the reference's
-noise is assumed to be a -150 dBc/Hz floor at 200 MHz.
+Over the serving points of the three corners together the bandwidth spans 1.62
+times (5.88 to 9.52 MHz), and the phase margin keeps at least 4.3 deg over the
+55 deg of the specification. The static phase error under mismatch (offset
+bench, 30 fixed-seed samples at tt) lies between -23.7 and 21.2 ps at mean +-
+3 sigma, and the offset without mismatch is -1.4, 17.5 and -12.1 ps at tt,
+ss_hot and ff_cold. Of the jitter estimate at tt, 35 % comes from the
+reference, 31 % from the pump, 24 % from the filter and 10 % from the
+oscillator. The reference's noise is assumed to be a -150 dBc/Hz floor at 200
+MHz.
+
+The core's phase noise is an estimate from the impulse sensitivity (24 charge
+kicks in one transient at 100 steps a cycle) and the devices' noise densities
+over the cycle. It counts the pair, the degeneration devices and the coil, and
+leaves out the header, the varactor gate resistors and ladder, the M3/M4 gate
+resistors, vbdeg and flicker noise. Worked by hand from the measured slice
+sensitivities, the varactor bias network adds about -116 dBc/Hz at 1 MHz at tt
+(Bias design failures, Varactor bias noise). The paper's core reports -118
+dBc/Hz at 1 MHz from 5.03 GHz with 1.44 mW (section III, Table 1). Frequency,
+supply, process and coil differ, so the two are not compared like for like.
 
 Known limits
 ------------
 
-- The phase margin is 51 to 53 deg at the window's ends in the top and
-  bottom bands, under the 55 deg of the specification, and the bandwidth at
-  tt reaches 10.49 MHz in band 1 at 0.31 V.
-- The relock from standby takes 0.568 us at ss_hot.
-- The bandwidth rows are met with 0.5 % (ss_hot, least) and 0.9 % (tt, most)
-  to spare. The loop bench's band readings move by up to 3 MHz when the order
-  of the points in a run changes, which is about 2 % of Kvco, so the margin
-  is smaller than that repeatability.
-- The PFD's reset overlap is 248 ps at ss_hot, over the plan's 200 ps,
-  because a shorter reset path raises the pump slope near lock.
-- vmid and Icp x R1 follow the MOS threshold of the bias cell's reference
-  (vmid 0.50 to 0.66 V over the corners and crossings). At ss process with
-  fast passives, 125 C and 1.14 V, vmid is 0.658 V, where the pump's buffer
-  misses its 20 mV, so the loop bench does not run there (see Crossing
-  corners).
+- The phase-noise estimate leaves out the oscillator's bias network, the
+  header and flicker noise, so the jitter row rests on a partial estimate.
+- The core's phase noise, -111.1 dBc/Hz at 1 MHz at tt, misses the
+  specification's aim of -115 dBc/Hz.
+- The reference spur at ss_hot, -59.96 dBc, misses the stretch aim of
+  -60 dBc; the row of -42 dBc is met.
+- At the crossing of ss transistors with fast passives (125 C, 1.14 V) no
+  band reaches 6.24 GHz within the window, and at ff transistors with slow
+  passives (-40 C, 1.26 V) the bandwidth falls to 5.15 MHz, under 5.6 MHz
+  (Crossing corners).
 - At power-up the tank swing overshoots for about 15 ns before the
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
-  ff_cold. On wake from standby the core now starts within 2 ns of vco_en
+  ff_cold. On wake from standby the core starts within 2 ns of vco_en
   without that overshoot (see Standby and wake).
 - On wake the divider is released about 0.3 ns after a reference edge, and
-  fb leads the next reference edge by 1.2 to 1.8 ns. The model's relock row
-  starts from a few tens of ps, so it reads 0.25 us at tt where the
-  transistor wake takes 0.39 us (0.385 us at ss_hot against 0.455 us for the
-  row). Both transistor figures meet 0.5 us.
+  fb leads the next reference edge by 1.2 to 1.8 ns, while the model's
+  relock row starts from a few tens of ps (Standby and wake).
+- The oscillator runs read the frequency about 0.26 % slow at tt, from their
+  time step.
 - No block is laid out, and the control logic has not been through the flow.
 
 Open items

@@ -263,10 +263,12 @@ it, or the ``signoff/pending`` key of the part that will.
        at 37 minutes a corner.
      - high
      - Oscillator runs on the oscillator with its real loads, each band read
-       at the window's ends and vmid from one settling run, the phase-noise
-       run in the loop bench alone, one worker a bench, and 36 time steps a
-       tank cycle (100 for the impulse sensitivity) from a step study
-       (Oscillator design failures, Time step of the oscillator runs).
-     - The README's table of CI time by bench, from a whole run on a fresh
-       clone, with the trial extraction of ``vco_core`` and the trial flow
+       at the window's ends and vmid from one settling run, one
+       phase-noise run a bench at the lock point (vco for its rows, loop for
+       the jitter), one worker a bench, and 36 time steps a tank cycle (100
+       for the impulse sensitivity) from a step study (Oscillator design
+       failures, Time step of the oscillator runs).
+     - The README's table of CI time by bench, from the whole run of commit
+       99c32f5 on a fresh clone (31.6 minutes, 140.6 minutes of processor
+       time), with the trial extraction of ``vco_core`` and the trial flow
        run beside it.
