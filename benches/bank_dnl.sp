@@ -52,5 +52,14 @@ echo "c_code0_ff = $&c_min_ff"
 echo "c_code15_ff = $&c_max_ff"
 echo "mean_step_ff = $&mean_step_ff"
 echo "dnl_lsb = $&dnl"
+
+let step_b0_ff = (capacitance[1] - capacitance[0]) * 1e15
+let step_b1_ff = (capacitance[2] - capacitance[0]) * 1e15
+let step_b2_ff = (capacitance[4] - capacitance[0]) * 1e15
+let step_b3_ff = (capacitance[8] - capacitance[0]) * 1e15
+echo "step_b0_ff = $&step_b0_ff"
+echo "step_b1_ff = $&step_b1_ff"
+echo "step_b2_ff = $&step_b2_ff"
+echo "step_b3_ff = $&step_b3_ff"
 .endc
 .end
