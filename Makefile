@@ -6,14 +6,16 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 
 # the project's own Python, since a new machine's system Python takes no packages
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
-PACKAGES := pytest numpy scipy matplotlib cocotb
+PACKAGES := pytest numpy scipy matplotlib cocotb klayout
 
-.PHONY: all python netlists lock loop vco logic reset plots test unit signoff crossings wake drift clean
+.PHONY: all python netlists layout lock loop vco logic reset plots test unit signoff crossings wake drift clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -26,6 +28,16 @@ $(VENV)/ready:
 	@touch $@
 
 netlists: $(NETLISTS) | python
+
+layout: $(LAYOUTS)
+
+# magic leaves EXTBlock out of its rppd and rhigh resistors, so klayout adds it
+build/gds/%.gds: layout/%.tcl layout/extblock.py | python
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
+	python3 layout/extblock.py $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
@@ -58,7 +70,7 @@ plots: | python
 unit: | python
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff

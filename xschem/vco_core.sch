@@ -69,13 +69,6 @@ C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CX model=cap_cmim w=8.10e-6 l=8.1
 C {lab_pin.sym} -300 -230 0 0 {name=l42 lab=outp}
 C {lab_pin.sym} -300 -170 0 0 {name=l43 lab=outn}
 T {sets the top band} -270 -250 0 0 0.2 0.2 {}
-T {tank wire load} -200 -280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -200 0 0 {name=CW1 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -150 -230 0 0 {name=l44 lab=outp}
-C {lab_pin.sym} -150 -170 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -50 -200 0 0 {name=CW2 model=cap_cmim w=4.47e-6 l=4.47e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -50 -230 0 0 {name=l46 lab=outn}
-C {lab_pin.sym} -50 -170 0 0 {name=l47 lab=vss}
 T {standby header} 700 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MH l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -350 0 0 {name=l48 lab=en_n}
