@@ -7,6 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+JOINED := $(patsubst layout/%.tcl,build/extracted/%.joined.spice,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 
@@ -22,14 +23,14 @@ all: netlists lock
 
 python: $(VENV)/ready
 
-$(VENV)/ready:
+$(VENV)/ready: Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
 	@touch $@
 
 netlists: $(NETLISTS) | python
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(JOINED)
 
 # magic leaves EXTBlock out of its rppd and rhigh resistors, so klayout adds it
 build/gds/%.gds: layout/%.tcl layout/extblock.py | python
@@ -39,6 +40,11 @@ build/gds/%.gds: layout/%.tcl layout/extblock.py | python
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 	python3 layout/extblock.py $@
 
+# the loop simulates the extraction with each transistor's fingers joined
+build/extracted/%.joined.spice: build/gds/%.gds build/netlist/%.spice layout/fingers.py | netlists
+	signoff extract signoff/$*.toml $*
+	python3 layout/fingers.py build/extracted/$*.spice build/netlist/$*.spice > $@
+
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist \
@@ -46,7 +52,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # one bench at one corner, while designing
-lock loop vco pfdcp: netlists
+lock loop vco pfdcp: netlists layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 logic reset: | python
@@ -63,9 +69,10 @@ wake drift: netlists
 	  > build/standby/$@_$(CORNER)/figures.txt; status=$$?; cat build/standby/$@_$(CORNER)/figures.txt; exit $$status
 
 # from the last signoff run of the configuration
-plots: | python
+plots: $(LAYOUTS) | python
 	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock
 	python3 doc/plots/tuning_curves.py build/signoff/pll/spec/vco
+	for gds in $(LAYOUTS); do python3 doc/plots/layout.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 unit: | python
 	python3 -m pytest -q tests

@@ -264,9 +264,10 @@ foreach s {-1 1} {
 # tank capacitors
 
 # CX, top plate on the outp lead, bottom plate on the outn lead
-device CX cap_cmim 0 $cx_y 0 w 8.1 l 8.1
-rect metal6 -15.0 [expr {$cx_y - 2.0}] -3.0 [expr {$cx_y + 2.0}]
+device CX cap_cmim 0 $cx_y 0 w 6.7 l 6.7
+rect metal6 -15.0 [expr {$cx_y - 1.5}] -1.2 [expr {$cx_y + 1.5}]
 rect metal5 4.0 [expr {$cx_y - 4.35}] 16.6 [expr {$cx_y - 2.85}]
+rect metal5 1.6 [expr {$cx_y - 4.35}] 4.0 [expr {$cx_y - 2.2}]
 stack 15.25 [expr {$cx_y - 4.2}] 16.55 [expr {$cx_y - 3.0}] 5 6
 
 # C_G under each lead, bottom plate to the degeneration gate strap and to R_G

@@ -65,10 +65,10 @@ C {sg13g2_pr/rppd.sym} 250 500 0 0 {name=RG2 w=0.5u l=60u model=rppd body=vss sp
 C {lab_pin.sym} 250 470 0 0 {name=l40 lab=gn}
 C {lab_pin.sym} 250 530 0 0 {name=l41 lab=vbdeg}
 T {about 30k, light load on tank} 280 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CX model=cap_cmim w=8.10e-6 l=8.10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=CX model=cap_cmim w=6.70e-6 l=6.70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 0 {name=l42 lab=outp}
 C {lab_pin.sym} -300 -170 0 0 {name=l43 lab=outn}
-T {sets the top band} -270 -250 0 0 0.2 0.2 {}
+T {sets the top band with the drawn tank wiring} -270 -250 0 0 0.2 0.2 {}
 T {standby header} 700 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MH l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -350 0 0 {name=l48 lab=en_n}

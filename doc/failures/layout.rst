@@ -40,8 +40,42 @@ The extraction (commit 0d4dc0c) carries 74 fF of wiring on outp and 74 fF on out
 against the 30 fF a node that the schematic had carried. Most of it lies in
 the pair: 26 fF from each tank node to its own source net, which C_F holds at
 ground at 6.4 GHz, and 17 fF between outp and outn. The tank's resonance falls
-by about 8 % in band 15 and 10 % in band 0, so the band plan must be set again
-on the extracted core. This is not fixed yet.
+by about 8 % in band 15 and 10 % in band 0 (AC resonance of the core at its
+start-up bias, ``benches/core_shift.py``).
+
+The fixed tank capacitor CX now takes the wiring's place. In the oscillator
+bench at tt on the drawn core and bank, CX at 4.4 um (29 fF) put the window's
+range at 6.396 to 7.297 GHz, against 6.021 to 6.830 GHz on the schematic with
+CX at 8.1 um (98 fF). The oscillator sees about 70 fF of the wiring on each
+node, less than the AC figure at the start-up bias. CX at 6.7 um (67 fF) gives
+6.030 to 6.763 GHz, a range centred within 0.6 % of the schematic's. The
+drawn bank's smaller steps narrow it by 9 %.
+
+The drawn tank also tunes more slowly. Kvco over the window at tt fell from
+277 to 440 MHz/V on the schematic to 230 to 362 MHz/V, because the wiring on
+the varactor gate nodes sits in series with each slice's coupling capacitor,
+and the loop bandwidth at tt fell to 5.11 MHz, under the 5.6 MHz of the
+specification. The filter's R1 was raised from 7.2 to 8.7 kohm (rppd 1 um by
+33.7 um), which the model of the same tt run put at 6.1 to 9.4 MHz with
+63 deg of phase margin. The loop bench at tt then gave 6.06 to 9.31 MHz and
+63.4 deg.
+
+Transistor fingers
+^^^^^^^^^^^^^^^^^^
+
+Magic extracts each finger as a device of its own, 130 in the core where the
+schematic has 17. A trial closed-loop run with such an extraction took 1.5
+times as long as on the schematic. ``layout/fingers.py`` joins the fingers of
+each transistor, with the summed width, junction areas and perimeters and ng
+set to the count, and names the result after the schematic's device, so the
+benches' probes still find the pair, the degeneration devices and the header.
+The loop is simulated on that netlist (``extracted`` in ``signoff/pll.toml``);
+``signoff/vco_core.toml`` still judges ``core_startup`` on Magic's own. The
+start-up gain of the joined netlist is 4.94, 2.54 and 7.99 at tt, ss_hot and
+ff_cold against 4.98, 2.55 and 8.12 for Magic's, where the kit's model adds
+its own junction area to every finger that Magic gives none. At tt the
+oscillator, loop and lock benches on the drawn blocks took 620, 368 and 782 s
+of processor time against 631, 398 and 838 s on the schematic.
 
 cap_bank
 --------
