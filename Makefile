@@ -16,7 +16,7 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := pytest numpy scipy matplotlib cocotb klayout
 
-.PHONY: all python netlists layout lock loop vco logic reset plots test unit signoff crossings wake drift clean
+.PHONY: all python netlists gds layout lock loop vco logic reset plots test unit signoff crossings wake drift clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -29,6 +29,8 @@ $(VENV)/ready: Makefile
 	@touch $@
 
 netlists: $(NETLISTS) | python
+
+gds: $(LAYOUTS)
 
 layout: $(LAYOUTS) $(JOINED)
 
@@ -59,8 +61,9 @@ logic reset: | python
 	signoff sim signoff/pll.toml $@
 
 # shortest bench of each block at the crossing corners, outside CI
-crossings: netlists
+crossings: netlists layout
 	benches/crossings.sh
+	DRAWN=1 benches/crossings.sh bank_dnl core_startup
 
 # wake from standby and drift between the extremes on the whole deck, outside CI
 wake drift: netlists

@@ -43,8 +43,14 @@ cat > "$dir/header.spice" <<HEADER
 HEADER
 # the cells written out in full, as benches read subcircuit ports from this file
 echo "* cells for $corner" > "$dir/cells.spice"
+# with DRAWN=1 a drawn cell comes from its extraction, as the loop simulates it
 for netlist in "$root"/build/netlist/*.spice; do
-  [ -e "$netlist" ] && cat "$netlist" >> "$dir/cells.spice"
+  drawn=$root/build/extracted/$(basename "$netlist" .spice).joined.spice
+  if [ "${DRAWN:-0}" = 1 ] && [ -e "$drawn" ]; then
+    cat "$drawn" >> "$dir/cells.spice"
+  elif [ -e "$netlist" ]; then
+    cat "$netlist" >> "$dir/cells.spice"
+  fi
 done
 
 export SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice SIGNOFF_DIR=$dir

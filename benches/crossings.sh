@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # shortest bench of each block at the crossing corners, three runs at a time
-# usage: benches/crossings.sh [DECK...]   (decks by name, one a block by default)
+# usage: [DRAWN=1] benches/crossings.sh [DECK...]   (decks by name, one a block by default)
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/crossings
+[ "${DRAWN:-0}" = 1 ] && out=$root/build/crossings_drawn
 corners=(ss_cold ff_hot_low ss_hot_fast_passives ff_cold_slow_passives)
 slots=3
 

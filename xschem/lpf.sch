@@ -7,10 +7,10 @@ E {}
 C {ipin.sym} -1000 -600 0 0 {name=p1 lab=in}
 C {opin.sym} -1000 -580 0 0 {name=p2 lab=out}
 C {iopin.sym} -1000 -560 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 w=1u l=33.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 -400 0 0 {name=R1 w=1u l=34.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -700 -430 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -700 -370 0 0 {name=l2 lab=zero}
-T {8.7 kohm with 17.9 pf: zero at 1.02 mhz; the loop gain sits midway between the bandwidth limits over the kvco spread of the drawn core} -655 -460 0 0 0.2 0.2 {}
+T {9.0 kohm with 17.9 pf: zero at 0.99 mhz; the loop gain sits midway between the bandwidth limits over the kvco spread of the drawn core} -655 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -440 -400 0 0 {name=C1 model=cap_cmim w=100u l=119u m=1 spiceprefix=X}
 C {lab_pin.sym} -440 -430 0 0 {name=l3 lab=zero}
 C {lab_pin.sym} -440 -370 0 0 {name=l4 lab=vss}

@@ -57,8 +57,11 @@ the varactor gate nodes sits in series with each slice's coupling capacitor,
 and the loop bandwidth at tt fell to 5.11 MHz, under the 5.6 MHz of the
 specification. The filter's R1 was raised from 7.2 to 8.7 kohm (rppd 1 um by
 33.7 um), which the model of the same tt run put at 6.1 to 9.4 MHz with
-63 deg of phase margin. The loop bench at tt then gave 6.06 to 9.31 MHz and
-63.4 deg.
+63 deg of phase margin. The loop bench then gave 6.06 to 9.31 MHz at tt,
+6.74 to 9.58 MHz at ss_hot and 5.66 to 8.34 MHz at ff_cold, with at least
+60.2 deg, which left 1.1 % on the lower limit at ff_cold. R1 was then set to
+9.0 kohm (34.7 um), which by the model's scaling of the tt run leaves about
+4 % on both limits. The figures of that filter are those of the datasheet.
 
 Transistor fingers
 ^^^^^^^^^^^^^^^^^^
@@ -72,7 +75,7 @@ benches' probes still find the pair, the degeneration devices and the header.
 The loop is simulated on that netlist (``extracted`` in ``signoff/pll.toml``);
 ``signoff/vco_core.toml`` still judges ``core_startup`` on Magic's own. The
 start-up gain of the joined netlist is 4.94, 2.54 and 7.99 at tt, ss_hot and
-ff_cold against 4.98, 2.55 and 8.12 for Magic's, where the kit's model adds
+ff_cold against 4.98, 2.54 and 8.12 for Magic's, where the kit's model adds
 its own junction area to every finger that Magic gives none. At tt the
 oscillator, loop and lock benches on the drawn blocks took 620, 368 and 782 s
 of processor time against 631, 398 and 838 s on the schematic.
