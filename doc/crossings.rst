@@ -105,7 +105,7 @@ its full path.
 Results
 -------
 
-Every figure comes from the schematic netlists (no block is laid out), with
+Every figure of this section comes from the schematic netlists, with
 the cells and benches of commit d61dfec, from one ``make crossings`` run and
 the two loop bench runs above, except the PFD power, which comes from
 ``pfd_power.sp`` on the PFD of 1462732 (unchanged since). The vmid offsets
@@ -427,3 +427,36 @@ Division ratio at ff_cold_slow_passives
 vmid spreads from 0.486 to 0.679 V over the crossings and stays within
 11 mV of the centre of the pump window at each of them. The drift hold of
 the oscillator bench was not run at the crossings.
+
+Drawn core and bank
+-------------------
+
+``make crossings`` also runs the shortest bench of each drawn block on its
+extraction, with each transistor's fingers joined as the loop simulates it
+(``DRAWN=1 benches/crossings.sh bank_dnl core_startup``), on the layouts of
+commit 0572556. The closed loop was not run at the crossings on the drawn
+blocks, so the range and bandwidth misses above are those of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ff_hot_low
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - core start-up gain (row ``core_startup``, at least 2)
+     - 5.28
+     - 3.26
+     - 2.55
+     - 8.20
+   * - bank's largest step error (row ``bank_linearity``, at most 0.5 LSB)
+     - 0.239
+     - 0.294
+     - 0.301
+     - 0.232
+   * - bank's mean step (fF)
+     - 4.27
+     - 3.35
+     - 3.33
+     - 4.31

@@ -14,11 +14,14 @@ current-mode output path whose last inverter drives clk_out. The logic
 ``pll_ctrl`` runs on clk_ctl, the reference divided by 2, and holds the band
 search, the lock detector, the standby sequence and the registers.
 
-Every analog figure on this page comes from the transistor schematic in
-ngspice, with the estimated wire loads of the plan (30 fF on each tank node,
-20 fF on vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz net,
-drawn as cap_cmim inside the driving cell) and junction areas from the kit
-model's own formula. No block is laid out yet. Loop figures marked "model"
+The oscillator core and its bank are drawn, and every oscillator and loop
+figure on this page comes from their capacitance extraction in ngspice. The
+other blocks are transistor schematics with the estimated wire loads of the
+plan (20 fF on vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz
+net, drawn as cap_cmim inside the driving cell) and junction areas from the
+kit model's own formula, and the tank routes between the blocks are an
+estimate of 30 fF on each tank node. Figures of a block's own testbench come
+from its schematic unless the section says otherwise. Loop figures marked "model"
 come from the phase-domain model in ``model/`` with its parameters taken from
 block simulations at the same corner. Phase noise and jitter are estimates
 from the impulse sensitivity and device noise densities, since ngspice has no

@@ -255,8 +255,9 @@ it, or the ``signoff/pending`` key of the part that will.
        17.9 pF).
      - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
        ``loop`` bench at three corners (Closed-loop design failures, Loop
-       centred on settled readings). On the extracted blocks: listed under
-       ``layout_vco_core`` and ``layout_cap_bank``.
+       centred on settled readings). On the drawn core and bank with R1 at
+       9.0 kohm: the same rows in CI (Layout design failures, Tank wiring
+       larger than the estimate).
    * - A2-5
      - A whole CI run took 75 minutes and about 420 minutes of processor
        time before the drawn blocks and the flow, with the oscillator bench

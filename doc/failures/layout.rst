@@ -52,9 +52,10 @@ node, less than the AC figure at the start-up bias. CX at 6.7 um (67 fF) gives
 drawn bank's smaller steps narrow it by 9 %.
 
 The drawn tank also tunes more slowly. Kvco over the window at tt fell from
-277 to 440 MHz/V on the schematic to 230 to 362 MHz/V, because the wiring on
-the varactor gate nodes sits in series with each slice's coupling capacitor,
-and the loop bandwidth at tt fell to 5.11 MHz, under the 5.6 MHz of the
+277 to 440 MHz/V on the schematic to 230 to 362 MHz/V. The wiring on the
+varactor gate nodes, in series with each slice's coupling capacitor, is the
+likely cause, which no run has separated. The loop bandwidth at tt fell to
+5.11 MHz, under the 5.6 MHz of the
 specification. The filter's R1 was raised from 7.2 to 8.7 kohm (rppd 1 um by
 33.7 um), which the model of the same tt run put at 6.1 to 9.4 MHz with
 63 deg of phase margin. The loop bench then gave 6.06 to 9.31 MHz at tt,
