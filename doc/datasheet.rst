@@ -21,14 +21,14 @@ plan (20 fF on vctrl, 15 fF on each 6.4 GHz clock net, 10 fF on each 200 MHz
 net, drawn as cap_cmim inside the driving cell) and junction areas from the
 kit model's own formula, and the tank routes between the blocks are an
 estimate of 30 fF on each tank node. Figures of a block's own testbench come
-from its schematic unless the section says otherwise. Loop figures marked "model"
-come from the phase-domain model in ``model/`` with its parameters taken from
-block simulations at the same corner. Phase noise and jitter are estimates
-from the impulse sensitivity and device noise densities, since ngspice has no
-periodic noise analysis.
+from its schematic unless the section says otherwise. Loop figures marked
+"model" come from the phase-domain model in ``model/`` with its parameters
+taken from block simulations at the same corner. Phase noise and jitter are
+estimates from the impulse sensitivity and device noise densities, since
+ngspice has no periodic noise analysis.
 
-The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 125 C, slow devices,
-high resistors and capacitors) and ff_cold (1.26 V, -40 C, fast devices, low
+The corners are tt (1.2 V, 27 C), ss_hot (1.14 V, 125 C, slow devices, high
+resistors and capacitors) and ff_cold (1.26 V, -40 C, fast devices, low
 resistors and capacitors).
 
 Ports
@@ -127,10 +127,10 @@ A loss sets the sticky loss bit; with auto_recal the search runs again, at
 most twice, and then the state machine enters FAIL, asserts cal_fail and
 closes the loop at the best code. In standby the band code is kept, the
 oscillator and the pump are off and the filter is preset; on wake the
-oscillator starts, div_rst_n is released on the first clk_ctl edge after
-50 ns and the loop acquires. A watchdog on fb clears lock, sets the sticky
-loss bit and turns the pump off when clk_ctl stops for 8 fb cycles. div_rst_n
-is low whenever the oscillator is off, because div16's nodes are dynamic.
+oscillator starts, div_rst_n is released on the first clk_ctl edge after 50 ns
+and the loop acquires. A watchdog on fb clears lock, sets the sticky loss bit
+and turns the pump off when clk_ctl stops for 8 fb cycles. div_rst_n is low
+whenever the oscillator is off, because div16's nodes are dynamic.
 
 Porting the oscillator
 ----------------------
@@ -369,11 +369,84 @@ the NMOS gate (an amplifier with one dominant pole compares the output,
 averaged over 1 ns, with vdd/2). A second CML stage was tried first and gave
 only 58 % swing at ss_hot.
 
-The start-up gain of the core on its own (``core_startup.sp``, AC analysis of
-vco_core with the coil and the bank, row ``core_startup``, at least 2) is 4.79 at tt, 2.48 at ss_hot and 7.64 at
-ff_cold. The bank's largest step error (``bank_dnl.sp``, row
-``bank_linearity``, at most 0.5 LSB) is 0.121, 0.097 and 0.152 LSB. Both come
-from the clean-clone CI run of commit 99c32f5.
+Drawn core and bank
+-------------------
+
+``vco_core`` and ``cap_bank`` are drawn in Magic from ``layout/vco_core.tcl``
+and ``layout/cap_bank.tcl``, which place the kit's device generators and wire
+them by hand. The pair M1/M2 and the degeneration devices M3/M4 are common
+centroid, the tank nets leave on TopMetal1 as mirror images, and the coil
+stays a model outside the cell. The bank's two halves are mirror images about
+its centre line, except at the switch centres, which are symmetric by a half
+turn. Both pass the kit's DRC deck with no error and match their schematics in
+LVS. The extraction is capacitance only. The loop simulates it with each
+transistor's fingers joined into one device (``layout/fingers.py``), and the
+routes between the blocks, which are not drawn, stay an estimate of 30 fF on
+each tank node in ``spice/vco.spice``. Figures from the clean-clone CI run of
+commit 0572556 (``signoff/vco_core.toml``, ``signoff/cap_bank.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - vco_core
+     - cap_bank
+   * - area (um2)
+     - 11,671 (111.9 by 104.3 um)
+     - 6,380 (156.0 by 40.9 um)
+   * - wiring capacitance, all nets (fF)
+     - 427.6
+     - 237.1
+   * - wiring on outp / outn (fF)
+     - 73.8 / 73.6
+     - 5.2 / 5.2
+   * - start-up gain (at least 2) or largest step error (at most 0.5 LSB), tt / ss_hot / ff_cold
+     - 4.98 / 2.54 / 8.12
+     - 0.163 / 0.154 / 0.178
+
+Of the wiring on each tank node, 26 fF goes to the node's own source net, 17
+fF to the other tank node and 17 fF to vss. In the bank, 77.6 fF of the total
+sits on eight floating nets at the rppd bodies, which the resistor's model
+already holds. The tank's AC resonance at the core's start-up bias
+(``benches/core_shift.py``, core with the coil and the schematic bank, the
+route estimates on both) falls from schematic to extraction as follows. The
+fixed capacitor CX (6.7 um, 67 fF, 98 fF before the core was drawn) is sized
+so that the oscillator's range on the extraction lies where it lay on the
+schematic, which the oscillator bench confirms below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 (GHz)
+     - band 15 (GHz)
+   * - tt
+     - 7.671 to 6.870 (-10.4 %)
+     - 6.874 to 6.275 (-8.7 %)
+   * - ss_hot
+     - 7.268 to 6.494 (-10.7 %)
+     - 6.446 to 5.882 (-8.7 %)
+   * - ff_cold
+     - 8.220 to 7.368 (-10.4 %)
+     - 7.436 to 6.779 (-8.8 %)
+
+The drawn bank's steps are about 10 % smaller than the schematic's (3.64 fF
+mean step at tt against 4.07 fF) and its code 0 is 9.1 fF larger, because the
+switch nodes' wiring stays in series with each capacitor while its switch is
+off. The drawn tank tunes about 17 % more slowly over the window at tt (230 to
+362 MHz/V against 277 to 440 MHz/V). The wiring on each varactor gate, in
+series with the slice's coupling capacitor, is the likely cause, which no run
+has separated. The filter's R1 was raised from 7.2 to 9.0 kohm for it (Layout
+design failures).
+
+At the four crossing corners (``DRAWN=1 benches/crossings.sh bank_dnl
+core_startup``, joined extraction) the start-up gain is 5.28 (ss_cold), 3.26
+(ff_hot_low), 2.55 (ss_hot_fast_passives) and 8.20 (ff_cold_slow_passives),
+and the bank's largest step error 0.239, 0.294, 0.301 and 0.232 LSB.
+
+.. image:: vco_core_layout.png
+
+.. image:: cap_bank_layout.png
 
 Oscillator bench
 ----------------
@@ -386,9 +459,11 @@ measures the pump window in the same corner, reads each band at vmid and at
 both ends of the window, drives the divider chain above the top band, reads
 the device stress in band 0 at the top of the window, clk_out at 6.4 GHz into
 200 fF, the supply pushing, the drift row between the two extremes and the
-core's phase-noise estimate at the lock point. Each run uses 36 time steps a tank cycle, which reads the frequency 0.26 % slow at
-tt (Oscillator design failures, Time step of the oscillator runs). Figures
-from the clean-clone CI run of commit 99c32f5 (schematic):
+core's phase-noise estimate at the lock point. Each run uses 36 time steps a
+tank cycle, which reads the frequency 0.26 % slow at tt (Oscillator design
+failures, Time step of the oscillator runs). Figures from the clean-clone CI
+run of commit 0572556 (drawn core and bank, the other blocks on the
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -406,41 +481,41 @@ from the clean-clone CI run of commit 99c32f5 (schematic):
      - 0.522
      - 0.649
    * - range in the window (GHz)
-     - 6.021 to 6.830
-     - 5.888 to 6.675
-     - 6.151 to 6.959
+     - 6.030 to 6.763
+     - 5.909 to 6.636
+     - 6.148 to 6.869
    * - smallest overlap of adjacent bands (MHz)
-     - 122
-     - 80
-     - 156
+     - 100
+     - 62
+     - 126
    * - Kvco over the window (MHz/V)
-     - 277 to 440
-     - 270 to 426
-     - 285 to 446
+     - 230 to 362
+     - 228 to 354
+     - 232 to 364
    * - lock band, vctrl for 6.4 GHz (V)
-     - 7, 0.513
-     - 4, 0.492
-     - 11, 0.654
+     - 7, 0.579
+     - 4, 0.535
+     - 10, 0.653
    * - divider margin over the top band (%)
      - at least 40
      - 20
      - at least 40
    * - largest device voltage, band 0 (V)
-     - 1.449
-     - 1.405
-     - 1.496
+     - 1.433
+     - 1.388
+     - 1.479
    * - clk_out swing / duty (%)
      - 102.2 / 51.3
      - 92.4 / 51.8
      - 102.1 / 51.1
    * - supply pushing (MHz/V)
-     - -244
-     - -249
-     - -281
+     - -220
+     - -209
+     - -217
    * - drift hold margin (%)
-     - 1.34
-     - 0.47
-     - 1.31
+     - 0.90
+     - 0.78
+     - 1.11
 
 The divider margin search stops at its own ceiling of +40 % or at the first
 failing step.
@@ -461,7 +536,8 @@ largest |ref - fb| edge offset at the PFD inputs over the last 20 reference
 cycles. ``model_error_pct`` is the largest difference between the model's and
 the transistors' phase-error trajectories, cycle by cycle over the whole run,
 in percent of the start error. Every figure below comes from the clean-clone
-CI run of commit 99c32f5 on the schematic.
+CI run of commit 0572556, with the drawn core and bank and the other blocks on
+the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -471,77 +547,77 @@ CI run of commit 99c32f5 on the schematic.
      - ss_hot
      - ff_cold
    * - loop bandwidth, least / most (MHz), model
-     - 6.01 / 9.03
-     - 6.51 / 9.52
-     - 5.88 / 8.32
+     - 6.24 / 9.66
+     - 6.97 / 9.88
+     - 5.81 / 8.62
    * - margin to 5.6 / 10.4 MHz (%)
-     - 7.3 / 13.1
-     - 16.3 / 8.5
-     - 5.0 / 20.0
+     - 11.5 / 7.1
+     - 24.4 / 5.0
+     - 3.8 / 17.1
    * - phase margin, least (deg), model
-     - 62.9
-     - 61.4
-     - 59.3
+     - 63.2
+     - 59.6
+     - 61.7
    * - vmid less the window centre (mV)
      - -0.6
      - 7.4
      - 4.3
    * - cold start with band search (us), model
-     - 7.63
-     - 8.54
-     - 7.63
+     - 7.40
+     - 8.60
+     - 7.40
    * - relock from standby, PFD cleared (us), model
-     - 0.330
-     - 0.342
-     - 0.301
+     - 0.065
+     - 0.460
+     - 0.226
    * - relock with a stale PFD state (us), model
-     - 0.562
-     - 0.685
-     - 0.615
+     - 0.732
+     - 0.829
+     - 0.580
    * - jitter 10 kHz to 100 MHz (ps rms), model, estimate
-     - 0.198
-     - 0.203
-     - 0.178
+     - 0.186
+     - 0.199
+     - 0.169
    * - core phase noise at 1 MHz (dBc/Hz), estimate
-     - -111.1
-     - -109.1
-     - -112.6
+     - -111.3
+     - -109.3
+     - -113.1
    * - core figure of merit (dB), estimate
-     - 185.4
-     - 182.1
-     - 187.9
+     - 185.7
+     - 182.3
+     - 188.4
    * - reference spur (dBc), pfdcp bench
-     - -62.1
-     - -60.0
-     - -63.3
+     - -63.1
+     - -60.4
+     - -64.8
    * - pump slope within +-20 ps of lock, against the static current (%), pfdcp bench
      - 103.5
      - 105.0
      - 102.0
    * - phase error in lock (ps), transistors
-     - 26.5
-     - 22.1
-     - 12.8
+     - 18.1
+     - 14.4
+     - 14.0
    * - start error (ps), transistors
      - 274
      - 274
      - 274
    * - model error (% of start error)
-     - 6.2
-     - 14.1
-     - 4.5
+     - 3.8
+     - 10.2
+     - 2.4
    * - supply power in lock, clk_out into 200 fF (mW)
      - 14.8
      - 13.4
      - 16.6
 
-Over the serving points of the three corners together the bandwidth spans 1.62
-times (5.88 to 9.52 MHz), and the phase margin keeps at least 4.3 deg over the
+Over the serving points of the three corners together the bandwidth spans 1.70
+times (5.81 to 9.88 MHz), and the phase margin keeps at least 4.6 deg over the
 55 deg of the specification. The static phase error under mismatch (offset
-bench, 30 fixed-seed samples at tt) lies between -23.7 and 21.2 ps at mean +-
-3 sigma, and the offset without mismatch is -1.4, 17.5 and -12.1 ps at tt,
-ss_hot and ff_cold. Of the jitter estimate at tt, 35 % comes from the
-reference, 31 % from the pump, 24 % from the filter and 10 % from the
+bench, 30 fixed-seed samples at tt) lies between -23.7 and 21.3 ps at mean +-
+3 sigma, and the offset without mismatch is -1.4, 17.4 and -12.1 ps at tt,
+ss_hot and ff_cold. Of the jitter estimate at tt, 38 % comes from the
+reference, 34 % from the pump, 16 % from the filter and 12 % from the
 oscillator. The reference's noise is assumed to be a -150 dBc/Hz floor at 200
 MHz.
 
@@ -560,10 +636,8 @@ Known limits
 
 - The phase-noise estimate leaves out the oscillator's bias network, the
   header and flicker noise, so the jitter row rests on a partial estimate.
-- The core's phase noise, -111.1 dBc/Hz at 1 MHz at tt, misses the
+- The core's phase noise, -111.3 dBc/Hz at 1 MHz at tt, misses the
   specification's aim of -115 dBc/Hz.
-- The reference spur at ss_hot, -59.96 dBc, misses the stretch aim of
-  -60 dBc; the row of -42 dBc is met.
 - At the crossing of ss transistors with fast passives (125 C, 1.14 V) no
   band reaches 6.24 GHz within the window, and at ff transistors with slow
   passives (-40 C, 1.26 V) the bandwidth falls to 5.15 MHz, under 5.6 MHz
@@ -577,7 +651,9 @@ Known limits
   relock row starts from a few tens of ps (Standby and wake).
 - The oscillator runs read the frequency about 0.26 % slow at tt, from their
   time step.
-- No block is laid out, and the control logic has not been through the flow.
+- Only the core and the bank are drawn. The loop bench was not run at the
+  crossing corners on the drawn blocks, and the control logic has not been
+  through the flow.
 
 Open items
 ----------

@@ -20,47 +20,53 @@ bias: tank amplitude loop setting the M3/M4 gate bias, pump and tail references,
 
 ## Results
 
-The figures below come from the transistor schematic (no block is laid out
-yet) and, where marked, from the phase-domain model fed by block simulations
-at the same corner. Every figure comes from the clean-clone CI run of commit
-99c32f5 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
+The figures below come from transistor simulation with the oscillator core and
+bank drawn and extracted (capacitance only) and the other blocks on the
+schematic, and, where marked, from the phase-domain model fed by block
+simulations at the same corner. Every figure comes from the clean-clone CI run of commit
+0572556 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
 are estimates.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
-| lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.021 / 6.830 | 5.888 / 6.675 | 6.151 / 6.959 | vco bench |
-| smallest band overlap (MHz) | at least 10 | 122 | 80 | 156 | vco bench |
+| lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.030 / 6.763 | 5.909 / 6.636 | 6.148 / 6.869 | vco bench |
+| smallest band overlap (MHz) | at least 10 | 100 | 62 | 126 | vco bench |
 | divider margin over the top band (%) | at least 5 | at least 40 | 20 | at least 40 | vco bench |
-| largest device voltage, band 0 (V) | 1.65 | 1.449 | 1.405 | 1.496 | vco bench |
+| largest device voltage, band 0 (V) | 1.65 | 1.433 | 1.388 | 1.479 | vco bench |
 | clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.1 / 51.1 | vco bench |
-| drift hold margin (%) | at least 0 | 1.34 | 0.47 | 1.31 | vco bench |
-| core phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | **-111.1** | **-109.1** | **-112.6** | loop bench |
-| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.01 / 9.03 | 6.51 / 9.52 | 5.88 / 8.32 | model |
-| phase margin, least (deg) | 55 | 62.9 | 61.4 | 59.3 | model |
+| drift hold margin (%) | at least 0 | 0.90 | 0.78 | 1.11 | vco bench |
+| core phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | **-111.3** | **-109.3** | **-113.1** | loop bench |
+| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.24 / 9.66 | 6.97 / 9.88 | 5.81 / 8.62 | model |
+| phase margin, least (deg) | 55 | 63.2 | 59.6 | 61.7 | model |
 | vmid less the pump window's centre (mV) | no row; aim +-30 | -0.6 | 7.4 | 4.3 | loop bench |
-| cold start with band search (us) | 12 | 7.63 | 8.54 | 7.63 | model |
-| relock from standby (us) | 0.5 | 0.330 | 0.342 | 0.301 | model |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.198 | 0.203 | 0.178 | model |
-| reference spur (dBc) | -42 | -62.1 | -60.0 | -63.3 | pfdcp bench |
+| cold start with band search (us) | 12 | 7.40 | 8.60 | 7.40 | model |
+| relock from standby (us) | 0.5 | 0.065 | 0.460 | 0.226 | model |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.186 | 0.199 | 0.169 | model |
+| reference spur (dBc) | -42 | -63.1 | -60.4 | -64.8 | pfdcp bench |
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.0 | 102.0 | pfdcp bench |
-| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -23.7 to 21.2 | | | offset bench |
-| offset without mismatch (ps) | +-40 | -1.4 | 17.5 | -12.1 | offset bench |
-| phase error in lock, last 20 of 90 cycles (ps) | 40 | 26.5 | 22.1 | 12.8 | lock bench |
+| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -23.7 to 21.3 | | | offset bench |
+| offset without mismatch (ps) | +-40 | -1.4 | 17.4 | -12.1 | offset bench |
+| phase error in lock, last 20 of 90 cycles (ps) | 40 | 18.1 | 14.4 | 14.0 | lock bench |
 | start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
-| model against transistors (% of start error) | 20 | 6.2 | 14.1 | 4.5 | lock bench |
+| model against transistors (% of start error) | 20 | 3.8 | 10.2 | 2.4 | lock bench |
 | supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.8 | 13.4 | 16.6 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
-| core start-up gain | at least 2 | 4.79 | 2.48 | 7.64 | core_startup.sp |
-| bank step error (LSB) | 0.5 | 0.121 | 0.097 | 0.152 | bank_dnl.sp |
+| core start-up gain | at least 2 | 4.98 | 2.54 | 8.12 | core_startup.sp, extracted |
+| bank step error (LSB) | 0.5 | 0.163 | 0.154 | 0.178 | bank_dnl.sp, extracted |
 
 The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
 which is a stretch row and gates nothing. Every other row is met. The
-bandwidth keeps 5.0 % to spare on its lower limit (ff_cold) and
-8.5 % on its upper (ss_hot), spans 1.62 times over the serving
-points of the three corners, and the phase margin keeps 4.3 deg. The
-flow of the control logic and the layout of the core and bank are not built
-yet; the rows waiting for them are listed in `signoff/pending`.
+bandwidth keeps 3.8 % to spare on its lower limit (ff_cold) and
+5.0 % on its upper (ss_hot), spans 1.70 times over the serving
+points of the three corners, and the phase margin keeps 4.6 deg. The
+control logic has not been through the flow yet, and the rows waiting for it
+are listed in `signoff/pending`.
+
+![vco_core layout](doc/vco_core_layout.png) ![cap_bank layout](doc/cap_bank_layout.png)
+
+The layouts are drawn by `doc/plots/layout.py` from the GDS that `make layout`
+builds.
 
 ![Lock transient at three corners, transistors and model](doc/lock_transient.png)
 
@@ -71,47 +77,36 @@ Both plots are drawn by `doc/plots/lock_transient.py` and
 
 ## CI time
 
-The clean-clone CI run of commit 99c32f5 took 31.6 minutes and 140.6
+The clean-clone CI run of commit 0572556 took 30.9 minutes and 140.0
 minutes of processor time (the user time of `time bash .ci/run`) on this
-machine with 8 cores: 23.6 minutes for the rows of `signoff/pll.toml`,
-6.9 minutes for its two faults, and the rest for the virtual environment,
-the unit tests and the core and bank configurations. signoff starts up to
-eight bench corners at once, and each command bench runs one simulator at a
-time, so the run holds at most eight simulators.
+machine with 8 cores. signoff starts up to eight bench corners at once, and
+each command bench runs one simulator at a time. The lock bench, the longest,
+starts once the vco, loop, pfdcp and offset corners have started, because
+signoff starts corners in the order of the rows that name them.
 
 | bench | runs | wall time a corner (s) | processor time, all corners (min) |
 |---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 584 / 597 / 589 | 29.2 |
-| loop | tt, ss_hot, ff_cold | 401 / 364 / 390 | 19.1 |
-| pfdcp | tt, ss_hot, ff_cold | 326 / 340 / 301 | 16.0 |
-| lock | tt, ss_hot, ff_cold | 841 / 810 / 864 | 41.8 |
-| offset | 30 samples at tt and three corners, 16 to 24 s each | | about 11.6 |
-| logic, reset | no corner | 51, 1 | about 1 |
-| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 410 / 377 / 411 | 19.9 |
-| fault search_keeps_last (logic bench again) | no corner | about 50 | about 1 |
-| unit tests | | 45 | about 1 |
+| vco | tt, ss_hot, ff_cold | 666 / 675 / 667 | 32.1 |
+| loop | tt, ss_hot, ff_cold | 399 / 374 / 403 | 18.7 |
+| pfdcp | tt, ss_hot, ff_cold | 327 / 336 / 308 | 15.5 |
+| lock | tt, ss_hot, ff_cold | 785 / 780 / 818 | 39.6 |
+| offset | 30 samples at tt and three corners | | about 11.9 |
+| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 384 / 356 / 393 | 18.8 |
+| logic, reset, the logic fault, unit tests, netlists | no corner | | about 3 |
+| layouts, extraction, drc, lvs, pex, core and bank rows and faults | three corners for the rows | | under 1 |
 
-The lock bench started 9 minutes after the first corners, because signoff
-starts corners in the order of the rows that name them, and it set the end of
-the rows 14.4 minutes later. On a machine with 2 cores the processor time alone
-gives about 70 minutes. After that run the vco bench took the core's
-phase-noise estimate back, so that the rows `vco_phase_noise` and `vco_fom`
-are measured again. At tt (`make vco`) the bench then took 631 s of processor
-time against 579 s in the CI run, about 2.6 minutes more over three corners,
-which leaves CI at about 143 minutes.
+The drawn core and bank add little processor time, because the loop simulates
+their extraction with each transistor's fingers joined, so the simulator
+evaluates as many transistors as on the schematic. At tt the vco, loop and lock
+benches took 620, 368 and 782 s on the drawn blocks against 631, 398 and 838 s
+on the schematic (`make vco`, `make loop`, `make lock`). A trial with every
+finger a device of its own had taken 1.5 times as long on a 20 ns piece of the
+lock deck (51.3 s against 33.9 s, at 50 time steps a tank cycle).
 
-What the drawn blocks and the flow will add was timed apart. The closed-loop
-deck with a trial extraction of `vco_core` in place of its schematic took
-51.3 s for a 20 ns piece against 33.9 s on the schematic, 1.5 times as long,
-at 50 time steps a tank cycle. That trial layout is not kept. Applied to every
-bench that runs the oscillator (vco, loop, lock and the filter fault, 110
-minutes of processor time above) it would add about 55 minutes. Magic's
-drc, lvs and pex take seconds a cell. A trial run of the kit's stock OpenROAD
-flow on `pll_ctrl` took 7.5 minutes of wall time and 11.6 minutes of
-processor time on 2 loaded cores. Together they would bring CI to about 210
-minutes of processor time, about 105 minutes on 2 cores, so the drawn blocks
-must take back some of their cost in the oscillator runs to leave room under
-the 120 minutes allowed there.
+A trial run of the kit's stock OpenROAD flow on `pll_ctrl` took 7.5 minutes of
+wall time and 11.6 minutes of processor time on 2 loaded cores, which would
+bring CI to about 152 minutes of processor time, about 76 minutes on a
+machine with 2 cores.
 
 ## Use
 
@@ -130,7 +125,8 @@ One bench at one corner runs with `make BENCH CORNER=ss_hot` (BENCH is `vco`,
 `pfdcp`, `loop` or `lock`; `make logic` and `make reset` have no corner). A
 block's own testbench runs with `benches/ngspice.sh benches/DECK.sp CORNER`,
 for example `benches/ngspice.sh benches/divider.sp ss_hot`. `make plots`
-draws the lock transient and the tuning curves from the last `make test` run.
+draws the lock transient, the tuning curves and the layouts from the last
+`make test` run.
 
 Both commands first make the project's own Python under `build/venv` with
 the packages it imports (pytest, numpy, scipy, matplotlib, cocotb), since a
