@@ -404,11 +404,13 @@ commit 0572556 (``signoff/vco_core.toml``, ``signoff/cap_bank.toml``).
      - 4.98 / 2.54 / 8.12
      - 0.163 / 0.154 / 0.178
 
-Of the wiring on each tank node, 26 fF goes to the node's own source net, 17
+The wiring on outp and outn and its split come from the extraction of commit
+0d4dc0c, before CX was resized, and the bank's from commit 77c77e7 (both
+``signoff run -v``). Of the wiring on each tank node, 26 fF goes to the node's own source net, 17
 fF to the other tank node and 17 fF to vss. In the bank, 77.6 fF of the total
 sits on eight floating nets at the rppd bodies, which the resistor's model
 already holds. The tank's AC resonance at the core's start-up bias
-(``benches/core_shift.py``, core with the coil and the schematic bank, the
+(``benches/core_shift.py`` on the layout of commit 1a29141, core with the coil and the schematic bank, the
 route estimates on both) falls from schematic to extraction as follows. The
 fixed capacitor CX (6.7 um, 67 fF, 98 fF before the core was drawn) is sized
 so that the oscillator's range on the extraction lies where it lay on the

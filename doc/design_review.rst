@@ -256,8 +256,11 @@ it, or the ``signoff/pending`` key of the part that will.
      - ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` on the
        ``loop`` bench at three corners (Closed-loop design failures, Loop
        centred on settled readings). On the drawn core and bank with R1 at
-       9.0 kohm: the same rows in CI (Layout design failures, Tank wiring
-       larger than the estimate).
+       9.0 kohm: the same rows in the CI run of commit 0572556, with 3.8 %
+       (ff_cold, lower) and 5.0 % (ss_hot, upper) to spare, 4.6 deg on the
+       phase margin, and a span of 1.700 times (5.81 to 9.88 MHz), at the
+       1.7 aimed at (Layout design failures, Tank wiring larger than the
+       estimate).
    * - A2-5
      - A whole CI run took 75 minutes and about 420 minutes of processor
        time before the drawn blocks and the flow, with the oscillator bench
@@ -272,4 +275,5 @@ it, or the ``signoff/pending`` key of the part that will.
      - The README's table of CI time by bench, from the whole run of commit
        99c32f5 on a fresh clone (31.6 minutes, 140.6 minutes of processor
        time), with the trial extraction of ``vco_core`` and the trial flow
-       run beside it.
+       run beside it; with the drawn core and bank, the run of commit
+       0572556 (30.9 minutes, 140.0 minutes).

@@ -43,8 +43,10 @@ ground at 6.4 GHz, and 17 fF between outp and outn. The tank's resonance falls
 by about 8 % in band 15 and 10 % in band 0 (AC resonance of the core at its
 start-up bias, ``benches/core_shift.py``).
 
-The fixed tank capacitor CX now takes the wiring's place. In the oscillator
-bench at tt on the drawn core and bank, CX at 4.4 um (29 fF) put the window's
+The fixed tank capacitor CX now takes the wiring's place. The runs below are
+``signoff sim signoff/pll.toml BENCH --corner CORNER`` on the extracted core
+and bank with the fingers joined, on the cells of commit 1a29141 with CX and
+R1 as stated. In the oscillator bench at tt, CX at 4.4 um (29 fF) put the window's
 range at 6.396 to 7.297 GHz, against 6.021 to 6.830 GHz on the schematic with
 CX at 8.1 um (98 fF). The oscillator sees about 70 fF of the wiring on each
 node, less than the AC figure at the start-up bias. CX at 6.7 um (67 fF) gives
@@ -116,3 +118,14 @@ against 32.8 fF for bit 3). The capacitance of dp and dn to vss (0.9 to
 series with the MIM while the switch is off, and this lowers the step. The
 layout was not changed for it. The band plan must be set again on the
 extracted bank.
+
+Layout faults built through the extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Once ``make layout`` also wrote the joined extraction, the two layout faults
+stopped being caught: their build ran ``signoff extract`` on the faulted
+layout, which refuses a layout that does not match, so the build itself failed,
+which signoff counts as no catch. The faults now build with ``make gds``,
+which draws the GDS alone, and lvs and ``bank_linearity`` catch them as
+before (``signoff run signoff/vco_core.toml`` and ``signoff/cap_bank.toml``,
+SIGNOFF PASS on commit 0572556).

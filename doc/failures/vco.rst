@@ -148,3 +148,15 @@ The impulse-sensitivity runs had 200 steps a cycle. From one settling run
 at tt (band 8, 0.564 V) the estimate at 1 MHz was -111.08 dBc/Hz at 200,
 -111.11 at 100 and -111.14 at 70 steps a cycle, and the two runs took 153,
 80 and 59 s. They now take 100 steps a cycle.
+
+Phase-noise rows left unmeasured
+--------------------------------
+
+When the impulse-sensitivity run moved into the loop bench alone to save CI
+time, the vco bench stopped printing ``pn_1mhz_dbc`` and ``fom_db``, and the
+stretch rows ``vco_phase_noise`` and ``vco_fom``, which read those figures
+from the vco bench, were reported as not measured in the CI run of commit
+99c32f5. The vco bench runs the estimate again at its lock point, beside the
+held run, which added 53 s of processor time at tt (631 s against 579 s,
+``make vco``, schematic). The loop bench keeps its own run for the jitter,
+because benches share no results.

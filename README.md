@@ -99,7 +99,7 @@ The drawn core and bank add little processor time, because the loop simulates
 their extraction with each transistor's fingers joined, so the simulator
 evaluates as many transistors as on the schematic. At tt the vco, loop and lock
 benches took 620, 368 and 782 s on the drawn blocks against 631, 398 and 838 s
-on the schematic (`make vco`, `make loop`, `make lock`). A trial with every
+on the schematic (at tt, the drawn blocks from `signoff sim` on the cells of commit 1a29141 with R1 at 7.2 kohm, the schematic from `make vco` on commit f39ef78 and from the CI run of 99c32f5). A trial with every
 finger a device of its own had taken 1.5 times as long on a 20 ns piece of the
 lock deck (51.3 s against 33.9 s, at 50 time steps a tank cycle).
 
