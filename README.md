@@ -84,6 +84,11 @@ each command bench runs one simulator at a time. The lock bench, the longest,
 starts once the vco, loop, pfdcp and offset corners have started, because
 signoff starts corners in the order of the rows that name them.
 
+A second clean-clone run, of commit d02b4f7 (documents and the list of tools
+that `.ci/run` checks changed since 0572556), gave the same figures and took
+32.1 minutes and 146.0 minutes of processor time, with every bench a few
+percent slower on the same machine.
+
 | bench | runs | wall time a corner (s) | processor time, all corners (min) |
 |---|---|---|---|
 | vco | tt, ss_hot, ff_cold | 666 / 675 / 667 | 32.1 |
