@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -16,17 +18,22 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := pytest numpy scipy matplotlib cocotb klayout
 
-.PHONY: all python netlists gds layout lock loop vco logic reset plots test unit signoff crossings wake drift clean
+.PHONY: all python netlists gds layout lock loop vco logic reset flow plots test unit signoff crossings wake drift clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
 
 python: $(VENV)/ready
 
-$(VENV)/ready: Makefile
+# rebuilt only when the list of packages changes
+ifneq ($(shell cat $(VENV)/ready 2>/dev/null),$(PACKAGES))
+.PHONY: $(VENV)/ready
+endif
+
+$(VENV)/ready:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(PACKAGES)
-	@touch $@
+	@echo $(PACKAGES) > $@
 
 netlists: $(NETLISTS) | python
 
@@ -57,7 +64,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 lock loop vco pfdcp: netlists layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-logic reset: | python
+logic reset flow: | python
 	signoff sim signoff/pll.toml $@
 
 # shortest bench of each block at the crossing corners, outside CI
@@ -75,7 +82,10 @@ wake drift: netlists
 plots: $(LAYOUTS) | python
 	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock
 	python3 doc/plots/tuning_curves.py build/signoff/pll/spec/vco
+	python3 doc/plots/phase_noise.py build/signoff/pll/spec/loop
 	for gds in $(LAYOUTS); do python3 doc/plots/layout.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
+	python3 doc/plots/routed.py build/signoff/pll/spec/flow/tt/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
+	  $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/pll_ctrl_layout.png
 
 unit: | python
 	python3 -m pytest -q tests

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from model.loop import open_loop
+from model.parameters import CharacterisationError
 
 BAND_LOW_HZ = 1e4
 BAND_HIGH_HZ = 1e8
@@ -19,6 +20,8 @@ def phase_noise(parameters, kvco_hz_per_v, frequency_hz, output_hz, delay=True):
     """Output phase noise S_phi (rad^2/Hz, single sided) of each source, an estimate."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     noise = parameters.noise
+    if noise is None:
+        raise CharacterisationError("the characterisation holds no noise figures")
     divide = parameters.divide
     reference_hz = output_hz / divide
     pump_a = parameters.pump_gain_a()

@@ -3,7 +3,7 @@
 from model.loop import band_sweep
 from model.noise import SOURCES, jitter
 from model.parameters import characterisation
-from model.timing import cold_start, relock
+from model.timing import cold_start, relock, search_band
 
 ESTIMATED_FIGURES = ("jitter_rms_ps",) + tuple(f"jitter_share_{source}_pct" for source in SOURCES)
 JITTER_TARGET_HZ = 6.4e9
@@ -59,9 +59,20 @@ def timing_figures(parameters, tuning, search=None):
     }, codes
 
 
-def noise_figures(parameters, tuning, code):
+def jitter_point(parameters, tuning, search=None):
+    """Band code, vctrl and Kvco (Hz/V) at which the jitter is judged.
+
+    The band is the one the cold start's band search takes for 6.4 GHz, and vctrl
+    is where that band gives 6.4 GHz inside the pump window.
+    """
+    code = search_band(parameters, tuning, JITTER_TARGET_HZ, search).code
     vctrl = tuning.vctrl_for(code, JITTER_TARGET_HZ, parameters.window_v)
-    seconds, shares = jitter(parameters, tuning.gain(code, vctrl), JITTER_TARGET_HZ)
+    return code, vctrl, tuning.gain(code, vctrl)
+
+
+def noise_figures(parameters, tuning, search=None):
+    code, vctrl, kvco = jitter_point(parameters, tuning, search)
+    seconds, shares = jitter(parameters, kvco, JITTER_TARGET_HZ)
     figures = {"jitter_rms_ps": seconds * 1e12, "jitter_code": code, "jitter_vctrl_v": vctrl}
     for source in SOURCES:
         figures[f"jitter_share_{source}_pct"] = shares[source] * 100
@@ -72,9 +83,9 @@ def figures(record, search=None):
     """Loop figures of one corner. Jitter and its shares are estimates (ESTIMATED_FIGURES)."""
     parameters, tuning = characterisation(record)
     result = loop_figures(parameters, tuning)
-    timing, codes = timing_figures(parameters, tuning, search)
+    timing, _ = timing_figures(parameters, tuning, search)
     result.update(timing)
-    result.update(noise_figures(parameters, tuning, codes[JITTER_TARGET_HZ]))
+    result.update(noise_figures(parameters, tuning, search))
     result["offset_table_ps"] = parameters.table_offset_s() * 1e12
     return result
 

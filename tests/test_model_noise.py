@@ -9,8 +9,9 @@ TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(TESTS.parent))
 sys.path.insert(0, str(TESTS))
 
-from model.noise import SOURCES, jitter, phase_noise_dbc
-from model.parameters import BOLTZMANN, Filter, Noise, Tuning, nominal
+from model.noise import BAND_HIGH_HZ, BAND_LOW_HZ, POINTS, SOURCES, jitter, phase_noise_dbc
+from model.parameters import BOLTZMANN, CharacterisationError, Filter, Noise, Tuning, nominal
+from model.summary import jitter_point, noise_figures
 from test_model_second_order import DIVIDE, KVCO, PUMP_A, R1, natural, second_order
 
 OUTPUT_HZ = 6.4e9
@@ -116,3 +117,84 @@ def test_plan_budget_and_plot_spectra():
         assert np.all(spectra[source] <= spectra["total"] + 1e-9)
     # the reference floor sits at -150 + 20 log 32 inside the loop bandwidth
     assert spectra["reference"][0] == pytest.approx(-150 + 20 * math.log10(32), abs=0.1)
+
+
+def searched_bands():
+    """Sixteen straight bands 0.8 % apart, each with its own Kvco; band 5 gives 6.4 GHz + 0.2 % at vmid."""
+    voltages = [0.2, 0.35, 0.58, 0.75, 1.0]
+    bands = {}
+    for code in range(16):
+        centre = OUTPUT_HZ * 1.002 * 1.008 ** (5 - code)
+        gain = 250e6 + 10e6 * code
+        bands[code] = (voltages, [centre + gain * (v - 0.58) for v in voltages])
+    return Tuning(bands)
+
+
+class EndsAt:
+    """A band search that ends at a fixed code after one window."""
+
+    def __init__(self, code):
+        self.code = code
+
+    def band_search(self, count_of_code, target_count):
+        return type("Result", (), {"code": self.code, "count": count_of_code(self.code), "windows": 1})()
+
+    @staticmethod
+    def target_count(target_hz, reference_hz=200e6, divide=32):
+        return round(2 * 256 * target_hz / (divide * reference_hz))
+
+
+def test_jitter_point_is_the_searched_band_at_6g4():
+    tuning = searched_bands()
+    code, vctrl, kvco = jitter_point(nominal(tuning), tuning)
+    assert code == 5
+    assert vctrl == pytest.approx(0.58 - 0.002 * OUTPUT_HZ / 300e6, abs=1e-9)
+    assert kvco == pytest.approx(300e6, rel=1e-9)
+
+
+def test_jitter_point_follows_the_search_either_way():
+    tuning = searched_bands()
+    parameters = nominal(tuning)
+    for code, gain in ((6, 310e6), (4, 290e6)):
+        found, vctrl, kvco = jitter_point(parameters, tuning, EndsAt(code))
+        assert found == code
+        assert kvco == pytest.approx(gain, rel=1e-9)
+        assert tuning.frequency(code, vctrl) == pytest.approx(OUTPUT_HZ, rel=1e-9)
+
+
+def test_jitter_point_fails_when_the_searched_band_misses_6g4():
+    tuning = searched_bands()
+    with pytest.raises(CharacterisationError, match="does not reach"):
+        jitter_point(nominal(tuning), tuning, EndsAt(0))
+
+
+def test_jitter_row_is_judged_at_the_jitter_point():
+    tuning = searched_bands()
+    parameters = nominal(tuning)
+    figures = noise_figures(parameters, tuning)
+    seconds, shares = jitter(parameters, 300e6, OUTPUT_HZ)
+    assert figures["jitter_code"] == 5
+    assert figures["jitter_vctrl_v"] == pytest.approx(0.58 - 0.002 * OUTPUT_HZ / 300e6, abs=1e-9)
+    assert figures["jitter_rms_ps"] == pytest.approx(seconds * 1e12, rel=1e-12)
+    for source in SOURCES:
+        assert figures[f"jitter_share_{source}_pct"] == pytest.approx(shares[source] * 100, rel=1e-12)
+
+
+def test_plotted_spectrum_integrates_to_the_jitter():
+    # L(f) is half the single-sided S_phi, so the rms phase is sqrt(2 x integral of L)
+    tuning = searched_bands()
+    parameters = nominal(tuning)
+    frequencies = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, POINTS)
+    total = 10 ** (phase_noise_dbc(parameters, 300e6, frequencies, OUTPUT_HZ)["total"] / 10)
+    seconds, _ = jitter(parameters, 300e6, OUTPUT_HZ)
+    assert to_seconds(2 * np.trapezoid(total, frequencies)) == pytest.approx(seconds, rel=1e-9)
+
+
+def test_noise_without_noise_figures_fails():
+    tuning = searched_bands()
+    parameters = nominal(tuning)
+    parameters.noise = None
+    with pytest.raises(CharacterisationError, match="no noise"):
+        jitter(parameters, 300e6, OUTPUT_HZ)
+    with pytest.raises(CharacterisationError, match="no noise"):
+        noise_figures(parameters, tuning)

@@ -1,0 +1,12 @@
+#!/usr/bin/env bash
+# pll_ctrl through the kit's stock OpenROAD flow to a routed and filled layout
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+work=${1:-$root/build/flow}
+mkdir -p "$work"
+
+# yosys-abc hangs with a long TMPDIR
+export TMPDIR=/tmp
+make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-2}" finish
