@@ -20,8 +20,9 @@ from spicerun import Corner, main_guard
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 
-# 100 steps a cycle give the estimate at 1 MHz within 0.04 dB of 200 at tt, in half the time
-STEPS_PER_CYCLE = 100
+# 70 steps a cycle give the estimate at 1 MHz within 0.06 dB of 200 and 0.03 dB of 100 at tt,
+# in 0.4 and 0.74 of their run times
+STEPS_PER_CYCLE = 70
 
 # from a corrected restart the amplitude settles within 3 ns of the start-up kick;
 # the slow frequency drift that remains is common to both runs and cancels

@@ -35,7 +35,7 @@ set lag_a = 0
 set lag_b = 10e-12
 alterparam lag = 0
 reset
-tran 5p 11n 0
+tran 5p 10.51n 0
 let charge = 1e30
 meas tran charge integ i(vsense) from=5.5n to=10.5n
 if charge > 1e29
@@ -48,7 +48,7 @@ set slope_value = 0
 repeat 3
   alterparam lag = $lag_b
   reset
-  tran 5p 11n 0
+  tran 5p 10.51n 0
   let charge = 1e30
   meas tran charge integ i(vsense) from=5.5n to=10.5n
   if charge > 1e29

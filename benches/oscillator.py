@@ -263,8 +263,12 @@ def restart_lines(corner, name, code, vctrl, levels, with_feedback=False):
 
     Short probe runs from the kick measure how far each coupled net's mean
     moves from its target (its settled level, or its operating point where it
-    has none), and the next start takes that much off, twice over.
+    has none), and the next start takes that much off, twice over. A second
+    restart of the same deck in the same bench takes the first one's lines.
     """
+    key = (str(corner.header), code, vctrl, with_feedback, tuple(sorted(levels.items())))
+    if key in corner.restarts:
+        return corner.restarts[key]
     coupled = sum((coupled_nets(corner, cell, prefix) for cell, prefix in COUPLED_CELLS), [])
     start = dict(levels)
     targets = {}
@@ -279,7 +283,8 @@ def restart_lines(corner, name, code, vctrl, levels, with_feedback=False):
             targets.setdefault(node, levels.get(node, columns[node][0]))
             mean = cycle_mean(times, columns[node], rises, PROBE_FROM, PROBE)
             start[node] = start.get(node, columns[node][0]) - (mean - targets[node])
-    return initial_lines(start)
+    corner.restarts[key] = initial_lines(start)
+    return corner.restarts[key]
 
 
 # band readings
@@ -354,13 +359,21 @@ def frequency(corner, code, vctrl, levels, name=None):
 def find_band(corner, vctrl, levels, target=TARGET_HZ):
     """Band whose frequency at vctrl lies nearest the target, stepping from the settled band towards it; a higher code is slower.
 
-    Returns the band and the frequencies read.
+    The search steps in chains of three bands. The first band is also run
+    alone beforehand, because where it already passes the target the rest
+    of its chain would be read for nothing. Returns the band and the
+    frequencies read.
     """
     if abs(vctrl - levels.vctrl) > 1e-6:
         raise MeasurementError(f"levels settled at {levels.vctrl:.3f} V, band wanted at {vctrl:.3f} V")
     measured = {levels.code: levels.frequency}
     step = 1 if levels.frequency > target else -1
     codes = [code for code in range(levels.code + step, 16 if step > 0 else -1, step)][:3]
+    if codes:
+        nearby = chain(corner, f"find_{codes[0]}", codes[:1], vctrl, levels)[0][0]
+        if (nearby > target) != (levels.frequency > target):
+            measured[codes[0]] = nearby
+            return nearest(measured, target), measured
     while codes:
         found, _, _ = chain(corner, f"find_{codes[0]}_{codes[-1]}", codes, vctrl, levels)
         for code, value in zip(codes, found):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from edges import MeasurementError, integral  # noqa: E402
 from oscillator import control_for, find_band, settle  # noqa: E402
-from spicerun import Corner, main_guard  # noqa: E402
+from spicerun import Corner, figures, main_guard  # noqa: E402
 
 REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
@@ -22,7 +22,8 @@ NEAR_PS = (-20, -10, -5, 0, 5, 10, 20)
 WIDE_PS = 300
 # only the offsets that pump_gains reads; each is a pump of its own in the sweep deck
 SWEEP_PS = (-WIDE_PS,) + NEAR_PS + (WIDE_PS,)
-SWEEP_CYCLES = (1, 3)
+# one cycle, since the first alone gives the near slope within 0.06 % of the mean over two at tt
+SWEEP_CYCLES = (1, 2)
 LOCK_CYCLES = 14
 RIPPLE_WINDOWS = ((6, 8), (8, 10), (10, 12), (12, 14))
 STEP = 5e-12
@@ -158,8 +159,27 @@ def sweep(corner):
         "vsense probe hold 0",
         ".ends",
     ]
-    # two pumps held on, for the static current the slopes are judged against
-    body += [
+    vectors = {}
+    for offset in SWEEP_PS:
+        label = f"lead{-offset}" if offset < 0 else f"lag{offset}"
+        body.append(f"x{label} ref_source clr hold en vmid vdd 0 chain lag={offset}p")
+        vectors[offset] = f"i(v.x{label}.vsense)"
+    begin = START + (SWEEP_CYCLES[0] - 0.1) * PERIOD
+    end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
+    times, columns = corner.transient("sweep", "pfd and pump charge against offset", body, STEP, end + STEP,
+                                      {str(offset): vector for offset, vector in vectors.items()}, includes=())
+    cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
+    return {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+
+
+def held(corner):
+    """Static current of two pumps held on, one up and one down, for the slopes to be judged against.
+
+    Nothing in these pumps moves, so their operating point gives the current
+    that a transient would hold.
+    """
+    body = common(corner) + [
+        f"vhold hold 0 {MID_RAIL}",
         ".subckt held hold en vmid vdd vss up upb dn dnb",
         "xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd vss bias",
         "xcp up upb dn dnb en vss vmid ib_cp cpdum probe vdd vss cp",
@@ -169,20 +189,10 @@ def sweep(corner):
         "xheld_up hold en vmid vdd 0 vdd 0 0 vdd held",
         "xheld_down hold en vmid vdd 0 0 vdd vdd 0 held",
     ]
-    vectors = {"held_up": "i(v.xheld_up.vsense)", "held_down": "i(v.xheld_down.vsense)"}
-    for offset in SWEEP_PS:
-        label = f"lead{-offset}" if offset < 0 else f"lag{offset}"
-        body.append(f"x{label} ref_source clr hold en vmid vdd 0 chain lag={offset}p")
-        vectors[offset] = f"i(v.x{label}.vsense)"
-    stop = START + (SWEEP_CYCLES[1] + 0.5) * PERIOD
-    times, columns = corner.transient("sweep", "pfd and pump charge against offset", body, STEP, stop,
-                                      {str(offset): vector for offset, vector in vectors.items()}, includes=())
-    begin = START + (SWEEP_CYCLES[0] - 0.1) * PERIOD
-    end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
-    cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
-    charges = {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
-    up, down = (integral(times, columns[name], begin, end) / (end - begin) for name in ("held_up", "held_down"))
-    return charges, static_current(up, -down)
+    control = ["op", "set numdgt=10", "let held_up = i(v.xheld_up.vsense)", "let held_down = -i(v.xheld_down.vsense)",
+               "print held_up", "print held_down"]
+    found = figures(corner.run("held", corner.deck("pumps held on", body, control, includes=())), ["held_up", "held_down"])
+    return static_current(found["held_up"], found["held_down"])
 
 
 def static_current(up, down):
@@ -216,9 +226,8 @@ def main():
 
     # the pump's charge and ripple, and the oscillator's gain, side by side
     def pump(worker):
-        charges, icp = sweep(worker)
-        gains = pump_gains(charges)
-        return gains, icp, ripple(worker, gains[2])
+        gains = pump_gains(sweep(worker))
+        return gains, held(worker), ripple(worker, gains[2])
 
     def oscillator(worker):
         levels = settle(worker, 8, MID_RAIL)

@@ -43,6 +43,8 @@ PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
 # the first fb rise comes 3 to 4 ns after the divider's release at 2 ns
 FEEDBACK_HOLD = 3e-9
+# on the whole deck the first fb rise comes about 3.2 ns after the divider's release
+FIRST_EDGE_WITHIN = 6e-9
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -111,7 +113,9 @@ def pump_charge(corner, vmid):
         rise = start + cycle * PERIOD
         for points, moment in ((reference, rise), (feedback, rise + offset_ps * 1e-12)):
             points += [moment, 0.0, moment + edge, vdd, moment + PERIOD / 2, vdd, moment + PERIOD / 2 + edge, 0.0]
-    stop = start + (len(PUMP_OFFSETS) + 1) * PERIOD
+    # 5 ps moves the table by under 0.05 fC and the offset by 0.01 ps against 2 ps, at 0.4 times the run time
+    step = 5e-12
+    stop = start + (len(PUMP_OFFSETS) + 0.5) * PERIOD + step
 
     def pwl(points):
         return " ".join(f"{value:.6e}" for value in points)
@@ -132,8 +136,7 @@ def pump_charge(corner, vmid):
         "vsense out hold 0",
         f"vhold hold 0 {vmid:.5f}",
     ]
-    # 5 ps moves the table by under 0.05 fC and the offset by 0.01 ps against 2 ps, at 0.4 times the run time
-    times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, 5e-12, stop,
+    times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, step, stop,
                                       {"current": "i(vsense)", "up": "v(up)"}, includes=())
     times = numpy.array(times)
     current = numpy.array(columns["current"])
@@ -404,7 +407,8 @@ def closed_loop(corner, tuning, loop, levels):
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    times, columns = loop_run(corner, "first_edge", code, vstart, levels, 0, 20e-9, 15e-9, reference_on=False)
+    times, columns = loop_run(corner, "first_edge", code, vstart, levels, 0, 20e-9, RESET_RELEASE + FIRST_EDGE_WITHIN,
+                              reference_on=False)
     first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
     if not first:
         raise MeasurementError("no feedback edge after the divider's reset")

@@ -45,6 +45,8 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "spice/spiceinit", self.folder / ".spiceinit")
         self.runs = 0
+        # corrected restarts by deck, shared with the workers
+        self.restarts = {}
 
     def worker(self, name):
         """The same corner, running in a folder of its own below this one."""

@@ -109,6 +109,43 @@ Registers
 Lock and sticky loss in STATUS pass through a two-flop synchroniser, so they
 can lag the lock pin by up to three clk_ctl cycles.
 
+Register port timing
+--------------------
+
+The register port is synchronous to the rising edge of clk_ctl at the
+``pll_ctrl`` pin. The limits below are the constraints of ``flow/pll_ctrl.sdc``,
+met after routing at the slow and fast corners of the cells with a 5 %
+derate (Control logic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - after the clk_ctl edge
+     - limit (ns)
+   * - reg_addr, reg_wdata, reg_we
+     - valid from, at the latest
+     - 4.0
+   * - reg_addr, reg_wdata, reg_we
+     - held until, at least
+     - 0.5
+   * - reg_rdata
+     - valid from, at the latest
+     - 6.0
+   * - reg_rdata
+     - held until, at least
+     - 0.0
+   * - band, vco_en, cp_en, preset, pfd_clr, div_rst_n, lock, cal_fail
+     - valid from, at the latest
+     - 8.0
+
+A write takes effect on the clk_ctl edge that samples reg_we high. fb is
+timed as a clock of 4.5 ns (222 MHz, the top of the highest band with vctrl at
+the top of its range divided by 32). The paths between clk_ctl and fb pass
+through two-flop synchronisers or are read only after a synchronised
+handshake, so they are bounded to 4.0 ns without their clock latency and have
+no hold check. rst_n is bounded the same way.
+
 Modes
 -----
 
@@ -522,6 +559,11 @@ schematic):
 The divider margin search stops at its own ceiling of +40 % or at the first
 failing step.
 
+.. image:: tuning_curves.png
+
+The tuning curves of every band over the measured pump window at the three
+corners are drawn by ``doc/plots/tuning_curves.py`` from the same run.
+
 Closed loop and model
 ---------------------
 
@@ -613,6 +655,11 @@ the schematic.
      - 13.4
      - 16.6
 
+.. image:: lock_transient.png
+
+The lock transient at the three corners, transistors and model from the same
+first edge, is drawn by ``doc/plots/lock_transient.py`` from the lock bench.
+
 Over the serving points of the three corners together the bandwidth spans 1.70
 times (5.81 to 9.88 MHz), and the phase margin keeps at least 4.6 deg over the
 55 deg of the specification. The static phase error under mismatch (offset
@@ -623,8 +670,22 @@ reference, 34 % from the pump, 16 % from the filter and 12 % from the
 oscillator. The reference's noise is assumed to be a -150 dBc/Hz floor at 200
 MHz.
 
+.. image:: phase_noise.png
+
+The plot gives the model's output phase noise by source at the point where
+the jitter row is judged (the band that the search picks for 6.4 GHz, at the
+vctrl that gives 6.4 GHz), drawn by ``doc/plots/phase_noise.py`` from the loop
+bench of the same CI run. Every curve is an estimate. The oscillator is its
+1 MHz figure below on a 1/f^2 slope, with no flicker corner and no floor. The
+pump is the white level of its ``.noise`` run averaged over 10 kHz to
+10 MHz at the lock point. The filter is the thermal noise of R1 and R3. The
+dividers and buffers are the kT/C noise on fb divided by fb's slew, from which
+the divider chain's device noise is left out, and the output path after the
+tank lies outside the loop and is not counted. The reference is the assumed
+floor.
+
 The core's phase noise is an estimate from the impulse sensitivity (24 charge
-kicks in one transient at 100 steps a cycle) and the devices' noise densities
+kicks in one transient at 70 steps a cycle) and the devices' noise densities
 over the cycle. It counts the pair, the degeneration devices and the coil, and
 leaves out the header, the varactor gate resistors and ladder, the M3/M4 gate
 resistors, vbdeg and flicker noise. Worked by hand from the measured slice
@@ -632,6 +693,45 @@ sensitivities, the varactor bias network adds about -116 dBc/Hz at 1 MHz at tt
 (Bias design failures, Varactor bias noise). The paper's core reports -118
 dBc/Hz at 1 MHz from 5.03 GHz with 1.44 mW (section III, Table 1). Frequency,
 supply, process and coil differ, so the two are not compared like for like.
+
+Control logic
+-------------
+
+``pll_ctrl`` goes through the kit's stock OpenROAD flow by ``flow/run.sh``
+(synthesis with read_slang, floorplan, placement, clock trees, routing and
+fill on the ihp-sg13g2 platform, ``flow/config.mk``), with timing repaired at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the cells. The
+command bench ``flow`` runs it and then reads the routed block in OpenROAD
+once a corner, with that corner's Liberty alone, the extracted SPEF, the SDC
+and propagated clocks. The derate of the SDC (0.95 early, 1.05 late) is read
+back from the worst path at each corner, with the derate and without it.
+Figures from the clean-clone CI run of commit CIRUN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - SETUP_SLOW
+     - SETUP_FAST
+   * - worst hold slack (ns)
+     - HOLD_SLOW
+     - HOLD_FAST
+   * - derate, early and late (%)
+     - 5.0
+     - 5.0
+
+The router leaves ROUTE_VIOLATIONS violations. The block holds 1,225 cells
+(158 flip-flops, 80 clock buffers and inverters, 133 buffers from timing
+repair) in LOGIC_AREA um2 of cells, on a core of 42,326 um2 and a die of
+247.7 by 247.7 um, whose 20 um margin holds the power ring. Its power at the
+typical corner is LOGIC_POWER mW, from OpenSTA with its default switching
+activity and fb at the SDC's 222 MHz. This is apart from the analog power of
+the loop figures. The flow takes about 4 minutes on two threads.
+
+.. image:: pll_ctrl_layout.png
 
 Known limits
 ------------

@@ -269,7 +269,7 @@ it, or the ``signoff/pending`` key of the part that will.
      - Oscillator runs on the oscillator with its real loads, each band read
        at the window's ends and vmid from one settling run, one
        phase-noise run a bench at the lock point (vco for its rows, loop for
-       the jitter), one worker a bench, and 36 time steps a tank cycle (100
+       the jitter), one worker a bench, and 36 time steps a tank cycle (70
        for the impulse sensitivity) from a step study (Oscillator design
        failures, Time step of the oscillator runs).
      - The README's table of CI time by bench, from the whole run of commit

@@ -119,10 +119,44 @@ def test_band_search_steps_towards_the_target(monkeypatch):
 
     monkeypatch.setattr(oscillator, "chain", fake_chain)
     code, measured = find_band(None, 0.567, Levels({}, 8, 0.567, table[8], 0.62))
-    assert code == 7 and visited == [[7, 6, 5]]
-    assert measured[8] == table[8] and measured[7] == table[7]
+    assert code == 7 and visited == [[7]]
+    assert measured == {8: table[8], 7: table[7]}
     visited.clear()
     code, _ = find_band(None, 0.567, Levels({}, 2, 0.567, table[2], 0.62))
-    assert code == 7 and visited == [[3, 4, 5], [6, 7, 8]]
+    assert code == 7 and visited == [[3], [3, 4, 5], [6, 7, 8]]
+    visited.clear()
+    code, measured = find_band(None, 0.567, Levels({}, 12, 0.567, table[12], 0.62))
+    assert code == 7 and visited == [[11], [11, 10, 9], [8, 7, 6]] and 6 not in measured
     with pytest.raises(MeasurementError):
         find_band(None, 0.6, Levels({}, 8, 0.567, table[8], 0.62))
+
+
+class ProbedCorner(Netlist):
+    """A corner whose probe runs leave every coupled net 10 mV above its operating point."""
+
+    def __init__(self, path, header):
+        super().__init__(path)
+        self.header, self.vdd, self.restarts, self.probes = header, 1.2, {}, []
+
+    def transient(self, name, title, body, step, stop, vectors, includes=()):
+        self.probes.append(name)
+        times, tank = wave(offset=0.0, stop=stop)
+        columns = {"tank": tank}
+        columns.update({node: [0.40] + [0.41] * (len(times) - 1) for node in vectors if node != "tank"})
+        return times, columns
+
+
+def test_restart_of_the_same_deck_takes_the_first_lines(tmp_path):
+    from oscillator import restart_lines
+
+    corner = ProbedCorner(tmp_path / "cells.spice", tmp_path / "header.spice")
+    corner.netlist.write_text(CELLS + ".subckt cap_bank outp outn b0 vss\nXC0 outp vss cap_cmim w=2u l=2u m=1\n.ends\n")
+    levels = Levels({"vbdeg": 0.73}, 8, 0.567, 6.344e9, 0.62)
+    first = restart_lines(corner, "mid", 7, 0.567, levels)
+    assert corner.probes == ["mid_probe0", "mid_probe1"]
+    assert "v(xosc.xvco.xcore.gp)=0.38000" in first[0] and "v(xosc.vbdeg)=0.73000" in first[0]
+    assert restart_lines(corner, "isf", 7, 0.567, levels) == first and len(corner.probes) == 2
+    moved = Levels({"vbdeg": 0.74}, 8, 0.567, 6.344e9, 0.62)
+    for code, vctrl, others in ((8, 0.567, levels), (7, 0.31, levels), (7, 0.567, moved)):
+        restart_lines(corner, "other", code, vctrl, others)
+    assert len(corner.probes) == 8

@@ -125,3 +125,44 @@ def test_static_current_rejects_a_pump_that_does_not_flow():
         static_current(0.0, 360e-6)
     with pytest.raises(MeasurementError):
         static_current(float("nan"), 360e-6)
+
+
+class FakeCorner:
+    """A corner whose runs give each sweep pump a steady current and write a given log for the held pumps."""
+
+    def __init__(self, folder, log_text=""):
+        self.folder, self.vdd, self.log_text, self.stops = folder, 1.2, log_text, []
+
+    def transient(self, name, title, body, step, stop, vectors, includes=()):
+        self.stops.append(stop)
+        times = [index * step for index in range(int(round(stop / step)) + 1)]
+        return times, {name: [1e-6 * float(name)] * len(times) for name in vectors}
+
+    def deck(self, title, body, control, includes=()):
+        return "\n".join([title, *body, *control])
+
+    def run(self, name, text):
+        log = self.folder / f"{name}.log"
+        log.write_text(self.log_text)
+        return log
+
+
+def test_sweep_integrates_one_cycle_and_ends_with_it(tmp_path):
+    from pfdcp import PERIOD, START, STEP, sweep
+
+    corner = FakeCorner(tmp_path)
+    charges = sweep(corner)
+    assert sorted(charges) == sorted(offset * 1e-12 for offset in SWEEP_PS)
+    assert charges[300e-12] == pytest.approx(300e-6 * PERIOD, rel=1e-6)
+    assert charges[-20e-12] == pytest.approx(-20e-6 * PERIOD, rel=1e-6)
+    assert START + 1.9 * PERIOD <= corner.stops[0] <= START + 1.9 * PERIOD + STEP
+
+
+def test_held_pumps_from_their_operating_point(tmp_path):
+    from pfdcp import held
+
+    corner = FakeCorner(tmp_path, "held_up = 3.5e-04\nheld_down = 3.7e-04\n")
+    assert held(corner) == pytest.approx(360e-6)
+    for text in ("held_up = 3.6e-04\n", "held_up = 3.6e-04\nheld_down = -3.6e-04\n", ""):
+        with pytest.raises(MeasurementError):
+            held(FakeCorner(tmp_path, text))

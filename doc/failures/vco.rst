@@ -147,7 +147,10 @@ stress. The divider margin search keeps 50 steps a cycle of its own input.
 The impulse-sensitivity runs had 200 steps a cycle. From one settling run
 at tt (band 8, 0.564 V) the estimate at 1 MHz was -111.08 dBc/Hz at 200,
 -111.11 at 100 and -111.14 at 70 steps a cycle, and the two runs took 153,
-80 and 59 s. They now take 100 steps a cycle.
+80 and 59 s. They took 100 steps a cycle until the flow of the control logic
+joined CI, and now take 70. On the drawn core at tt (band 7, 0.564 V, loop
+bench) the estimate moved from -111.262 to -111.297 dBc/Hz and the jitter
+estimate by 0.05 %, and the pair of runs took 46 s against 66 s.
 
 Phase-noise rows left unmeasured
 --------------------------------

@@ -115,8 +115,9 @@ machine with 2 cores.
 
 ## Use
 
-The machine needs ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK
-under `$PDK_ROOT` and the sign-off command `signoff`, which is a tool this
+The machine needs ngspice 45, xschem, Icarus Verilog, Magic, KLayout,
+OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
+SG13G2 PDK under `$PDK_ROOT` and the sign-off command `signoff`, which is a tool this
 project needs and does not contain. Only a run whose last line is SIGNOFF
 PASS is signed off; SIGNOFF OPEN means every failure is on the list in
 `signoff/pending`.
@@ -127,11 +128,14 @@ PASS is signed off; SIGNOFF OPEN means every failure is on the list in
 | `make test` | runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
 One bench at one corner runs with `make BENCH CORNER=ss_hot` (BENCH is `vco`,
-`pfdcp`, `loop` or `lock`; `make logic` and `make reset` have no corner). A
+`pfdcp`, `loop` or `lock`; `make logic`, `make reset` and `make flow` have no
+corner). `make flow` takes `pll_ctrl` through the kit's stock OpenROAD flow
+(`flow/run.sh`, from `$FLOW_HOME`) and reads its slack at the slow and fast
+corners. A
 block's own testbench runs with `benches/ngspice.sh benches/DECK.sp CORNER`,
 for example `benches/ngspice.sh benches/divider.sp ss_hot`. `make plots`
-draws the lock transient, the tuning curves and the layouts from the last
-`make test` run.
+draws the lock transient, the tuning curves, the phase noise by source and
+the layouts from the last `make test` run.
 
 Both commands first make the project's own Python under `build/venv` with
 the packages it imports (pytest, numpy, scipy, matplotlib, cocotb), since a
@@ -145,8 +149,9 @@ Debian packages, calls `make test` and prints `signoff/pending`.
 | `xschem/` | one schematic and symbol for each leaf cell, and `xschemrc` |
 | `spice/` | hand-written upper levels (`vco.spice`, `pll_top.spice`), the coil model, behavioural stand-ins for the first loop deck, and the ngspice start-up file |
 | `rtl/` | `pll_ctrl` and its modules |
+| `flow/` | the OpenROAD flow's configuration, SDC and run script for `pll_ctrl`, and the slack script |
 | `model/` | the phase-domain loop model |
-| `benches/` | plain ngspice decks of each block and the command benches `vco`, `pfdcp`, `loop` and `lock` (`pll.py`), `logic` and `reset` |
+| `benches/` | plain ngspice decks of each block and the command benches `vco`, `pfdcp`, `loop` and `lock` (`pll.py`), `logic`, `reset` and `flow` |
 | `tests/` | unit tests, `cases/` and `faults/` |
 | `signoff/` | `pll.toml`, `vco_core.toml`, `cap_bank.toml`, the locked limits and the list of open items `pending` |
 | `doc/` | datasheet, design review, design failures and plots |
