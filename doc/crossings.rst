@@ -384,8 +384,10 @@ Range at ss_hot_fast_passives
   reaches 6.663 GHz at the top of the window. Every band lowered by 0.4 to
   1.5 % would meet both crossings, so the coverage suffices and its centre
   is 0.4 % too high. The centre moves with the wiring of the drawn core and
-  bank, so the band plan is set again on the extracted blocks. Until then this stays a miss, and
-  the loop bench gives no loop figures at that crossing.
+  bank, so the band plan is set again on the extracted blocks. On the
+  schematic the loop bench gives no loop figures at that crossing. On the
+  drawn core and bank band 15 reaches 6.227 GHz (section Drawn core and
+  bank).
 
 Icp x R1
   ``bias.sp`` prints the pump reference current times an rppd of the loop
@@ -434,8 +436,7 @@ Drawn core and bank
 ``make crossings`` also runs the shortest bench of each drawn block on its
 extraction, with each transistor's fingers joined as the loop simulates it
 (``DRAWN=1 benches/crossings.sh bank_dnl core_startup``), on the layouts of
-commit 0572556. The closed loop was not run at the crossings on the drawn
-blocks, so the range and bandwidth misses above are those of the schematic.
+commit 0572556.
 
 .. list-table::
    :header-rows: 1
@@ -460,3 +461,53 @@ blocks, so the range and bandwidth misses above are those of the schematic.
      - 3.35
      - 3.33
      - 4.31
+
+The loop bench ran at the two passive crossings on the joined extraction of
+the core and bank of commit e32dae1 (``DRAWN=1 benches/corner.sh CORNER
+FOLDER python3 benches/pll.py loop``). At ff_cold_slow_passives it stopped
+because the oscillator still moved by 0.51 MHz over the last 10 ns of its
+120 ns settling run, against the bench's 0.5 MHz. The figures in that column
+come from a copy of the bench outside the project with the settling run
+lengthened to 160 ns, which changes nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (loop bench, model)
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - loop bandwidth, least / most (MHz)
+     - 7.14 / 9.07
+     - **5.36** / 8.88
+   * - phase margin, least (deg)
+     - 59.3
+     - 64.2
+   * - bands serving 6.24 / 6.4 / 6.56 GHz
+     - 1 / 3 / 2
+     - 3 / 4 / 2
+   * - pump gain (uA)
+     - 426
+     - 327
+   * - pump offset for zero charge (ps)
+     - 25.4
+     - -6.3
+   * - cold start / relock (us)
+     - **never settles**
+     - 8.39 / 0.455
+   * - vmid less the window centre (mV)
+     - 0.8
+     - 4.5
+
+The drawn core and bank clear the range miss at ss_hot_fast_passives. Band
+15 now reaches 6.227 GHz at the bottom of the window (0.33 V), and the tank
+of the drawn blocks tunes about 17 % more slowly, which narrows every band
+a little at both ends. The loop settles there with a static error of 25.3 ps,
+the pump's own offset for zero charge at that crossing, which lies inside
+the +-40 ps of ``static_phase_error`` but over the 20 ps that the cold-start
+and relock rows count as settled, so the model never flags those two
+settled. At ff_cold_slow_passives R1 at 9.0 kohm lifts the least bandwidth
+from 5.15 to 5.36 MHz, 4.3 % under 5.6 MHz. A reference that holds Icp x R1
+over process is still the fix for that miss, and the pump's offset at the
+other crossing moves with the pump's charge table, which is taken with ideal
+edges today.
+

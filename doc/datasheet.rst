@@ -740,10 +740,11 @@ Known limits
   header and flicker noise, so the jitter row rests on a partial estimate.
 - The core's phase noise, -111.3 dBc/Hz at 1 MHz at tt, misses the
   specification's aim of -115 dBc/Hz.
-- At the crossing of ss transistors with fast passives (125 C, 1.14 V) no
-  band reaches 6.24 GHz within the window, and at ff transistors with slow
-  passives (-40 C, 1.26 V) the bandwidth falls to 5.15 MHz, under 5.6 MHz
-  (Crossing corners).
+- At the crossing of ff transistors with slow passives (-40 C, 1.26 V) the
+  least bandwidth is 5.36 MHz, under 5.6 MHz, and at ss transistors with
+  fast passives (125 C, 1.14 V) the pump's offset for zero charge is
+  25.4 ps, so the model's cold start and relock never settle under 20 ps
+  there (loop bench on the drawn core and bank, Crossing corners).
 - At power-up the tank swing overshoots for about 15 ns before the
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
   ff_cold. On wake from standby the core starts within 2 ns of vco_en
@@ -753,9 +754,9 @@ Known limits
   relock row starts from a few tens of ps (Standby and wake).
 - The oscillator runs read the frequency about 0.26 % slow at tt, from their
   time step.
-- Only the core and the bank are drawn. The loop bench was not run at the
-  crossing corners on the drawn blocks, and the control logic has not been
-  through the flow.
+- Only the core and the bank are drawn. The other analog blocks are
+  schematics with estimated wire loads, and the tank routes between the
+  blocks an estimate of 30 fF on each node.
 
 Open items
 ----------
