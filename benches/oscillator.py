@@ -180,7 +180,7 @@ def settling_nets(corner):
 
 # settled levels
 
-SETTLING = 120e-9
+SETTLING = 100e-9
 SETTLED_WINDOW = 2e-9
 DRIFT_SPAN = 10e-9
 DRIFT_LIMIT = 0.5e6
@@ -234,9 +234,10 @@ def settled(frequencies, limit=DRIFT_LIMIT):
 def settle(corner, code, vctrl, stop=SETTLING, start_from=None):
     """Bias and core levels once the amplitude loop and the varactor slices have settled, for later runs.
 
-    From rest the amplitude loop takes about 70 ns at tt and the varactor slice
-    nets another 50 ns, so the run fails when the frequency still moves over
-    its last 10 ns. start_from gives levels to begin with instead of rest.
+    From rest the amplitude loop takes about 70 ns at tt, and the slice nets
+    of the quiet varactor bias settle within a few ns of it. The run fails
+    when the frequency still moves over its last 10 ns. start_from gives
+    levels to begin with instead of rest.
     """
     names = settling_nets(corner)
     vdd = corner.vdd

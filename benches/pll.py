@@ -33,7 +33,8 @@ DIVIDE = 32
 FREQUENCY_OFFSET = -0.002
 START_LEAD = 300e-12
 RESET_RELEASE = 3e-9
-CYCLES = 90
+# the phase error stays within 25 ps of its end value from about cycle 30 at every corner
+CYCLES = 60
 SETTLED_CYCLES = 20
 PUMP_OFFSETS = (-300, -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80, 150, 300)
 OSCILLATOR_START = 14e-9

@@ -492,7 +492,7 @@ Oscillator bench
 
 The command bench ``vco`` runs the oscillator (``vco``: core, bank, coil, bias
 cell and the tank's real loads, ``div2_cml``, ``cml2cmos``, ``div16`` and the
-output path) with vctrl forced through 100 ohm. One 120 ns run settles the
+output path) with vctrl forced through 100 ohm. One 100 ns run settles the
 amplitude loop at vmid, and every other run starts from its levels. The bench
 measures the pump window in the same corner, reads each band at vmid and at
 both ends of the window, drives the divider chain above the top band, reads
@@ -574,7 +574,7 @@ loaded filter's AC response, the pump's noise and the oscillator's phase-noise
 estimate) and runs the model over every serving point, a band and target
 frequency that the search can pick. ``lock`` characterises the lock band only,
 then runs the whole transistor deck from preset codes and voltages, started
-about 275 ps and 0.2 % in frequency off lock, for 90 reference cycles, and
+about 275 ps and 0.2 % in frequency off lock, for 60 reference cycles, and
 runs the model from the transistor run's first edge. Phase error is the
 largest |ref - fb| edge offset at the PFD inputs over the last 20 reference
 cycles. ``model_error_pct`` is the largest difference between the model's and

@@ -6,7 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${1:-$root/build/flow}
 mkdir -p "$work"
 
-# yosys-abc hangs with a long TMPDIR
+# yosys-abc hangs with a long TMPDIR; one thread by default, since CI runs the
+# flow beside eight simulator processes
 export TMPDIR=/tmp
 make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-2}" finish
+  WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-1}" finish

@@ -395,6 +395,38 @@ though, still moved by 0.51 MHz over its last 10 ns at
 ff_cold_slow_passives (the loop bench through ``benches/corner.sh``), so the
 settling run stays at 120 ns.
 
+On the drawn core and bank the 120 ns run itself moved by 0.51 MHz at
+ff_cold_slow_passives (commit e32dae1), so that crossing no longer sets the
+length. From rest, band 8 at vmid on the joined extraction
+(``oscillator.settle`` through ``DRAWN=1 benches/corner.sh``, commit
+2345e1a), runs of 90, 100 and 120 ns read the following, and each passed the
+0.5 MHz check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 90 ns (MHz, V)
+     - 100 ns (MHz, V)
+     - 120 ns (MHz, V)
+   * - tt
+     - 6346.54, 0.615
+     - 6346.70, 0.621
+     - 6346.69, 0.621
+   * - ss_hot
+     - 6222.21, 0.647
+     - 6222.36, 0.647
+     - 6222.45, 0.650
+   * - ff_cold
+     - 6468.50, 0.622
+     - 6468.48, 0.594
+     - 6468.50, 0.600
+
+Each cell gives the settled frequency and the tank amplitude. The settling
+run now lasts 100 ns, which reads within 0.1 MHz and 1 % of amplitude of
+the 120 ns run at the three corners and saves about 13 % of each settling
+run, six of which run at every corner in CI.
+
 The earlier readings made the tt chord below vmid 8 % shallow (326 against
 354 MHz/V) and the ss_hot chord above vmid 16 % shallow (231 against
 275 MHz/V). The chains read the settled chords within 1.5 % at tt and 0.2 %
@@ -469,3 +501,16 @@ Over the three corners the bandwidth spans 6.03 to 9.67 MHz (1.60 times),
 which leaves 7.6 % on bandwidth_low, 7.0 % on bandwidth_high and 4.6 deg on
 phase_margin. The lower zero slows the relock at tt from 0.26 to 0.36 us.
 
+
+Length of the closed transistor run
+-----------------------------------
+
+The lock bench ran the whole transistor deck for 90 reference cycles and
+judged the phase error over the last 20. In the CI run of commit e32dae1 the
+error came within 25 ps of its end value by about cycle 30 at every corner,
+and the largest difference from the model fell at cycles 3 (tt), 16 (ss_hot)
+and 11 (ff_cold). Read from the same runs, the last 20 of 60 cycles give a
+phase error of 20.4, 13.1 and 23.0 ps against 18.1, 14.4 and 14.0 ps over the
+last 20 of 90, and the model error is unchanged. The run now lasts 60
+cycles, which takes a third off the longest simulation in CI, because the CI
+run took 182.8 minutes of processor time against 150.

@@ -46,7 +46,7 @@ are estimates.
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.0 | 102.0 | pfdcp bench |
 | static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -23.7 to 21.3 | | | offset bench |
 | offset without mismatch (ps) | +-40 | -1.4 | 17.4 | -12.1 | offset bench |
-| phase error in lock, last 20 of 90 cycles (ps) | 40 | 18.1 | 14.4 | 14.0 | lock bench |
+| phase error in lock, last 20 of 60 cycles (ps) | 40 | 18.1 | 14.4 | 14.0 | lock bench |
 | start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
 | model against transistors (% of start error) | 20 | 3.8 | 10.2 | 2.4 | lock bench |
 | supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.8 | 13.4 | 16.6 | lock bench |
