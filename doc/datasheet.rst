@@ -714,20 +714,20 @@ Figures from the clean-clone CI run of commit CIRUN.
      - slow
      - fast
    * - worst setup slack (ns)
-     - SETUP_SLOW
-     - SETUP_FAST
+     - 0.713
+     - 1.551
    * - worst hold slack (ns)
-     - HOLD_SLOW
-     - HOLD_FAST
+     - 0.162
+     - 0.097
    * - derate, early and late (%)
      - 5.0
      - 5.0
 
-The router leaves ROUTE_VIOLATIONS violations. The block holds 1,225 cells
+The router leaves no violation. The block holds 1,225 cells
 (158 flip-flops, 80 clock buffers and inverters, 133 buffers from timing
-repair) in LOGIC_AREA um2 of cells, on a core of 42,326 um2 and a die of
+repair) in 18,924 um2 of cells, on a core of 42,326 um2 and a die of
 247.7 by 247.7 um, whose 20 um margin holds the power ring. Its power at the
-typical corner is LOGIC_POWER mW, from OpenSTA with its default switching
+typical corner is 2.54 mW, from OpenSTA with its default switching
 activity and fb at the SDC's 222 MHz. This is apart from the analog power of
 the loop figures. The flow takes about 4 minutes on two threads.
 

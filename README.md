@@ -52,6 +52,8 @@ are estimates.
 | supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.8 | 13.4 | 16.6 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
+| logic after routing: violations / worst setup and hold slack, slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.713, 0.162 (slow); 1.551, 0.097 (fast) | | | flow bench |
+| logic cell area / power at typical (um2 / mW) | no row | 18,924 / 2.54 | | | flow bench |
 | core start-up gain | at least 2 | 4.98 | 2.54 | 8.12 | core_startup.sp, extracted |
 | bank step error (LSB) | 0.5 | 0.163 | 0.154 | 0.178 | bank_dnl.sp, extracted |
 
@@ -60,13 +62,15 @@ which is a stretch row and gates nothing. Every other row is met. The
 bandwidth keeps 3.8 % to spare on its lower limit (ff_cold) and
 5.0 % on its upper (ss_hot), spans 1.70 times over the serving
 points of the three corners, and the phase margin keeps 4.6 deg. The
-control logic has not been through the flow yet, and the rows waiting for it
-are listed in `signoff/pending`.
+control logic is routed by the kit's stock OpenROAD flow with no violation
+and no negative slack at the slow and fast corners.
 
 ![vco_core layout](doc/vco_core_layout.png) ![cap_bank layout](doc/cap_bank_layout.png)
 
+![pll_ctrl routed](doc/pll_ctrl_layout.png)
+
 The layouts are drawn by `doc/plots/layout.py` from the GDS that `make layout`
-builds.
+builds, and the routed logic by `doc/plots/routed.py` from the flow bench's GDS.
 
 ![Lock transient at three corners, transistors and model](doc/lock_transient.png)
 
