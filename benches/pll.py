@@ -299,6 +299,7 @@ def characterise(corner, full=True):
         phase = noise_finish(results)
         noise = {"pump_a2_per_hz": results["pump_noise"], "pump_on_s": on_time, "filter_v2_per_hz": None,
                  "vco_dbc_1mhz": phase["pn_1mhz_dbc"],
+                 "vco_spectrum": {"offset_hz": phase["spectrum"]["offset_hz"], "dbc": phase["spectrum"]["dbc"]["total"]},
                  "divider_s_rms": divider_jitter(corner, fb_slew), "reference_dbc_floor": -150.0}
     characterisation = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temperature,

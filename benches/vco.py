@@ -2,6 +2,7 @@
 """Oscillator bands over the pump window, divider margin, stress, output clock and drift (bench vco)."""
 
 import bisect
+import json
 import math
 import re
 import sys
@@ -946,10 +947,16 @@ def main():
     show("hold_margin_pct", min(margins.values()))
 
     phase = noise_finish(found)
-    print("# phase noise and figure of merit are estimates from the impulse sensitivity and device noise densities")
+    print("# phase noise and figure of merit are estimates from the impulse sensitivity, device noise densities, "
+          ".noise at the operating point and simulated sensitivities to the bias nodes")
     show("pn_1mhz_dbc", phase["pn_1mhz_dbc"])
     show("fom_db", phase["fom_db"])
     show("core_power_mw", phase["core_power_mw"])
+    for name, value in phase.items():
+        if (name.startswith("pn_1mhz_") and name != "pn_1mhz_dbc") or name.startswith("k_"):
+            show(name, value)
+    spectrum = dict(phase["spectrum"], corner=corner.name, note="estimate from .noise and simulated sensitivities")
+    (corner.folder / "oscillator_noise.json").write_text(json.dumps(spectrum, indent=1))
     say(f"{corner.runs} ngspice runs in {time.monotonic() - started:.0f} s")
 
 

@@ -16,6 +16,27 @@ POINTS = 2000
 SOURCES = ("reference", "pump", "filter", "vco", "divider")
 
 
+def oscillator_noise(noise, frequency_hz):
+    """The free-running oscillator's S_phi (rad^2/Hz, single sided) at each offset, an estimate.
+
+    The oscillator's table of L(f) is interpolated in log-log and must cover
+    every offset asked for. Without a table, vco_dbc_1mhz falls as 1/f^2.
+    """
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    if noise.vco_offset_hz is None and noise.vco_dbc is None:
+        return 2 * 10 ** (noise.vco_dbc_1mhz / 10) * (1e6 / frequency_hz) ** 2
+    offsets = np.asarray(noise.vco_offset_hz, dtype=float)
+    levels = np.asarray(noise.vco_dbc, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != levels.shape or len(offsets) < 2:
+        raise CharacterisationError("the oscillator's noise table needs one level an offset, at least two")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(levels)) or offsets[0] <= 0 or np.any(np.diff(offsets) <= 0):
+        raise CharacterisationError("the oscillator's noise table needs finite levels at positive, rising offsets")
+    if np.min(frequency_hz) < offsets[0] * (1 - 1e-9) or np.max(frequency_hz) > offsets[-1] * (1 + 1e-9):
+        raise CharacterisationError("the oscillator's noise table does not cover the offsets asked for")
+    level = np.interp(np.log(frequency_hz), np.log(offsets), levels)
+    return 2 * 10 ** (level / 10)
+
+
 def phase_noise(parameters, kvco_hz_per_v, frequency_hz, output_hz, delay=True):
     """Output phase noise S_phi (rad^2/Hz, single sided) of each source, an estimate."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
@@ -37,7 +58,7 @@ def phase_noise(parameters, kvco_hz_per_v, frequency_hz, output_hz, delay=True):
 
     # sources at the oscillator
     filter_noise = parameters.filter_noise(frequency_hz) * (kvco_hz_per_v / frequency_hz) ** 2
-    vco = 2 * 10 ** (noise.vco_dbc_1mhz / 10) * (1e6 / frequency_hz) ** 2
+    vco = oscillator_noise(noise, frequency_hz)
 
     return {
         "reference": reference * tracking,

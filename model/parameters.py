@@ -275,6 +275,9 @@ class Noise:
     vco_dbc_1mhz: float
     divider_s_rms: float
     reference_dbc_floor: float = REFERENCE_FLOOR_DBC
+    # the oscillator's L(f) by offset, dBc/Hz; without it the model takes vco_dbc_1mhz on 1/f^2
+    vco_offset_hz: np.ndarray = None
+    vco_dbc: np.ndarray = None
 
 
 def _noise(noise):
@@ -287,6 +290,11 @@ def _noise(noise):
         if psd_frequency[0] <= 0 or np.any(psd_values <= 0):
             raise CharacterisationError("noise.filter_v2_per_hz needs positive frequencies and values")
     floor = REFERENCE_FLOOR_DBC if "reference_dbc_floor" not in noise else _number(noise, "reference_dbc_floor", "noise")
+    spectrum = _field(noise, "vco_spectrum", "noise")
+    offsets = _array(spectrum, "offset_hz", "noise.vco_spectrum", ascending=True)
+    levels = _array(spectrum, "dbc", "noise.vco_spectrum", length=len(offsets))
+    if offsets[0] <= 0:
+        raise CharacterisationError("noise.vco_spectrum needs positive offsets")
     noise_values = Noise(
         pump_a2_per_hz=_number(noise, "pump_a2_per_hz", "noise", positive=True, allow_zero=True),
         pump_on_s=_number(noise, "pump_on_s", "noise", positive=True, allow_zero=True),
@@ -295,6 +303,8 @@ def _noise(noise):
         vco_dbc_1mhz=_number(noise, "vco_dbc_1mhz", "noise"),
         divider_s_rms=_number(noise, "divider_s_rms", "noise", positive=True, allow_zero=True),
         reference_dbc_floor=floor,
+        vco_offset_hz=offsets,
+        vco_dbc=levels,
     )
     return noise_values
 

@@ -1,11 +1,14 @@
 import math
+import re
 
 import pytest
 
 from edges import MeasurementError, crossings
-from isf import (BOLTZMANN, CHARGE, check_ratio, cycle_phase, differential_isf, fold, dbc_at, header_temperature, kick_plan, kick_sources,
-                 loss_resistance, median, periodic_fit, periodic_mean, phase_steps, phase_track,
-                 single_sideband, worst_share_pct)
+from isf import (BIAS_SOURCES, BOLTZMANN, CHARGE, STEP_SKIP, at_offset, by_source, check_ratio, cycle_phase, dbc_at,
+                 device_totals, differential_isf, fit_sensitivities, flicker_sideband, fm_sideband, fold, group_spectra,
+                 header_temperature, kick_plan, kick_sources, loss_resistance, median, node_weights, noise_groups,
+                 periodic_fit, periodic_mean, phase_steps, phase_track, read_raw, single_sideband, step_schedule,
+                 worst_share_pct)
 
 FREQUENCY = 6.4e9
 PERIOD = 1 / FREQUENCY
@@ -237,3 +240,250 @@ def test_reference_keeps_the_kicked_breakpoints():
         return line.split("pwl(")[1].split()[::2]
     assert [breakpoints(line) for line in kicked] == [breakpoints(line) for line in reference]
     assert all(float(value) == 0.0 for line in reference for value in line.rstrip(")").split("pwl(")[1].split()[1::2])
+
+
+# flicker through the cycle mean
+
+def test_flicker_of_a_constant_sensitivity():
+    grid = [2 * math.pi * index / 36 for index in range(36)]
+    power = flicker_sideband(grid, [2e12] * 36, [4e-16] * 36, 1e6)
+    expected = (2e12 * 2e-8) ** 2 / 1e6 / (2 * (2 * math.pi * 1e6) ** 2)
+    assert power == pytest.approx(expected, rel=1e-9)
+    assert flicker_sideband(grid, [2e12] * 36, [4e-16] * 36, 1e5) == pytest.approx(1000 * expected, rel=1e-9)
+
+
+def test_flicker_cancels_over_an_odd_sensitivity():
+    grid = [2 * math.pi * index / 36 for index in range(36)]
+    assert flicker_sideband(grid, [math.cos(phase) for phase in grid], [1e-15] * 36, 1e6) == pytest.approx(0.0, abs=1e-40)
+
+
+def test_flicker_follows_the_modulation():
+    grid = [2 * math.pi * index / 36 for index in range(36)]
+    gated = [1e-15 if math.cos(phase) > 0 else 0.0 for phase in grid]
+    assert flicker_sideband(grid, [math.cos(phase) for phase in grid], gated, 1e6) > 0
+
+
+def test_negative_flicker_density_fails():
+    grid = [2 * math.pi * index / 36 for index in range(36)]
+    with pytest.raises(MeasurementError):
+        flicker_sideband(grid, [1.0] * 36, [1e-15] * 35 + [-1e-15], 1e6)
+
+
+# bias node sensitivities
+
+def test_schedule_pushes_one_group_at_a_time():
+    spans, windows, stop = step_schedule(3, lead=5e-9, dwell=2e-9)
+    assert spans == [pytest.approx((5e-9, 7e-9)), pytest.approx((9e-9, 11e-9)), pytest.approx((13e-9, 15e-9))]
+    assert [pushed for *_, pushed in windows] == [None, 0, None, 1, None, 2, None]
+    assert stop == pytest.approx(17e-9)
+    assert all(end - start == pytest.approx(2e-9 - STEP_SKIP) for start, end, _ in windows)
+
+
+def synthetic_rows(gains, steps, drift=0.3e6):
+    """Readings of a schedule where each push moves its own level by steps[name] and the frequency by gain x step."""
+    spans, windows, _ = step_schedule(len(gains))
+    names = list(gains)
+    rows = []
+    for start, end, pushed in windows:
+        middle = 0.5 * (start + end)
+        levels = {name: 0.5 + 0.01 * index + (steps[name] if pushed == index else 0.0) + 2e6 * (middle - 5e-9) ** 2
+                  for index, name in enumerate(names)}
+        value = 6.4e9 + drift * middle * 1e9 + (gains[names[pushed]] * steps[names[pushed]] if pushed is not None else 0.0)
+        rows.append((middle, value, levels, None if pushed is None else names[pushed]))
+    return rows
+
+
+def test_sensitivities_with_drift_in_both_orders():
+    steps = {"a": 0.02, "b": 0.01, "c": -0.03, "d": 0.005}
+    for gains in ({"a": -150e6, "b": -5e6, "c": 40e6, "d": 1e6}, {"a": 40e6, "b": -5e6, "c": -150e6, "d": 1e6}):
+        found, residual = fit_sensitivities(synthetic_rows(gains, steps), list(gains))
+        for name, gain in gains.items():
+            assert found[name] == pytest.approx(gain, rel=1e-6)
+        assert residual < 1.0
+
+
+def test_group_that_barely_moves_fails():
+    with pytest.raises(MeasurementError):
+        fit_sensitivities(synthetic_rows({"a": 1e8, "b": 1e7, "c": 1e7, "d": 1e7}, {"a": 0.02, "b": 0.0002, "c": 0.02, "d": 0.02}),
+                          ["a", "b", "c", "d"])
+
+
+def test_group_never_pushed_fails():
+    rows = [(moment, value, levels, None if pushed == "b" else pushed)
+            for moment, value, levels, pushed in synthetic_rows(dict.fromkeys("abcd", 1e7), dict.fromkeys("abcd", 0.02))]
+    with pytest.raises(MeasurementError):
+        fit_sensitivities(rows, list("abcd"))
+
+
+def test_too_few_readings_fail():
+    with pytest.raises(MeasurementError):
+        fit_sensitivities(synthetic_rows({"a": 1e8}, {"a": 0.02})[:2], ["a"])
+
+
+def test_weights_share_a_group():
+    weights = node_weights({"pair": 2e8}, groups=(("pair", ("x.p", "x.n"), 1e-6),))
+    assert weights == {"x.p": 1e8, "x.n": 1e8}
+
+
+# noise tables
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: {count}
+No. Points: 2
+Variables:
+{variables}
+Values:
+{values}
+"""
+
+
+def raw_text(vectors):
+    names = list(vectors)
+    variables = "\n".join(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names))
+    rows = []
+    for point in range(2):
+        for index, name in enumerate(names):
+            rows.append(f"{point if index == 0 else ''}\t{vectors[name][point]:.6e}")
+    return RAW.format(count=len(names), variables=variables, values="\n".join(rows))
+
+
+GROUPS = [("core", r"\.x\.xm1\."), ("ladder", r"\.x\.xr4\."), ("bias_currents", r".")]
+
+
+def test_raw_and_groups(tmp_path):
+    vectors = {"frequency": [1e4, 1e6], "onoise_spectrum": [5.0, 0.5], "onoise_n.x.xm1.nmos": [3.0, 0.3],
+               "onoise_n.x.xm1.nmos_flicker": [2.9, 0.1], "onoise_n.x.xr4.nr1_body thermal": [4.0, 0.4],
+               "onoise_n.x.xr4.nr1": [4.0, 0.4], "onoise_n.x.xm9.nmos": [0.0, 0.0]}
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(vectors))
+    read = read_raw(path)
+    assert read["onoise_n.x.xr4.nr1_body thermal"] == pytest.approx([4.0, 0.4])
+    frequency, powers = group_spectra(read, GROUPS, scale=2.0)
+    assert list(frequency) == [1e4, 1e6]
+    assert powers["core"] == pytest.approx([36.0, 0.36])
+    assert powers["ladder"] == pytest.approx([64.0, 0.64])
+    assert powers["bias_currents"] == pytest.approx([0.0, 0.0])
+
+
+def test_parts_that_miss_the_whole_fail(tmp_path):
+    vectors = {"frequency": [1e4, 1e6], "onoise_spectrum": [5.0, 0.5], "onoise_n.x.xm1.nmos": [3.0, 0.3]}
+    with pytest.raises(MeasurementError):
+        group_spectra(vectors, GROUPS)
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text({"frequency": [1e4, 1e6], "onoise_spectrum": [1.0, 2.0]}).replace("Values:", "Numbers:"))
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    path.write_text(raw_text({"frequency": [1e4, 1e6], "onoise_spectrum": [1.0, 2.0]})[:-30])
+    with pytest.raises(MeasurementError):
+        read_raw(path)
+    with pytest.raises(MeasurementError):
+        read_raw(tmp_path / "missing.raw")
+
+
+def test_device_totals_drop_the_listed_parts():
+    totals = device_totals({"onoise_spectrum": [1], "onoise_a.b": [1], "onoise_a.b_flicker": [1], "onoise_a.bc": [1]})
+    assert sorted(totals) == ["onoise_a.b", "onoise_a.bc"]
+
+
+class Netlist:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_groups_by_nets_of_an_extracted_core(tmp_path):
+    lines = [".subckt vco_core outp outn ct vctrl en vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vdd vss",
+             "X1 outp outn sp vss sg13_lv_nmos w=64u l=0.13u", "X2 sp gp vss vss sg13_lv_nmos w=8u",
+             "X5 gp vbdeg vss rppd l=60u w=0.5u", "X6 gn vbdeg vss rppd l=60u w=0.5u",
+             "XMH ct en_n vdd vdd sg13_lv_pmos w=64u"]
+    lines += [f"X{10 + index} vbv{line} {side}{line} vss rppd l=19.56u w=0.5u"
+              for index, (side, line) in enumerate((side, line) for side in ("vp", "vn") for line in range(1, 6))]
+    lines += [".ends", ".subckt bias vbv1 vbv5 vdd vss", "XM15 vbv5 en_n vdd vdd sg13_lv_pmos w=40u",
+              "XR9 ladder_low vss vss rppd w=2u l=15.23u", "XM3 pbias pbias vdd vdd sg13_lv_pmos w=20u", ".ends"]
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(lines) + "\n")
+    groups = noise_groups(Netlist(path))
+
+    def placed(name):
+        return next(group for group, pattern in groups if re.search(pattern, name))
+
+    assert placed("onoise_n.xosc.xvco.xcore.x5.nr1") == "degeneration_gates"
+    assert placed("onoise_n.xosc.xvco.xcore.x12.nr1") == "slice_gates"
+    assert placed("onoise_n.xosc.xvco.xcore.x1.nsg13_lv_nmos") == "core"
+    assert placed("onoise_n.xosc.xvco.xcore.x2.nsg13_lv_nmos") == "core"
+    assert placed("onoise_n.xosc.xvco.xcore.xmh.nsg13_lv_pmos") == "header"
+    assert placed("onoise_n.xosc.xbias.xr9.nr1") == "ladder"
+    assert placed("onoise_n.xosc.xbias.xm15.nsg13_lv_pmos") == "ladder"
+    assert placed("onoise_n.xosc.xbias.xm3.nsg13_lv_pmos") == "bias_currents"
+    assert placed("onoise_r.xosc.xvco.xcoil.rp") == "core"
+
+
+def test_netlist_without_slice_resistors_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt vco_core outp outn ct\nX1 outp outn sp vss sg13_lv_nmos w=1u\n.ends\n"
+                    ".subckt bias vbv1\nXR9 vbv1 vss vss rppd w=2u\n.ends\n")
+    with pytest.raises(MeasurementError):
+        noise_groups(Netlist(path))
+
+
+# frequency noise and the sum by source
+
+def test_fm_sideband_known_answer():
+    # 100 MHz/V on 1e-16 V^2/Hz is 1 Hz^2/Hz, so L(1 MHz) = 1 / (2e12)
+    assert fm_sideband([1e6], [(1e8) ** 2 * 1e-16])[0] == pytest.approx(5e-13, rel=1e-12)
+    assert fm_sideband([1e5], [1.0])[0] == pytest.approx(5e-11, rel=1e-12)
+
+
+def test_fm_sideband_refuses_garbage():
+    with pytest.raises(MeasurementError):
+        fm_sideband([1e6, 1e7], [1.0])
+    with pytest.raises(MeasurementError):
+        fm_sideband([1e6], [float("nan")])
+    with pytest.raises(MeasurementError):
+        fm_sideband([0.0], [1.0])
+
+
+def test_sources_add_with_their_slopes():
+    frequency = [1e5, 1e6, 1e7]
+    groups = {name: [2e12 * 1e-13] * 3 for name in BIAS_SOURCES}
+    spectra = by_source({"pair": (1e-12, 2), "pair_flicker": (1e-13, 3)}, frequency, groups)
+    assert spectra["pair"] == pytest.approx([1e-10, 1e-12, 1e-14])
+    assert spectra["pair_flicker"] == pytest.approx([1e-10, 1e-13, 1e-16])
+    assert spectra["ladder"][1] == pytest.approx(1e-13)
+    assert spectra["total"][1] == pytest.approx(1e-12 + 1e-13 + len(BIAS_SOURCES) * 1e-13)
+    assert 10 * math.log10(at_offset(frequency, spectra["pair"], 3e5)) == pytest.approx(-120 - 20 * math.log10(0.3), abs=1e-9)
+
+
+def test_missing_group_fails():
+    with pytest.raises(MeasurementError):
+        by_source({"pair": (1e-12, 2)}, [1e6], {"ladder": [1.0]})
+
+
+def test_offset_outside_the_table_fails():
+    with pytest.raises(MeasurementError):
+        at_offset([1e4, 1e8], [1.0, 1.0], 2e8)
+
+
+def test_induced_sensitivity_carries_what_the_push_moves():
+    names = list("abcd")
+    spans, windows, _ = step_schedule(4)
+    rows = []
+    for start, end, pushed in windows:
+        levels = dict.fromkeys(names, 0.5)
+        if pushed is not None:
+            levels[names[pushed]] += 0.02
+        if pushed == 3:
+            # pushing d also lifts a by a quarter of its own step
+            levels["a"] += 0.005
+        value = 6.4e9 + 1e8 * (levels["a"] - 0.5) + 1e7 * (levels["d"] - 0.5) + 3e6 * (levels["b"] - 0.5)
+        rows.append((0.5 * (start + end), value, levels, None if pushed is None else names[pushed]))
+    direct, _ = fit_sensitivities(rows, names)
+    carried, _ = fit_sensitivities(rows, names, induced=("d",))
+    assert direct["d"] == pytest.approx(1e7, rel=1e-6)
+    assert carried["d"] == pytest.approx(1e7 + 1e8 / 4, rel=1e-6)
+    assert carried["a"] == pytest.approx(1e8, rel=1e-6) and carried["b"] == pytest.approx(3e6, rel=1e-6)

@@ -62,6 +62,7 @@ def build_case():
             "pump_on_s": 150e-12,
             "filter_v2_per_hz": None,
             "vco_dbc_1mhz": -110.0,
+            "vco_spectrum": {"offset_hz": [1e4, 1e8], "dbc": [-70.0, -150.0]},
             "divider_s_rms": 0.1e-12,
             "reference_dbc_floor": -150.0,
         },

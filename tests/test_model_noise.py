@@ -9,7 +9,7 @@ TESTS = Path(__file__).resolve().parent
 sys.path.insert(0, str(TESTS.parent))
 sys.path.insert(0, str(TESTS))
 
-from model.noise import BAND_HIGH_HZ, BAND_LOW_HZ, POINTS, SOURCES, jitter, phase_noise_dbc
+from model.noise import BAND_HIGH_HZ, BAND_LOW_HZ, POINTS, SOURCES, jitter, oscillator_noise, phase_noise_dbc
 from model.parameters import BOLTZMANN, CharacterisationError, Filter, Noise, Tuning, nominal
 from model.summary import jitter_point, noise_figures
 from test_model_second_order import DIVIDE, KVCO, PUMP_A, R1, natural, second_order
@@ -76,6 +76,38 @@ def test_vco_noise_high_passed():
     seconds, _ = estimate(loop_with(vco_dbc_1mhz=-100.0))
     expected = to_seconds(2 * 1e-10 * 1e12 * rejection_integral())
     assert seconds == pytest.approx(expected, rel=0.005)
+
+
+def test_vco_table_on_one_over_f_squared_matches_the_figure():
+    table = loop_with(vco_dbc_1mhz=-400.0, vco_offset_hz=np.array([1e4, 1e8]), vco_dbc=np.array([-60.0, -140.0]))
+    seconds, _ = estimate(table)
+    assert seconds == pytest.approx(to_seconds(2 * 1e-10 * 1e12 * rejection_integral()), rel=0.005)
+
+
+def test_vco_table_known_levels():
+    noise = Noise(0.0, 0.0, None, None, -400.0, 0.0, -400.0, np.array([1e4, 1e6, 1e8]), np.array([-50.0, -110.0, -150.0]))
+    density = oscillator_noise(noise, [1e4, 1e5, 1e6, 1e7])
+    # 30 dB a decade below 1 MHz (flicker), 20 above
+    assert 10 * np.log10(density / 2) == pytest.approx([-50.0, -80.0, -110.0, -130.0])
+
+
+def test_vco_flicker_raises_the_jitter():
+    white = estimate(loop_with(vco_offset_hz=np.array([1e4, 1e6, 1e8]), vco_dbc=np.array([-70.0, -110.0, -150.0])))[0]
+    flicker = estimate(loop_with(vco_offset_hz=np.array([1e4, 1e6, 1e8]), vco_dbc=np.array([-50.0, -110.0, -150.0])))[0]
+    assert flicker > white
+
+
+@pytest.mark.parametrize("offsets, levels", [
+    (np.array([1e5, 1e8]), np.array([-90.0, -150.0])),
+    (np.array([1e4, 1e7]), np.array([-70.0, -130.0])),
+    (np.array([1e8, 1e4]), np.array([-150.0, -70.0])),
+    (np.array([1e4, 1e8]), np.array([-70.0, np.nan])),
+    (np.array([1e4, 1e6, 1e8]), np.array([-70.0, -150.0])),
+    (None, np.array([-70.0, -150.0])),
+])
+def test_vco_table_short_or_garbled_fails(offsets, levels):
+    with pytest.raises(CharacterisationError):
+        estimate(loop_with(vco_offset_hz=offsets, vco_dbc=levels))
 
 
 def test_resistor_noise_of_r1_alone():

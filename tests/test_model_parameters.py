@@ -62,7 +62,8 @@ def test_reference_floor_defaults_to_plan_value(case):
         ("reference_hz",), ("divide",), ("window_v",), ("vmid_v",), ("tuning",), ("pump",), ("pump", "down_a"),
         ("pump_charge",), ("pump_charge", "charge_c"), ("offset_s",), ("filter",), ("filter", "r3_ohm"),
         ("filter_ac",), ("filter_ac", "z_imag_ohm"), ("divider_delay_s",), ("vco_start_s",), ("noise",),
-        ("noise", "pump_a2_per_hz"), ("noise", "filter_v2_per_hz"), ("noise", "vco_dbc_1mhz"), ("temp",), ("corner",),
+        ("noise", "pump_a2_per_hz"), ("noise", "filter_v2_per_hz"), ("noise", "vco_dbc_1mhz"), ("noise", "vco_spectrum"),
+        ("noise", "vco_spectrum", "dbc"), ("temp",), ("corner",),
     ],
 )
 def test_missing_field_fails(case, path):
@@ -90,6 +91,10 @@ def test_missing_field_fails(case, path):
         lambda case: case["tuning"][5]["vctrl_v"].reverse(),
         lambda case: case["tuning"][5]["frequency_hz"].pop(),
         lambda case: case["noise"].update(vco_dbc_1mhz=None),
+        lambda case: case["noise"].update(vco_spectrum={"offset_hz": [1e8, 1e4], "dbc": [-150.0, -70.0]}),
+        lambda case: case["noise"].update(vco_spectrum={"offset_hz": [1e4, 1e8], "dbc": [-70.0]}),
+        lambda case: case["noise"].update(vco_spectrum={"offset_hz": [0.0, 1e8], "dbc": [-70.0, -150.0]}),
+        lambda case: case["noise"].update(vco_spectrum={"offset_hz": [1e4, 1e8], "dbc": ["low", -150.0]}),
         lambda case: case["noise"].update(filter_v2_per_hz={"frequency_hz": [1e3, 1e9], "psd": [1e-16]}),
         lambda case: case.update(tuning=[]),
         lambda case: case["filter_ac"].update(z_imag_ohm=[-value for value in case["filter_ac"]["z_imag_ohm"]]),
