@@ -83,6 +83,7 @@ plots: $(LAYOUTS) | python
 	python3 doc/plots/lock_transient.py build/signoff/pll/spec/lock
 	python3 doc/plots/tuning_curves.py build/signoff/pll/spec/vco
 	python3 doc/plots/phase_noise.py build/signoff/pll/spec/loop
+	python3 doc/plots/oscillator_noise.py build/signoff/pll/spec/vco
 	for gds in $(LAYOUTS); do python3 doc/plots/layout.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 	python3 doc/plots/routed.py build/signoff/pll/spec/flow/tt/results/ihp-sg13g2/pll_ctrl/base/6_final.gds \
 	  $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/pll_ctrl_layout.png

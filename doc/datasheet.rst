@@ -675,8 +675,8 @@ MHz.
 The plot gives the model's output phase noise by source at the point where
 the jitter row is judged (the band that the search picks for 6.4 GHz, at the
 vctrl that gives 6.4 GHz), drawn by ``doc/plots/phase_noise.py`` from the loop
-bench of the same CI run. Every curve is an estimate. The oscillator is its
-1 MHz figure below on a 1/f^2 slope, with no flicker corner and no floor. The
+bench of the same CI run. Every curve is an estimate. The oscillator is the
+estimate by offset of the paragraphs below, flicker included. The
 pump is the white level of its ``.noise`` run averaged over 10 kHz to
 10 MHz at the lock point. The filter is the thermal noise of R1 and R3. The
 dividers and buffers are the kT/C noise on fb divided by fb's slew, from which
@@ -684,15 +684,122 @@ the divider chain's device noise is left out, and the output path after the
 tank lies outside the loop and is not counted. The reference is the assumed
 floor.
 
-The core's phase noise is an estimate from the impulse sensitivity (24 charge
-kicks in one transient at 70 steps a cycle) and the devices' noise densities
-over the cycle. It counts the pair, the degeneration devices and the coil, and
-leaves out the header, the varactor gate resistors and ladder, the M3/M4 gate
-resistors, vbdeg and flicker noise. Worked by hand from the measured slice
-sensitivities, the varactor bias network adds about -116 dBc/Hz at 1 MHz at tt
-(Bias design failures, Varactor bias noise). The paper's core reports -118
-dBc/Hz at 1 MHz from 5.03 GHz with 1.44 mW (section III, Table 1). Frequency,
-supply, process and coil differ, so the two are not compared like for like.
+The oscillator's phase noise is an estimate that counts the noisy devices of
+the core and of its bias, each through a simulated sensitivity. The pair, the
+degeneration devices M3/M4 and the coil go through the impulse sensitivity
+(24 charge kicks in one transient at 70 steps a cycle) and the devices' noise
+densities over the cycle, and fall as 1/f^2. The flicker noise of the pair
+and of M3/M4 goes through the cycle mean of the same sensitivity, weighted by
+each device's flicker density over the cycle, and falls as 1/f^3. Every other
+source reaches the frequency through a bias node: the two gates of each
+varactor slice, the M3/M4 gates, the coil's centre tap and the bias current
+lines of the tank's loads (ib_div, ib_conv, ib_out). One 45 ns transient
+pushes each group of nodes in turn by a small current from the bench deck,
+with a rest after each, and the frequency is fitted to every group's level.
+The sensitivity of each group is shared equally by its nets, which was
+checked once by pushing a single gate (Bias design failures, Varactor bias
+noise). A ``.noise`` run at the operating point, with the default solver,
+then gives by device the noise of the sum of the nodes, each weighted by its
+sensitivity, so that each source's correlated effect on several nodes is
+counted once. A node group with frequency noise K^2 S_v gives L(f) = K^2 S_v
+/ (2 f^2). The sensitivities and the ``.noise`` run add 34 s and 1 s of
+processor time to the loop bench at tt (``isf_b7_v564_steps`` and
+``isf_b7_v564_noise``, beside 26 s for each impulse-sensitivity run) and
+30 s and 1 s to the vco bench at each of tt, ss_hot and ff_cold (beside 23 to
+26 s for each impulse-sensitivity run).
+
+Phase noise at 1 MHz by source at the lock point, from the vco bench of
+commit bc447a8 (``make vco``, ``CORNER=tt``, ``ss_hot`` and ``ff_cold``, drawn
+core and bank and the other blocks on the schematic). Every figure is an
+estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source (dBc/Hz at 1 MHz)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - pair M1/M2, white
+     - -114.0
+     - -112.0
+     - -115.7
+   * - pair M1/M2, flicker
+     - -137.2
+     - -130.5
+     - -136.1
+   * - M3/M4, white
+     - -136.5
+     - -134.4
+     - -140.7
+   * - M3/M4, flicker
+     - -124.1
+     - -124.0
+     - -131.1
+   * - coil
+     - -114.7
+     - -112.8
+     - -116.6
+   * - slice bias ladder (R4 to R9, M15)
+     - -124.6
+     - -123.5
+     - -122.6
+   * - slice gate resistors (ten)
+     - -121.1
+     - -120.0
+     - -120.3
+   * - M3/M4 gate resistors
+     - -115.1
+     - -113.2
+     - -122.4
+   * - header (MH and its inverter)
+     - -133.3
+     - -126.1
+     - -144.5
+   * - bias currents (reference, mirrors and the loads' diodes)
+     - -108.5
+     - -109.2
+     - -108.4
+   * - total
+     - -105.8
+     - -105.1
+     - -106.7
+   * - figure of merit (dB)
+     - 180.2
+     - 178.1
+     - 182.0
+
+The bias currents are the largest part at every corner, most of it from the
+output path's line ib_out (Oscillator design failures, Bias currents in the
+oscillator's phase noise). They carry flicker, so below about 100 kHz the
+total falls close to 1/f^3. The loop bench at tt (same commit, ``make loop
+CORNER=tt``) finds -105.9 dBc/Hz at band 7 and 0.564 V, and the jitter row
+takes the whole estimate by offset from it: 0.202 ps rms at tt. The model on
+the same characterisation, with the oscillator taken as before as the white
+parts of the pair, M3/M4 and the coil of the vco bench at tt on 1/f^2
+(-111.3 dBc/Hz), gives 0.186 ps, as in the CI run of commit 0572556. The
+oscillator's share of the jitter rises from 11 % to 25 %.
+
+Two sources and one path are left out. vbdeg's own noise is not counted: the amplitude
+loop closes through the tank's swing, which the operating point of a
+``.noise`` run does not hold, so there vbdeg would sit at the supply, and the
+run holds it at its settled level through 1 ohm instead. The channel noise
+that the tank's loads (``div2_cml``, ``out_cml``, the amplitude detector's
+followers) put into the tank itself is not counted, since the impulse
+sensitivity is measured on the core's nodes only. The ``.noise`` run does not
+see the paths through the swing, so a node's noise reaches the frequency only
+by the sensitivity of its own level. For the M3/M4 gates, the centre tap and
+the bias current lines that sensitivity carries what their push moves
+through the swing, and for the slices it does not. The paper's core reports -118 dBc/Hz at 1 MHz from
+5.03 GHz with 1.44 mW (section III, Table 1). Frequency, supply, process and
+coil differ, so the two are not compared like for like.
+
+.. image:: oscillator_noise.png
+
+The plot gives the free-running oscillator's phase noise by source from 10 kHz
+to 100 MHz at each corner's lock point, drawn by
+``doc/plots/oscillator_noise.py`` from the table each corner of the vco bench
+writes (``oscillator_noise.json``).
 
 Control logic
 -------------
@@ -736,10 +843,13 @@ the loop figures. The flow takes about 4 minutes on two threads.
 Known limits
 ------------
 
-- The phase-noise estimate leaves out the oscillator's bias network, the
-  header and flicker noise, so the jitter row rests on a partial estimate.
-- The core's phase noise, -111.3 dBc/Hz at 1 MHz at tt, misses the
-  specification's aim of -115 dBc/Hz.
+- The phase-noise estimate leaves out vbdeg's own noise and the channel
+  noise that the tank's loads put into the tank, so the jitter row rests on
+  an estimate that is still partial.
+- The oscillator's phase noise misses the specification's aim of
+  -115 dBc/Hz at 1 MHz: -111.3 dBc/Hz at tt from the core alone in the CI
+  run, and -105.8 dBc/Hz with the bias sources counted (vco bench of commit
+  bc447a8).
 - At the crossing of ff transistors with slow passives (-40 C, 1.26 V) the
   least bandwidth is 5.36 MHz, under 5.6 MHz, and at ss transistors with
   fast passives (125 C, 1.14 V) the pump's offset for zero charge is

@@ -231,8 +231,11 @@ it, or the ``signoff/pending`` key of the part that will.
      - ``core_startup`` at seven corners (``core_startup.sp``, 2.48 at
        ss_hot the least); ``drift_hold`` on the ``vco`` bench; ``bias.sp``
        (ladder taps at 99 % 10 to 15 ns after a wake); ``relock`` on the
-       ``loop`` bench. The estimate that counts every bias source is not
-       built yet; listed under ``phase_noise_sources``.
+       ``loop`` bench. The phase-noise estimate of the ``vco`` bench counts
+       the ladder and the gate resistors by source (commit bc447a8,
+       ``make vco`` at tt, ss_hot and ff_cold: -124.6 and
+       -121.1 dBc/Hz at 1 MHz at tt). vbdeg's own noise is still
+       listed under ``phase_noise_sources``.
    * - A2-3
      - vmid follows the bias cell's threshold reference (0.50 to 0.66 V),
        while the pump window's centre moves from 0.51 V at ss_hot to 0.64 V

@@ -385,6 +385,28 @@ substrate at 0.5 um by 60 um and 2.0 fF at 19.56 um, and that capacitance sat
 on each of the ten gate nodes. The oscillator bench (band coverage, overlap,
 drift hold, phase noise) has not been run on the new cells.
 
+The vco bench now measures these sensitivities and counts this noise itself
+(datasheet, Closed loop and model). Each slice's two gates are pushed together
+by 2 uA a gate from the bench deck, and the frequency is fitted to the mean
+level of each slice's gates, so each gate takes half of its slice's
+sensitivity. The M3/M4 gates are taken the same way. This split was checked
+once at tt (band 7, vctrl 0.579 V, drawn core and bank, cells of commit
+bc447a8) in a separate run of the same kind that pushed one gate alone beside
+its pair: vp3 alone gave 1.01 times half of slice 3 (-51.3 against
+-101.3 MHz/V), vn4 alone 1.24 times half of slice 4 (-62.0 against
+-100.0 MHz/V) and gp alone 1.01 times half of the M3/M4 gates (71.2 against
+141.2 MHz/V), with 51 kHz rms left in the fit. The run was a one-off script
+through ``benches/corner.sh tt FOLDER`` calling ``sensitivity_run()`` and
+``fit_sensitivities()`` of ``benches/isf.py`` with those six groups, and is
+not kept. Its slice 3 figure, read as the whole change while the slice alone
+is pushed, is 1.7 times the bench's (-58.2 MHz/V), where the fit over all ten
+groups separates slice 3 from the slices that move with it. The bench's
+figures for slices 3 to 5 (-58.2, -108.7 and -56.9 MHz/V) are also lower
+than those of the hand estimate above. Taking slice 3 at the separate run's
+figure would raise the slice gates' part by about 1.4 dB (the sum of the
+squared sensitivities of the five slices) and the total at tt by under
+0.2 dB.
+
 vmid off the window centre
 --------------------------
 

@@ -163,3 +163,36 @@ from the vco bench, were reported as not measured in the CI run of commit
 held run, which added 53 s of processor time at tt (631 s against 579 s,
 ``make vco``, schematic). The loop bench keeps its own run for the jitter,
 because benches share no results.
+
+Bias node steps read with their tails
+-------------------------------------
+
+The first run of the bias node sensitivities raised the ten node groups one
+after another and lowered them in reverse, 2 ns a step, and fitted the
+frequency to the group levels with a straight drift. At tt (band 7, vctrl
+0.579 V) the fit left 344 kHz rms. A push on the slice gates decays over
+several nanoseconds and a push on the centre tap (1 mA) moved the amplitude
+loop, so every level still moved when the next group was read. The bench now
+pushes one group at a time with a rest window after each, 0.3 mA on the
+centre tap and 5 uA on each bias current line, fits the frequency to every
+group's level in every window with a cubic drift, and reads the frequency
+from a straight-line fit to every zero crossing of the window instead of its
+first and last rising edges. The residual fell to 74 kHz on the same cells.
+
+The first ``.noise`` run wrote only the total output noise, because ngspice
+keeps each device's contribution only when the analysis is given its summary
+argument (``noise ... dec 5 10k 100meg 1``).
+
+Bias currents in the oscillator's phase noise
+---------------------------------------------
+
+With every source counted, the largest single part of the oscillator's phase
+noise at 1 MHz is the bias current of the output path. ib_out moves the tank
+frequency by about -166 MHz/V of its own level at tt. ``out_cml`` loads the
+tank through its input pair, whose load follows its tail current.
+The noise on that line comes from the bias cell's reference (M3, M11), its
+mirror M34 and the diode of ``out_cml``, and is mostly flicker, so it falls
+as 1/f^3 below about 1 MHz. The figures are in the datasheet (Closed loop and
+model). No change has been made to the design for it. A filter on ib_out or
+a lower-noise reference would lower it, and the specification's aim of
+-115 dBc/Hz at 1 MHz is not met without one.
