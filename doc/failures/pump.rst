@@ -364,3 +364,34 @@ before at the three corners and the four crossings, since the drivers do
 not act on the static currents. The offset bench with mismatch (row
 ``static_phase_error``), the pfdcp, loop and lock benches were not run again
 on these cells.
+
+Charge table on real edges
+--------------------------
+
+The loop bench takes the pump's charge table with ideal 50 ps edges on both
+PFD inputs and the output held at vmid, and the offset bench drives the PFD
+the same way. Held-out versions of both benches fed fb from div16's own
+output stage and ref through the lock deck's 50 ohm and load, with the
+pump's real bias and the output at the lock voltage. The table's offset for
+zero charge then came to -18.7, -18.2 and -12.4 ps at tt, ss_hot and
+ff_cold, against -6.7, 15.8 and -15.8 ps with ideal edges, and the transistor
+loop of the CI run of commit e32dae1 settled at -17.1, -14.4 and -11.5 ps,
+so the real edges explain the model's settled offset. With them the 30
+mismatch samples of the offset bench at tt spanned -45.1 to 7.0 ps at mean
++- 3 sigma (mean -19.1 ps, sigma 8.7 ps), outside the +-40 ps of
+``static_phase_error``, and the model's relock at ss_hot, run on the
+characterisation of the same CI run with the new table, rose from 0.460 to
+0.752 us, because the loop settles 18 ps from the reference, next to the
+20 ps that the row counts as settled. Both come from div16's output edge,
+which is slower than the reference's (66 against 40 ps in the PFD's own
+notes). The benches keep the ideal edges until that edge is made faster, and
+the item stays open in ``signoff/pending``.
+
+The same held-out runs also ran 1.5 ns starts with 0.2 % of frequency error
+on the whole deck of the drawn core and bank (a step bench, 40 reference
+cycles, both signs) against the model with the pump currents taken rail to
+rail and the lock band read towards both rails. The model's largest error
+was 1.0 and 9.1 % of the start error at tt (fb behind, fb ahead), 5.8 and
+3.7 % at ss_hot and 4.2 and 9.3 % at ff_cold, against 21.8 and 17.8, 21.8 and
+14.6, and 28.8 and 17.4 % with the characterisation of the CI run of commit
+e32dae1.
