@@ -143,7 +143,9 @@ it, or the ``signoff/pending`` key of the part that will.
      - clk_ctl is a port of ``pll_top``; register timing is given against
        it.
      - ``pll_top`` port list; ``logic`` bench (register writes during the
-       search); the flow's constraints are pending under ``bench_flow``.
+       search); ``flow/pll_ctrl.sdc`` times the register port against the
+       clk_ctl port, and the ``flow`` bench meets it after routing at the
+       slow and fast corners with a 5 % derate.
    * - F1
      - At ss_hot (1.14 V, 125 C) an unloaded kit inverter has a delay of
        37 ps against 27 ps at tt (five-stage ring, 1 um / 2 um), so a

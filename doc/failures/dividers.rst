@@ -146,3 +146,22 @@ each end then counted as inside the window, which gave five. The counting
 windows now start and end a quarter of their own clock's period before an
 edge (1.25 ns for fb, 2.5 ns for clk_ctl), so no counted edge sits on a
 window end. With that deck the four crossing runs give a ratio of 32.
+
+Release held at ss_hot
+----------------------
+
+A release of both dividers together on a reference edge (review A2-1) was
+built on changes held out of the design: a TSPC flop on ref_in that
+releases div16 after a short delay and holds div2_cml's latches for 0.23 to
+0.51 ns before it, and div16 reset to a count of 11, so that fb first rises
+on the 13th clk_half edge, about one reference period after the releasing
+edge. Over four tank phases the first-edge error came to 90 to 206 ps at tt
+and -252 to -132 ps at ff_cold (``divider.sp`` and the loop bench), and the
+wake on the drawn core and bank relocked in 0.455 us at tt and 0.275 us at
+ff_cold. At ss_hot the AC-coupled cml2cmos lost about four edges after the
+hold, so the first edge came 1.24 to 1.35 ns late, and the wake never
+settled under 20 ps. A shorter hold made div16 count an edge too many at
+some tank phases (errors one clk_half period apart, 15 to -336 ps at tt).
+The hold has to end on clk_half itself, or cml2cmos has to keep its edges
+through it. Until one of those is built the design keeps the release on a
+clk_ctl edge.
