@@ -501,7 +501,7 @@ the device stress in band 0 at the top of the window, clk_out at 6.4 GHz into
 core's phase-noise estimate at the lock point. Each run uses 36 time steps a
 tank cycle, which reads the frequency 0.26 % slow at tt (Oscillator design
 failures, Time step of the oscillator runs). Figures from the clean-clone CI
-run of commit 0572556 (drawn core and bank, the other blocks on the
+run of commit a1eee5b (drawn core and bank, the other blocks on the
 schematic):
 
 .. list-table::
@@ -580,7 +580,7 @@ largest |ref - fb| edge offset at the PFD inputs over the last 20 reference
 cycles. ``model_error_pct`` is the largest difference between the model's and
 the transistors' phase-error trajectories, cycle by cycle over the whole run,
 in percent of the start error. Every figure below comes from the clean-clone
-CI run of commit 0572556, with the drawn core and bank and the other blocks on
+CI run of commit a1eee5b, with the drawn core and bank and the other blocks on
 the schematic.
 
 .. list-table::
@@ -615,21 +615,21 @@ the schematic.
      - 0.460
      - 0.226
    * - relock with a stale PFD state (us), model
-     - 0.732
+     - 0.727
      - 0.829
      - 0.580
    * - jitter 10 kHz to 100 MHz (ps rms), model, estimate
+     - 0.202
+     - 0.216
      - 0.186
-     - 0.199
-     - 0.169
-   * - core phase noise at 1 MHz (dBc/Hz), estimate
-     - -111.3
-     - -109.3
-     - -113.1
-   * - core figure of merit (dB), estimate
-     - 185.7
-     - 182.3
-     - 188.4
+   * - oscillator phase noise at 1 MHz, every counted source (dBc/Hz), vco bench, estimate
+     - -105.9
+     - -105.1
+     - -106.7
+   * - oscillator figure of merit (dB), vco bench, estimate
+     - 180.3
+     - 178.1
+     - 182.0
    * - reference spur (dBc), pfdcp bench
      - -63.1
      - -60.4
@@ -639,16 +639,16 @@ the schematic.
      - 105.0
      - 102.0
    * - phase error in lock (ps), transistors
-     - 18.1
-     - 14.4
-     - 14.0
+     - 20.3
+     - 13.2
+     - 23.0
    * - start error (ps), transistors
      - 274
      - 274
      - 274
    * - model error (% of start error)
      - 3.8
-     - 10.2
+     - 10.4
      - 2.4
    * - supply power in lock, clk_out into 200 fF (mW)
      - 14.8
@@ -665,8 +665,8 @@ times (5.81 to 9.88 MHz), and the phase margin keeps at least 4.6 deg over the
 55 deg of the specification. The static phase error under mismatch (offset
 bench, 30 fixed-seed samples at tt) lies between -23.7 and 21.3 ps at mean +-
 3 sigma, and the offset without mismatch is -1.4, 17.4 and -12.1 ps at tt,
-ss_hot and ff_cold. Of the jitter estimate at tt, 38 % comes from the
-reference, 34 % from the pump, 16 % from the filter and 12 % from the
+ss_hot and ff_cold. Of the jitter estimate at tt, 32 % comes from the
+reference, 28 % from the pump, 14 % from the filter and 25 % from the
 oscillator. The reference's noise is assumed to be a -150 dBc/Hz floor at 200
 MHz.
 
@@ -812,7 +812,7 @@ command bench ``flow`` runs it and then reads the routed block in OpenROAD
 once a corner, with that corner's Liberty alone, the extracted SPEF, the SDC
 and propagated clocks. The derate of the SDC (0.95 early, 1.05 late) is read
 back from the worst path at each corner, with the derate and without it.
-Figures from the clean-clone CI run of commit CIRUN.
+Figures from the clean-clone CI run of commit a1eee5b.
 
 .. list-table::
    :header-rows: 1
@@ -836,7 +836,7 @@ repair) in 18,924 um2 of cells, on a core of 42,326 um2 and a die of
 247.7 by 247.7 um, whose 20 um margin holds the power ring. Its power at the
 typical corner is 2.54 mW, from OpenSTA with its default switching
 activity and fb at the SDC's 222 MHz. This is apart from the analog power of
-the loop figures. The flow takes about 4 minutes on two threads.
+the loop figures. The flow takes about 4 minutes on one thread.
 
 .. image:: pll_ctrl_layout.png
 
@@ -847,9 +847,8 @@ Known limits
   noise that the tank's loads put into the tank, so the jitter row rests on
   an estimate that is still partial.
 - The oscillator's phase noise misses the specification's aim of
-  -115 dBc/Hz at 1 MHz: -111.3 dBc/Hz at tt from the core alone in the CI
-  run, and -105.8 dBc/Hz with the bias sources counted (vco bench of commit
-  bc447a8).
+  -115 dBc/Hz at 1 MHz: -105.9 dBc/Hz at tt with the bias sources counted,
+  most of it from the bias current line ib_out (CI run of commit a1eee5b).
 - At the crossing of ff transistors with slow passives (-40 C, 1.26 V) the
   least bandwidth is 5.36 MHz, under 5.6 MHz, and at ss transistors with
   fast passives (125 C, 1.14 V) the pump's offset for zero charge is

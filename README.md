@@ -24,7 +24,7 @@ The figures below come from transistor simulation with the oscillator core and
 bank drawn and extracted (capacitance only) and the other blocks on the
 schematic, and, where marked, from the phase-domain model fed by block
 simulations at the same corner. Every figure comes from the clean-clone CI run of commit
-0572556 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
+a1eee5b (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
 are estimates.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
@@ -35,20 +35,20 @@ are estimates.
 | largest device voltage, band 0 (V) | 1.65 | 1.433 | 1.388 | 1.479 | vco bench |
 | clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.1 / 51.1 | vco bench |
 | drift hold margin (%) | at least 0 | 0.90 | 0.78 | 1.11 | vco bench |
-| core phase noise at 1 MHz (dBc/Hz, estimate) | -115 (aim) | **-111.3** | **-109.3** | **-113.1** | loop bench |
+| oscillator phase noise at 1 MHz, every counted source (dBc/Hz, estimate) | -115 (aim) | **-105.9** | **-105.1** | **-106.7** | vco bench |
 | loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.24 / 9.66 | 6.97 / 9.88 | 5.81 / 8.62 | model |
 | phase margin, least (deg) | 55 | 63.2 | 59.6 | 61.7 | model |
 | vmid less the pump window's centre (mV) | no row; aim +-30 | -0.6 | 7.4 | 4.3 | loop bench |
 | cold start with band search (us) | 12 | 7.40 | 8.60 | 7.40 | model |
 | relock from standby (us) | 0.5 | 0.065 | 0.460 | 0.226 | model |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.186 | 0.199 | 0.169 | model |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.202 | 0.216 | 0.186 | model |
 | reference spur (dBc) | -42 | -63.1 | -60.4 | -64.8 | pfdcp bench |
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.0 | 102.0 | pfdcp bench |
 | static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -23.7 to 21.3 | | | offset bench |
 | offset without mismatch (ps) | +-40 | -1.4 | 17.4 | -12.1 | offset bench |
-| phase error in lock, last 20 of 60 cycles (ps) | 40 | 18.1 | 14.4 | 14.0 | lock bench |
+| phase error in lock, last 20 of 60 cycles (ps) | 40 | 20.3 | 13.2 | 23.0 | lock bench |
 | start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
-| model against transistors (% of start error) | 20 | 3.8 | 10.2 | 2.4 | lock bench |
+| model against transistors (% of start error) | 20 | 3.8 | 10.4 | 2.4 | lock bench |
 | supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.8 | 13.4 | 16.6 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
@@ -58,7 +58,8 @@ are estimates.
 | bank step error (LSB) | 0.5 | 0.163 | 0.154 | 0.178 | bank_dnl.sp, extracted |
 
 The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
-which is a stretch row and gates nothing. Every other row is met. The
+which is a stretch row and gates nothing. It counts the bias network of the
+oscillator, whose bias current line ib_out gives the largest part. Every other row is met. The
 bandwidth keeps 3.8 % to spare on its lower limit (ff_cold) and
 5.0 % on its upper (ss_hot), spans 1.70 times over the serving
 points of the three corners, and the phase margin keeps 4.6 deg. The
@@ -79,43 +80,44 @@ builds, and the routed logic by `doc/plots/routed.py` from the flow bench's GDS.
 Both plots are drawn by `doc/plots/lock_transient.py` and
 `doc/plots/tuning_curves.py` from the lock and vco benches of the same CI run.
 
+![Loop phase noise by source at three corners](doc/phase_noise.png)
+
+![Oscillator phase noise by source at three corners](doc/oscillator_noise.png)
+
+The phase-noise plots are estimates from `.noise` and simulated
+sensitivities, drawn by `doc/plots/phase_noise.py` from the loop bench and by
+`doc/plots/oscillator_noise.py` from the vco bench of the same CI run.
+
 ## CI time
 
-The clean-clone CI run of commit 0572556 took 30.9 minutes and 140.0
+The clean-clone CI run of commit a1eee5b took 34.0 minutes and 157.2
 minutes of processor time (the user time of `time bash .ci/run`) on this
-machine with 8 cores. signoff starts up to eight bench corners at once, and
-each command bench runs one simulator at a time. The lock bench, the longest,
-starts once the vco, loop, pfdcp and offset corners have started, because
-signoff starts corners in the order of the rows that name them.
-
-A second clean-clone run, of commit d02b4f7 (documents and the list of tools
-that `.ci/run` checks changed since 0572556), gave the same figures and took
-32.1 minutes and 146.0 minutes of processor time, with every bench a few
-percent slower on the same machine.
+machine with 8 cores and no other load. That is over the 150 minutes of
+processor time that a machine with 2 cores allows within 120 minutes. The
+same commit's code, run once before with other simulations sharing the
+machine, took 40.8 and 171.5 minutes, and the run of commit e32dae1, before
+the settling and lock runs were shortened and the oscillator's bias sources
+were counted, 40.2 and 182.8 minutes under the same kind of load.
 
 | bench | runs | wall time a corner (s) | processor time, all corners (min) |
 |---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 666 / 675 / 667 | 32.1 |
-| loop | tt, ss_hot, ff_cold | 399 / 374 / 403 | 18.7 |
-| pfdcp | tt, ss_hot, ff_cold | 327 / 336 / 308 | 15.5 |
-| lock | tt, ss_hot, ff_cold | 785 / 780 / 818 | 39.6 |
-| offset | 30 samples at tt and three corners | | about 11.9 |
-| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 384 / 356 / 393 | 18.8 |
-| logic, reset, the logic fault, unit tests, netlists | no corner | | about 3 |
-| layouts, extraction, drc, lvs, pex, core and bank rows and faults | three corners for the rows | | under 1 |
+| vco | tt, ss_hot, ff_cold | 705 / 732 / 727 | 35.7 |
+| loop | tt, ss_hot, ff_cold | 426 / 397 / 449 | 21.0 |
+| pfdcp | tt, ss_hot, ff_cold | 262 / 279 / 270 | 13.4 |
+| lock | tt, ss_hot, ff_cold | 795 / 758 / 832 | 39.6 |
+| offset | 30 samples at tt and three corners | | about 11 |
+| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 528 / 493 / 517 | 25.5 |
+| flow | no corner, one thread | 293 | about 5 |
+| logic, reset, the logic fault, unit tests, netlists, layouts and their checks | | | about 6 |
 
-The drawn core and bank add little processor time, because the loop simulates
-their extraction with each transistor's fingers joined, so the simulator
-evaluates as many transistors as on the schematic. At tt the vco, loop and lock
-benches took 620, 368 and 782 s on the drawn blocks against 631, 398 and 838 s
-on the schematic (at tt, the drawn blocks from `signoff sim` on the cells of commit 1a29141 with R1 at 7.2 kohm, the schematic from `make vco` on commit f39ef78 and from the CI run of 99c32f5). A trial with every
-finger a device of its own had taken 1.5 times as long on a 20 ns piece of the
-lock deck (51.3 s against 33.9 s, at 50 time steps a tank cycle).
-
-A trial run of the kit's stock OpenROAD flow on `pll_ctrl` took 7.5 minutes of
-wall time and 11.6 minutes of processor time on 2 loaded cores, which would
-bring CI to about 152 minutes of processor time, about 76 minutes on a
-machine with 2 cores.
+signoff starts up to eight bench corners at once, and each command bench runs
+one simulator at a time. The oscillator's phase noise by source added about
+35 s a corner to the vco and loop benches. Against the run of commit e32dae1
+the settling run went from 120 to 100 ns, the closed transistor run from 90 to
+60 reference cycles, the impulse-sensitivity runs from 100 to 70 steps a
+cycle, and the pump's sweep and charge table lost simulated time that no
+figure read (Closed-loop design failures, Length of the closed transistor
+run).
 
 ## Use
 
