@@ -219,7 +219,10 @@ it, or the ``signoff/pending`` key of the part that will.
        div16's reset state chosen for a first edge about one reference
        period after the release; the loop bench measures the latency and
        the start, and the model starts from the worst first-edge error.
-     - Not built yet; listed under ``run_wake`` in ``signoff/pending``.
+     - Not in the design. A held-out build met 300 ps at tt and ff_cold but
+       not at ss_hot (``divider.sp``, the loop bench and ``make wake`` on
+       those changes; Divider design failures, Release held at ss_hot);
+       listed under ``run_wake`` in ``signoff/pending``.
    * - A2-2
      - The varactor slice gates hang on 31 kohm of rppd from ladder taps of
        27 to 30 kohm. Their thermal noise alone gives about -109 dBc/Hz at
