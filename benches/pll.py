@@ -5,6 +5,7 @@ Run as `pll.py loop` for the model's figures at the corner, or `pll.py lock`
 to go on to the whole transistor deck and its comparison with the model.
 """
 
+import bisect
 import json
 import math
 import sys
@@ -32,20 +33,29 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 FREQUENCY_OFFSET = -0.002
 START_LEAD = 300e-12
+# the standby runs' release of div_rst_n
 RESET_RELEASE = 3e-9
 # the phase error stays within 25 ps of its end value from about cycle 30 at every corner
 CYCLES = 60
 SETTLED_CYCLES = 20
 PUMP_OFFSETS = (-300, -150, -80, -40, -20, -10, -5, 0, 5, 10, 20, 40, 80, 150, 300)
-OSCILLATOR_START = 14e-9
 SETTLED_BAND = 8
 SERVING_REACH = 0.015
 PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
 # the first fb rise comes 3 to 4 ns after the divider's release at 2 ns
 FEEDBACK_HOLD = 3e-9
-# on the whole deck the first fb rise comes about 3.2 ns after the divider's release
-FIRST_EDGE_WITHIN = 6e-9
+# pll_ctrl moves div_rst_n and pfd_clr 0.3 ns after a reference edge, 4.7 ns before the edge that the
+# release flop takes; the runs give the flop 2 ns of set-up instead and start the reference at that edge
+RELEASE_REQUEST = 0.5e-9
+RELEASE_EDGE = 2.5e-9
+LOGIC_LEAD = 0.3e-9
+TANK_PHASES = 4
+# the tank starts from the bias's standby levels, as on a wake
+START_RUN = 30e-9
+START_SETTLED = 2e-9
+START_WITHIN = 0.1
+START_DRIFT = 0.02
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -284,6 +294,8 @@ def characterise(corner, full=True):
                                                 vectors={"fb": "v(fb)"}, with_feedback=True, corrected=False)
         noise_jobs, noise_finish = isf.phase_noise_jobs(corner, lock_band, vmid, levels, middle[lock_band])
         jobs.update(noise_jobs)
+        jobs.update(release_jobs(lock_band, vmid, levels))
+        jobs["oscillator_start"] = lambda worker: oscillator_start(worker, lock_band, vmid)
     results = corner.side_by_side(jobs)
     ends = readings(result for name, result in results.items() if name.startswith("ends_"))
     tuning = []
@@ -294,7 +306,10 @@ def characterise(corner, full=True):
 
     response = results["filter"]
     noise = phase = None
+    release = {}
     if full:
+        release = release_figures([result for name, result in results.items() if name.startswith("release_")])
+        release["vco_start_s"] = results["oscillator_start"]
         _, times, columns = results["feedback"]
         fb_slew = fb_slope(times, columns["fb"], crossings(times, columns["fb"], corner.vdd / 2, "rise"))
         phase = noise_finish(results)
@@ -308,8 +323,8 @@ def characterise(corner, full=True):
         "window_v": [float(window[0]), float(window[1])], "vmid_v": vmid,
         "tuning": tuning, "pump": pump, "pump_charge": charge, "offset_s": offset,
         "filter": fit_filter(response), "filter_ac": response,
-        "divider_delay_s": 0.0, "vco_start_s": OSCILLATOR_START,
         "noise": noise,
+        **release,
     }
     return characterisation, levels, phase
 
@@ -402,6 +417,142 @@ def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, s
     return corner.transient(name, f"closed loop, band {code}", body, VCO_STEP, stop, vectors)
 
 
+def reference_source(vdd, rises, edge=50e-12):
+    """The reference as a source of given rising edges, high for half a period after each."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + edge, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise MeasurementError("reference edges closer than half a period")
+    return "vref ref_src 0 pwl(" + " ".join(f"{moment:.6e} {value:g}" for moment, value in points) + ")"
+
+
+def release_run(corner, name, code, vstart, levels, rises, request, stop):
+    """The whole deck with the oscillator running and the logic releasing div_rst_n and pfd_clr together at request."""
+    vdd = corner.vdd
+    body = [
+        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
+        LOAD,
+        f"vdd vdd 0 {vdd}",
+        *band_sources(code, vdd),
+        f"vco_en vco_en 0 {vdd}",
+        f"vcp_en cp_en 0 {vdd}",
+        "vpreset preset 0 0",
+        reference_source(vdd, rises),
+        "rref ref_src ref_in 50",
+        "xref_load ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
+        f"vclr pfd_clr 0 pwl(0 {vdd} {request:.6e} {vdd} {request + 50e-12:.6e} 0)",
+        f"vdivrst div_rst_n 0 pwl(0 0 {request:.6e} 0 {request + 50e-12:.6e} {vdd})",
+        "vrst_n rst_n div_rst_n 0",
+        f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
+        *tank_start(vdd),
+        *initial_lines(levels, TOP_INSTANCE),
+    ]
+    vectors = {"ref": "v(xpll.ref)", "fb": "v(fb)", "clear": "v(xpll.pfd_clear)", "vctrl": "v(vctrl)", "supply": "i(vdd)",
+               "clk_out": "v(clk_out)"}
+    return corner.transient(name, f"divider release, band {code}", body, VCO_STEP, stop, vectors)
+
+
+def first_comparison(times, columns, request, threshold):
+    """The first fb rise after the release and the reference edge that the PFD compares it with.
+
+    The PFD is cleared until after the releasing reference edge, so the first
+    reference edge at its input after pfd_clear falls meets the first fb edge.
+    """
+    clear = [moment for moment in crossings(times, columns["clear"], threshold, "fall") if moment > request]
+    if not clear:
+        raise MeasurementError("the PFD is never released")
+    reference = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear[0]]
+    feedback = [moment for moment in crossings(times, columns["fb"], threshold, "rise") if moment > request]
+    if not reference or not feedback:
+        raise MeasurementError("no reference or fb edge after the PFD's release")
+    if abs(feedback[0] - reference[0]) > PERIOD / 2:
+        raise MeasurementError(f"the first fb edge lies {1e9 * (feedback[0] - reference[0]):.2f} ns from its reference edge")
+    return feedback[0], reference[0]
+
+
+def release_jobs(code, vmid, levels, phases=TANK_PHASES):
+    """One release run a tank phase, the reference moved by a quarter clk_half period each time."""
+    shift = PERIOD / DIVIDE / 2
+
+    def job(worker, phase):
+        rises = [RELEASE_EDGE + phase * shift + index * PERIOD for index in range(2)]
+        times, columns = release_run(worker, f"release_{phase}", code, vmid, levels, rises, RELEASE_REQUEST,
+                                     rises[1] + PERIOD / 4)
+        feedback, reference = first_comparison(times, columns, RELEASE_REQUEST, worker.vdd / 2)
+        return feedback - reference, feedback - rises[0] + PERIOD - LOGIC_LEAD
+
+    return {f"release_{phase}": (lambda worker, phase=phase: job(worker, phase)) for phase in range(phases)}
+
+
+def release_figures(results):
+    """Worst first-edge error (signed) and latency over the tank phases."""
+    errors = [error for error, _ in results]
+    if not errors:
+        raise MeasurementError("no release runs")
+    return {"first_edge_error_s": abs(worst_magnitude(errors)), "first_edge_worst_s": worst_magnitude(errors),
+            "first_edge_min_s": min(errors), "first_edge_max_s": max(errors),
+            "release_latency_s": max(latency for _, latency in results)}
+
+
+def envelope(times, values):
+    """Peak of |values| over each cycle, at the cycle's start."""
+    rises = crossings(times, values, 0.0, "rise")
+    if len(rises) < 3:
+        raise MeasurementError("the tank does not oscillate")
+    peaks = []
+    index = bisect.bisect_left(times, rises[0])
+    for start, stop in zip(rises, rises[1:]):
+        end = bisect.bisect_left(times, stop, index)
+        peaks.append(max(abs(value) for value in values[index:end + 1]))
+        index = end
+    return rises[:-1], peaks
+
+
+def start_time(times, values, enable, settled=START_SETTLED, within=START_WITHIN):
+    """From enable until the tank's envelope stays within a share of its mean over the run's last cycles."""
+    moments, peaks = envelope(times, values)
+    last = [peak for moment, peak in zip(moments, peaks) if moment >= times[-1] - settled]
+    before = [peak for moment, peak in zip(moments, peaks) if times[-1] - 2 * settled <= moment < times[-1] - settled]
+    if len(last) < 3 or len(before) < 3:
+        raise MeasurementError("too few tank cycles at the end of the start run")
+    final = sum(last) / len(last)
+    if abs(sum(before) / len(before) / final - 1) > START_DRIFT:
+        raise MeasurementError("the tank's amplitude still moves at the end of the start run")
+    outside = [moment for moment, peak in zip(moments, peaks) if abs(peak / final - 1) > within]
+    if not outside:
+        raise MeasurementError("the tank swings at its final amplitude from the start")
+    if outside[-1] >= times[-1] - settled:
+        raise MeasurementError("the tank has not settled by the end of the start run")
+    later = [moment for moment in moments if moment > outside[-1]]
+    return later[0] - enable
+
+
+def oscillator_start(corner, code, vmid):
+    """The whole deck from standby levels with vco_en rising, the filter preset, as the wake does it."""
+    vdd = corner.vdd
+    enable = 1e-9
+    body = [
+        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
+        LOAD,
+        f"vdd vdd 0 {vdd}",
+        *band_sources(code, vdd),
+        f"vco_en vco_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd})",
+        "vcp_en cp_en 0 0",
+        f"vpreset preset 0 {vdd}",
+        "vref ref_in 0 0",
+        f"vclr pfd_clr 0 {vdd}",
+        "vdivrst div_rst_n 0 0",
+        "vrst_n rst_n 0 0",
+        # a few hundred microvolts on the tank, about its thermal noise, so the stopped oscillator can start
+        f"ikick 0 {net(TANK[0], TOP_INSTANCE)} pulse(0 3u {enable + 20e-12:.6e} 10p 10p 10p 1)",
+    ]
+    vectors = {"tank": f"v({net(TANK[0], TOP_INSTANCE)})-v({net(TANK[1], TOP_INSTANCE)})"}
+    times, columns = corner.transient("oscillator_start", f"oscillator start from standby, band {code}", body, VCO_STEP,
+                                      START_RUN, vectors)
+    return start_time(times, columns["tank"], enable)
+
+
 def closed_loop(corner, tuning, loop, levels):
     """Lock from preset codes and voltages, started off in phase and frequency, and the model from the same start."""
     vmid = loop.vmid
@@ -409,17 +560,23 @@ def closed_loop(corner, tuning, loop, levels):
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    times, columns = loop_run(corner, "first_edge", code, vstart, levels, 0, 20e-9, RESET_RELEASE + FIRST_EDGE_WITHIN,
-                              reference_on=False)
-    first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
-    if not first:
-        raise MeasurementError("no feedback edge after the divider's reset")
-    reference_first = first[0] - START_LEAD
-    reference_delay = reference_first % PERIOD
-    clear_until = reference_first - PERIOD / 2
-    stop = reference_first + CYCLES * PERIOD
+    # the release as in the chip, then the compared reference edge and all after it moved to START_LEAD ahead of fb
+    threshold = corner.vdd / 2
+    rises = [RELEASE_EDGE + index * PERIOD for index in range(2)]
+    request = RELEASE_REQUEST
+    times, columns = release_run(corner, "first_edge", code, vstart, levels, rises, request, rises[1] + PERIOD / 4)
+    feedback, compared = first_comparison(times, columns, request, threshold)
+    passed = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment < compared]
+    kept = [rise for rise in rises if rise < compared - PERIOD / 2]
+    if len(passed) != len(kept):
+        raise MeasurementError("the reference edges at the PFD do not follow the source's")
+    delay = passed[-1] - kept[-1]
+    first = feedback - START_LEAD - delay
+    rises = kept + [first + index * PERIOD for index in range(CYCLES + 1)]
+    clear_until = kept[-1] + PERIOD / 4
+    stop = first + CYCLES * PERIOD + PERIOD / 4
 
-    times, columns = loop_run(corner, "loop", code, vstart, levels, reference_delay, clear_until, stop, reference_on=True)
+    times, columns = release_run(corner, "loop", code, vstart, levels, rises, request, stop)
     threshold = corner.vdd / 2
     reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear_until]
     offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)
@@ -464,6 +621,11 @@ def main():
     if bench == "loop":
         figures = model.figures(characterisation)
         figures["vmid_offset_mv"] = 1e3 * vmid_offset(characterisation["vmid_v"], characterisation["window_v"])
+        figures["first_edge_error_ps"] = 1e12 * characterisation["first_edge_worst_s"]
+        figures["first_edge_min_ps"] = 1e12 * characterisation["first_edge_min_s"]
+        figures["first_edge_max_ps"] = 1e12 * characterisation["first_edge_max_s"]
+        figures["release_latency_ns"] = 1e9 * characterisation["release_latency_s"]
+        figures["vco_start_ns"] = 1e9 * characterisation["vco_start_s"]
         for name in ("pn_1mhz_dbc", "fom_db", "core_power_mw"):
             figures[f"vco_{name}"] = phase[name]
         print("# jitter and phase-noise figures are estimates from .noise and simulated sensitivities")

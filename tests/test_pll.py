@@ -4,7 +4,8 @@ import numpy
 import pytest
 
 from edges import MeasurementError
-from pll import (chains, divider_jitter, fb_slope, fit_filter, in_band_density, pump_window, readings, third_order, vmid_offset,
+from pll import (chains, divider_jitter, fb_slope, first_comparison, fit_filter, in_band_density, pump_window, readings,
+                 reference_source, release_figures, start_time, third_order, vmid_offset,
                  zero_charge_offset)
 
 PLAN = {"r1_ohm": 8e3, "c1_f": 15e-12, "c2_f": 0.3e-12, "r3_ohm": 8e3, "c3_f": 0.2e-12}
@@ -147,3 +148,84 @@ def test_fb_slope_reads_the_last_rising_edge():
 def test_fb_slope_without_an_edge_fails():
     with pytest.raises(MeasurementError):
         fb_slope([0.0, 1e-11], [0.0, 0.0], [])
+
+
+def test_reference_source_puts_each_rise_where_asked():
+    line = reference_source(1.2, [1e-9, 6e-9])
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    moments, levels = values[0::2], values[1::2]
+    assert moments[1:3] == [1e-9, 1.05e-9] and levels[1:3] == [0.0, 1.2]
+    assert moments[5:7] == [6e-9, 6.05e-9]
+    assert moments[3] == pytest.approx(3.5e-9)
+
+
+def test_reference_source_refuses_edges_closer_than_half_a_period():
+    with pytest.raises(MeasurementError):
+        reference_source(1.2, [1e-9, 2e-9])
+
+
+def square(times, rises, width=1e-9, level=1.2):
+    return [level if any(rise <= moment < rise + width for rise in rises) else 0.0 for moment in times]
+
+
+def release_columns(clear_fall, reference_rises, feedback_rises):
+    times = [index * 1e-12 for index in range(20000)]
+    return times, {"clear": [1.2 if moment < clear_fall else 0.0 for moment in times],
+                   "ref": square(times, reference_rises), "fb": square(times, feedback_rises)}
+
+
+def test_first_comparison_pairs_the_first_fb_edge_with_the_edge_after_the_clear():
+    times, columns = release_columns(6.3e-9, [1e-9, 6e-9, 11e-9], [11.15e-9])
+    feedback, reference = first_comparison(times, columns, 1.3e-9, 0.6)
+    assert feedback - reference == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_first_comparison_keeps_the_sign_of_a_leading_fb_edge():
+    times, columns = release_columns(6.3e-9, [1e-9, 6e-9, 11e-9], [10.8e-9])
+    feedback, reference = first_comparison(times, columns, 1.3e-9, 0.6)
+    assert feedback - reference == pytest.approx(-200e-12, abs=2e-12)
+
+
+def test_first_comparison_fails_without_a_release_or_with_an_edge_far_away():
+    times, columns = release_columns(30e-9, [1e-9, 6e-9, 11e-9], [11.15e-9])
+    with pytest.raises(MeasurementError):
+        first_comparison(times, columns, 1.3e-9, 0.6)
+    times, columns = release_columns(6.3e-9, [1e-9, 6e-9, 11e-9], [8e-9])
+    with pytest.raises(MeasurementError):
+        first_comparison(times, columns, 1.3e-9, 0.6)
+
+
+def test_release_figures_take_the_worst_in_either_order():
+    for results in ([(120e-12, 10e-9), (-180e-12, 10.2e-9)], [(-180e-12, 10.2e-9), (120e-12, 10e-9)]):
+        figures = release_figures(results)
+        assert figures["first_edge_error_s"] == pytest.approx(180e-12)
+        assert figures["first_edge_worst_s"] == pytest.approx(-180e-12)
+        assert figures["first_edge_min_s"] == pytest.approx(-180e-12)
+        assert figures["first_edge_max_s"] == pytest.approx(120e-12)
+        assert figures["release_latency_s"] == pytest.approx(10.2e-9)
+    with pytest.raises(MeasurementError):
+        release_figures([])
+
+
+def growing_sine(rise_time, stop=30e-9, frequency=6.4e9, step=2e-12):
+    times = [index * step for index in range(int(stop / step))]
+    values = [0.4 * (1 - math.exp(-max(moment - 1e-9, 0.0) / rise_time)) * math.sin(2 * math.pi * frequency * moment)
+              for moment in times]
+    return times, values
+
+
+def test_start_time_of_a_known_envelope():
+    # 1 - exp(-t/tau) reaches 0.9 at tau ln 10
+    times, values = growing_sine(2e-9)
+    assert start_time(times, values, 1e-9) == pytest.approx(2e-9 * math.log(10), abs=0.2e-9)
+    times, values = growing_sine(4e-9)
+    assert start_time(times, values, 1e-9) == pytest.approx(4e-9 * math.log(10), abs=0.2e-9)
+
+
+def test_start_time_fails_for_a_dead_or_unsettled_tank():
+    times = [index * 2e-12 for index in range(15000)]
+    with pytest.raises(MeasurementError):
+        start_time(times, [0.0] * len(times), 1e-9)
+    times, values = growing_sine(20e-9)
+    with pytest.raises(MeasurementError):
+        start_time(times, values, 1e-9)
