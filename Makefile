@@ -18,7 +18,7 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PACKAGES := pytest numpy scipy matplotlib cocotb klayout
 
-.PHONY: all python netlists gds layout lock loop vco logic reset flow plots test unit signoff crossings wake drift clean
+.PHONY: all python netlists gds layout lock loop vco logic reset flow plots test unit signoff crossings wake drift bound clean
 .DELETE_ON_ERROR:
 
 all: netlists lock
@@ -71,6 +71,11 @@ logic reset flow: | python
 crossings: netlists layout
 	benches/crossings.sh
 	DRAWN=1 benches/crossings.sh bank_dnl core_startup
+
+# largest first-edge error that relocks in time, from the last loop runs at the three corners
+LOOP_RUNS ?= build/signoff/pll.sim.loop/spec/loop
+bound: | python
+	python3 -m model.bound $(foreach corner,tt ss_hot ff_cold,$(LOOP_RUNS)/$(corner)/characterisation.json)
 
 # wake from standby and drift between the extremes on the whole deck, outside CI
 wake drift: netlists

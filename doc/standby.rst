@@ -185,3 +185,239 @@ extremes. The count was mended after the run.
 run's first edge (-1234 ps), did not settle inside the run, so the bench
 exited non-zero. Read from its offsets table, the transistors settled under
 20 ps 0.385 us after the wake. The wake was not run at ff_cold.
+
+Relock in the model
+-------------------
+
+The phase model counts a relock from the wake command. The logic releases
+div_rst_n WAKE_CYCLES + 1 clk_ctl edges (60 ns) after that command, the first
+fb edge follows release_latency_s later, and the settling runs from that edge
+until the phase error stays under 20 ps for 64 reference cycles. An
+oscillator that takes longer than the 60 ns to start (vco_start_s) delays the
+first edge by the difference. The loop starts in the kept band with the
+filter at vmid, so the band's own frequency error is part of the trajectory,
+and the first edge meets the next reference edge with an error of
+first_edge_error_s, once with fb lagging and once with fb leading. The
+relock figure is the worse of the two. The cold start takes the same two
+starts after the band search, with release_latency_s ahead of the settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characterisation key
+     - meaning
+   * - first_edge_error_s
+     - largest magnitude of the first paired fb-against-ref edge error after
+       a release, over at least four tank phases
+   * - release_latency_s
+     - div_rst_n rising to the first fb edge, worst over the phases
+   * - vco_start_s
+     - vco_en to the tank's amplitude within 10 % of its settled value
+
+Relock bound
+------------
+
+The first-edge error that a wake can afford was found with the model on the
+block characterisation of the loop bench at tt, ss_hot and ff_cold (commit
+9dd45be, schematic blocks with the drawn vco_core and cap_bank extracted).
+``make bound`` runs the same arithmetic (``python3 -m model.bound``) on the
+last loop runs at the three corners. For each corner and target the band
+kept is the one the band search chooses, and every start of 50 to 400 ps of
+either sign was relocked in it. Each cell below is the worst of the three
+targets.
+
+The pump's offset was set in two ways: (a) to the offset bench's figure
+without mismatch (ideal 50 ps edges), and (b) to +8 ps and to -8 ps, the
+limit for that offset. The offset is applied by moving the measured charge
+table along its edge-offset axis, so that the net charge crosses zero at the
+wanted offset and the slope near lock is kept. The loop bench's own tables
+crossed zero at -6.7, +6.7 and -7.7 ps at tt, ss_hot and ff_cold.
+
+The loop runs predate the release measurements. Their characterisations were
+given release_latency_s = 10 ns, an estimate of just under one reference
+period from div_rst_n to the releasing reference edge and one period on to
+the first fb edge, and kept the bench's vco_start_s of 14 ns, which is inside
+the 60 ns wait. Every time below therefore holds 70 ns ahead of the first fb
+edge. A start is positive when fb lags.
+
+.. list-table:: Relock (us) at the measured offsets (a)
+   :header-rows: 1
+
+   * - first-edge error (ps)
+     - tt, -1.4 ps
+     - ss_hot, +17.4 ps
+     - ff_cold, -12.1 ps
+   * - +50
+     - 0.130
+     - 0.685
+     - 0.177
+   * - +100
+     - 0.135
+     - 0.665
+     - 0.325
+   * - +150
+     - 0.140
+     - 0.639
+     - 0.365
+   * - +200
+     - 0.285
+     - 0.608
+     - 0.393
+   * - +250
+     - 0.326
+     - 0.567
+     - 0.413
+   * - +300
+     - 0.352
+     - 0.516
+     - 0.429
+   * - +400
+     - 0.388
+     - 0.343
+     - 0.449
+   * - -50
+     - 0.180
+     - 0.721
+     - 0.236
+   * - -100
+     - 0.245
+     - 0.732
+     - 0.255
+   * - -150
+     - 0.275
+     - 0.747
+     - 0.275
+   * - -200
+     - 0.300
+     - 0.757
+     - 0.290
+   * - -250
+     - 0.320
+     - 0.768
+     - 0.300
+   * - -300
+     - 0.340
+     - 0.773
+     - 0.309
+   * - -400
+     - 0.368
+     - 0.793
+     - 0.332
+
+.. list-table:: Relock (us) at the offset limits (b)
+   :header-rows: 1
+
+   * - first-edge error (ps)
+     - tt, +8 ps
+     - tt, -8 ps
+     - ss_hot, +8 ps
+     - ss_hot, -8 ps
+     - ff_cold, +8 ps
+     - ff_cold, -8 ps
+   * - +50
+     - 0.165
+     - 0.115
+     - 0.460
+     - 0.446
+     - 0.275
+     - 0.192
+   * - +100
+     - 0.155
+     - 0.130
+     - 0.434
+     - 0.465
+     - 0.231
+     - 0.275
+   * - +150
+     - 0.150
+     - 0.306
+     - 0.408
+     - 0.480
+     - 0.202
+     - 0.325
+   * - +200
+     - 0.150
+     - 0.352
+     - 0.377
+     - 0.494
+     - 0.245
+     - 0.357
+   * - +250
+     - 0.249
+     - 0.383
+     - 0.358
+     - 0.509
+     - 0.280
+     - 0.377
+   * - +300
+     - 0.290
+     - 0.403
+     - 0.372
+     - 0.518
+     - 0.311
+     - 0.393
+   * - +400
+     - 0.336
+     - 0.439
+     - 0.392
+     - 0.543
+     - 0.347
+     - 0.418
+   * - -50
+     - 0.290
+     - 0.096
+     - 0.496
+     - 0.412
+     - 0.329
+     - 0.251
+   * - -100
+     - 0.325
+     - 0.111
+     - 0.506
+     - 0.392
+     - 0.348
+     - 0.270
+   * - -150
+     - 0.350
+     - 0.235
+     - 0.516
+     - 0.393
+     - 0.358
+     - 0.290
+   * - -200
+     - 0.370
+     - 0.265
+     - 0.532
+     - 0.404
+     - 0.368
+     - 0.299
+   * - -250
+     - 0.390
+     - 0.285
+     - 0.542
+     - 0.414
+     - 0.378
+     - 0.314
+   * - -300
+     - 0.405
+     - 0.305
+     - 0.547
+     - 0.424
+     - 0.388
+     - 0.324
+   * - -400
+     - 0.430
+     - 0.337
+     - 0.568
+     - 0.445
+     - 0.404
+     - 0.342
+
+No first-edge error relocks within 0.45 us at every corner, in (a) or in (b),
+because at ss_hot the relock takes longer already from the smallest starts.
+In (a) only the lagging start of 400 ps relocks in time there. In (b) at +8 ps the kept bands at
+6.24 and 6.56 GHz, which lie 0.27 and 0.28 % off at vmid, relock in 0.48 and
+0.28 us from a start of 1 ps, and at +17.4 ps in 0.71 us. At tt and ff_cold
+every start up to 400 ps of either sign relocks within 0.45 us in (a) and
+(b). At ss_hot with the offset at -8 ps the relock is within 0.45 us from
+every leading start up to 400 ps and from a lagging start of 50 ps.

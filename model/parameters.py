@@ -323,7 +323,8 @@ class LoopParameters:
     offset_s: float
     filter: Filter
     filter_ac: tuple
-    divider_delay_s: float
+    first_edge_error_s: float
+    release_latency_s: float
     vco_start_s: float
     noise: Noise
     temp_c: float = 27.0
@@ -477,8 +478,9 @@ class LoopParameters:
             offset_s=_number(record, "offset_s", top),
             filter=loop_filter,
             filter_ac=filter_ac,
-            divider_delay_s=_number(record, "divider_delay_s", top, positive=True, allow_zero=True),
-            vco_start_s=_number(record, "vco_start_s", top, positive=True, allow_zero=True),
+            first_edge_error_s=_number(record, "first_edge_error_s", top, positive=True),
+            release_latency_s=_number(record, "release_latency_s", top, positive=True),
+            vco_start_s=_number(record, "vco_start_s", top, positive=True),
             noise=noise_values,
             temp_c=_number(record, "temp", top),
             vdd=_number(record, "vdd", top, positive=True),
@@ -528,7 +530,8 @@ def nominal(tuning, pump_a=360e-6):
         offset_s=0.0,
         filter=Filter(8e3, 15e-12, 0.3e-12, 8e3, 0.15e-12),
         filter_ac=None,
-        divider_delay_s=150e-12,
+        first_edge_error_s=150e-12,
+        release_latency_s=7e-9,
         vco_start_s=20e-9,
         noise=Noise(1e-23, 150e-12, None, None, -110.0, 0.1e-12),
     )

@@ -11,7 +11,10 @@ SEARCH_SETTLING_S = 80e-9
 COUNT_CYCLES = 256
 LOCK_WINDOW_CYCLES = 64
 LOCK_WINDOWS = 4
-WAKE_WAIT_S = 50e-9
+CONTROL_PERIOD_S = 10e-9
+# pll_ctrl's localparam; a test holds the two equal
+WAKE_CYCLES = 5
+WAKE_WAIT_S = (WAKE_CYCLES + 1) * CONTROL_PERIOD_S
 SETTLED_LIMIT_S = 20e-12
 ACQUIRE_CYCLES = 800
 RELOCK_CYCLES = 400
@@ -36,15 +39,18 @@ def search_band(parameters, tuning, target_hz, search=None):
     return search.band_search(count_of_code, search.target_count(target_hz, reference_hz, parameters.divide))
 
 
-def start_offset_s(parameters, code, target_hz, tuning):
-    """First fb edge against the first ref edge after the divider is released on a ref edge.
+def starts_s(parameters):
+    """First paired fb-against-ref edge errors after a release, fb lagging and fb leading."""
+    return (parameters.first_edge_error_s, -parameters.first_edge_error_s)
 
-    The PFD is cleared over the release edge, so the first fb edge, one divided
-    period plus the divider delay later, meets the next reference edge.
+
+def wake_overhead_s(parameters):
+    """Wake command to the first fb edge.
+
+    The logic releases div_rst_n WAKE_CYCLES + 1 clk_ctl edges after the wake
+    command. A tank that starts later than that delays the first edge by the rest.
     """
-    period = parameters.divide / target_hz
-    feedback_period = parameters.divide / tuning.frequency(code, parameters.vmid_v)
-    return parameters.divider_delay_s + feedback_period - period
+    return WAKE_WAIT_S + max(0.0, parameters.vco_start_s - WAKE_WAIT_S) + parameters.release_latency_s
 
 
 def lock_windows_pass(trajectory, start_cycle):
@@ -75,10 +81,11 @@ class Acquisition:
 
 
 def acquire(model, code, target_hz, phase_start_s, pfd_state=0, cycles=ACQUIRE_CYCLES, hold_cycles=LOCK_WINDOWS * LOCK_WINDOW_CYCLES + 2):
-    """Time from the divider's release until the phase error stays under 20 ps.
+    """Time from the first fb edge until the phase error stays under 20 ps.
 
-    The settled state must hold for hold_cycles after it is reached, inside the run,
-    or the settling time is infinite.
+    The first fb edge lies phase_start_s after reference edge 0. The settled
+    state must hold for hold_cycles after it is reached, inside the run, or the
+    settling time is infinite.
     """
     parameters = model.parameters
     reference_hz = target_hz / parameters.divide
@@ -86,8 +93,7 @@ def acquire(model, code, target_hz, phase_start_s, pfd_state=0, cycles=ACQUIRE_C
     settled = trajectory.settled_cycle(SETTLED_LIMIT_S)
     if settled is None or settled + hold_cycles > cycles:
         return Acquisition(math.inf, -1, trajectory)
-    # reference edge k of the run comes k + 1 periods after the release
-    return Acquisition((settled + 1) / reference_hz, settled, trajectory)
+    return Acquisition(max(0.0, settled / reference_hz - phase_start_s), settled, trajectory)
 
 
 @dataclass
@@ -97,23 +103,28 @@ class ColdStart:
     windows: int
     acquire_s: float
     lock_s: float
+    phase_start_s: float
 
 
 def cold_start(parameters, tuning, targets=TARGETS_HZ, search=None):
-    """Reset release to the lock flag, for each target."""
+    """Reset release to the lock flag, for each target, from the worse of the two start signs."""
     model = PhaseModel(parameters, tuning)
     results = []
     for target in targets:
         period = parameters.divide / target
         result = search_band(parameters, tuning, target, search)
-        phase_start = start_offset_s(parameters, result.code, target, tuning)
-        acquisition = acquire(model, result.code, target, phase_start)
         bias = BIAS_CYCLES * 2 * period
         searching = result.windows * (SEARCH_SETTLING_S + COUNT_CYCLES * period)
-        lock = math.inf
-        if math.isfinite(acquisition.settled_s) and lock_windows_pass(acquisition.trajectory, acquisition.settled_cycle):
-            lock = bias + searching + acquisition.settled_s + LOCK_WINDOWS * LOCK_WINDOW_CYCLES * period
-        results.append(ColdStart(target, result.code, result.windows, acquisition.settled_s, lock))
+        worst = None
+        for start in starts_s(parameters):
+            acquisition = acquire(model, result.code, target, start)
+            settled = parameters.release_latency_s + acquisition.settled_s
+            lock = math.inf
+            if math.isfinite(acquisition.settled_s) and lock_windows_pass(acquisition.trajectory, acquisition.settled_cycle):
+                lock = bias + searching + settled + LOCK_WINDOWS * LOCK_WINDOW_CYCLES * period
+            if worst is None or lock > worst.lock_s or (lock == worst.lock_s and settled > worst.acquire_s):
+                worst = ColdStart(target, result.code, result.windows, settled, lock, start)
+        results.append(worst)
     return results
 
 
@@ -128,21 +139,23 @@ class Relock:
     relock_s: float
 
 
-def relock(parameters, tuning, codes, pfd_states=(0,), targets=TARGETS_HZ):
-    """Wake with the kept band and the filter at vmid, for both phase signs and each PFD state.
+def relock(parameters, tuning, codes, pfd_states=(0,), targets=TARGETS_HZ, starts=None):
+    """Wake with the kept band and the filter at vmid, from each start and PFD state.
 
-    codes maps each target to the band kept for it.
+    codes maps each target to the band kept for it. The starts are the first
+    edge errors (positive when fb lags), both signs of first_edge_error_s unless
+    given. The relock time is counted from the wake command.
     """
     model = PhaseModel(parameters, tuning)
+    starts = starts_s(parameters) if starts is None else starts
+    overhead = wake_overhead_s(parameters)
     results = []
     for target in targets:
         code = codes[target]
-        period = parameters.divide / target
         wake_error = tuning.frequency(code, parameters.vmid_v) / target - 1
-        magnitude = abs(start_offset_s(parameters, code, target, tuning))
-        for sign in (1, -1):
+        for start in starts:
             for state in pfd_states:
-                acquisition = acquire(model, code, target, sign * magnitude, state, RELOCK_CYCLES, LOCK_WINDOW_CYCLES)
-                total = WAKE_WAIT_S + 2 * period + acquisition.settled_s
-                results.append(Relock(target, code, wake_error, sign * magnitude, state, acquisition.settled_s, total))
+                acquisition = acquire(model, code, target, start, state, RELOCK_CYCLES, LOCK_WINDOW_CYCLES)
+                total = overhead + acquisition.settled_s
+                results.append(Relock(target, code, wake_error, start, state, acquisition.settled_s, total))
     return results

@@ -61,7 +61,7 @@ def test_reference_floor_defaults_to_plan_value(case):
     [
         ("reference_hz",), ("divide",), ("window_v",), ("vmid_v",), ("tuning",), ("pump",), ("pump", "down_a"),
         ("pump_charge",), ("pump_charge", "charge_c"), ("offset_s",), ("filter",), ("filter", "r3_ohm"),
-        ("filter_ac",), ("filter_ac", "z_imag_ohm"), ("divider_delay_s",), ("vco_start_s",), ("noise",),
+        ("filter_ac",), ("filter_ac", "z_imag_ohm"), ("first_edge_error_s",), ("release_latency_s",), ("vco_start_s",), ("noise",),
         ("noise", "pump_a2_per_hz"), ("noise", "filter_v2_per_hz"), ("noise", "vco_dbc_1mhz"), ("noise", "vco_spectrum"),
         ("noise", "vco_spectrum", "dbc"), ("temp",), ("corner",),
     ],

@@ -38,8 +38,9 @@ def second_order(pump_a=PUMP_A, sign=1):
         offset_s=0.0,
         filter=Filter(R1, C1, 0.0, 0.0, 0.0),
         filter_ac=None,
-        divider_delay_s=0.0,
-        vco_start_s=0.0,
+        first_edge_error_s=100e-12,
+        release_latency_s=7e-9,
+        vco_start_s=5e-9,
         noise=Noise(0.0, 0.0, None, None, -110.0, 0.0),
     )
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.parameters import Tuning, nominal
 from model.summary import timing_figures
-from model.timing import cold_start, relock
+from model.timing import WAKE_CYCLES, WAKE_WAIT_S, cold_start, relock
 
 TARGET = 6.4e9
 
@@ -108,3 +109,57 @@ def test_worst_target_in_both_orders():
     assert figures["relock_target_ghz"] == pytest.approx(6.24)
     assert figures["search_windows_max"] == 4
     assert codes[6.24e9] == 10
+
+
+def test_wake_wait_matches_the_logic():
+    from standby import LOGIC, rtl_parameter
+
+    assert rtl_parameter(LOGIC.read_text(), "WAKE_CYCLES") == WAKE_CYCLES
+    assert WAKE_WAIT_S == pytest.approx(60e-9)
+
+
+def test_relock_counts_from_the_wake_command():
+    tuning = single_band(-0.005)
+    parameters = plan_loop(tuning)
+    cases = relock(parameters, tuning, {TARGET: 0}, targets=(TARGET,))
+    for case in cases:
+        assert case.relock_s - case.settle_s == pytest.approx(60e-9 + 7e-9, rel=1e-9)
+
+    later = dataclasses.replace(parameters, release_latency_s=12e-9)
+    moved = relock(later, tuning, {TARGET: 0}, targets=(TARGET,))
+    for first, second in zip(cases, moved):
+        assert second.relock_s - first.relock_s == pytest.approx(5e-9, rel=1e-6)
+
+    # a tank slower than the wait holds the first edge back by the rest
+    slow = dataclasses.replace(parameters, vco_start_s=80e-9)
+    moved = relock(slow, tuning, {TARGET: 0}, targets=(TARGET,))
+    for first, second in zip(cases, moved):
+        assert second.relock_s - first.relock_s == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_relock_starts_from_both_signs_of_the_first_edge_error():
+    tuning = single_band(-0.005)
+    parameters = plan_loop(tuning)
+    for error in (100e-12, 200e-12):
+        chosen = dataclasses.replace(parameters, first_edge_error_s=error)
+        cases = relock(chosen, tuning, {TARGET: 0}, targets=(TARGET,))
+        assert sorted(case.phase_start_s for case in cases) == pytest.approx([-error, error])
+
+
+def test_larger_first_edge_error_relocks_later():
+    tuning = single_band(0.0)
+    parameters = plan_loop(tuning)
+    near, far = (max(case.relock_s for case in relock(dataclasses.replace(parameters, first_edge_error_s=error), tuning,
+                                                       {TARGET: 0}, targets=(TARGET,))) for error in (50e-12, 400e-12))
+    assert far > near + 10e-9
+
+
+def test_cold_start_takes_the_worse_sign():
+    tuning = single_band(-0.005)
+    parameters = plan_loop(tuning)
+    start = cold_start(parameters, tuning, targets=(TARGET,), search=EndsAtCodeZero)[0]
+    assert abs(start.phase_start_s) == pytest.approx(parameters.first_edge_error_s)
+    assert start.acquire_s > parameters.release_latency_s
+    cases = relock(parameters, tuning, {TARGET: 0}, targets=(TARGET,))
+    worst = max(cases, key=lambda case: case.settle_s)
+    assert start.acquire_s == pytest.approx(parameters.release_latency_s + worst.settle_s, abs=5.1e-9)
