@@ -218,8 +218,9 @@ Relock bound
 ------------
 
 The first-edge error that a wake can afford was found with the model on the
-block characterisation of the loop bench at tt, ss_hot and ff_cold (commit
-9dd45be, schematic blocks with the drawn vco_core and cap_bank extracted).
+block characterisation of the loop bench (``signoff sim signoff/pll.toml
+loop``) at tt, ss_hot and ff_cold, on commit 9dd45be, with the schematic
+blocks and the drawn vco_core and cap_bank extracted.
 ``make bound`` runs the same arithmetic (``python3 -m model.bound``) on the
 last loop runs at the three corners. For each corner and target the band
 kept is the one the band search chooses, and every start of 50 to 400 ps of
@@ -240,7 +241,7 @@ the first fb edge, and kept the bench's vco_start_s of 14 ns, which is inside
 the 60 ns wait. Every time below therefore holds 70 ns ahead of the first fb
 edge. A start is positive when fb lags.
 
-.. list-table:: Relock (us) at the measured offsets (a)
+.. list-table:: Relock from the wake command (us, model), offset bench's offsets (a)
    :header-rows: 1
 
    * - first-edge error (ps)
@@ -304,7 +305,7 @@ edge. A start is positive when fb lags.
      - 0.793
      - 0.332
 
-.. list-table:: Relock (us) at the offset limits (b)
+.. list-table:: Relock from the wake command (us, model), offset at its limits (b)
    :header-rows: 1
 
    * - first-edge error (ps)
@@ -421,3 +422,8 @@ In (a) only the lagging start of 400 ps relocks in time there. In (b) at +8 ps t
 every start up to 400 ps of either sign relocks within 0.45 us in (a) and
 (b). At ss_hot with the offset at -8 ps the relock is within 0.45 us from
 every leading start up to 400 ps and from a lagging start of 50 ps.
+
+The same characterisations run with the offset at -4, 0 and +4 ps (the
+functions of ``model.bound`` called directly) give a bound of 50 ps with fb
+leading and 200 ps with fb lagging, set by ss_hot at +4 and -4 ps, while tt
+and ff_cold still relock within 0.45 us from every start up to 400 ps.
