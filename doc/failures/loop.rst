@@ -279,6 +279,25 @@ the model's row does not describe the real start. Not yet mended. The divider's 
 first fb edge near the next reference edge, and the model's start would have
 to follow it.
 
+The model now starts the relock and the cold start from the loop bench's
+first_edge_error_s with both signs, and counts the relock from the wake
+command through release_latency_s (Standby and wake, section "Relock in the
+model"). The release that puts the first edge near the next reference edge
+is still open.
+
+Relock at ss_hot held by the kept band (open)
+---------------------------------------------
+
+The relock bound (Standby and wake, section "Relock bound") found no
+first-edge error that relocks within 0.45 us at every corner, with the
+pump's offset at the offset bench's figures or at +-8 ps. At ss_hot the
+bands kept for 6.24 and 6.56 GHz lie 0.27 and 0.28 % off at vmid, and with
+the offset at +8 ps the loop needs 0.48 us from the wake command at
+6.24 GHz even from a first-edge error of 1 ps, because it settles 8 ps from
+the reference and must pull in the band's frequency error inside the 12 ps
+left. With the offset within +-4 ps the bound is 50 ps with fb leading and
+200 ps with fb lagging. Not yet mended.
+
 
 Band readings taken too soon after a band change (third bandwidth attempt)
 --------------------------------------------------------------------------
