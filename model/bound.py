@@ -24,7 +24,8 @@ def shift_offset(parameters, offset_s):
     return dataclasses.replace(parameters, charge_error_s=parameters.charge_error_s + shift, offset_s=offset_s)
 
 
-def signed_starts(magnitudes=STARTS_S):
+def signed_starts(magnitudes=None):
+    magnitudes = STARTS_S if magnitudes is None else magnitudes
     return tuple(sign * magnitude for magnitude in magnitudes for sign in (1, -1))
 
 

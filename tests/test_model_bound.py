@@ -121,3 +121,17 @@ def test_worst_corner_in_both_orders():
     longer = {start: value + 0.01e-6 for start, value in FAST.items()}
     assert worst_corner({"tt": [FAST], "ff_cold": [longer]}) == "ff_cold"
     assert worst_corner({"ff_cold": [longer], "tt": [FAST]}) == "ff_cold"
+
+
+def test_script_prints_the_table_and_the_bound(monkeypatch, capsys):
+    import model.bound
+
+    monkeypatch.setattr(model.bound, "STARTS_S", (100 * PS,))
+    assert main([str(CASES / "characterisation_tt.json")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    rows = [line.split() for line in lines if line.startswith("tt ")]
+    assert [row[1] for row in rows] == ["-100", "+100"]
+    assert all(0.2 < float(value) < 0.45 for row in rows for value in row[2:])
+    assert "bound_measured_lag_ps = 100" in lines
+    assert "bound_limit_lead_ps = 100" in lines
+    assert "# limit: worst corner tt" in lines
