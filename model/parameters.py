@@ -34,6 +34,20 @@ def _number(record, key, where, positive=False, allow_zero=False):
     return float(value)
 
 
+RELEASE_KEYS = ("first_edge_error_s", "release_latency_s", "vco_start_s")
+
+
+def _release(record, where):
+    """The release figures, all three or none: the lock bench measures its own start and leaves them out."""
+    present = [key for key in RELEASE_KEYS if key in record]
+    if not present:
+        return dict.fromkeys(RELEASE_KEYS)
+    if len(present) != len(RELEASE_KEYS):
+        missing = sorted(set(RELEASE_KEYS) - set(present))
+        raise CharacterisationError(f"{where}.{missing[0]} is missing")
+    return {key: _number(record, key, where, positive=True) for key in RELEASE_KEYS}
+
+
 def _array(record, key, where, length=None, ascending=False, minimum=2):
     value = _field(record, key, where)
     if not isinstance(value, (list, tuple, np.ndarray)):
@@ -323,9 +337,9 @@ class LoopParameters:
     offset_s: float
     filter: Filter
     filter_ac: tuple
-    first_edge_error_s: float
-    release_latency_s: float
-    vco_start_s: float
+    first_edge_error_s: float | None
+    release_latency_s: float | None
+    vco_start_s: float | None
     noise: Noise
     temp_c: float = 27.0
     vdd: float = 1.2
@@ -478,9 +492,7 @@ class LoopParameters:
             offset_s=_number(record, "offset_s", top),
             filter=loop_filter,
             filter_ac=filter_ac,
-            first_edge_error_s=_number(record, "first_edge_error_s", top, positive=True),
-            release_latency_s=_number(record, "release_latency_s", top, positive=True),
-            vco_start_s=_number(record, "vco_start_s", top, positive=True),
+            **_release(record, top),
             noise=noise_values,
             temp_c=_number(record, "temp", top),
             vdd=_number(record, "vdd", top, positive=True),

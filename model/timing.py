@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from model.loop import TARGETS_HZ
-from model.phase import PhaseModel
+from model.phase import ModelError, PhaseModel
 
 BIAS_CYCLES = 50
 SEARCH_SETTLING_S = 80e-9
@@ -39,8 +39,14 @@ def search_band(parameters, tuning, target_hz, search=None):
     return search.band_search(count_of_code, search.target_count(target_hz, reference_hz, parameters.divide))
 
 
+def _measured_release(parameters):
+    if parameters.first_edge_error_s is None:
+        raise ModelError("the characterisation holds no measured release")
+
+
 def starts_s(parameters):
     """First paired fb-against-ref edge errors after a release, fb lagging and fb leading."""
+    _measured_release(parameters)
     return (parameters.first_edge_error_s, -parameters.first_edge_error_s)
 
 
@@ -50,6 +56,7 @@ def wake_overhead_s(parameters):
     The logic releases div_rst_n WAKE_CYCLES + 1 clk_ctl edges after the wake
     command. A tank that starts later than that delays the first edge by the rest.
     """
+    _measured_release(parameters)
     return WAKE_WAIT_S + max(0.0, parameters.vco_start_s - WAKE_WAIT_S) + parameters.release_latency_s
 
 

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.parameters import CharacterisationError, LoopParameters, Tuning, characterisation, nominal
+from model.phase import ModelError
+from model.timing import relock
 
 CASES = ROOT / "tests/cases"
 
@@ -160,3 +162,12 @@ def test_logic_bench_table_gives_plan_loop():
     assert parameters.pump_gain_a() == pytest.approx(360e-6)
     with pytest.raises(CharacterisationError, match="window"):
         nominal(Tuning({0: ([0.4, 0.7], [6.3e9, 6.4e9])}))
+
+
+def test_characterisation_without_a_release_leaves_the_timing_unmeasured(case):
+    for key in ("first_edge_error_s", "release_latency_s", "vco_start_s"):
+        del case[key]
+    parameters, tuning = characterisation(case)
+    assert parameters.first_edge_error_s is None
+    with pytest.raises(ModelError, match="no measured release"):
+        relock(parameters, tuning, {6.4e9: 7}, targets=(6.4e9,))
