@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from edges import MeasurementError, integral  # noqa: E402
+from edges import MeasurementError, crossings, integral  # noqa: E402
 from oscillator import control_for, find_band, settle  # noqa: E402
 from spicerun import Corner, figures, main_guard  # noqa: E402
 
@@ -124,14 +124,35 @@ def spur_dbc(kvco, ripple, reference=REFERENCE_HZ):
     return 20 * math.log10(kvco * ripple / (2 * reference))
 
 
-def sources(corner, offset, name="fb"):
+def sources(corner, offset):
+    """ref and fb from 50 ohm with 50 ps edges and the lock deck's load, each through a copy of div16's output stage."""
     high = PERIOD / 2 - EDGE
     return [
         f"vref ref_source 0 pulse(0 {corner.vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        f"v{name} {name}_source 0 pulse(0 {corner.vdd} {START + offset:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
-        "rref ref_source ref 50",
-        f"r{name} {name}_source {name} 50",
+        f"vfb fb_source 0 pulse(0 {corner.vdd} {START + offset:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})",
+        *input_stages("0"),
     ]
+
+
+def input_stages(ground):
+    return [
+        "rref ref_source ref_in 50",
+        "rfb fb_source fb_in 50",
+        f"xref_load ref_in {ground} cap_cmim w=2.58u l=2.58u m=1",
+        f"xfb_load fb_in {ground} cap_cmim w=2.58u l=2.58u m=1",
+        f"xrefbuf ref_in ref vdd {ground} ref_buf",
+        f"xfbbuf fb_in fb vdd {ground} ref_buf",
+    ]
+
+
+def pin_skew(lags, pins):
+    """Mean of the offsets at the PFD pins less those set at the sources; the two must agree within 2 ps."""
+    if len(lags) != len(pins) or not lags:
+        raise MeasurementError("pin offsets and source lags do not pair")
+    skews = [pin - lag for lag, pin in zip(lags, pins)]
+    if any(not math.isfinite(skew) or abs(skew) > 2e-12 for skew in skews):
+        raise MeasurementError(f"the offsets at the PFD pins stray up to {max(map(abs, skews)) * 1e12:.2f} ps from the sources")
+    return sum(skews) / len(skews)
 
 
 def common(corner):
@@ -144,14 +165,13 @@ def common(corner):
 
 
 def sweep(corner):
-    """Net charge per cycle against offset, one pump a point, output held at mid-rail."""
+    """Net charge per cycle against offset, one pump a point, output held at mid-rail, and the skew at the PFD pins."""
     body = common(corner) + [
         f"vhold hold 0 {MID_RAIL}",
         f"vref ref_source 0 pulse(0 {corner.vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         ".subckt chain ref_source clr hold en vmid vdd vss lag=0",
         f"vfb fb_source vss pulse(0 {{vdd}} {{{START:.6e}+lag}} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        "rref ref_source ref 50",
-        "rfb fb_source fb 50",
+        *input_stages("vss"),
         "xbias en vdd vdd ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid_bias vdd vss bias",
         "xpfd ref fb clr up upb dn dnb vdd vss pfd",
         "xcp up upb dn dnb en vss vmid ib_cp cpdum probe vdd vss cp",
@@ -163,13 +183,28 @@ def sweep(corner):
     for offset in SWEEP_PS:
         label = f"lead{-offset}" if offset < 0 else f"lag{offset}"
         body.append(f"x{label} ref_source clr hold en vmid vdd 0 chain lag={offset}p")
-        vectors[offset] = f"i(v.x{label}.vsense)"
+        vectors[str(offset)] = f"i(v.x{label}.vsense)"
+        vectors[f"ref{offset}"] = f"v(x{label}.ref)"
+        vectors[f"fb{offset}"] = f"v(x{label}.fb)"
     begin = START + (SWEEP_CYCLES[0] - 0.1) * PERIOD
     end = START + (SWEEP_CYCLES[1] - 0.1) * PERIOD
     times, columns = corner.transient("sweep", "pfd and pump charge against offset", body, STEP, end + STEP,
-                                      {str(offset): vector for offset, vector in vectors.items()}, includes=())
+                                      vectors, includes=())
     cycles = SWEEP_CYCLES[1] - SWEEP_CYCLES[0]
-    return {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+    charges = {offset * 1e-12: integral(times, columns[str(offset)], begin, end) / cycles for offset in SWEEP_PS}
+
+    # the measured cycle's rising edges at the pins
+    pins = []
+    for offset in SWEEP_PS:
+        edges = {}
+        for name in ("ref", "fb"):
+            found = [moment for moment in crossings(times, columns[f"{name}{offset}"], corner.vdd / 2, "rise")
+                     if begin < moment < end]
+            if len(found) != 1:
+                raise MeasurementError(f"{len(found)} rising edges of {name} in the measured cycle at {offset} ps")
+            edges[name] = found[0]
+        pins.append(edges["fb"] - edges["ref"])
+    return charges, pin_skew([offset * 1e-12 for offset in SWEEP_PS], pins)
 
 
 def held(corner):
@@ -226,8 +261,9 @@ def main():
 
     # the pump's charge and ripple, and the oscillator's gain, side by side
     def pump(worker):
-        gains = pump_gains(sweep(worker))
-        return gains, held(worker), ripple(worker, gains[2])
+        charges, skew = sweep(worker)
+        gain_near, gain_wide, zero = pump_gains(charges)
+        return (gain_near, gain_wide, zero + skew), held(worker), ripple(worker, zero)
 
     def oscillator(worker):
         levels = settle(worker, 8, MID_RAIL)

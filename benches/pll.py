@@ -99,11 +99,15 @@ def pump_window(voltage, up, down, buffer_error, vmid):
     return float(voltage[low]), float(voltage[high])
 
 
-def pump_charge(corner, vmid):
-    """Net charge a reference cycle against the fb-minus-ref offset, pfd, cp and buffer with the output held at vmid.
+def pump_charge(corner, hold):
+    """Net charge a reference cycle against the fb-minus-ref offset at the PFD pins, output held at hold.
 
-    The output is held by a source at the level the bias cell's vmid has in the
-    static run, because vmid itself is a resistive node that the pump would move.
+    Both inputs come from the lock deck's 50 ohm source and load through a
+    ref_buf, the copy of div16's output stage, so each has the edge that it
+    has in the chip. The sources step the offset, and the table takes it
+    between the vdd/2 crossings at the PFD pins. The output is held by a
+    source, because the bias cell's vmid is a resistive node that the pump
+    would move.
     """
     vdd = corner.vdd
     edge = 50e-12
@@ -126,31 +130,42 @@ def pump_charge(corner, vmid):
         bias_instance(corner),
         f"vref ref_src 0 pwl({pwl(reference)})",
         f"vfb fb_src 0 pwl({pwl(feedback)})",
-        "rref ref_src ref 50",
-        "rfb fb_src fb 50",
-        "xref_load ref 0 cap_cmim w=2.58u l=2.58u m=1",
-        "xfb_load fb 0 cap_cmim w=2.58u l=2.58u m=1",
+        "rref ref_src ref_in 50",
+        "rfb fb_src fb_in 50",
+        "xref_load ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
+        "xfb_load fb_in 0 cap_cmim w=2.58u l=2.58u m=1",
+        "xrefbuf ref_in ref vdd 0 ref_buf",
+        "xfbbuf fb_in fb vdd 0 ref_buf",
         f"vclr clr 0 pwl(0 {vdd} {start - PERIOD / 2:.6e} {vdd} {start - PERIOD / 2 + 50e-12:.6e} 0)",
         "xpfd ref fb clr up upb dn dnb vdd 0 pfd",
         "xcp up upb dn dnb vdd 0 vmid ib_cp cpdum out vdd 0 cp",
         "xota out cpdum ib_ota vdd 0 cp_ota",
         "vsense out hold 0",
-        f"vhold hold 0 {vmid:.5f}",
+        f"vhold hold 0 {hold:.5f}",
     ]
     times, columns = corner.transient("pump_charge", "pump charge against phase offset", body, step, stop,
-                                      {"current": "i(vsense)", "up": "v(up)"}, includes=())
+                                      {"current": "i(vsense)", "up": "v(up)", "ref": "v(ref)", "fb": "v(fb)"}, includes=())
     times = numpy.array(times)
     current = numpy.array(columns["current"])
     charges = []
     for cycle in range(1, len(PUMP_OFFSETS) + 1):
         rise = start + cycle * PERIOD
         charges.append(integral(list(times), list(current), rise - PERIOD / 2, rise + PERIOD / 2))
+
+    # offsets at the pins, one for each reference edge after the first
+    reference_edges = [moment for moment in crossings(times, columns["ref"], vdd / 2, "rise") if moment > start + PERIOD / 2]
+    pins = edge_offsets(reference_edges, crossings(times, columns["fb"], vdd / 2, "rise"), PERIOD)
+    if len(pins) != len(PUMP_OFFSETS):
+        raise MeasurementError(f"{len(pins)} reference edges at the PFD pin for {len(PUMP_OFFSETS)} offsets")
+    if any(abs(pin - offset * 1e-12) > 2e-12 for pin, offset in zip(pins, PUMP_OFFSETS)):
+        raise MeasurementError("the offsets at the PFD pins stray over 2 ps from those of the sources")
+
     aligned = start + (1 + PUMP_OFFSETS.index(0)) * PERIOD
     on = [moment for moment in crossings(times, columns["up"], vdd / 2, "rise") if aligned - 1e-9 < moment < aligned + 1e-9]
     off = [moment for moment in crossings(times, columns["up"], vdd / 2, "fall") if on and on[0] < moment < aligned + 2e-9]
     if not on or not off:
         raise MeasurementError("no up pulse in the aligned cycle")
-    return {"error_s": [offset * 1e-12 for offset in PUMP_OFFSETS], "charge_c": charges}, off[0] - on[0]
+    return {"error_s": pins, "charge_c": charges}, off[0] - on[0]
 
 
 def zero_charge_offset(charge):
@@ -255,11 +270,7 @@ def characterise(corner, full=True):
     at a time, each in its own folder.
     """
     pump, window, vmid = pump_static(corner)
-    first = corner.side_by_side({"pump_charge": lambda worker: pump_charge(worker, vmid),
-                                 "settle": lambda worker: settle(worker, SETTLED_BAND, vmid)})
-    charge, on_time = first["pump_charge"]
-    levels = first["settle"]
-    offset = zero_charge_offset(charge)
+    levels = corner.side_by_side({"settle": lambda worker: settle(worker, SETTLED_BAND, vmid)})["settle"]
 
     # bands at mid-rail: every band for the search, or those next to the target for the lock run
     if full:
@@ -291,6 +302,11 @@ def characterise(corner, full=True):
         samples = {vmid: middle[code], **ends.get(code, {})}
         voltages = sorted(samples)
         tuning.append({"code": code, "vctrl_v": voltages, "frequency_hz": [samples[v] for v in voltages]})
+
+    # the pump's table at the lock voltage of the lock band
+    vlock = Tuning.from_records(tuning).control_for(lock_band, TARGET_HZ)
+    charge, on_time = corner.side_by_side({"pump_charge": lambda worker: pump_charge(worker, vlock)})["pump_charge"]
+    offset = zero_charge_offset(charge)
 
     response = results["filter"]
     noise = phase = None

@@ -508,6 +508,6 @@ and relock rows count as settled, so the model never flags those two
 settled. At ff_cold_slow_passives R1 at 9.0 kohm lifts the least bandwidth
 from 5.15 to 5.36 MHz, 4.3 % under 5.6 MHz. A reference that holds Icp x R1
 over process is still the fix for that miss, and the pump's offset at the
-other crossing moves with the pump's charge table, which is taken with ideal
-edges today.
+other crossing moves with the pump's charge table, which these runs took
+with ideal edges on both PFD inputs.
 

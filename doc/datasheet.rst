@@ -327,9 +327,14 @@ loop budget gives it (review A1-1), and the reset overlap under the plan's 200
 ps, at the three corners and the four crossings (see the pump's design
 failures). The static offset of the first lock runs came mainly from the fb
 edge. div16's output inverter gives a 66 ps edge against 40 ps for ref through
-50 ohm, and the PFD input switches later on the slower edge. Smaller PFD
-inputs (0.5 um / 1 um) halved that part, and the rest lies in div16's output
-stage.
+50 ohm, and the PFD input switches later on the slower edge. ref_in therefore
+reaches the PFD through ``ref_buf``, a copy of div16's output stage with the
+same 10 fF wire estimate, so both inputs have edges of one shape at every
+corner. The table above is taken with ideal edges on both inputs. With both
+inputs through that stage and the output held at the lock voltage, the
+offset bench gives -5.2, 7.7 and -6.5 ps for zero net charge at tt, ss_hot
+and ff_cold (the pump's design failures, section Reference and feedback
+edges of different shape).
 
 Divider chain (``divider.sp``, cells of commit 2b89881 and ca42c2a; tank-like
 drive from 50 ohm into a parallel LC centred at vdd - 40 mV, 20 uA into each

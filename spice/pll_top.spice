@@ -6,8 +6,11 @@
 * bias, with the tank amplitude sensed at outp and outn
 xbias vco_en outp outn ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss bias
 
+* reference through a copy of div16's output stage, so both PFD inputs have edges of one shape
+xrefbuf ref_in ref vdd vss ref_buf
+
 * phase detector and pump
-xpfd ref_in fb pfd_clr up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_clr up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cp_en preset vmid ib_cp cpdum cpout vdd vss cp
 xota cpout cpdum ib_ota vdd vss cp_ota
 xlpf cpout vctrl vss lpf

@@ -1,9 +1,10 @@
 import math
 
+import numpy
 import pytest
 
 from edges import MeasurementError
-from pfdcp import NEAR_PS, SWEEP_PS, fit_line, pump_gains, spur_dbc, static_current, tone, worst_ripple
+from pfdcp import NEAR_PS, SWEEP_PS, fit_line, pin_skew, pump_gains, spur_dbc, static_current, tone, worst_ripple
 
 REFERENCE = 200e6
 
@@ -127,16 +128,47 @@ def test_static_current_rejects_a_pump_that_does_not_flow():
         static_current(float("nan"), 360e-6)
 
 
-class FakeCorner:
-    """A corner whose runs give each sweep pump a steady current and write a given log for the held pumps."""
+def test_pin_skew_is_the_mean_difference():
+    assert pin_skew([-20e-12, 0.0, 300e-12], [-19.5e-12, 0.5e-12, 300.5e-12]) == pytest.approx(0.5e-12)
+    assert pin_skew([0.0, 10e-12], [-1e-12, 9e-12]) == pytest.approx(-1e-12)
 
-    def __init__(self, folder, log_text=""):
+
+def test_pin_skew_rejects_a_stray_or_garbled_pin():
+    with pytest.raises(MeasurementError):
+        pin_skew([0.0, 10e-12], [0.0, 13e-12])
+    with pytest.raises(MeasurementError):
+        pin_skew([0.0, 10e-12], [0.0, -10e-12])
+    with pytest.raises(MeasurementError):
+        pin_skew([0.0], [float("nan")])
+    with pytest.raises(MeasurementError):
+        pin_skew([0.0, 10e-12], [0.0])
+
+
+class FakeCorner:
+    """A corner whose runs give each sweep pump a steady current and write a given log for the held pumps.
+
+    ref and fb ramp through vdd/2 once a period, fb later by its lag and the skew.
+    """
+
+    def __init__(self, folder, log_text="", skew=0.0, edges=True):
         self.folder, self.vdd, self.log_text, self.stops = folder, 1.2, log_text, []
+        self.skew, self.edges = skew, edges
 
     def transient(self, name, title, body, step, stop, vectors, includes=()):
+        from pfdcp import PERIOD, START
+
         self.stops.append(stop)
-        times = [index * step for index in range(int(round(stop / step)) + 1)]
-        return times, {name: [1e-6 * float(name)] * len(times) for name in vectors}
+        times = numpy.arange(int(round(stop / step)) + 1) * step
+        columns = {}
+        for label in vectors:
+            if label.startswith(("ref", "fb")):
+                lag = 0.0 if label.startswith("ref") else float(label[2:]) * 1e-12 + self.skew
+                phase = numpy.mod(times - START - lag + PERIOD / 4, PERIOD) - PERIOD / 4
+                ramp = numpy.clip(phase / 50e-12 + 0.5, 0, 1) if self.edges else numpy.zeros(len(times))
+                columns[label] = list(self.vdd * ramp * (phase < PERIOD / 4))
+            else:
+                columns[label] = [1e-6 * float(label)] * len(times)
+        return list(times), columns
 
     def deck(self, title, body, control, includes=()):
         return "\n".join([title, *body, *control])
@@ -150,12 +182,22 @@ class FakeCorner:
 def test_sweep_integrates_one_cycle_and_ends_with_it(tmp_path):
     from pfdcp import PERIOD, START, STEP, sweep
 
-    corner = FakeCorner(tmp_path)
-    charges = sweep(corner)
+    corner = FakeCorner(tmp_path, skew=0.7e-12)
+    charges, skew = sweep(corner)
     assert sorted(charges) == sorted(offset * 1e-12 for offset in SWEEP_PS)
     assert charges[300e-12] == pytest.approx(300e-6 * PERIOD, rel=1e-6)
     assert charges[-20e-12] == pytest.approx(-20e-6 * PERIOD, rel=1e-6)
+    assert skew == pytest.approx(0.7e-12, abs=0.01e-12)
     assert START + 1.9 * PERIOD <= corner.stops[0] <= START + 1.9 * PERIOD + STEP
+
+
+def test_sweep_fails_without_pin_edges_or_with_a_stray_pin(tmp_path):
+    from pfdcp import sweep
+
+    with pytest.raises(MeasurementError):
+        sweep(FakeCorner(tmp_path, edges=False))
+    with pytest.raises(MeasurementError):
+        sweep(FakeCorner(tmp_path, skew=-3e-12))
 
 
 def test_held_pumps_from_their_operating_point(tmp_path):

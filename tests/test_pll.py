@@ -147,3 +147,52 @@ def test_fb_slope_reads_the_last_rising_edge():
 def test_fb_slope_without_an_edge_fails():
     with pytest.raises(MeasurementError):
         fb_slope([0.0, 1e-11], [0.0, 0.0], [])
+
+
+class ChargeCorner:
+    """A corner whose pump run gives each cycle a current of 1 uA per ps of offset, an up pulse of 120 ps
+    in the aligned cycle, and ref and fb ramping through vdd/2 at the PFD pins, fb later by the offset and the skew."""
+
+    def __init__(self, skew=0.0):
+        self.vdd, self.skew = 1.2, skew
+
+    def transient(self, name, title, body, step, stop, vectors, includes=()):
+        from pll import PERIOD, PUMP_OFFSETS
+
+        start = 4e-9
+        times = numpy.arange(int(round(stop / step)) + 1) * step
+        cycle = numpy.clip(numpy.round((times - start) / PERIOD).astype(int), 0, len(PUMP_OFFSETS))
+        offsets = numpy.array((0,) + PUMP_OFFSETS, dtype=float)[cycle] * 1e-12
+        aligned = start + (1 + PUMP_OFFSETS.index(0)) * PERIOD
+
+        def ramp(moment):
+            phase = numpy.mod(times - moment + PERIOD / 4, PERIOD) - PERIOD / 4
+            return list(self.vdd * numpy.clip(phase / 50e-12 + 0.5, 0, 1) * (phase < PERIOD / 4))
+
+        reference = ramp(start + 30e-12)
+        feedback = numpy.array(ramp(start + 30e-12 + self.skew))
+        # each fb edge moved by its cycle's offset
+        feedback = numpy.interp(times - offsets, times, feedback)
+        up = numpy.where((times > aligned) & (times < aligned + 120e-12), self.vdd, 0.0)
+        columns = {"current": list(offsets * 1e6), "up": list(up), "ref": reference, "fb": list(feedback)}
+        return list(times), {label: columns[label] for label in vectors}
+
+
+def test_pump_charge_takes_the_offsets_at_the_pins(monkeypatch):
+    import pll
+
+    monkeypatch.setattr(pll, "bias_instance", lambda corner: "xbias")
+    table, on_time = pll.pump_charge(ChargeCorner(skew=0.4e-12), 0.55)
+    errors = numpy.array(table["error_s"])
+    assert errors == pytest.approx(numpy.array(pll.PUMP_OFFSETS) * 1e-12 + 0.4e-12, abs=0.02e-12)
+    assert table["charge_c"][pll.PUMP_OFFSETS.index(40)] == pytest.approx(40e-6 * pll.PERIOD, rel=1e-3)
+    assert table["charge_c"][pll.PUMP_OFFSETS.index(-150)] == pytest.approx(-150e-6 * pll.PERIOD, rel=1e-3)
+    assert on_time == pytest.approx(120e-12, abs=5e-12)
+
+
+def test_pump_charge_fails_when_the_pins_stray_from_the_sources(monkeypatch):
+    import pll
+
+    monkeypatch.setattr(pll, "bias_instance", lambda corner: "xbias")
+    with pytest.raises(MeasurementError):
+        pll.pump_charge(ChargeCorner(skew=3e-12), 0.55)

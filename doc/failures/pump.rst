@@ -384,8 +384,8 @@ characterisation of the same CI run with the new table, rose from 0.460 to
 0.752 us, because the loop settles 18 ps from the reference, next to the
 20 ps that the row counts as settled. Both come from div16's output edge,
 which is slower than the reference's (66 against 40 ps in the PFD's own
-notes). The benches keep the ideal edges until that edge is made faster, and
-the item stays open in ``signoff/pending``.
+notes). The section Reference and feedback edges of different shape gives
+the fix.
 
 The same held-out runs also ran 1.5 ns starts with 0.2 % of frequency error
 on the whole deck of the drawn core and bank (a step bench, 40 reference
@@ -395,3 +395,72 @@ was 1.0 and 9.1 % of the start error at tt (fb behind, fb ahead), 5.8 and
 3.7 % at ss_hot and 4.2 and 9.3 % at ff_cold, against 21.8 and 17.8, 21.8 and
 14.6, and 28.8 and 17.4 % with the characterisation of the CI run of commit
 e32dae1.
+
+Reference and feedback edges of different shape
+-----------------------------------------------
+
+The reference reached the PFD from a 50 ohm source with a 40 ps edge, while
+fb came from div16's output stage with a 66 ps edge. An external edge does
+not follow process and a CMOS edge does, so no sizing of div16 could match
+the two at every corner, and the loop settled 12 to 19 ps from the
+reference (section Charge table on real edges). The offset bench and the
+loop bench's charge table also disagreed on the pump's own offset. The
+offset bench left the pump output on the filter from 0.58 V, and the table
+held it at the bias cell's vmid.
+
+ref_in now passes through ``ref_buf``, a copy of div16's output stage
+(0.3 um / 0.45 um and 1 um / 2 um inverters with the same 10 fF wire
+estimate), before the PFD, so both inputs have edges of one shape. The
+offset bench, the loop bench's charge table and the pfdcp bench now drive
+ref from the lock deck's source (50 ps edges through 50 ohm, 10 fF load)
+through a ``ref_buf``, and fb from a like source through a second
+``ref_buf``, which is exactly div16's output stage. Each takes the offset
+between the vdd/2 crossings at the PFD pins, not between the sources. The
+offset bench and the table both hold the pump output with a source. The
+loop and lock benches hold it at the lock voltage (the control voltage for
+6.4 GHz in the band nearest 6.4 GHz at vmid, from the tuning that the bench
+measures), and the offset bench at the bias cell's vmid, because its 30
+mismatch samples cannot afford oscillator runs. The offset bench's secant
+search also keeps its previous slope when a step changes the charge by
+less than 0.2 fC, since such a chord is mostly solver noise and had given
+slopes of -85 to 87 uA in four of the 30 samples.
+
+The offset for zero net charge without mismatch, at vmid and at the lock
+voltage of the vco bench of the CI run of commit a1eee5b (bands 7, 4 and
+10), came out as below on the schematic. The offset bench was run with
+``benches/ngspice.sh`` on a copy of ``offset.sp`` with ``hold_v`` set, and
+the table with the bench's own ``pump_charge`` at the two levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vmid / lock voltage (V)
+     - offset bench at vmid / lock (ps)
+     - charge table at vmid / lock (ps)
+   * - tt
+     - 0.564 / 0.579
+     - -6.9 / -5.2
+     - -6.7 / -5.1
+   * - ss_hot
+     - 0.522 / 0.535
+     - 6.3 / 7.7
+     - 6.8 / 8.2
+   * - ff_cold
+     - 0.649 / 0.653
+     - -6.9 / -6.5
+     - -7.7 / -7.3
+
+The PFD and pump cells are unchanged. Their own offset lies within +-8 ps
+at the three corners on the offset bench, whose search ends within 5 aC of
+zero charge. The table reads 0.5 to 0.8 ps further out at ss_hot and
+ff_cold, because it interpolates linearly between points 5 ps apart, and
+puts ss_hot at 8.2 ps. The offset rises by about 0.11 ps per mV of output
+voltage at every corner, so it moves by 1.7, 1.5 and 0.4 ps between vmid and
+the lock voltage. The static up and down currents differ by under 2.5 uA at
+the three lock voltages, which accounts for under 1 ps over the reset
+overlap. The rest comes from the switch edges, whose turn-off drive is
+deliberately weak on the dn side (MGD1) and slows more at ss_hot than at the
+other corners, so the offset spans -6.5 to 7.7 ps and leaves well under
+1 ps at ss_hot. A turn-off timing that tracks process on both sides is the
+next candidate and is not built.
