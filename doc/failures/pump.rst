@@ -453,14 +453,57 @@ the table with the bench's own ``pump_charge`` at the two levels.
 
 The PFD and pump cells are unchanged. Their own offset lies within +-8 ps
 at the three corners on the offset bench, whose search ends within 5 aC of
-zero charge. The table reads 0.5 to 0.8 ps further out at ss_hot and
-ff_cold, because it interpolates linearly between points 5 ps apart, and
-puts ss_hot at 8.2 ps. The offset rises by about 0.11 ps per mV of output
-voltage at every corner, so it moves by 1.7, 1.5 and 0.4 ps between vmid and
-the lock voltage. The static up and down currents differ by under 2.5 uA at
-the three lock voltages, which accounts for under 1 ps over the reset
-overlap. The rest comes from the switch edges, whose turn-off drive is
-deliberately weak on the dn side (MGD1) and slows more at ss_hot than at the
-other corners, so the offset spans -6.5 to 7.7 ps and leaves well under
-1 ps at ss_hot. A turn-off timing that tracks process on both sides is the
-next candidate and is not built.
+zero charge, with 0.3 ps left at ss_hot. The table reads 0.5 to 0.8 ps
+further out at ss_hot and ff_cold and puts ss_hot at 8.2 ps. It interpolates
+linearly between points 5 ps apart, and each of its cycles follows one at
+another offset; which of the two makes the difference was not run apart.
+The offset rises by about 0.11 ps per mV of output voltage at every corner,
+so it moves by 1.7, 1.5 and 0.4 ps between vmid and the lock voltage. The
+static up and down currents differ by under 2.5 uA at the three lock
+voltages, which accounts for under 1 ps over the reset overlap. The rest
+comes from the switch edges. The dn switch's turn-off drive (MGD1, 0.5 um)
+is weak on purpose to set the offset (section Reset overlap and slope near
+lock, attempt 1), and a weak edge slows more at ss_hot than at the other
+corners, which is the likely cause of the spread from -6.5 to 7.7 ps. A
+turn-off timing that tracks process on both sides is the next candidate and
+is not built.
+
+The benches of this change gave the figures below on the schematic, each
+from ``signoff sim signoff/pll.toml BENCH --corner CORNER``. The 30 mismatch
+samples of the offset bench at tt have a mean of -6.6 ps and a sigma of
+7.4 ps, so mean +- 3 sigma spans -28.8 to 15.6 ps (row
+``static_phase_error``, +-40 ps), against -45.1 to 7.0 ps with the real fb
+edge and ref straight from 50 ohm. Each sample holds the output at its own
+vmid, which spreads by 23 mV of sigma under mismatch and adds about 2.5 ps
+of that sigma. The loop bench at tt took its table at 0.579 V and gave an
+offset of -5.1 ps (``offset_table_ps``), a bandwidth of 6.28 to 9.72 MHz and
+a phase margin of 63.1 deg, against 6.24 to 9.66 MHz and 63.2 deg in the CI
+run of commit a1eee5b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfdcp bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - reference spur (dBc)
+     - -63.1
+     - -60.3
+     - -64.8
+   * - slope within +-20 ps of lock, against the static current (%)
+     - 103.6
+     - 105.0
+     - 102.7
+   * - slope over +-300 ps (%)
+     - 96.9
+     - 98.0
+     - 95.1
+   * - offset for zero net charge, output held at 0.58 V (ps)
+     - -5.3
+     - 13.1
+     - -15.0
+
+The pfdcp bench holds the output at 0.58 V, 45 mV above the lock voltage at
+ss_hot and 73 mV below it at ff_cold, so its offset lies further out than
+at lock by the 0.11 ps/mV above.
