@@ -478,7 +478,10 @@ vmid, which spreads by 23 mV of sigma under mismatch and adds about 2.5 ps
 of that sigma. The loop bench at tt took its table at 0.579 V and gave an
 offset of -5.1 ps (``offset_table_ps``), a bandwidth of 6.28 to 9.72 MHz and
 a phase margin of 63.1 deg, against 6.24 to 9.66 MHz and 63.2 deg in the CI
-run of commit a1eee5b.
+run of commit a1eee5b. At ss_hot it took its table at 0.535 V and gave
+8.1 ps, 6.99 to 9.91 MHz, 59.6 deg and a relock of 0.481 us against the
+0.5 us of row ``relock`` (0.460 us in that CI run, with a table offset of
+6.7 ps), so the offset at ss_hot now takes most of the relock's margin.
 
 .. list-table::
    :header-rows: 1
