@@ -5,8 +5,8 @@ The plan was reviewed before circuit design by reviewers who worked
 concrete cases through it by hand and with small loop models. The findings
 and their fixes are below. A later reading of the plan and the specification
 added cases S1 to S5, and the first transistor runs found F1. The changes
-made after the first transistor loop (A1) and after the corner runs (A2)
-were reviewed in the same way. Each row names the test or run that covers
+made after the first transistor loop (A1), after the corner runs (A2) and
+after the drawn blocks (A3) were reviewed in the same way. Each row names the test or run that covers
 it, or the ``signoff/pending`` key of the part that will.
 
 .. list-table::
@@ -285,3 +285,105 @@ it, or the ``signoff/pending`` key of the part that will.
        time), with the trial extraction of ``vco_core`` and the trial flow
        run beside it; with the drawn core and bank, the run of commit
        0572556 (30.9 minutes, 140.0 minutes).
+   * - A3-1
+     - ``static_phase_error`` was signed off with ideal 50 ps edges on both
+       PFD inputs. With fb from div16's output stage and ref through 50 ohm
+       the 30 samples at tt spanned -45.1 to +7.0 ps, and the loop settled
+       18 ps from the reference at ss_hot.
+     - high
+     - ref passes through ``ref_buf``, a copy of div16's output stage with
+       its load, before the PFD. The offset bench, the loop and lock
+       benches' charge table and the pfdcp bench drive both inputs through
+       that stage and read the offset between the PFD's pins.
+     - ``static_phase_error`` and ``phase_offset_corners`` on the
+       ``offset`` bench; ``offset_table_ps`` on the ``loop`` bench at three
+       corners (Pump design failures, Reference and feedback edges of
+       different shape).
+   * - A3-R1
+     - Sizing div16 for the reference's edge cannot hold over process, and
+       the offset bench (0.58 V) and the charge table (vmid) disagreed on the
+       pump's own offset (17.4 against 6.7 ps at ss_hot).
+     - high
+     - The copy of the output stage follows process as div16 does. The
+       charge table is taken at each corner's lock voltage, the offset
+       bench at the bias cell's vmid, which lies within 15 mV of it (under
+       2 ps of offset). The PFD and pump's own offset is held within
+       +-8 ps.
+     - As A3-1, at three corners.
+   * - A3-2
+     - The A2-1 release with ``div2_cml`` held lost edges in the AC-coupled
+       ``cml2cmos`` at ss_hot, so the first fb edge came 1.24 to 1.35 ns
+       late.
+     - high
+     - ``div2_cml`` and ``cml2cmos`` are never held. div16 alone is held and
+       freed by ``div_release``.
+     - ``first_edge_error_ps`` on the ``loop`` bench at three corners over
+       four tank phases; ``divider.sp`` at three corners.
+   * - A3-R2
+     - A release retimed on clk_half spreads the first edge over one
+       clk_half period, and one retiming flop with unequal reset feet can
+       free stage 1 a period before stage 2.
+     - high
+     - ``div_release``: a flop on ref, two retiming flops on clk_half and
+       one inverter for all four reset feet; div16's reset count centres the
+       first edge. Alignment on the edges was not built, because the bound
+       of A3-R3 is set by the offset and the kept band's frequency error at
+       ss_hot, which alignment within one clk_half period does not reach
+       (Standby and wake, Relock bound).
+     - ``first_edge_error_ps``; ``make wake`` is listed under ``run_wake``
+       in ``signoff/pending``.
+   * - A3-R3
+     - Relock counts the absolute error, so the offset left at ss_hot eats
+       the 20 ps that settling needs.
+     - high
+     - The model's relock from starts of both signs with each corner's
+       offset was run before the release was built (``make bound``). No
+       start relocks within 0.45 us at ss_hot with the offset at +8 ps,
+       because the kept bands lie 0.27 to 0.28 % off at vmid. The model's
+       ``relock`` and ``cold_start`` now start from the worst measured first
+       edge error with both signs.
+     - ``relock`` and ``cold_start`` on the ``loop`` bench (Standby and
+       wake, Relock bound).
+   * - A3-3
+     - At power-up the tank overshoots and puts 1.76 V on a bank switch at
+       ff_cold, which ``vco_device_stress`` does not read.
+     - high
+     - Cold start through the wake path with vbdeg held; stress read over
+       the first 100 ns.
+     - Not built: ``power_up_stress`` in ``signoff/pending``.
+   * - A3-4
+     - The bias current lines give -108.5 dBc/Hz at 1 MHz at tt, most of the
+       oscillator's phase noise.
+     - medium
+     - RC filters on the mirror lines that load the tank; M3/M4 gate
+       resistors resized.
+     - Not built: ``phase_noise_sources`` in ``signoff/pending``.
+   * - A3-R4
+     - A filtered line drained in standby leaves ``div2_cml`` without tail
+       current after a wake.
+     - high
+     - Diodes keep their current in standby; filter resistors shorted in
+       RESET and BIAS_WAIT.
+     - Not built: ``phase_noise_sources`` in ``signoff/pending``.
+   * - A3-R6
+     - The pair and coil alone give -111.3 dBc/Hz at tt, so the bias cannot
+       reach -112 dBc/Hz.
+     - low
+     - Aim set to the bias sources 10 dB under the pair and coil.
+     - As A3-4.
+   * - A3-5
+     - Icp x R1 follows the MOS threshold, so the least bandwidth at
+       ff_cold_slow_passives is 5.36 MHz.
+     - medium
+     - Pump current from a bandgap of npn13G2 with rppd and mirrors.
+     - Not built: ``run_crossings`` in ``signoff/pending``.
+   * - A3-R5
+     - A loop-gain trim from two counts resolves only 9 to 14 % at ss_hot.
+     - medium
+     - No trim; the bandgap of A3-5.
+     - As A3-5.
+   * - A3-6
+     - CI took 157 minutes of processor time on one machine, against 150.
+     - low
+     - The cut is named with the figures it leaves unchanged.
+     - The README's CI time table.
