@@ -195,6 +195,7 @@ class Levels(dict):
     def __init__(self, values, code, vctrl, frequency, amplitude):
         super().__init__(values)
         self.code, self.vctrl, self.frequency, self.amplitude = code, vctrl, frequency, amplitude
+        self.following = []
 
     def lines(self, instance=INSTANCE):
         return initial_lines(self, instance)
@@ -231,32 +232,45 @@ def settled(frequencies, limit=DRIFT_LIMIT):
     return frequencies[-1]
 
 
-def settle(corner, code, vctrl, stop=SETTLING, start_from=None):
+def settle(corner, code, vctrl, stop=SETTLING, start_from=None, then=(), dwell=None):
     """Bias and core levels once the amplitude loop and the varactor slices have settled, for later runs.
 
     From rest the amplitude loop takes about 70 ns at tt, and the slice nets
     of the quiet varactor bias settle within a few ns of it. The run fails
     when the frequency still moves over its last 10 ns. start_from gives
-    levels to begin with instead of rest.
+    levels to begin with instead of rest. The run then steps through the
+    codes in then as a chain would, and their frequencies go into the levels'
+    following readings.
     """
     names = settling_nets(corner)
     vdd = corner.vdd
-    body = deck(vdd, code, vctrl) + kick(vdd)
+    if then:
+        sources, spans = band_schedule(vdd, [code, *then], first=stop, dwell=dwell or DWELL)
+        body = oscillator(vdd) + [f"vdd vdd 0 {vdd}", *sources, *forced(vctrl)] + kick(vdd)
+    else:
+        spans = [(0.0, stop)]
+        body = deck(vdd, code, vctrl) + kick(vdd)
     if start_from is not None:
         body += restart_lines(corner, f"settle_b{code}", code, vctrl, start_from)
     vectors = {"tank": tank_expression(), **{name: f"v({net(name)})" for name in names}}
     first = stop - DRIFT_SPAN - SETTLED_WINDOW
-    times, columns = corner.transient(f"settle_b{code}", f"amplitude loop settling, band {code}", body, VCO_STEP, stop,
-                                      vectors, start=first, includes=INCLUDES)
+    times, columns = corner.transient(f"settle_b{code}", f"amplitude loop settling, band {code}", body, VCO_STEP,
+                                      spans[-1][1], vectors, start=first, includes=INCLUDES)
     rises = crossings(times, columns["tank"], 0.0, "rise")
     readings = [cycle_frequency(rises, moment - SETTLED_WINDOW, moment)
                 for moment in (first + SETTLED_WINDOW, first + SETTLED_WINDOW + DRIFT_SPAN / 2, stop)]
     frequency = settled(readings)
     window = stop - SETTLED_WINDOW
     values = {name: cycle_mean(times, columns[name], rises, window, stop) for name in names}
-    index = bisect.bisect_left(times, window)
-    amplitude = (max(columns["tank"][index:]) - min(columns["tank"][index:])) / 2
-    return Levels(values, code, vctrl, frequency, amplitude)
+    index, end = bisect.bisect_left(times, window), bisect.bisect_right(times, stop)
+    amplitude = (max(columns["tank"][index:end]) - min(columns["tank"][index:end])) / 2
+    levels = Levels(values, code, vctrl, frequency, amplitude)
+    for following, (_, finish) in zip(then, spans[1:]):
+        try:
+            levels.following.append(cycle_frequency(rises, finish - MEASURED, finish, minimum=10))
+        except MeasurementError:
+            raise MeasurementError(f"band {following} at {vctrl:.3f} V does not oscillate") from None
+    return levels
 
 
 def restart_lines(corner, name, code, vctrl, levels, with_feedback=False):
@@ -296,13 +310,13 @@ MEASURED = 2e-9
 
 
 def band_schedule(vdd, codes, first=FIRST_DWELL, dwell=DWELL):
-    """Band sources stepping through codes, and each code's span."""
+    """Band sources stepping through codes, and each code's span; dwell is a length, or a function giving each code's."""
     bits = [[] for _ in range(4)]
     spans, moment = [], 0.0
     for index, code in enumerate(codes):
         if not 0 <= code <= 15:
             raise ValueError(f"band code {code} out of range")
-        length = first if index == 0 else dwell
+        length = first if index == 0 else dwell(code) if callable(dwell) else dwell
         for bit, points in enumerate(bits):
             value = vdd * ((code >> bit) & 1)
             if not points:
@@ -352,12 +366,12 @@ def chain(corner, name, codes, vctrl, levels, first=FIRST_DWELL, dwell=DWELL, me
     return found, times, columns
 
 
-def frequency(corner, code, vctrl, levels, name=None):
+def frequency(corner, code, vctrl, levels, name=None, first=FIRST_DWELL):
     """Tank frequency in band code at vctrl, from a corrected restart."""
-    return chain(corner, name or f"osc_b{code}_v{round(vctrl * 1000)}", [code], vctrl, levels)[0][0]
+    return chain(corner, name or f"osc_b{code}_v{round(vctrl * 1000)}", [code], vctrl, levels, first=first)[0][0]
 
 
-def find_band(corner, vctrl, levels, target=TARGET_HZ):
+def find_band(corner, vctrl, levels, target=TARGET_HZ, first=FIRST_DWELL):
     """Band whose frequency at vctrl lies nearest the target, stepping from the settled band towards it; a higher code is slower.
 
     The search steps in chains of three bands. The first band is also run
@@ -371,12 +385,12 @@ def find_band(corner, vctrl, levels, target=TARGET_HZ):
     step = 1 if levels.frequency > target else -1
     codes = [code for code in range(levels.code + step, 16 if step > 0 else -1, step)][:3]
     if codes:
-        nearby = chain(corner, f"find_{codes[0]}", codes[:1], vctrl, levels)[0][0]
+        nearby = chain(corner, f"find_{codes[0]}", codes[:1], vctrl, levels, first=first)[0][0]
         if (nearby > target) != (levels.frequency > target):
             measured[codes[0]] = nearby
             return nearest(measured, target), measured
     while codes:
-        found, _, _ = chain(corner, f"find_{codes[0]}_{codes[-1]}", codes, vctrl, levels)
+        found, _, _ = chain(corner, f"find_{codes[0]}_{codes[-1]}", codes, vctrl, levels, first=first)
         for code, value in zip(codes, found):
             measured[code] = value
             if (value > target) != (levels.frequency > target):

@@ -39,6 +39,13 @@ FALLBACK_MIDDLE = 0.58
 # bands: two chains at each control voltage, away from the settled band in both directions
 SETTLED_BAND = 8
 CHAINS = (tuple(range(SETTLED_BAND, 16)), tuple(range(SETTLED_BAND - 1, -1, -1)))
+# a band read first after a corrected restart is within 0.006 % of its 7 ns reading after 4 ns; a step that
+# switches bit 1 or bit 2 on still moves after 4 ns at ss_hot, so those bands keep 5 ns. The chain held for
+# the stress keeps 7 ns and 5 ns, since band 0's amplitude at the end of the hold depends on the whole chain.
+FIRST_DWELL = 4e-9
+SHORT_DWELL = 4e-9
+LONG_DWELL = 5e-9
+SLOW_STEPS = (10, 12, 14)
 
 # held settings
 SETTLED = 16e-9
@@ -67,6 +74,7 @@ DRIVE_RESISTANCE = 50
 DRIVE_CAPACITANCE = 0.5e-12
 RELEASE = 3e-9
 FEEDBACK_PERIODS = 4
+DIVIDER_STEPS = 36
 # the row needs 5 %; beyond it a bracket of the largest margin is enough
 MARGIN_LADDER = (0.05, 0.4, 0.2, 0.1)
 MARGIN_BELOW = -0.1
@@ -394,6 +402,10 @@ class Band:
         return None
 
 
+def band_dwell(code):
+    return LONG_DWELL if code in SLOW_STEPS else SHORT_DWELL
+
+
 def band_jobs(levels, voltages, chains=CHAINS, hold=0.0, vectors=None):
     """One chain of codes a job at each control voltage; the last chain at the top voltage is held for extra vectors."""
     jobs = {}
@@ -401,9 +413,10 @@ def band_jobs(levels, voltages, chains=CHAINS, hold=0.0, vectors=None):
     for voltage in voltages:
         for codes in chains:
             extra = codes is chains[-1] and voltage == top
-            jobs[name_of(codes, voltage)] = (lambda worker, codes=codes, voltage=voltage, extra=extra:
-                          (voltage, codes, chain(worker, name_of(codes, voltage), list(codes), voltage, levels,
-                                                 hold=hold if extra else 0.0, vectors=vectors if extra else None)))
+            timing = dict(hold=hold, vectors=vectors) if extra else dict(first=FIRST_DWELL, dwell=band_dwell)
+            jobs[name_of(codes, voltage)] = (lambda worker, codes=codes, voltage=voltage, timing=timing:
+                                             (voltage, codes, chain(worker, name_of(codes, voltage), list(codes), voltage,
+                                                                    levels, **timing)))
     return jobs
 
 
@@ -514,15 +527,20 @@ def swing_and_duty(times, values, vdd, cycles=OUTPUT_CYCLES, start=0.0):
     return 100 * (min(highs) - max(lows)) / vdd, 100 * high_time / total
 
 
-def hold_reach(at_middle, at_low, at_high, target=TARGET_HZ):
-    """Reach left beyond the target at the far extreme, in % of the target, in the direction the band has drifted.
+def reach_end(at_middle, low, high, target=TARGET_HZ):
+    """The window end that the hold margin reads: the top when the band has drifted slow, the bottom when fast."""
+    return high if at_middle <= target else low
+
+
+def hold_reach(at_middle, at_end, target=TARGET_HZ):
+    """Reach left beyond the target at the far extreme, in % of the target, from the reading at the window end
+    in the direction the band has drifted.
 
     Negative when the band no longer reaches the target inside the window.
     """
-    lowest, highest = min(at_low, at_high), max(at_low, at_high)
     if at_middle <= target:
-        return 100 * (highest - target) / target
-    return 100 * (target - lowest) / target
+        return 100 * (at_end - target) / target
+    return 100 * (target - at_end) / target
 
 
 def divides_exactly(rises, falls, input_hz, ratio=RATIO, periods=FEEDBACK_PERIODS):
@@ -762,7 +780,7 @@ def hold_jobs(corner, cells, predicted, levels):
 
     def choose(name, extreme):
         other, settled = extreme_levels(corner, name, extreme, middles[name], predicted, levels)
-        code, measured = find_band(other, middles[name], settled)
+        code, measured = find_band(other, middles[name], settled, first=FIRST_DWELL)
         return other, settled, code, measured, middles[name]
 
     return {f"hold_{name}": (lambda worker, name=name, extreme=extreme: choose(name, extreme))
@@ -770,16 +788,27 @@ def hold_jobs(corner, cells, predicted, levels):
 
 
 def reach_jobs(found, low, high):
-    """Jobs reading, at each extreme, the band chosen at the other: at mid-rail where not read yet and at the window's ends."""
+    """Jobs reading, at each extreme, the band chosen at the other: at mid-rail where not read yet, then at the window end
+    that the margin takes; each returns its readings by name."""
+
+    def read(extreme, settled, code, measured, middle, prefix):
+        readings = {}
+        if code in measured:
+            at_middle = measured[code]
+        else:
+            label = f"{prefix}{round(middle * 1000)}"
+            at_middle = readings[label] = frequency(extreme, code, middle, settled, name=label, first=FIRST_DWELL)
+        label = f"{prefix}{round(reach_end(at_middle, low, high) * 1000)}"
+        readings[label] = frequency(extreme, code, reach_end(at_middle, low, high), settled, name=label, first=FIRST_DWELL)
+        return readings
+
     jobs = {}
     for name, other in (("cold", "hot"), ("hot", "cold")):
         extreme, settled, _, measured, middle = found[other]
         code = found[name][2]
-        voltages = [voltage for voltage in (low, high)] + ([] if code in measured else [middle])
-        for voltage in voltages:
-            label = f"reach_{other}_b{code}_v{round(voltage * 1000)}"
-            jobs[label] = (lambda worker, extreme=extreme, settled=settled, code=code, voltage=voltage, label=label:
-                           frequency(extreme, code, voltage, settled, name=label))
+        prefix = f"reach_{other}_b{code}_v"
+        jobs[f"reach_{other}_b{code}"] = (lambda worker, arguments=(extreme, settled, code, measured, middle, prefix):
+                                          read(*arguments))
     return jobs
 
 
@@ -791,8 +820,7 @@ def hold_margins(found, readings, low, high):
         code = found[name][2]
         prefix = f"reach_{other}_b{code}_v"
         at_middle = measured[code] if code in measured else readings[f"{prefix}{round(middle * 1000)}"]
-        at_low, at_high = readings[f"{prefix}{round(low * 1000)}"], readings[f"{prefix}{round(high * 1000)}"]
-        margins[name] = hold_reach(at_middle, at_low, at_high)
+        margins[name] = hold_reach(at_middle, readings[f"{prefix}{round(reach_end(at_middle, low, high) * 1000)}"])
     return margins
 
 def measure_divider(corner, cells, top_hz):
@@ -842,7 +870,7 @@ def measure_divider(corner, cells, top_hz):
                 f"ctank_n {tank_n} centre {DRIVE_CAPACITANCE}",
                 *lines, *tips]
         name = f"divider_{int(round(margin * 1000)):+d}".replace("+", "p").replace("-", "m")
-        step = 1 / frequency / 50
+        step = 1 / frequency / DIVIDER_STEPS
         times, columns = simulate(corner, name, f"divider chain at {frequency / 1e9:.3f} GHz", body, stop, {"fb": "v(fb)"},
                                   step=step)
         half = vdd / 2
@@ -868,13 +896,16 @@ def main():
     show("vmid_v", middle)
     show("pump_ua", current * 1e6)
 
-    # bands at the window's ends and mid-rail, band 0 held at the top for the stress
-    levels = settle(corner, SETTLED_BAND, middle)
+    # bands at the window's ends and mid-rail, band 0 held at the top for the stress;
+    # the chain up from the settled band at mid-rail follows the settling run itself
+    levels = settle(corner, SETTLED_BAND, middle, then=CHAINS[0][1:], dwell=band_dwell)
     say(f"band {SETTLED_BAND} settles at {levels.frequency / 1e9:.5f} GHz at {middle:.3f} V")
     devices = oscillator_devices(cells, oscillator(corner.vdd))
     nodes = sorted({node for _, drain, gate, source in devices for node in (drain, gate, source)} - {"0"})
-    results = corner.side_by_side(band_jobs(levels, (low, middle, high), hold=STRESS_HOLD,
-                                            vectors={node: f"v({node})" for node in nodes}))
+    jobs = band_jobs(levels, (low, middle, high), hold=STRESS_HOLD, vectors={node: f"v({node})" for node in nodes})
+    del jobs[name_of(CHAINS[0], middle)]
+    results = corner.side_by_side(jobs)
+    results[name_of(CHAINS[0], middle)] = (middle, CHAINS[0], ([levels.frequency, *levels.following], None, None))
     bands = collect_bands(results.values())
     if sorted(bands) != CODES or any(len(band.voltages) != 3 for band in bands.values()):
         raise MeasurementError("a band lacks a reading")
@@ -941,7 +972,10 @@ def main():
     for name, (_, _, chosen, _, middle_there) in extremes.items():
         show(f"hold_band_{name}", chosen)
         show(f"hold_vmid_{name}_v", middle_there)
-    margins = hold_margins(extremes, corner.side_by_side(reach_jobs(extremes, low, high)), low, high)
+    readings = {}
+    for found_there in corner.side_by_side(reach_jobs(extremes, low, high)).values():
+        readings.update(found_there)
+    margins = hold_margins(extremes, readings, low, high)
     show("hold_cold_to_hot_pct", margins["cold"])
     show("hold_hot_to_cold_pct", margins["hot"])
     show("hold_margin_pct", min(margins.values()))

@@ -96,6 +96,8 @@ def test_band_schedule_steps_the_bits():
     assert lines[0] == "vb0 b0 0 pwl(0.000000e+00 0 7.000000e-09 0 7.020000e-09 1.2 1.200000e-08 1.2 1.202000e-08 0)"
     assert lines[3] == "vb3 b3 0 pwl(0.000000e+00 1.2 7.000000e-09 1.2 7.020000e-09 0)"
     assert band_schedule(1.2, [5], first=7e-9)[0][1] == "vb1 b1 0 0.0"
+    _, spans = band_schedule(1.2, [9, 10, 11], first=4e-9, dwell=lambda code: 5e-9 if code == 10 else 4e-9)
+    assert [span for pair in spans for span in pair] == pytest.approx([0.0, 4e-9, 4e-9, 9e-9, 9e-9, 13e-9])
     with pytest.raises(ValueError):
         band_schedule(1.2, [16])
 

@@ -3,9 +3,9 @@ import math
 import pytest
 
 from edges import MeasurementError
-from vco import (Band, add_directions, band_ranges, collect_bands, device_stress, divider_chain, divides_exactly, hold_margins,
-                 hold_reach, largest_margin, lock_point, mos_devices, oscillator_devices, pump_window, read_cells, schedule,
-                 stress_of, swing_and_duty)
+from vco import (Band, add_directions, band_dwell, band_ranges, collect_bands, device_stress, divider_chain, divides_exactly,
+                 hold_margins, hold_reach, largest_margin, lock_point, mos_devices, oscillator_devices, pump_window, reach_end,
+                 read_cells, schedule, stress_of, swing_and_duty)
 
 def test_band_reads_between_its_points():
     band = Band(4, [0.3, 0.55, 0.8], [6.30e9, 6.39e9, 6.465e9])
@@ -190,12 +190,19 @@ def test_short_or_flat_clock_fails():
         swing_and_duty(times, [0.3] * len(times), 1.2)
 
 
+def test_steps_that_switch_bit_1_or_2_on_dwell_longer():
+    assert [band_dwell(code) for code in range(8, 16)] == [4e-9, 4e-9, 5e-9, 4e-9, 5e-9, 4e-9, 5e-9, 4e-9]
+    assert {band_dwell(code) for code in range(8)} == {4e-9}
+
+
 def test_hold_reach_follows_the_drift():
-    assert hold_reach(6.36e9, 6.30e9, 6.48e9) == pytest.approx(100 * 0.08 / 6.4)
-    assert hold_reach(6.36e9, 6.48e9, 6.30e9) == pytest.approx(100 * 0.08 / 6.4)
-    assert hold_reach(6.44e9, 6.37e9, 6.52e9) == pytest.approx(100 * 0.03 / 6.4)
-    assert hold_reach(6.30e9, 6.22e9, 6.38e9) == pytest.approx(-100 * 0.02 / 6.4)
-    assert hold_reach(6.50e9, 6.42e9, 6.58e9) == pytest.approx(-100 * 0.02 / 6.4)
+    assert reach_end(6.36e9, 0.3, 0.8) == 0.8
+    assert reach_end(6.44e9, 0.3, 0.8) == 0.3
+    assert reach_end(6.44e9, 0.8, 0.3) == 0.8
+    assert hold_reach(6.36e9, 6.48e9) == pytest.approx(100 * 0.08 / 6.4)
+    assert hold_reach(6.44e9, 6.37e9) == pytest.approx(100 * 0.03 / 6.4)
+    assert hold_reach(6.30e9, 6.38e9) == pytest.approx(-100 * 0.02 / 6.4)
+    assert hold_reach(6.50e9, 6.42e9) == pytest.approx(-100 * 0.02 / 6.4)
 
 
 def test_hold_margins_take_each_band_at_the_other_extreme():
