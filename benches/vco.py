@@ -39,7 +39,7 @@ FALLBACK_MIDDLE = 0.58
 # bands: two chains at each control voltage, away from the settled band in both directions
 SETTLED_BAND = 8
 CHAINS = (tuple(range(SETTLED_BAND, 16)), tuple(range(SETTLED_BAND - 1, -1, -1)))
-# a band read first after a corrected restart is within 0.006 % of its 7 ns reading after 4 ns; a step that
+# a band read first after a corrected restart is within 0.01 % of its 7 ns reading after 4 ns; a step that
 # switches bit 1 or bit 2 on still moves after 4 ns at ss_hot, so those bands keep 5 ns. The chain held for
 # the stress keeps 7 ns and 5 ns, since band 0's amplitude at the end of the hold depends on the whole chain.
 FIRST_DWELL = 4e-9

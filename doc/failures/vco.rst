@@ -196,3 +196,82 @@ as 1/f^3 below about 1 MHz. The figures are in the datasheet (Closed loop and
 model). No change has been made to the design for it. A filter on ib_out or
 a lower-noise reference would lower it, and the specification's aim of
 -115 dBc/Hz at 1 MHz is not met without one.
+
+Processor time of the oscillator bench
+--------------------------------------
+
+The vco bench was the largest bench of a CI run, at 717 to 820 s of
+processor time a corner. The following cuts leave every figure it prints
+unchanged within the reading's repeatability.
+
+* A chain reads its first band after 4 ns instead of 7 ns. On the waveforms
+  of the reference runs at tt, ss_hot and ff_cold, the reading over 2 to
+  4 ns lies within 0.01 % of the reading over 5 to 7 ns in every chain.
+* A step that switches bit 1 or bit 2 on (into bands 10, 12 and 14) still
+  moves after 4 ns, by up to 0.49 % into band 12 at ss_hot, so those bands
+  keep 5 ns. Every other step is read after 4 ns, within 0.01 % of its
+  5 ns reading. The chain held in band 0 for the stress keeps 7 ns and
+  5 ns, because band 0's amplitude at the end of the hold depends on the
+  whole chain (with the shorter chain it read 2.7 mV higher at ff_cold).
+* The chain up from band 8 at mid-rail now follows the settling run
+  (``settle_b8``) instead of starting from its own corrected restart, so
+  band 8 at mid-rail is read at the end of the settling run. That reading
+  lies about 0.01 % below the restart's at tt and ss_hot.
+* Each hold margin reads the band at one window end only, the top when the
+  band has drifted slow and the bottom when fast, because the margin never
+  took the other end. This drops two of the ``reach_*`` runs a corner.
+* The band search and reach runs at the drift extremes read after 4 ns.
+* The divider margin search runs at 36 steps a cycle of its input, as the
+  tank runs do. Every margin tried passed or failed as at 50 steps at tt,
+  ss_hot and ff_cold.
+
+Two further cuts were tried and left out. With 40 ns of settling at the
+drift extremes instead of 60 ns, the hot extreme at tt still moved by
+0.57 MHz over its last 10 ns and the bench failed its own settling check.
+With the impulse-sensitivity runs at 50 steps a cycle instead of 70, the
+flicker part of the pair moved by 1.4 dB at ss_hot and 2.9 dB at ff_cold.
+
+The bench was run with ``signoff sim`` on the schematic, once as it was and
+once with the cuts, at each corner. The processor time is the bench's own
+``bench_cpu_s``. It varies by about a quarter with the load of the machine
+(the unchanged ``held`` run took 56 s and 42 s at tt), so the number of
+time steps of all transient runs is given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before (s)
+     - after (s)
+     - steps before (thousands)
+     - steps after (thousands)
+   * - tt
+     - 820
+     - 595
+     - 213
+     - 186
+   * - ss_hot
+     - 793
+     - 591
+     - 223
+     - 193
+   * - ff_cold
+     - 717
+     - 601
+     - 213
+     - 186
+
+By time steps the cut is about 13 %, well short of a third, and most of the
+measured difference comes from the load. Every band frequency moved by at
+most 0.01 %, every reach by at most 0.02 points, lock_vctrl_v by at most
+1.2 mV and pn_1mhz_dbc by at most 0.15 dB. The stress, its amplitude, the
+lock band, the hold bands and the divider margin did not move. The pushing
+and the output clock stay within their tolerances (0.05 % for a frequency,
+0.2 points for a percentage, 0.3 dB for phase noise). The bias node
+sensitivities (``k_*``) and the small parts of the phase-noise estimate do
+not. The lock point moves by about 1 mV with the band readings, and the
+sensitivity run starts there, so the small sensitivities (under 15 MHz/V)
+moved by up to 2.6 MHz/V, pn_1mhz_pair_flicker_dbc by 1.2 dB at tt and the
+degeneration and header parts by up to 0.4 dB at ff_cold. These are
+estimates whose fit leaves 65 to 75 kHz rms, and they move by as much with
+any shift of the lock point.
