@@ -173,10 +173,11 @@ C {lab_pin.sym} 580 400 0 0 {name=l107 lab=upb}
 C {lab_pin.sym} 620 370 0 0 {name=l108 lab=up_dummy_stack}
 C {lab_pin.sym} 620 430 0 0 {name=l109 lab=up_dummy_gate}
 C {lab_pin.sym} 620 400 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 600 0 0 {name=MGD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -720 600 0 0 {name=l111 lab=dnb}
 C {lab_pin.sym} -680 570 0 0 {name=l112 lab=dn_gate}
-C {lab_pin.sym} -680 630 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} -680 630 0 0 {name=l113 lab=dn_gate_starve}
+T {strong, so that MGDS alone limits the turn-off} -655 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 600 0 0 {name=l114 lab=vss}
 T {dn_gate = nor(dnb, active_n)} -655 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 600 0 0 {name=MGD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -248,3 +249,9 @@ C {lab_pin.sym} 60 1000 0 0 {name=l3012 lab=dnb}
 C {lab_pin.sym} 100 1030 0 0 {name=l3013 lab=dn_late}
 C {lab_pin.sym} 100 970 0 0 {name=l3014 lab=vdd}
 C {lab_pin.sym} 100 1000 0 0 {name=l3015 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1000 0 0 {name=MGDS l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1000 0 0 {name=l3016 lab=ib}
+C {lab_pin.sym} 360 970 0 0 {name=l3017 lab=dn_gate_starve}
+C {lab_pin.sym} 360 1030 0 0 {name=l3018 lab=vss}
+C {lab_pin.sym} 360 1000 0 0 {name=l3019 lab=vss}
+T {dn turn-off current from the pump reference, steadier over the corners than a gate edge, and its width sets the offset} 385 940 0 0 0.2 0.2 {}

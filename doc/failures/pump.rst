@@ -465,8 +465,8 @@ comes from the switch edges. The dn switch's turn-off drive (MGD1, 0.5 um)
 is weak on purpose to set the offset (section Reset overlap and slope near
 lock, attempt 1), and a weak edge slows more at ss_hot than at the other
 corners, which is the likely cause of the spread from -6.5 to 7.7 ps. A
-turn-off timing that tracks process on both sides is the next candidate and
-is not built.
+turn-off timing that tracks process on both sides was built later (section
+Offset spread from the dn switch's turn-off).
 
 The benches of this change gave the figures below on the schematic, each
 from ``signoff sim signoff/pll.toml BENCH --corner CORNER``. The 30 mismatch
@@ -510,3 +510,162 @@ run of commit a1eee5b. At ss_hot it took its table at 0.535 V and gave
 The pfdcp bench holds the output at 0.58 V, 45 mV above the lock voltage at
 ss_hot and 73 mV below it at ff_cold, so its offset lies further out than
 at lock by the 0.11 ps/mV above.
+
+Offset spread from the dn switch's turn-off
+-------------------------------------------
+
+With both inputs on real edges, the PFD and pump's own offset at the lock
+voltage still spread from -6.5 ps at ff_cold to 7.7 ps at ss_hot. The edges
+were taken apart on a study deck outside the testbenches. It has the offset
+bench's sources, ``ref_buf`` stages and bias cell, holds the pump output at
+each corner's lock voltage, aligns the inputs at the PFD pins and adds a 0 V
+source in series with the drain of each output switch. Each switch's charge
+per cycle was split at a common time inside both pulses and divided by that
+switch's static current, which gives every switch edge as the time of an
+ideal step that would deliver the same charge. The cells of commit 735768e
+gave the figures below (ps, each pump edge taken after the PFD output's own
+vdd/2 crossing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up rises after dn at the PFD outputs
+     - 12.0
+     - 16.3
+     - 9.3
+   * - up falls after dn at the PFD outputs
+     - 3.4
+     - 4.6
+     - 2.6
+   * - up switch on
+     - 16.9
+     - 21.3
+     - 19.5
+   * - dn switch on
+     - 34.3
+     - 36.0
+     - 29.5
+   * - up switch off
+     - 87.7
+     - 108.6
+     - 75.0
+   * - dn switch off
+     - 91.1
+     - 118.6
+     - 71.6
+   * - dn_gate through vdd/2 after dn falls
+     - 113.1
+     - 163.5
+     - 81.7
+
+The edge that moves is the dn switch's turn-off. It follows the up
+switch's by 3.4 ps at tt, 10.0 ps at ss_hot and -3.4 ps at ff_cold, which
+is 13.4 ps of the 16 ps between ss_hot and ff_cold. The up output of the PFD
+rises later than dn because it drives the larger gates (MGU1 and MGU3
+against MGDD3 and MGDD5). This adds 7 ps to the spread, of which the dn
+switch's slower turn-on takes back 4.7 ps, and the static mismatch adds
+2.3 ps. After dn falls, dn_gate peaks at 1.34 to 1.49 V, above the
+supply, and the 0.5 um MGD1 takes 50 ps longer at ss_hot than at tt to
+pull it through vdd/2.
+
+A wider MGD1 closes the spread but moves the whole offset. The study deck's
+offset, estimated from the net charge at aligned inputs and the mean static
+current (within about 1 ps of the offset bench on these cells), was -5.4, 8.5 and
+-7.5 ps at tt, ss_hot and ff_cold with 0.5 um, -26.1, -21.6 and -22.8 ps
+with 1 um, and -39.9, -41.2 and -33.0 ps with 2 um. Every size tried
+(MGD1, the up gate's pull-up MGU3, its pull-down MGU1/MGU2 and the dn
+dummy's pull-up MGDD3) moved tt, ss_hot and ff_cold in about the ratio
+1 : 1.4 : 0.7, as gate delays do. Once the spread is closed the corners
+therefore cannot be brought back to zero together by sizes alone.
+
+The dn turn-off current is now drawn from the pump reference. MGD1 is
+2 um and its source goes through MGDS (12 um / 0.5 um, gate on ib) to
+ground, so dn_gate falls at a rate set by the bias cell's current, and the
+width of MGDS sets the offset. MGDS of 8 um gave an estimated 18.8, 17.5
+and 22.0 ps and 16 um -21.1, -22.2 and -15.7 ps. Two other places for the
+limiting device failed. Placed between dn_gate and MGD1, a device large
+enough for the current put its gate-drain capacitance on dn_gate and
+delayed the dn turn-on in proportion to process (ff_cold ended 6 to 12 ps
+above tt). Placed under MGD1 at 48 um / 2 um, its drain capacitance took
+the charge of dn_gate at once, so it did not limit at all.
+
+With MGDS at 12 um the dn switch's turn-off follows the up switch's by
+9.9, 2.0 and 8.9 ps at tt, ss_hot and ff_cold on the study deck, and
+dn_gate passes vdd/2 226, 239 and 208 ps after dn falls, so the dn edge no
+longer slows at ss_hot more than the rest. The offset for zero net charge
+without mismatch came out as below on the schematic, at the lock voltage
+from a copy of ``offset.sp`` with ``hold_v`` set, run with
+``benches/ngspice.sh``, and at vmid from
+``signoff sim signoff/pll.toml offset --corner CORNER --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lock voltage (V)
+     - at the lock voltage (ps)
+     - at vmid (ps)
+     - before, at the lock voltage / vmid (ps)
+   * - tt
+     - 0.579
+     - -2.0
+     - -2.6
+     - -5.2 / -6.9
+   * - ss_hot
+     - 0.535
+     - -3.8
+     - -4.4
+     - 7.7 / 6.3
+   * - ff_cold
+     - 0.653
+     - 3.1
+     - 3.1
+     - -6.5 / -6.9
+
+The spread over the three corners fell from 14.2 to 6.9 ps, and ss_hot now
+lies below zero. The benches of this change gave the figures below on the
+schematic, each from ``signoff sim signoff/pll.toml BENCH --corner
+CORNER``, with the figures of commit 735768e beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pfdcp bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - reference spur (dBc)
+     - -62.1 (-63.1)
+     - -61.6 (-60.3)
+     - -60.7 (-64.8)
+   * - slope within +-20 ps of lock, against the static current (%)
+     - 103.5 (103.6)
+     - 105.2 (105.0)
+     - 101.0 (102.7)
+   * - slope over +-300 ps (%)
+     - 96.7 (96.9)
+     - 98.0 (98.0)
+     - 93.5 (95.1)
+   * - offset for zero net charge, output held at 0.58 V (ps)
+     - -1.9 (-5.3)
+     - -0.8 (13.1)
+     - -1.4 (-15.0)
+
+The 30 mismatch samples of the offset bench at tt have a mean of -2.5 ps
+and a sigma of 6.8 ps, so mean +- 3 sigma spans -22.9 to 17.8 ps (row
+``static_phase_error``, +-40 ps), against -6.6 ps, 7.4 ps and -28.8 to
+15.6 ps before. The loop bench at ss_hot took its table at 0.535 V and gave an offset of
+-3.3 ps (``offset_table_ps``, 8.1 ps before), a relock of 0.373 us from a
+start 13.9 ps off (0.481 us before, row ``relock``, 0.5 us), a bandwidth of
+7.22 to 10.22 MHz, a phase margin of 59.2 deg and the same pump window of
+0.32 to 0.71 V. The pump gain that the bench reads from its table near lock
+rose from 356 to 367 uA, which raised the upper bandwidth from 9.91 MHz to
+within 0.18 MHz of the 10.4 MHz of row ``bandwidth_high``. The loop bench
+was not run at tt or ff_cold, nor the lock bench, ``pfd_pump.sp`` or
+``cp_window.sp``, so the figures of the section Reset overlap and slope
+near lock, attempt 2 and of Crossing corners still belong to the
+previous pump.
