@@ -655,17 +655,17 @@ CORNER``, with the figures of commit 735768e beside them.
      - -0.8 (13.1)
      - -1.4 (-15.0)
 
-The 30 mismatch samples of the offset bench at tt have a mean of -2.5 ps
-and a sigma of 6.8 ps, so mean +- 3 sigma spans -22.9 to 17.8 ps (row
-``static_phase_error``, +-40 ps), against -6.6 ps, 7.4 ps and -28.8 to
-15.6 ps before. The loop bench at ss_hot took its table at 0.535 V and gave an offset of
--3.3 ps (``offset_table_ps``, 8.1 ps before), a relock of 0.373 us from a
-start 13.9 ps off (0.481 us before, row ``relock``, 0.5 us), a bandwidth of
-7.22 to 10.22 MHz, a phase margin of 59.2 deg and the same pump window of
-0.32 to 0.71 V. The pump gain that the bench reads from its table near lock
-rose from 356 to 367 uA, which raised the upper bandwidth from 9.91 MHz to
-within 0.18 MHz of the 10.4 MHz of row ``bandwidth_high``. The loop bench
-was not run at tt or ff_cold, nor the lock bench, ``pfd_pump.sp`` or
-``cp_window.sp``, so the figures of the section Reset overlap and slope
-near lock, attempt 2 and of Crossing corners still belong to the
-previous pump.
+The 30 mismatch samples of the offset bench at tt have a mean of -2.5 ps and
+a sigma of 6.8 ps, so mean +- 3 sigma spans -22.9 to 17.8 ps (row
+``static_phase_error``, +-40 ps), against -6.6 ps, 7.4 ps and -28.8 to 15.6
+ps before. The loop bench at ss_hot took its table at 0.535 V and gave an
+offset of -3.3 ps (``offset_table_ps``, 8.1 ps before), a relock of 0.373 us
+from a start 13.9 ps off (0.481 us before, row ``relock``, 0.5 us), a
+bandwidth of 7.22 to 10.22 MHz, a phase margin of 59.2 deg and the same pump
+window of 0.32 to 0.71 V. The pump gain that the bench reads from its table
+near lock rose from 356 to 367 uA, which raised the upper bandwidth from
+9.91 MHz to within 0.18 MHz of the 10.4 MHz of row ``bandwidth_high``. The
+loop bench was not run at tt or ff_cold, nor the lock bench, ``pfd_pump.sp``
+or ``cp_window.sp``, so the figures of the section Reset overlap and slope
+near lock, attempt 2 and of Crossing corners still belong to the previous
+pump.
