@@ -1,12 +1,13 @@
-feedback divider chain div2_cml, cml2cmos and div16 from a tank-like drive, with div2_ref
+feedback divider chain div2_cml, cml2cmos, div_release and div16 from a tank-like drive, with div2_ref
 .param fin=6.4e9 amp=0.3
 .option method=trap
 .param centre={vdd-0.04} ctank=0.5p ltank={1/((6.2831853*fin)**2*ctank)}
-.param release=3n tstop={release + 8*32/fin}
+.param release=5.6n tstop={release + 36.2n} shift=0
 .csparam supply={vdd}
 .csparam freq={fin}
 .csparam tstop={tstop}
 .csparam release={release}
+.csparam short_stop={release + 21.2n}
 
 * tank drive, 50 ohm into a parallel lc on each node, centre tap at vdd - 40 mv
 vp tank_p_src 0 sin({centre} {amp} {fin})
@@ -25,23 +26,31 @@ vsense_n tank_n clkn 0
 vdd_cml vdd_cml 0 {vdd}
 vdd_conv vdd_conv 0 {vdd}
 vdd_div16 vdd_div16 0 {vdd}
+vdd_release vdd_release 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 iib_div vdd_cml ib_div 20u
 iib_conv vdd_conv ib_conv 20u
 
-* div_rst_n released after the coupling networks have settled
-vreset reset_source 0 pwl(0 0 {release} 0 {release + 20p} {vdd})
+* div_rst_n and pfd_clr from the logic, 0.3 ns after a ref_in edge, once the coupling networks have settled
+vreset reset_source 0 pwl(0 0 {release + shift} 0 {release + shift + 50p} {vdd})
 rreset reset_source div_rst_n 50
+vclear clear_source 0 pwl(0 {vdd} {release + shift} {vdd} {release + shift + 50p} 0)
+rclear clear_source pfd_clr 50
 
 xdiv2 clkp clkn half_p half_n ib_div vdd_cml 0 div2_cml
 xconv half_p half_n clk_half ib_conv vdd_conv 0 cml2cmos
-xdiv16 clk_half div_rst_n fb vdd_div16 0 div16
+xrel ref clk_half div_rst_n pfd_clr div_clr_n pfd_clear vdd_release 0 div_release
+xdiv16 clk_half div_clr_n fb vdd_div16 0 div16
 
-* fb load: one pfd nand input and the logic's counter
-xpfd_n1 pfd_nand fb pfd_stack 0 sg13_lv_nmos w=2u l=0.13u
-xpfd_n2 pfd_stack vdd_load 0 0 sg13_lv_nmos w=2u l=0.13u
-xpfd_p1 pfd_nand fb vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
-xpfd_p2 pfd_nand vdd_load vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
+* ref through a copy of div16's output stage, as the top level buffers it
+xrefbuf_n1 ref_mid ref_in 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xrefbuf_p1 ref_mid ref_in vdd_load vdd_load sg13_lv_pmos w=0.45u l=0.13u
+xrefbuf_n2 ref ref_mid 0 0 sg13_lv_nmos w=1u l=0.13u
+xrefbuf_p2 ref ref_mid vdd_load vdd_load sg13_lv_pmos w=2u l=0.13u
+xrefbuf_wire ref 0 cap_cmim w=2.58u l=2.58u
+
+* both pfd inputs and the logic's counter on fb
+xpfd ref fb pfd_clear up upb dn dnb vdd_load 0 pfd
 xcounter fb 0 cap_cmim w=1.83u l=1.83u
 
 * div16 and div2_ref held in reset with their clock stalled at mid-rail
@@ -55,7 +64,7 @@ xhold_ref clk_stall rst_hold ctl_hold vdd_load 0 div2_ref
 xhold_ref_load ctl_hold 0 cap_cmim w=1.83u l=1.83u
 
 * reference divider from 50 ohm with 50 ps edges
-vref ref_source 0 pulse(0 {vdd} 0.3n 50p 50p 2.45n 5n)
+vref ref_source 0 pulse(0 {vdd} {0.3n + shift} 50p 50p 2.45n 5n)
 rref ref_source ref_in 50
 xdivref ref_in div_rst_n clk_ctl vdd_load 0 div2_ref
 xlogic clk_ctl 0 cap_cmim w=1.83u l=1.83u
@@ -68,8 +77,61 @@ set num_threads=1
 let period = 1/freq
 let tmax = period/50
 let tstep = period/200
-tran $&tstep $&tstop 0 $&tmax
-let half = supply/2
+let quarter = period/2
+set release_failed = 0
+
+* reference and logic edges moved a quarter of a clk_half period each run, which moves the
+* tank's phase against them without disturbing the start of div2_cml; the unshifted run is last and longest
+foreach phase 1 2 3 0
+  let shift_now = $phase*quarter
+  alterparam shift = $&shift_now
+  reset
+  if $phase eq 0
+    tran $&tstep $&tstop 0 $&tmax
+  else
+    tran $&tstep $&short_stop 0 $&tmax
+  end
+  let half = supply/2
+
+  * releasing ref edge, the next one, and the first three fb edges after div_rst_n
+  let t_reset = -1
+  let t_release_edge = -1
+  let t_compare_edge = -1
+  let t_fb1 = -1
+  let t_fb2 = -1
+  let t_fb3 = -1
+  let t_clear = -1
+  meas tran t_reset when v(div_rst_n)=$&half rise=1
+  meas tran t_release_edge when v(ref)=$&half rise=1 from=$&t_reset
+  meas tran t_compare_edge when v(ref)=$&half rise=2 from=$&t_reset
+  meas tran t_fb1 when v(fb)=$&half rise=1 from=$&t_reset
+  meas tran t_fb2 when v(fb)=$&half rise=2 from=$&t_reset
+  meas tran t_fb3 when v(fb)=$&half rise=3 from=$&t_reset
+  meas tran t_clear when v(pfd_clear)=$&half fall=1 from=$&t_reset
+  let t_clock = -1
+  meas tran t_clock when v(clk_half)=$&half rise=1 from=$&t_release_edge
+  if (t_reset le 0) | (t_release_edge le t_reset) | (t_compare_edge le t_release_edge) | (t_fb1 le t_reset) | (t_fb3 le t_fb2) | (t_fb2 le t_fb1) | (t_clear le t_reset) | (t_clock le t_release_edge)
+    echo "release edges not found at phase $phase"
+    quit 1
+  end
+  let latency_ns = 1e9*(t_fb1 - t_reset)
+  let error_ps = 1e12*(t_fb1 - t_compare_edge)
+  let clear_ps = 1e12*(t_clear - t_release_edge)
+  let count_first = (t_fb2 - t_fb1)*freq/2
+  let count_second = (t_fb3 - t_fb2)*freq/2
+  let shift_ps = 1e12*shift_now
+  let clock_ps = 1e12*(t_clock - t_release_edge)
+  echo "release_shift_ps_$phase = $&shift_ps"
+  echo "clk_half_after_ref_ps_$phase = $&clock_ps"
+  echo "release_latency_ns_$phase = $&latency_ns"
+  echo "first_edge_error_ps_$phase = $&error_ps"
+  echo "pfd_clear_after_ref_ps_$phase = $&clear_ps"
+  echo "div16_count_first_$phase = $&count_first"
+  echo "div16_count_second_$phase = $&count_second"
+  if (abs(count_first - 16) gt 0.05) | (abs(count_second - 16) gt 0.05) | (clear_ps le 0) | (t_clear ge t_compare_edge)
+    set release_failed = 1
+  end
+end
 
 * window over the last four fb cycles
 let t_start = -1
@@ -98,17 +160,20 @@ end
 let i_cml = 1
 let i_conv = 1
 let i_div16 = 1
+let i_release = 1
 meas tran i_cml avg i(vdd_cml) from=$&t_start to=$&t_stop
 meas tran i_conv avg i(vdd_conv) from=$&t_start to=$&t_stop
 meas tran i_div16 avg i(vdd_div16) from=$&t_start to=$&t_stop
-if (i_cml ge 0) | (i_conv ge 0) | (i_div16 ge 0)
+meas tran i_release avg i(vdd_release) from=$&t_start to=$&t_stop
+if (i_cml ge 0) | (i_conv ge 0) | (i_div16 ge 0) | (i_release ge 0)
   echo "supply current not measured"
   quit 1
 end
 let div2_cml_power_mw = -i_cml*supply*1e3
 let cml2cmos_power_mw = -i_conv*supply*1e3
 let div16_power_mw = -i_div16*supply*1e3
-let divider_power_mw = div2_cml_power_mw + cml2cmos_power_mw + div16_power_mw
+let div_release_power_mw = -i_release*supply*1e3
+let divider_power_mw = div2_cml_power_mw + cml2cmos_power_mw + div16_power_mw + div_release_power_mw
 
 * reset hold and reference divider
 let fb_hold_min = -1
@@ -134,13 +199,13 @@ end
 
 * uniform grid for counts, duty cycles and the pin currents
 linearize v(clkp) v(clkn) v(half_p) v(half_n) v(clk_half) v(fb) v(ref_in) v(clk_ctl) i(vsense_p) i(vsense_n)
-let half = tran1.half
-let t_start = tran1.t_start
-let t_stop = tran1.t_stop
-let t_ref_start = tran1.t_ref_start
-let t_ref_stop = tran1.t_ref_stop
-let t_first = tran1.t_first
-let release = tran1.release
+let half = tran4.half
+let t_start = tran4.t_start
+let t_stop = tran4.t_stop
+let t_ref_start = tran4.t_ref_start
+let t_ref_stop = tran4.t_ref_stop
+let t_first = tran4.t_first
+let release = tran4.release
 let n = length(time)
 * count windows start and end a quarter period before an edge of their own clock, so that
 * no edge sits on a window end, where a sample on the crossing could be counted at both ends
@@ -195,19 +260,20 @@ let cin_clkn_ff = 1e15*(inc*vns - ins*vnc)/(vnc^2 + vns^2)/(2*pi*freq)
 let tank_amp_v = 2*sqrt(vpc^2 + vps^2)/samples
 
 let fin_ghz = freq/1e9
-let div2_cml_power_mw = tran1.div2_cml_power_mw
-let cml2cmos_power_mw = tran1.cml2cmos_power_mw
-let div16_power_mw = tran1.div16_power_mw
-let divider_power_mw = tran1.divider_power_mw
-let fb_hold_pct = tran1.fb_hold_pct
-let clk_ctl_hold_pct = tran1.clk_ctl_hold_pct
+let div2_cml_power_mw = tran4.div2_cml_power_mw
+let cml2cmos_power_mw = tran4.cml2cmos_power_mw
+let div16_power_mw = tran4.div16_power_mw
+let div_release_power_mw = tran4.div_release_power_mw
+let divider_power_mw = tran4.divider_power_mw
+let fb_hold_pct = tran4.fb_hold_pct
+let clk_ctl_hold_pct = tran4.clk_ctl_hold_pct
 print fin_ghz tank_amp_v fb_cycles first_fb_cycles
 print fb_ratio cml_ratio half_ratio ref_ratio
 print half_cml_duty_pct clk_half_duty_pct fb_duty_pct
 print cml_half_diff_v clk_half_swing_pct fb_hold_pct clk_ctl_hold_pct
-print div2_cml_power_mw cml2cmos_power_mw div16_power_mw divider_power_mw
+print div2_cml_power_mw cml2cmos_power_mw div16_power_mw div_release_power_mw divider_power_mw
 print cin_clkp_ff cin_clkn_ff
-let failed = (fb_ratio ne 32) | (ref_ratio ne 2) | (fb_hold_pct lt 90) | (clk_ctl_hold_pct lt 90)
+let failed = ($release_failed eq 1) | (fb_ratio ne 32) | (ref_ratio ne 2) | (fb_hold_pct lt 90) | (clk_ctl_hold_pct lt 90)
 print failed
 if failed
   quit 1

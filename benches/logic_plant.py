@@ -9,9 +9,12 @@ from cocotb.triggers import First, Timer
 DIVIDE = 32
 HALF_CYCLE = 16
 
-# the divider's outputs sit high in reset and its first rising fb edge comes
-# 22 VCO cycles after release, as the divider testbench gives at tt
-FIRST_EDGE = 22 - HALF_CYCLE
+# fb sits high in reset. div_release frees div16 on the first reference edge
+# after div_rst_n, and the first rising fb edge comes one reference period
+# (DIVIDE VCO cycles) after that edge, off by the first-edge error (mean of the
+# four tank phases of the divider testbench at tt)
+FIRST_EDGE = DIVIDE - HALF_CYCLE
+FIRST_EDGE_ERROR_S = -116e-12
 CHUNK_CYCLES = 400
 
 # clk_ctl follows each reference edge by this much. It stands for div2_ref,
@@ -107,6 +110,7 @@ class Plant:
         self.previous_time = 0.0
         self.previous_phase = 0.0
         self.pending_time = None
+        self.releasing_edge = None
         self.task = None
         self.watcher = None
         self.active = False
@@ -173,10 +177,16 @@ class Plant:
                 self.violations.append(f"pfd_clr released before the divider at {time_s * 1e6:.3f} us")
         self.outputs = outputs
 
+        # the release flop takes div_rst_n on a reference edge and keeps it if the reference stops
+        if not outputs["div_rst_n"] or not outputs["vco_en"]:
+            self.releasing_edge = None
+        elif self.releasing_edge is None and self.reference.running:
+            self.releasing_edge = self.reference.edge(self.reference.next_index(time_s))
+
         band = outputs["band"]
         if self.broken:
             mode = ("broken",)
-        elif not outputs["div_rst_n"] or not outputs["vco_en"]:
+        elif self.releasing_edge is None:
             mode = ("reset",)
         elif outputs["preset"]:
             mode = ("free", band)
@@ -208,8 +218,8 @@ class Plant:
 
         if old == "reset":
             self.next_edge = 0
-            self.previous_time, self.previous_phase = time_s, 0.0
-        else:
+            self.previous_time, self.previous_phase = self.releasing_edge + FIRST_EDGE_ERROR_S, 0.0
+        elif time_s >= self.previous_time:
             self.previous_time, self.previous_phase = time_s, phase
 
         if mode[0] == "free":
@@ -250,8 +260,9 @@ class Plant:
             yield self.previous_time + (edge_phase(self.next_edge) - self.previous_phase) / vco_hz
         first_rise = self.previous_time + (edge_phase(rising) - self.previous_phase) / vco_hz
 
+        # the pfd stays cleared until the releasing reference edge has passed
         reference_hz = self.reference.frequency
-        start_index = self.reference.next_index(closed_s)
+        start_index = self.reference.next_index(max(closed_s, self.releasing_edge))
         phase_start = first_rise - self.reference.edge(start_index)
         vctrl_start = self.vctrl
         self.closures.append((closed_s, band, phase_start, vctrl_start))

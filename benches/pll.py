@@ -31,8 +31,9 @@ REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 FREQUENCY_OFFSET = -0.002
-START_LEAD = 300e-12
 RESET_RELEASE = 3e-9
+# pll_ctrl's div_rst_n and pfd_clr follow a reference edge by about this much
+RELEASE_LAG = 0.3e-9
 # the phase error stays within 25 ps of its end value from about cycle 30 at every corner
 CYCLES = 60
 SETTLED_CYCLES = 20
@@ -44,8 +45,6 @@ PUMP_MATCH = 0.05
 BUFFER_ERROR = 0.02
 # the first fb rise comes 3 to 4 ns after the divider's release at 2 ns
 FEEDBACK_HOLD = 3e-9
-# on the whole deck the first fb rise comes about 3.2 ns after the divider's release
-FIRST_EDGE_WITHIN = 6e-9
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -409,19 +408,16 @@ def closed_loop(corner, tuning, loop, levels):
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    times, columns = loop_run(corner, "first_edge", code, vstart, levels, 0, 20e-9, RESET_RELEASE + FIRST_EDGE_WITHIN,
-                              reference_on=False)
-    first = [moment for moment in crossings(times, columns["fb"], corner.vdd / 2, "rise") if moment > RESET_RELEASE]
-    if not first:
-        raise MeasurementError("no feedback edge after the divider's reset")
-    reference_first = first[0] - START_LEAD
-    reference_delay = reference_first % PERIOD
-    clear_until = reference_first - PERIOD / 2
-    stop = reference_first + CYCLES * PERIOD
+    # div_release frees div16 on the first reference edge after div_rst_n and holds the pfd cleared until
+    # that edge has passed, so the first comparison is on the edge after it and the start phase is the release's
+    reference_delay = (RESET_RELEASE - RELEASE_LAG) % PERIOD
+    clear_until = RESET_RELEASE
+    first_compared = RESET_RELEASE + PERIOD
+    stop = first_compared + CYCLES * PERIOD
 
     times, columns = loop_run(corner, "loop", code, vstart, levels, reference_delay, clear_until, stop, reference_on=True)
     threshold = corner.vdd / 2
-    reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear_until]
+    reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > first_compared]
     offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)
     if len(offsets) < CYCLES - 2:
         raise MeasurementError(f"only {len(offsets)} reference cycles in the run")

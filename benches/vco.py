@@ -66,11 +66,16 @@ DRIVE_BELOW_SUPPLY = 0.04
 DRIVE_RESISTANCE = 50
 DRIVE_CAPACITANCE = 0.5e-12
 RELEASE = 3e-9
+# div_release frees div16 on the first reference edge after div_rst_n, and fb's first
+# rising edge comes a reference period after that edge
+REFERENCE_PERIOD = 5e-9
+REFERENCE_LEAD = 0.3e-9
+RELEASE_WAIT = 2 * REFERENCE_PERIOD
 FEEDBACK_PERIODS = 4
 # the row needs 5 %; beyond it a bracket of the largest margin is enough
 MARGIN_LADDER = (0.05, 0.4, 0.2, 0.1)
 MARGIN_BELOW = -0.1
-PORT_LEVELS = {"vdd": "vdd", "vss": "0", "vco_en": "vdd", "pfd_clr": "vdd", "ref_in": "0", "rst_n": "0",
+PORT_LEVELS = {"vdd": "vdd", "vss": "0", "vco_en": "vdd", "pfd_clr": "vdd", "ref_in": "ref_in", "rst_n": "0",
                "cp_en": "0", "preset": "0", "b0": "0", "b1": "0", "b2": "0", "b3": "0", "div_rst_n": "div_rst_n"}
 
 
@@ -827,10 +832,14 @@ def measure_divider(corner, cells, top_hz):
     def divides(margin):
         frequency = top_hz * (1 + margin)
         inductance = 1 / ((2 * math.pi * frequency) ** 2 * DRIVE_CAPACITANCE)
-        stop = RELEASE + (FEEDBACK_PERIODS + 2) * RATIO / frequency
+        stop = RELEASE + RELEASE_WAIT + (FEEDBACK_PERIODS + 2) * RATIO / frequency
+        reference = (f"vref ref_source 0 pulse(0 {vdd} {RELEASE - REFERENCE_LEAD:.4e} {EDGE:.4e} {EDGE:.4e} "
+                     f"{REFERENCE_PERIOD / 2 - EDGE:.4e} {REFERENCE_PERIOD:.4e})")
         body = [f"vdd vdd 0 {vdd}",
                 f"vreset reset_source 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd})",
                 "rreset reset_source div_rst_n 50",
+                reference,
+                "rref ref_source ref_in 50",
                 f"vdrive_p drive_p 0 sin({centre} {DRIVE_AMPLITUDE} {frequency:.6e})",
                 f"vdrive_n drive_n 0 sin({centre} {-DRIVE_AMPLITUDE} {frequency:.6e})",
                 f"rdrive_p drive_p {tank_p} {DRIVE_RESISTANCE}",

@@ -50,12 +50,54 @@ counts WAKE_CYCLES edges, and ACQUIRE then closes the loop in two steps.
      - high
      - released
 
-The divider is released about 0.3 ns after a reference edge (the delay of
-div2_ref and of the logic), and its first rising fb edge comes 3.0 to 3.3 ns
-later, before the next reference edge. The PFD therefore starts from a
-cleared state with fb leading by 1.4 to 1.8 ns. The pump saturates low over
-the first cycles (vctrl reaches 0.10 to 0.19 V) and most of the relock time
-is spent on this phase error, not on the frequency error of the kept band.
+div_rst_n and pfd_clr still move on one clk_ctl edge, about 0.3 ns after a
+reference edge (the delay of div2_ref and of the logic). The divider is not
+freed by div_rst_n itself. ``div_release`` takes div_rst_n on the next rising
+edge of the PFD's reference input (the releasing edge) and passes it through
+two flops clocked on the falling edge of clk_half. One inverter then drives
+the reset feet of all four stages of div16. div2_cml and cml2cmos run
+whenever the oscillator runs and are never held.
+
+div16 leaves reset at a count of 11, with fb high, so fb falls on the 5th
+clk_half edge after the release and first rises on the 13th. That places the
+first rising fb edge near the reference edge one period after the releasing
+edge. The PFD is held cleared (pfd_clear) while pfd_clr is asserted and until
+the releasing edge has been taken, so its first comparison is the first fb
+edge against that next reference edge. A falling div_rst_n clears div16 and
+the three flops at once, without a clock edge, because clk_half stops in
+standby.
+
+The first-edge error is the first rising fb edge less the reference edge
+one period after the releasing edge, both at the PFD's inputs. It follows
+the tank's phase against the reference over one clk_half period (312 ps),
+and the delay of div16's ripple and of the release flops moves it over the
+corners. ``divider.sp`` measures it on the schematic with the tank-like
+drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with ref_in
+from 50 ohm with 50 ps edges through a copy of div16's output stage.
+div_rst_n and pfd_clr rise and fall 0.3 ns after a ref_in edge. Four runs
+move the reference by a quarter of a clk_half period each. In every run
+div16 then divided by exactly 16, and pfd_clear fell 93 to 179 ps after the
+releasing edge.
+
+.. list-table:: First-edge error, schematic (``benches/divider.sp``)
+   :header-rows: 1
+
+   * - corner
+     - first-edge error over four tank phases
+     - div_rst_n to first fb rise
+   * - tt
+     - -233 to +1 ps
+     - 9.57 to 9.80 ns
+   * - ss_hot (1.14 V, 125 C)
+     - -33 to +202 ps
+     - 9.81 to 10.05 ns
+   * - ff_cold (1.26 V, -40 C)
+     - -368 to -133 ps
+     - 9.41 to 9.64 ns
+
+The four phases sample a sawtooth of 312 ps, so over all phases each
+corner's range can reach up to 78 ps further at one end. Negative values
+mean fb leads.
 
 Transistor runs
 ---------------

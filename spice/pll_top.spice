@@ -7,7 +7,7 @@
 xbias vco_en outp outn ib_cp ib_ota ib_div ib_conv ib_out vbdeg vbv1 vbv2 vbv3 vbv4 vbv5 vmid vdd vss bias
 
 * phase detector and pump
-xpfd ref_in fb pfd_clr up upb dn dnb vdd vss pfd
+xpfd ref_in fb pfd_clear up upb dn dnb vdd vss pfd
 xcp up upb dn dnb cp_en preset vmid ib_cp cpdum cpout vdd vss cp
 xota cpout cpdum ib_ota vdd vss cp_ota
 xlpf cpout vctrl vss lpf
@@ -22,7 +22,10 @@ xbuf out_fast clk_out vdd vss clk_buf
 * feedback divider, 2 in current mode from the tank, then 16
 xdiv2 outp outn half_p half_n ib_div vdd vss div2_cml
 xconv half_p half_n clk_half ib_conv vdd vss cml2cmos
-xdiv16 clk_half div_rst_n fb vdd vss div16
+xdiv16 clk_half div_clr_n fb vdd vss div16
+
+* divider release on a reference edge, retimed on clk_half
+xrel ref_in clk_half div_rst_n pfd_clr div_clr_n pfd_clear vdd vss div_release
 
 * logic clock from the reference
 xdivref ref_in rst_n clk_ctl vdd vss div2_ref

@@ -9,7 +9,7 @@ C {ipin.sym} -400 -280 0 0 {name=p2 lab=rst_n}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
-T {every stage is a tspc toggle flop, which leaves its output high in reset even with the clock at mid-rail} 0 -200 0 0 0.3 0.3 {}
+T {every stage is a tspc toggle flop. Reset holds the count at 11 (qb3 low, the others high), so the first rising out edge comes on the 13th clock edge after the release} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=qb1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
@@ -110,22 +110,22 @@ C {lab_pin.sym} -20 660 0 0 {name=l73 lab=ck2}
 C {lab_pin.sym} 20 630 0 0 {name=l74 lab=stackb2}
 C {lab_pin.sym} 20 690 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 20 660 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=M20 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 660 0 0 {name=l77 lab=y2}
 C {lab_pin.sym} 280 630 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 280 690 0 0 {name=l79 lab=qb2}
 C {lab_pin.sym} 280 660 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M21 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=M21 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 660 0 0 {name=l81 lab=ck2}
 C {lab_pin.sym} 540 630 0 0 {name=l82 lab=qb2}
 C {lab_pin.sym} 540 690 0 0 {name=l83 lab=stackc2}
 C {lab_pin.sym} 540 660 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 660 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 660 0 0 {name=l85 lab=y2}
 C {lab_pin.sym} 800 630 0 0 {name=l86 lab=stackc2}
 C {lab_pin.sym} 800 690 0 0 {name=l87 lab=stackd2}
 C {lab_pin.sym} 800 660 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 660 0 0 {name=l89 lab=rst_n}
 C {lab_pin.sym} 1060 630 0 0 {name=l90 lab=stackd2}
 C {lab_pin.sym} 1060 690 0 0 {name=l91 lab=vss}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=rst_n}
 C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=qb2}
 C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M25 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 880 0 0 {name=l97 lab=qb2}
 C {lab_pin.sym} 20 850 0 0 {name=l98 lab=ck3}
 C {lab_pin.sym} 20 910 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 20 880 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=M26 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=M26 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 880 0 0 {name=l101 lab=qb2}
 C {lab_pin.sym} 280 850 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 280 910 0 0 {name=l103 lab=ck3}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 500 880 0 0 {name=l105 lab=qb3}
 C {lab_pin.sym} 540 850 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 540 910 0 0 {name=l107 lab=stacka3}
 C {lab_pin.sym} 540 880 0 0 {name=l108 lab=vdd}
-T {minimum, 0.9 GHz and below} 560 820 0 0 0.2 0.2 {}
+T {0.9 GHz and below, widened for the ripple delay of the first out edge} 560 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 880 0 0 {name=l109 lab=ck3}
 C {lab_pin.sym} 800 850 0 0 {name=l110 lab=stacka3}
@@ -166,47 +166,48 @@ C {lab_pin.sym} 1280 880 0 0 {name=l117 lab=ck3}
 C {lab_pin.sym} 1320 850 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1320 910 0 0 {name=l119 lab=y3}
 C {lab_pin.sym} 1320 880 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M31 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1100 0 0 {name=l121 lab=x3}
 C {lab_pin.sym} 20 1070 0 0 {name=l122 lab=y3}
 C {lab_pin.sym} 20 1130 0 0 {name=l123 lab=stackb3}
 C {lab_pin.sym} 20 1100 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=M32 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1100 0 0 {name=l125 lab=ck3}
 C {lab_pin.sym} 280 1070 0 0 {name=l126 lab=stackb3}
 C {lab_pin.sym} 280 1130 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1100 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1100 0 0 {name=l129 lab=y3}
 C {lab_pin.sym} 540 1070 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 540 1130 0 0 {name=l131 lab=qb3}
 C {lab_pin.sym} 540 1100 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1100 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1100 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 1100 0 0 {name=l133 lab=ck3}
 C {lab_pin.sym} 800 1070 0 0 {name=l134 lab=qb3}
 C {lab_pin.sym} 800 1130 0 0 {name=l135 lab=stackc3}
 C {lab_pin.sym} 800 1100 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1100 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1100 0 0 {name=l137 lab=y3}
 C {lab_pin.sym} 1060 1070 0 0 {name=l138 lab=stackc3}
 C {lab_pin.sym} 1060 1130 0 0 {name=l139 lab=stackd3}
 C {lab_pin.sym} 1060 1100 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1100 0 0 {name=l141 lab=rst_n}
 C {lab_pin.sym} 1320 1070 0 0 {name=l142 lab=stackd3}
 C {lab_pin.sym} 1320 1130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 1100 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=rst_n}
-C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=vdd}
-C {lab_pin.sym} 20 1350 0 0 {name=l147 lab=qb3}
-C {lab_pin.sym} 20 1320 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=rst_b}
+C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=qb3}
+C {lab_pin.sym} 20 1350 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 20 1320 0 0 {name=l148 lab=vss}
+T {holds qb3 low in reset} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M38 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1320 0 0 {name=l149 lab=qb3}
 C {lab_pin.sym} 280 1290 0 0 {name=l150 lab=ck4}
 C {lab_pin.sym} 280 1350 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1320 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=M39 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=M39 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1320 0 0 {name=l153 lab=qb3}
 C {lab_pin.sym} 540 1290 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 540 1350 0 0 {name=l155 lab=ck4}
@@ -216,7 +217,7 @@ C {lab_pin.sym} 760 1320 0 0 {name=l157 lab=qb4}
 C {lab_pin.sym} 800 1290 0 0 {name=l158 lab=vdd}
 C {lab_pin.sym} 800 1350 0 0 {name=l159 lab=stacka4}
 C {lab_pin.sym} 800 1320 0 0 {name=l160 lab=vdd}
-T {minimum, 460 MHz and below} 820 1260 0 0 0.2 0.2 {}
+T {460 MHz and below, output stacks widened for the ripple delay} 820 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1320 0 0 {name=l161 lab=ck4}
 C {lab_pin.sym} 1060 1290 0 0 {name=l162 lab=stacka4}
@@ -232,32 +233,32 @@ C {lab_pin.sym} -20 1540 0 0 {name=l169 lab=ck4}
 C {lab_pin.sym} 20 1510 0 0 {name=l170 lab=vdd}
 C {lab_pin.sym} 20 1570 0 0 {name=l171 lab=y4}
 C {lab_pin.sym} 20 1540 0 0 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1540 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1540 0 0 {name=l173 lab=x4}
 C {lab_pin.sym} 280 1510 0 0 {name=l174 lab=y4}
 C {lab_pin.sym} 280 1570 0 0 {name=l175 lab=stackb4}
 C {lab_pin.sym} 280 1540 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1540 0 0 {name=l177 lab=ck4}
 C {lab_pin.sym} 540 1510 0 0 {name=l178 lab=stackb4}
 C {lab_pin.sym} 540 1570 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 540 1540 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 1540 0 0 {name=l181 lab=y4}
 C {lab_pin.sym} 800 1510 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 800 1570 0 0 {name=l183 lab=qb4}
 C {lab_pin.sym} 800 1540 0 0 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1540 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1540 0 0 {name=M47 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1540 0 0 {name=l185 lab=ck4}
 C {lab_pin.sym} 1060 1510 0 0 {name=l186 lab=qb4}
 C {lab_pin.sym} 1060 1570 0 0 {name=l187 lab=stackc4}
 C {lab_pin.sym} 1060 1540 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=M48 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1540 0 0 {name=l189 lab=y4}
 C {lab_pin.sym} 1320 1510 0 0 {name=l190 lab=stackc4}
 C {lab_pin.sym} 1320 1570 0 0 {name=l191 lab=stackd4}
 C {lab_pin.sym} 1320 1540 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M49 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M49 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1760 0 0 {name=l193 lab=rst_n}
 C {lab_pin.sym} 20 1730 0 0 {name=l194 lab=stackd4}
 C {lab_pin.sym} 20 1790 0 0 {name=l195 lab=vss}
@@ -293,3 +294,20 @@ C {sg13g2_pr/cap_cmim.sym} 0 1980 0 0 {name=C55 model=cap_cmim w=2.58e-6 l=2.58e
 C {lab_pin.sym} 0 1950 0 0 {name=l217 lab=out}
 C {lab_pin.sym} 0 2010 0 0 {name=l218 lab=vss}
 T {wire load estimate, 10 fF} 40 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1980 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1980 0 0 {name=l219 lab=rst_n}
+C {lab_pin.sym} 280 1950 0 0 {name=l220 lab=rst_b}
+C {lab_pin.sym} 280 2010 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 280 1980 0 0 {name=l222 lab=vss}
+T {reset for the stages held low} 300 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1980 0 0 {name=M57 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1980 0 0 {name=l223 lab=rst_n}
+C {lab_pin.sym} 540 1950 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 540 2010 0 0 {name=l225 lab=rst_b}
+C {lab_pin.sym} 540 1980 0 0 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1980 0 0 {name=l227 lab=rst_b}
+C {lab_pin.sym} 800 1950 0 0 {name=l228 lab=y4}
+C {lab_pin.sym} 800 2010 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 800 1980 0 0 {name=l230 lab=vss}
+T {ck4 is high in reset, so y4 is held low to keep stage 4 from toggling at the release} 820 1920 0 0 0.2 0.2 {}

@@ -165,3 +165,39 @@ some tank phases (errors one clk_half period apart, 15 to -336 ps at tt).
 The hold has to end on clk_half itself, or cml2cmos has to keep its edges
 through it. Until one of those is built the design keeps the release on a
 clk_ctl edge.
+
+Release landing at the end of the clk_half high phase
+-----------------------------------------------------
+
+The first ``div_release`` clocked its second retiming flop through an
+inverter on clk_half's falling edge and drove div_clr_n from the flop's q
+through an inverter and a two-inverter buffer. At ss_hot that path took
+297 ps from the falling edge, so div_clr_n rose 16 ps before the next falling
+edge, where stage 1 of div16 can only evaluate partly. The first fb edge came
+one clk_half period later than at tt, and the first-edge error was +460 to
++695 ps over four tank phases against -169 to +66 ps at tt. div_clr_n is now
+driven from the flop's qb through one inverter and the flop's qb stack is
+widened, which brings the path to 170 ps at ss_hot. A release in the low
+phase counts on the next rising edge, and a release early in the high phase
+counts at once, so neither moves the first edge by a whole period.
+
+Ripple delay of the first fb edge over corners
+----------------------------------------------
+
+With stages 3 and 4 of div16 at minimum width, qb4 rose 582 ps after the
+clk_half edge that ends the count at ss_hot, and the first-edge error at
+ss_hot lay about 550 ps later than at tt. The stacks and output devices of
+stages 2 to 4 and the inverters between them were widened (div16's first
+and last stages are unchanged), and the ref flop of ``div_release`` was
+given the wide stack of the second retiming flop. The gap between ss_hot and
+tt fell to about 200 ps.
+
+Tank phase set by a delayed drive (testbench)
+---------------------------------------------
+
+The first four-phase ``divider.sp`` delayed the tank drive by a quarter of a
+clk_half period each run. The runs delayed by one tank period gave the same
+first edge as the undelayed run, because div2_cml starts from its ``.ic``
+state at the drive's first edge, whenever that comes. The deck now moves the
+reference and the logic's edges by the same steps and prints where clk_half
+rises after the releasing edge, which moves by 78 ps from run to run.
