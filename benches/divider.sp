@@ -2,7 +2,7 @@ feedback divider chain div2_cml, cml2cmos, div_release and div16 from a tank-lik
 .param fin=6.4e9 amp=0.3
 .option method=trap
 .param centre={vdd-0.04} ctank=0.5p ltank={1/((6.2831853*fin)**2*ctank)}
-.param release=5.6n tstop={release + 36.2n} shift=0
+.param release=5.6n tstop={release + 36.2n} shift=0 clear=1
 .csparam supply={vdd}
 .csparam freq={fin}
 .csparam tstop={tstop}
@@ -32,7 +32,7 @@ iib_div vdd_cml ib_div 20u
 iib_conv vdd_conv ib_conv 20u
 
 * div_rst_n and pfd_clr from the logic, 0.3 ns after a ref_in edge, once the coupling networks have settled
-vreset reset_source 0 pwl(0 0 {release + shift} 0 {release + shift + 50p} {vdd})
+vreset reset_source 0 pwl(0 0 {release + shift} 0 {release + shift + 50p} {vdd} {clear} {vdd} {clear + 50p} 0)
 rreset reset_source div_rst_n 50
 vclear clear_source 0 pwl(0 {vdd} {release + shift} {vdd} {release + shift + 50p} 0)
 rclear clear_source pfd_clr 50
@@ -81,10 +81,16 @@ let quarter = period/2
 set release_failed = 0
 
 * reference and logic edges moved a quarter of a clk_half period each run, which moves the
-* tank's phase against them without disturbing the start of div2_cml; the unshifted run is last and longest
+* tank's phase against them without disturbing the start of div2_cml; the unshifted run is last and
+* longest, and the shorter runs end with div_rst_n falling while clk_half runs
 foreach phase 1 2 3 0
   let shift_now = $phase*quarter
+  let clear_now = 1
+  if $phase ne 0
+    let clear_now = short_stop - 0.6e-9
+  end
   alterparam shift = $&shift_now
+  alterparam clear = $&clear_now
   reset
   if $phase eq 0
     tran $&tstep $&tstop 0 $&tmax
@@ -130,6 +136,24 @@ foreach phase 1 2 3 0
   echo "div16_count_second_$phase = $&count_second"
   if (abs(count_first - 16) gt 0.05) | (abs(count_second - 16) gt 0.05) | (clear_ps le 0) | (t_clear ge t_compare_edge)
     set release_failed = 1
+  end
+
+  * div_rst_n low clears div16 without a clock edge
+  if $phase ne 0
+    let t_reset_fall = -1
+    let t_cleared = -1
+    meas tran t_reset_fall when v(div_rst_n)=$&half fall=1
+    meas tran t_cleared when v(div_clr_n)=$&half fall=1 from=$&t_reset_fall
+    if (t_reset_fall le t_fb3) | (t_cleared le t_reset_fall)
+      echo "div_clr_n did not follow div_rst_n low at phase $phase"
+      quit 1
+    end
+    let fb_end = v(fb)[length(time) - 1]
+    let cleared_ps = 1e12*(t_cleared - t_reset_fall)
+    echo "div_clr_n_after_reset_ps_$phase = $&cleared_ps"
+    if fb_end lt 0.9*supply
+      set release_failed = 1
+    end
   end
 end
 

@@ -219,10 +219,14 @@ it, or the ``signoff/pending`` key of the part that will.
        div16's reset state chosen for a first edge about one reference
        period after the release; the loop bench measures the latency and
        the start, and the model starts from the worst first-edge error.
-     - Not in the design. A held-out build met 300 ps at tt and ff_cold but
-       not at ss_hot (``divider.sp``, the loop bench and ``make wake`` on
-       those changes; Divider design failures, Release held at ss_hot);
-       listed under ``run_wake`` in ``signoff/pending``.
+     - A held-out build that also held div2_cml met 300 ps at tt and
+       ff_cold but not at ss_hot (Divider design failures, Release held at
+       ss_hot). The design now holds div16 alone and releases it through
+       ``div_release``, retimed on clk_half, with a first-edge error of -233
+       to +1 ps at tt, -33 to +202 ps at ss_hot and -368 to -133 ps at
+       ff_cold over four tank phases (``divider.sp``; Standby and wake,
+       Sequence). ``make wake`` on it is listed under ``run_wake`` in
+       ``signoff/pending``.
    * - A2-2
      - The varactor slice gates hang on 31 kohm of rppd from ladder taps of
        27 to 30 kohm. Their thermal noise alone gives about -109 dBc/Hz at

@@ -77,7 +77,8 @@ from 50 ohm with 50 ps edges through a copy of div16's output stage.
 div_rst_n and pfd_clr rise and fall 0.3 ns after a ref_in edge. Four runs
 move the reference by a quarter of a clk_half period each. In every run
 div16 then divided by exactly 16, and pfd_clear fell 93 to 179 ps after the
-releasing edge.
+releasing edge. At the end of the three shifted runs div_rst_n falls with
+clk_half running, and div_clr_n followed it within 153 to 288 ps.
 
 .. list-table:: First-edge error, schematic (``benches/divider.sp``)
    :header-rows: 1

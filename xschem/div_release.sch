@@ -86,7 +86,7 @@ C {lab_pin.sym} 240 440 0 0 {name=l53 lab=clk_half}
 C {lab_pin.sym} 280 410 0 0 {name=l54 lab=clk_b}
 C {lab_pin.sym} 280 470 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 280 440 0 0 {name=l56 lab=vss}
-T {retiming on clk_half falling, so the release lands in its low phase} 300 380 0 0 0.2 0.2 {}
+T {retiming flops clocked on the falling edge of clk_half} 300 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=Mclk2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 440 0 0 {name=l57 lab=clk_half}
 C {lab_pin.sym} 540 410 0 0 {name=l58 lab=vdd}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 240 1320 0 0 {name=l149 lab=div_rst_n}
 C {lab_pin.sym} 280 1290 0 0 {name=l150 lab=stackd_second}
 C {lab_pin.sym} 280 1350 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1320 0 0 {name=l152 lab=vss}
-T {wide qb stack, the release must land well before the next falling clk_half edge} 300 1260 0 0 0.2 0.2 {}
+T {wide qb stack, so div_clr_n rises well before the next falling clk_half edge} 300 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=Msecond11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1320 0 0 {name=l153 lab=div_rst_n}
 C {lab_pin.sym} 540 1290 0 0 {name=l154 lab=vdd}

@@ -163,8 +163,8 @@ hold, so the first edge came 1.24 to 1.35 ns late, and the wake never
 settled under 20 ps. A shorter hold made div16 count an edge too many at
 some tank phases (errors one clk_half period apart, 15 to -336 ps at tt).
 The hold has to end on clk_half itself, or cml2cmos has to keep its edges
-through it. Until one of those is built the design keeps the release on a
-clk_ctl edge.
+through it. The release that replaced it holds div16 alone and retimes the
+release on clk_half.
 
 Release landing at the end of the clk_half high phase
 -----------------------------------------------------
