@@ -31,9 +31,11 @@ REFERENCE_HZ = 200e6
 PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 FREQUENCY_OFFSET = -0.002
+START_LEAD = 300e-12
 RESET_RELEASE = 3e-9
 # pll_ctrl's div_rst_n and pfd_clr follow a reference edge by about this much
 RELEASE_LAG = 0.3e-9
+REFERENCE_EDGE = 50e-12
 # the phase error stays within 25 ps of its end value from about cycle 30 at every corner
 CYCLES = 60
 SETTLED_CYCLES = 20
@@ -371,12 +373,33 @@ def tank_start(vdd):
             f"v({net(HALVES[0], TOP_INSTANCE)})={vdd} v({net(HALVES[1], TOP_INSTANCE)})={vdd - 0.3}"]
 
 
-def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, stop, reference_on):
-    """The whole transistor deck, pump on, filter preset to vstart, from the oscillator deck's settled levels when given."""
+def reference_points(vdd, delay, stop, step, step_after):
+    """Corners of a reference pulse train from delay to stop, every cycle that starts after step_after moved by step."""
+    half = PERIOD / 2
+    points = [(0.0, 0.0)]
+    start = delay
+    while start < stop:
+        rise = start + (step if start > step_after else 0.0)
+        if rise <= points[-1][0]:
+            raise MeasurementError(f"a reference step of {step:.3e} s overlaps the cycle before it")
+        points += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (rise + half, vdd), (rise + half + REFERENCE_EDGE, 0.0)]
+        start += PERIOD
+    return points
+
+
+def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, stop, reference_on, step=0.0, step_after=0.0):
+    """The whole transistor deck, pump on, filter preset to vstart, from the oscillator deck's settled levels when given.
+
+    With step, the reference cycles that start after step_after move by step, a phase step of the reference.
+    """
     vdd = corner.vdd
     half = PERIOD / 2
-    if reference_on:
-        source = f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {half - 50e-12:.6e} {PERIOD:.6e})"
+    if reference_on and step:
+        points = reference_points(vdd, reference_delay, stop, step, step_after)
+        source = "vref ref_src 0 pwl(" + "\n+ ".join(f"{moment:.6e} {level:.4g}" for moment, level in points) + ")"
+    elif reference_on:
+        source = (f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} {REFERENCE_EDGE:.0e} {REFERENCE_EDGE:.0e} "
+                  f"{half - REFERENCE_EDGE:.6e} {PERIOD:.6e})")
     else:
         source = "vref ref_src 0 0"
     body = [
@@ -408,14 +431,24 @@ def closed_loop(corner, tuning, loop, levels):
     vlock = tuning.control_for(code, TARGET_HZ)
     vstart = vlock + TARGET_HZ * FREQUENCY_OFFSET / tuning.gain(code, vlock)
 
-    # div_release frees div16 on the first reference edge after div_rst_n and holds the pfd cleared until
-    # that edge has passed, so the first comparison is on the edge after it and the start phase is the release's
+    # div_release frees div16 on the first reference edge after div_rst_n and holds the pfd cleared until that
+    # edge has passed. A short run finds the first fb edge, and the main run then steps the reference after the
+    # releasing edge, so that the loop starts with fb START_LEAD behind the first compared edge.
     reference_delay = (RESET_RELEASE - RELEASE_LAG) % PERIOD
     clear_until = RESET_RELEASE
     first_compared = RESET_RELEASE + PERIOD
+    times, columns = loop_run(corner, "first_edge", code, vstart, levels, reference_delay, clear_until,
+                              first_compared + PERIOD + PERIOD / 4, reference_on=True)
+    threshold = corner.vdd / 2
+    first = [moment for moment in crossings(times, columns["fb"], threshold, "rise") if moment > RESET_RELEASE]
+    compared = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > first_compared]
+    if not first or not compared:
+        raise MeasurementError("no feedback edge or no compared reference edge after the divider's release")
+    step = first[0] - START_LEAD - compared[0]
     stop = first_compared + CYCLES * PERIOD
 
-    times, columns = loop_run(corner, "loop", code, vstart, levels, reference_delay, clear_until, stop, reference_on=True)
+    times, columns = loop_run(corner, "loop", code, vstart, levels, reference_delay, clear_until, stop, reference_on=True,
+                              step=step, step_after=first_compared)
     threshold = corner.vdd / 2
     reference_edges = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > first_compared]
     offsets = edge_offsets(reference_edges, crossings(times, columns["fb"], threshold, "rise"), PERIOD)

@@ -53,8 +53,9 @@ counts WAKE_CYCLES edges, and ACQUIRE then closes the loop in two steps.
 div_rst_n and pfd_clr still move on one clk_ctl edge, about 0.3 ns after a
 reference edge (the delay of div2_ref and of the logic). The divider is not
 freed by div_rst_n itself. ``div_release`` takes div_rst_n on the next rising
-edge of the PFD's reference input (the releasing edge) and passes it through
-two flops clocked on the falling edge of clk_half. One inverter then drives
+edge of the PFD's reference input (the releasing edge), delays it by about
+90 ps at tt and passes it through two flops clocked on the falling edge of
+clk_half. One inverter then drives
 the reset feet of all four stages of div16. div2_cml and cml2cmos run
 whenever the oscillator runs and are never held.
 
@@ -71,12 +72,14 @@ The first-edge error is the first rising fb edge less the reference edge
 one period after the releasing edge, both at the PFD's inputs. It follows
 the tank's phase against the reference over one clk_half period (312 ps),
 and the delay of div16's ripple and of the release flops moves it over the
-corners. ``divider.sp`` measures it on the schematic with the tank-like
+corners. The 90 ps delay ahead of the retiming flops moves each corner's
+range later by that delay at the corner, which centres the three corners
+around zero. ``divider.sp`` measures it on the schematic with the tank-like
 drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with ref_in
 from 50 ohm with 50 ps edges through a copy of div16's output stage.
 div_rst_n and pfd_clr rise and fall 0.3 ns after a ref_in edge. Four runs
 move the reference by a quarter of a clk_half period each. In every run
-div16 then divided by exactly 16, and pfd_clear fell 93 to 179 ps after the
+div16 then divided by exactly 16, and pfd_clear fell 94 to 180 ps after the
 releasing edge. At the end of the three shifted runs div_rst_n falls with
 clk_half running, and div_clr_n followed it within 153 to 288 ps.
 
@@ -87,18 +90,26 @@ clk_half running, and div_clr_n followed it within 153 to 288 ps.
      - first-edge error over four tank phases
      - div_rst_n to first fb rise
    * - tt
-     - -233 to +1 ps
-     - 9.57 to 9.80 ns
+     - -155 to +79 ps
+     - 9.65 to 9.88 ns
    * - ss_hot (1.14 V, 125 C)
-     - -33 to +202 ps
-     - 9.81 to 10.05 ns
+     - +124 to +358 ps
+     - 9.97 to 10.20 ns
    * - ff_cold (1.26 V, -40 C)
-     - -368 to -133 ps
-     - 9.41 to 9.64 ns
+     - -290 to -55 ps
+     - 9.49 to 9.72 ns
 
 The four phases sample a sawtooth of 312 ps, so over all phases each
-corner's range can reach up to 78 ps further at one end. Negative values
-mean fb leads.
+corner's range can reach up to 78 ps further at one end, and the error over
+every corner and phase lies within about -370 to +440 ps. Negative values
+mean fb leads. Most of the spread between the corners comes from div16's
+ripple through its four stages and from its output stage, which come after
+the retiming.
+
+``make wake`` at tt, run on the release before the 90 ps delay was added
+(schematic), settled under 20 ps 0.135 us after the wake command from a
+first edge of -189 ps (fb leading), with the model from the same edge at
+0.190 us. The first fb edge came 9.53 ns after div_rst_n.
 
 Transistor runs
 ---------------

@@ -4,8 +4,8 @@ import numpy
 import pytest
 
 from edges import MeasurementError
-from pll import (chains, divider_jitter, fb_slope, fit_filter, in_band_density, pump_window, readings, third_order, vmid_offset,
-                 zero_charge_offset)
+from pll import (PERIOD, chains, divider_jitter, fb_slope, fit_filter, in_band_density, pump_window, readings, reference_points,
+                 third_order, vmid_offset, zero_charge_offset)
 
 PLAN = {"r1_ohm": 8e3, "c1_f": 15e-12, "c2_f": 0.3e-12, "r3_ohm": 8e3, "c3_f": 0.2e-12}
 
@@ -147,3 +147,22 @@ def test_fb_slope_reads_the_last_rising_edge():
 def test_fb_slope_without_an_edge_fails():
     with pytest.raises(MeasurementError):
         fb_slope([0.0, 1e-11], [0.0, 0.0], [])
+
+
+def test_reference_step_moves_only_the_later_cycles():
+    points = reference_points(1.2, 2.7e-9, 18e-9, -0.4e-9, 8e-9)
+    rises = [moment for (moment, level), (_, before) in zip(points[1:], points[:-1]) if level == 0.0 and before == 0.0]
+    assert rises == pytest.approx([2.7e-9, 7.7e-9, 12.3e-9, 17.3e-9], abs=1e-15)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points[:-1], points[1:]))
+    assert max(level for _, level in points) == 1.2
+
+
+def test_reference_step_of_the_other_sign_moves_later():
+    points = reference_points(1.2, 2.7e-9, 13e-9, 0.4e-9, 8e-9)
+    rises = [moment for (moment, level), (_, before) in zip(points[1:], points[:-1]) if level == 0.0 and before == 0.0]
+    assert rises == pytest.approx([2.7e-9, 7.7e-9, 13.1e-9], abs=1e-15)
+
+
+def test_reference_step_into_the_cycle_before_fails():
+    with pytest.raises(MeasurementError):
+        reference_points(1.2, 2.7e-9, 18e-9, -0.5 * PERIOD, 8e-9)

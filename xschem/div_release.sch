@@ -92,176 +92,200 @@ C {lab_pin.sym} 500 440 0 0 {name=l57 lab=clk_half}
 C {lab_pin.sym} 540 410 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 540 470 0 0 {name=l59 lab=clk_b}
 C {lab_pin.sym} 540 440 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 440 0 0 {name=Mfirst1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mlate1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 440 0 0 {name=l61 lab=q_ref}
-C {lab_pin.sym} 800 410 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 800 470 0 0 {name=l63 lab=stacka_first}
-C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vdd}
-T {first retiming flop} 820 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=Mfirst2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 440 0 0 {name=l65 lab=clk_b}
-C {lab_pin.sym} 1060 410 0 0 {name=l66 lab=stacka_first}
-C {lab_pin.sym} 1060 470 0 0 {name=l67 lab=x_first}
+C {lab_pin.sym} 800 410 0 0 {name=l62 lab=ref_mid}
+C {lab_pin.sym} 800 470 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vss}
+T {delay that centres the first-edge error over the corners} 820 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=Mlate2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 440 0 0 {name=l65 lab=q_ref}
+C {lab_pin.sym} 1060 410 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 1060 470 0 0 {name=l67 lab=ref_mid}
 C {lab_pin.sym} 1060 440 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=Mfirst3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 440 0 0 {name=l69 lab=q_ref}
-C {lab_pin.sym} 1320 410 0 0 {name=l70 lab=x_first}
-C {lab_pin.sym} 1320 470 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1320 440 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=Mfirst4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 660 0 0 {name=l73 lab=clk_b}
-C {lab_pin.sym} 20 630 0 0 {name=l74 lab=vdd}
-C {lab_pin.sym} 20 690 0 0 {name=l75 lab=y_first}
-C {lab_pin.sym} 20 660 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 660 0 0 {name=Mfirst5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 660 0 0 {name=l77 lab=x_first}
-C {lab_pin.sym} 280 630 0 0 {name=l78 lab=y_first}
-C {lab_pin.sym} 280 690 0 0 {name=l79 lab=stackb_first}
-C {lab_pin.sym} 280 660 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 660 0 0 {name=Mfirst6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 660 0 0 {name=l81 lab=clk_b}
-C {lab_pin.sym} 540 630 0 0 {name=l82 lab=stackb_first}
-C {lab_pin.sym} 540 690 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 540 660 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=Mfirst7 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 660 0 0 {name=l85 lab=y_first}
-C {lab_pin.sym} 800 630 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 800 690 0 0 {name=l87 lab=qb_first}
-C {lab_pin.sym} 800 660 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=Mfirst8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 660 0 0 {name=l89 lab=clk_b}
-C {lab_pin.sym} 1060 630 0 0 {name=l90 lab=qb_first}
-C {lab_pin.sym} 1060 690 0 0 {name=l91 lab=stackc_first}
-C {lab_pin.sym} 1060 660 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=Mfirst9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=y_first}
-C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=stackc_first}
-C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=stackd_first}
-C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mfirst10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 880 0 0 {name=l97 lab=div_rst_n}
-C {lab_pin.sym} 20 850 0 0 {name=l98 lab=stackd_first}
-C {lab_pin.sym} 20 910 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 880 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 880 0 0 {name=Mfirst11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 880 0 0 {name=l101 lab=div_rst_n}
-C {lab_pin.sym} 280 850 0 0 {name=l102 lab=vdd}
-C {lab_pin.sym} 280 910 0 0 {name=l103 lab=qb_first}
-C {lab_pin.sym} 280 880 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 880 0 0 {name=Mfirst12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 880 0 0 {name=l105 lab=qb_first}
-C {lab_pin.sym} 540 850 0 0 {name=l106 lab=q_first}
-C {lab_pin.sym} 540 910 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 540 880 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 880 0 0 {name=Mfirst13 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 880 0 0 {name=l109 lab=qb_first}
-C {lab_pin.sym} 800 850 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 800 910 0 0 {name=l111 lab=q_first}
-C {lab_pin.sym} 800 880 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 880 0 0 {name=Msecond1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 880 0 0 {name=l113 lab=q_first}
-C {lab_pin.sym} 1060 850 0 0 {name=l114 lab=vdd}
-C {lab_pin.sym} 1060 910 0 0 {name=l115 lab=stacka_second}
-C {lab_pin.sym} 1060 880 0 0 {name=l116 lab=vdd}
-T {second retiming flop} 1080 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Msecond2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 880 0 0 {name=l117 lab=clk_b}
-C {lab_pin.sym} 1320 850 0 0 {name=l118 lab=stacka_second}
-C {lab_pin.sym} 1320 910 0 0 {name=l119 lab=x_second}
-C {lab_pin.sym} 1320 880 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=Msecond3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l121 lab=q_first}
-C {lab_pin.sym} 20 1070 0 0 {name=l122 lab=x_second}
-C {lab_pin.sym} 20 1130 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 20 1100 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1100 0 0 {name=Msecond4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 1100 0 0 {name=l125 lab=clk_b}
-C {lab_pin.sym} 280 1070 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 280 1130 0 0 {name=l127 lab=y_second}
-C {lab_pin.sym} 280 1100 0 0 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1100 0 0 {name=Msecond5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1100 0 0 {name=l129 lab=x_second}
-C {lab_pin.sym} 540 1070 0 0 {name=l130 lab=y_second}
-C {lab_pin.sym} 540 1130 0 0 {name=l131 lab=stackb_second}
-C {lab_pin.sym} 540 1100 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1100 0 0 {name=Msecond6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1100 0 0 {name=l133 lab=clk_b}
-C {lab_pin.sym} 800 1070 0 0 {name=l134 lab=stackb_second}
-C {lab_pin.sym} 800 1130 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 800 1100 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=Msecond7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1100 0 0 {name=l137 lab=y_second}
-C {lab_pin.sym} 1060 1070 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 1060 1130 0 0 {name=l139 lab=qb_second}
-C {lab_pin.sym} 1060 1100 0 0 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=Msecond8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1100 0 0 {name=l141 lab=clk_b}
-C {lab_pin.sym} 1320 1070 0 0 {name=l142 lab=qb_second}
-C {lab_pin.sym} 1320 1130 0 0 {name=l143 lab=stackc_second}
-C {lab_pin.sym} 1320 1100 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=Msecond9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=y_second}
-C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=stackc_second}
-C {lab_pin.sym} 20 1350 0 0 {name=l147 lab=stackd_second}
-C {lab_pin.sym} 20 1320 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=Msecond10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 1320 0 0 {name=l149 lab=div_rst_n}
-C {lab_pin.sym} 280 1290 0 0 {name=l150 lab=stackd_second}
-C {lab_pin.sym} 280 1350 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 280 1320 0 0 {name=l152 lab=vss}
-T {wide qb stack, so div_clr_n rises well before the next falling clk_half edge} 300 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=Msecond11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1320 0 0 {name=l153 lab=div_rst_n}
-C {lab_pin.sym} 540 1290 0 0 {name=l154 lab=vdd}
-C {lab_pin.sym} 540 1350 0 0 {name=l155 lab=qb_second}
-C {lab_pin.sym} 540 1320 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=Mbuf1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1320 0 0 {name=l157 lab=qb_second}
-C {lab_pin.sym} 800 1290 0 0 {name=l158 lab=div_clr_n}
-C {lab_pin.sym} 800 1350 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 800 1320 0 0 {name=l160 lab=vss}
-T {one driver for all four reset feet of div16} 820 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=Mbuf2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1320 0 0 {name=l161 lab=qb_second}
-C {lab_pin.sym} 1060 1290 0 0 {name=l162 lab=vdd}
-C {lab_pin.sym} 1060 1350 0 0 {name=l163 lab=div_clr_n}
-C {lab_pin.sym} 1060 1320 0 0 {name=l164 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1300 1320 0 0 {name=Cclr model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1290 0 0 {name=l165 lab=div_clr_n}
-C {lab_pin.sym} 1300 1350 0 0 {name=l166 lab=vss}
-T {wire load estimate, 5 fF} 1340 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=Mrun1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1540 0 0 {name=l167 lab=pfd_clr}
-C {lab_pin.sym} 20 1510 0 0 {name=l168 lab=run}
+C {sg13g2_pr/cap_cmim.sym} 1300 440 0 0 {name=Clate model=cap_cmim w=1.3e-6 l=1.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 410 0 0 {name=l69 lab=ref_mid}
+C {lab_pin.sym} 1300 470 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Mlate3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 660 0 0 {name=l71 lab=ref_mid}
+C {lab_pin.sym} 20 630 0 0 {name=l72 lab=q_late}
+C {lab_pin.sym} 20 690 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 20 660 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=Mlate4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 660 0 0 {name=l75 lab=ref_mid}
+C {lab_pin.sym} 280 630 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 280 690 0 0 {name=l77 lab=q_late}
+C {lab_pin.sym} 280 660 0 0 {name=l78 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 660 0 0 {name=Mfirst1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 660 0 0 {name=l79 lab=q_late}
+C {lab_pin.sym} 540 630 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 540 690 0 0 {name=l81 lab=stacka_first}
+C {lab_pin.sym} 540 660 0 0 {name=l82 lab=vdd}
+T {first retiming flop} 560 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=Mfirst2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 660 0 0 {name=l83 lab=clk_b}
+C {lab_pin.sym} 800 630 0 0 {name=l84 lab=stacka_first}
+C {lab_pin.sym} 800 690 0 0 {name=l85 lab=x_first}
+C {lab_pin.sym} 800 660 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=Mfirst3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 660 0 0 {name=l87 lab=q_late}
+C {lab_pin.sym} 1060 630 0 0 {name=l88 lab=x_first}
+C {lab_pin.sym} 1060 690 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 1060 660 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=Mfirst4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 660 0 0 {name=l91 lab=clk_b}
+C {lab_pin.sym} 1320 630 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1320 690 0 0 {name=l93 lab=y_first}
+C {lab_pin.sym} 1320 660 0 0 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=Mfirst5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 880 0 0 {name=l95 lab=x_first}
+C {lab_pin.sym} 20 850 0 0 {name=l96 lab=y_first}
+C {lab_pin.sym} 20 910 0 0 {name=l97 lab=stackb_first}
+C {lab_pin.sym} 20 880 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 880 0 0 {name=Mfirst6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 880 0 0 {name=l99 lab=clk_b}
+C {lab_pin.sym} 280 850 0 0 {name=l100 lab=stackb_first}
+C {lab_pin.sym} 280 910 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 280 880 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=Mfirst7 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 880 0 0 {name=l103 lab=y_first}
+C {lab_pin.sym} 540 850 0 0 {name=l104 lab=vdd}
+C {lab_pin.sym} 540 910 0 0 {name=l105 lab=qb_first}
+C {lab_pin.sym} 540 880 0 0 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 880 0 0 {name=Mfirst8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 880 0 0 {name=l107 lab=clk_b}
+C {lab_pin.sym} 800 850 0 0 {name=l108 lab=qb_first}
+C {lab_pin.sym} 800 910 0 0 {name=l109 lab=stackc_first}
+C {lab_pin.sym} 800 880 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 880 0 0 {name=Mfirst9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 880 0 0 {name=l111 lab=y_first}
+C {lab_pin.sym} 1060 850 0 0 {name=l112 lab=stackc_first}
+C {lab_pin.sym} 1060 910 0 0 {name=l113 lab=stackd_first}
+C {lab_pin.sym} 1060 880 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 880 0 0 {name=Mfirst10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 880 0 0 {name=l115 lab=div_rst_n}
+C {lab_pin.sym} 1320 850 0 0 {name=l116 lab=stackd_first}
+C {lab_pin.sym} 1320 910 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 1320 880 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mfirst11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1100 0 0 {name=l119 lab=div_rst_n}
+C {lab_pin.sym} 20 1070 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 20 1130 0 0 {name=l121 lab=qb_first}
+C {lab_pin.sym} 20 1100 0 0 {name=l122 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1100 0 0 {name=Mfirst12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1100 0 0 {name=l123 lab=qb_first}
+C {lab_pin.sym} 280 1070 0 0 {name=l124 lab=q_first}
+C {lab_pin.sym} 280 1130 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 280 1100 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1100 0 0 {name=Mfirst13 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1100 0 0 {name=l127 lab=qb_first}
+C {lab_pin.sym} 540 1070 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 540 1130 0 0 {name=l129 lab=q_first}
+C {lab_pin.sym} 540 1100 0 0 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1100 0 0 {name=Msecond1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1100 0 0 {name=l131 lab=q_first}
+C {lab_pin.sym} 800 1070 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 800 1130 0 0 {name=l133 lab=stacka_second}
+C {lab_pin.sym} 800 1100 0 0 {name=l134 lab=vdd}
+T {second retiming flop} 820 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1100 0 0 {name=Msecond2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1100 0 0 {name=l135 lab=clk_b}
+C {lab_pin.sym} 1060 1070 0 0 {name=l136 lab=stacka_second}
+C {lab_pin.sym} 1060 1130 0 0 {name=l137 lab=x_second}
+C {lab_pin.sym} 1060 1100 0 0 {name=l138 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1100 0 0 {name=Msecond3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1100 0 0 {name=l139 lab=q_first}
+C {lab_pin.sym} 1320 1070 0 0 {name=l140 lab=x_second}
+C {lab_pin.sym} 1320 1130 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 1320 1100 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Msecond4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1320 0 0 {name=l143 lab=clk_b}
+C {lab_pin.sym} 20 1290 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 20 1350 0 0 {name=l145 lab=y_second}
+C {lab_pin.sym} 20 1320 0 0 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=Msecond5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1320 0 0 {name=l147 lab=x_second}
+C {lab_pin.sym} 280 1290 0 0 {name=l148 lab=y_second}
+C {lab_pin.sym} 280 1350 0 0 {name=l149 lab=stackb_second}
+C {lab_pin.sym} 280 1320 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=Msecond6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1320 0 0 {name=l151 lab=clk_b}
+C {lab_pin.sym} 540 1290 0 0 {name=l152 lab=stackb_second}
+C {lab_pin.sym} 540 1350 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 540 1320 0 0 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1320 0 0 {name=Msecond7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1320 0 0 {name=l155 lab=y_second}
+C {lab_pin.sym} 800 1290 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} 800 1350 0 0 {name=l157 lab=qb_second}
+C {lab_pin.sym} 800 1320 0 0 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=Msecond8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1320 0 0 {name=l159 lab=clk_b}
+C {lab_pin.sym} 1060 1290 0 0 {name=l160 lab=qb_second}
+C {lab_pin.sym} 1060 1350 0 0 {name=l161 lab=stackc_second}
+C {lab_pin.sym} 1060 1320 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1320 0 0 {name=Msecond9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1320 0 0 {name=l163 lab=y_second}
+C {lab_pin.sym} 1320 1290 0 0 {name=l164 lab=stackc_second}
+C {lab_pin.sym} 1320 1350 0 0 {name=l165 lab=stackd_second}
+C {lab_pin.sym} 1320 1320 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=Msecond10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1540 0 0 {name=l167 lab=div_rst_n}
+C {lab_pin.sym} 20 1510 0 0 {name=l168 lab=stackd_second}
 C {lab_pin.sym} 20 1570 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 20 1540 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1540 0 0 {name=Mrun2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 1540 0 0 {name=l171 lab=pfd_clr}
+T {wide qb stack, so div_clr_n rises well before the next falling clk_half edge} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1540 0 0 {name=Msecond11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1540 0 0 {name=l171 lab=div_rst_n}
 C {lab_pin.sym} 280 1510 0 0 {name=l172 lab=vdd}
-C {lab_pin.sym} 280 1570 0 0 {name=l173 lab=run}
+C {lab_pin.sym} 280 1570 0 0 {name=l173 lab=qb_second}
 C {lab_pin.sym} 280 1540 0 0 {name=l174 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=Mnand1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1540 0 0 {name=l175 lab=q_ref}
-C {lab_pin.sym} 540 1510 0 0 {name=l176 lab=pfd_clear}
-C {lab_pin.sym} 540 1570 0 0 {name=l177 lab=nand_stack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1540 0 0 {name=Mbuf1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1540 0 0 {name=l175 lab=qb_second}
+C {lab_pin.sym} 540 1510 0 0 {name=l176 lab=div_clr_n}
+C {lab_pin.sym} 540 1570 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 540 1540 0 0 {name=l178 lab=vss}
-T {pfd held clear until q_ref rises after the releasing edge} 560 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1540 0 0 {name=Mnand2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1540 0 0 {name=l179 lab=run}
-C {lab_pin.sym} 800 1510 0 0 {name=l180 lab=nand_stack}
-C {lab_pin.sym} 800 1570 0 0 {name=l181 lab=vss}
-C {lab_pin.sym} 800 1540 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1540 0 0 {name=Mnand3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1540 0 0 {name=l183 lab=q_ref}
-C {lab_pin.sym} 1060 1510 0 0 {name=l184 lab=vdd}
-C {lab_pin.sym} 1060 1570 0 0 {name=l185 lab=pfd_clear}
-C {lab_pin.sym} 1060 1540 0 0 {name=l186 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1540 0 0 {name=Mnand4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1540 0 0 {name=l187 lab=run}
-C {lab_pin.sym} 1320 1510 0 0 {name=l188 lab=vdd}
-C {lab_pin.sym} 1320 1570 0 0 {name=l189 lab=pfd_clear}
-C {lab_pin.sym} 1320 1540 0 0 {name=l190 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=Cpfd model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 0 {name=l191 lab=pfd_clear}
-C {lab_pin.sym} 0 1790 0 0 {name=l192 lab=vss}
-T {wire load estimate, 5 fF} 40 1700 0 0 0.2 0.2 {}
+T {one driver for all four reset feet of div16} 560 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1540 0 0 {name=Mbuf2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1540 0 0 {name=l179 lab=qb_second}
+C {lab_pin.sym} 800 1510 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 800 1570 0 0 {name=l181 lab=div_clr_n}
+C {lab_pin.sym} 800 1540 0 0 {name=l182 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1040 1540 0 0 {name=Cclr model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1510 0 0 {name=l183 lab=div_clr_n}
+C {lab_pin.sym} 1040 1570 0 0 {name=l184 lab=vss}
+T {wire load estimate, 5 fF} 1080 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1540 0 0 {name=Mrun1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1540 0 0 {name=l185 lab=pfd_clr}
+C {lab_pin.sym} 1320 1510 0 0 {name=l186 lab=run}
+C {lab_pin.sym} 1320 1570 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 1320 1540 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=Mrun2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1760 0 0 {name=l189 lab=pfd_clr}
+C {lab_pin.sym} 20 1730 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 20 1790 0 0 {name=l191 lab=run}
+C {lab_pin.sym} 20 1760 0 0 {name=l192 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=Mnand1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1760 0 0 {name=l193 lab=q_ref}
+C {lab_pin.sym} 280 1730 0 0 {name=l194 lab=pfd_clear}
+C {lab_pin.sym} 280 1790 0 0 {name=l195 lab=nand_stack}
+C {lab_pin.sym} 280 1760 0 0 {name=l196 lab=vss}
+T {pfd held clear until q_ref rises after the releasing edge} 300 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1760 0 0 {name=Mnand2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1760 0 0 {name=l197 lab=run}
+C {lab_pin.sym} 540 1730 0 0 {name=l198 lab=nand_stack}
+C {lab_pin.sym} 540 1790 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 540 1760 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=Mnand3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 1760 0 0 {name=l201 lab=q_ref}
+C {lab_pin.sym} 800 1730 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 800 1790 0 0 {name=l203 lab=pfd_clear}
+C {lab_pin.sym} 800 1760 0 0 {name=l204 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1760 0 0 {name=Mnand4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1760 0 0 {name=l205 lab=run}
+C {lab_pin.sym} 1060 1730 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 1060 1790 0 0 {name=l207 lab=pfd_clear}
+C {lab_pin.sym} 1060 1760 0 0 {name=l208 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1300 1760 0 0 {name=Cpfd model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1730 0 0 {name=l209 lab=pfd_clear}
+C {lab_pin.sym} 1300 1790 0 0 {name=l210 lab=vss}
+T {wire load estimate, 5 fF} 1340 1700 0 0 0.2 0.2 {}
