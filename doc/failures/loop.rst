@@ -514,3 +514,17 @@ phase error of 20.4, 13.1 and 23.0 ps against 18.1, 14.4 and 14.0 ps over the
 last 20 of 90, and the model error is unchanged. The run now lasts 60
 cycles, which takes a third off the longest simulation in CI, because the CI
 run took 182.8 minutes of processor time against 150.
+
+Lock start lost with the release on the reference
+-------------------------------------------------
+
+The lock bench used to find div16's first fb edge in a run without the
+reference and then start the reference so that fb lagged its first edge by
+300 ps. With ``div_release`` div16 leaves reset only on a reference edge, so
+that run gave no fb edge. Started straight from the release, the first
+schematic run at tt began 17 ps from the reference, which missed
+``lock_start_error`` (at least 200 ps) and put the model 39 % from the
+transistors. The bench now finds the first fb edge with the reference
+running and steps the reference after the releasing edge, so the loop starts
+with fb 300 ps behind again. The next run at tt gave 300 ps at the start,
+23.0 ps in lock and the model within 3.2 %.
