@@ -14,7 +14,7 @@ HALF_CYCLE = 16
 # (DIVIDE VCO cycles) after that edge, off by the first-edge error (mean of the
 # four tank phases of the divider testbench at tt)
 FIRST_EDGE = DIVIDE - HALF_CYCLE
-FIRST_EDGE_ERROR_S = -38e-12
+FIRST_EDGE_ERROR_S = -40e-12
 CHUNK_CYCLES = 400
 
 # clk_ctl follows each reference edge by this much. It stands for div2_ref,

@@ -222,9 +222,9 @@ it, or the ``signoff/pending`` key of the part that will.
      - A held-out build that also held div2_cml met 300 ps at tt and
        ff_cold but not at ss_hot (Divider design failures, Release held at
        ss_hot). The design now holds div16 alone and releases it through
-       ``div_release``, retimed on clk_half, with a first-edge error of -155
-       to +79 ps at tt, +124 to +358 ps at ss_hot and -290 to -55 ps at
-       ff_cold over four tank phases (``divider.sp``; Standby and wake,
+       ``div_release``, retimed on clk_half, and div16's output is retimed on
+       ck2, with a first-edge error of -157 to +77 ps at tt, +131 to +366 ps
+       at ss_hot and -328 to -94 ps at ff_cold over four tank phases (``divider.sp``; Standby and wake,
        Sequence). ``make wake`` on it is listed under ``run_wake`` in
        ``signoff/pending``.
    * - A2-2

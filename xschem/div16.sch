@@ -9,7 +9,7 @@ C {ipin.sym} -400 -280 0 0 {name=p2 lab=rst_n}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
-T {every stage is a tspc toggle flop. Reset holds the count at 11 (qb3 low, the others high), so the first rising out edge comes on the 13th clock edge after the release} 0 -200 0 0 0.3 0.3 {}
+T {every stage is a tspc toggle flop. Reset holds qb1 and qb3 high and qb2 and qb4 low, so qb4 first falls on the 11th clock edge after the release. A flop on ck2 retimes qb4, so out follows the clock edge two later and the ripple of stages 2 to 4 drops out of its timing} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=qb1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
@@ -68,13 +68,13 @@ C {lab_pin.sym} 1060 190 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1060 250 0 0 {name=l43 lab=qb1}
 C {lab_pin.sym} 1060 220 0 0 {name=l44 lab=vdd}
 T {holds qb high in reset} 1080 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M12 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 220 0 0 {name=l45 lab=qb1}
 C {lab_pin.sym} 1320 190 0 0 {name=l46 lab=ck2}
 C {lab_pin.sym} 1320 250 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1320 220 0 0 {name=l48 lab=vss}
-T {minimum load on qb} 1340 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives stage 2 and the retiming flop} 1340 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 440 0 0 {name=l49 lab=qb1}
 C {lab_pin.sym} 20 410 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 20 470 0 0 {name=l51 lab=ck2}
@@ -130,11 +130,12 @@ C {lab_pin.sym} 1020 660 0 0 {name=l89 lab=rst_n}
 C {lab_pin.sym} 1060 630 0 0 {name=l90 lab=stackd2}
 C {lab_pin.sym} 1060 690 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1060 660 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=rst_n}
-C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=qb2}
-C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=rst_b}
+C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=qb2}
+C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vss}
+T {holds qb2 low in reset} 1340 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M25 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 880 0 0 {name=l97 lab=qb2}
 C {lab_pin.sym} 20 850 0 0 {name=l98 lab=ck3}
@@ -196,12 +197,12 @@ C {lab_pin.sym} 1280 1100 0 0 {name=l141 lab=rst_n}
 C {lab_pin.sym} 1320 1070 0 0 {name=l142 lab=stackd3}
 C {lab_pin.sym} 1320 1130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 1100 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=rst_b}
-C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=qb3}
-C {lab_pin.sym} 20 1350 0 0 {name=l147 lab=vss}
-C {lab_pin.sym} 20 1320 0 0 {name=l148 lab=vss}
-T {holds qb3 low in reset} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1320 0 0 {name=l145 lab=rst_n}
+C {lab_pin.sym} 20 1290 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 20 1350 0 0 {name=l147 lab=qb3}
+C {lab_pin.sym} 20 1320 0 0 {name=l148 lab=vdd}
+T {holds qb3 high in reset} 40 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M38 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 1320 0 0 {name=l149 lab=qb3}
 C {lab_pin.sym} 280 1290 0 0 {name=l150 lab=ck4}
@@ -263,19 +264,20 @@ C {lab_pin.sym} -20 1760 0 0 {name=l193 lab=rst_n}
 C {lab_pin.sym} 20 1730 0 0 {name=l194 lab=stackd4}
 C {lab_pin.sym} 20 1790 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 20 1760 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1760 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 1760 0 0 {name=l197 lab=rst_n}
-C {lab_pin.sym} 280 1730 0 0 {name=l198 lab=vdd}
-C {lab_pin.sym} 280 1790 0 0 {name=l199 lab=qb4}
-C {lab_pin.sym} 280 1760 0 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1760 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1760 0 0 {name=l197 lab=rst_b}
+C {lab_pin.sym} 280 1730 0 0 {name=l198 lab=qb4}
+C {lab_pin.sym} 280 1790 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 280 1760 0 0 {name=l200 lab=vss}
+T {holds qb4 low in reset} 300 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1760 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1760 0 0 {name=l201 lab=qb4}
+C {lab_pin.sym} 500 1760 0 0 {name=l201 lab=qb5}
 C {lab_pin.sym} 540 1730 0 0 {name=l202 lab=qb_buf}
 C {lab_pin.sym} 540 1790 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} 540 1760 0 0 {name=l204 lab=vss}
-T {keeps qb4 light} 560 1700 0 0 0.2 0.2 {}
+T {keeps qb5 light} 560 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 1760 0 0 {name=M52 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 1760 0 0 {name=l205 lab=qb4}
+C {lab_pin.sym} 760 1760 0 0 {name=l205 lab=qb5}
 C {lab_pin.sym} 800 1730 0 0 {name=l206 lab=vdd}
 C {lab_pin.sym} 800 1790 0 0 {name=l207 lab=qb_buf}
 C {lab_pin.sym} 800 1760 0 0 {name=l208 lab=vdd}
@@ -307,7 +309,64 @@ C {lab_pin.sym} 540 2010 0 0 {name=l225 lab=rst_b}
 C {lab_pin.sym} 540 1980 0 0 {name=l226 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 1980 0 0 {name=l227 lab=rst_b}
-C {lab_pin.sym} 800 1950 0 0 {name=l228 lab=y4}
+C {lab_pin.sym} 800 1950 0 0 {name=l228 lab=y3}
 C {lab_pin.sym} 800 2010 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 800 1980 0 0 {name=l230 lab=vss}
-T {ck4 is high in reset, so y4 is held low to keep stage 4 from toggling at the release} 820 1920 0 0 0.2 0.2 {}
+T {ck3 is high in reset, so y3 is held low to keep stage 3 from toggling at the release} 820 1920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2200 0 0 {name=l231 lab=qb4}
+C {lab_pin.sym} 20 2170 0 0 {name=l232 lab=vdd}
+C {lab_pin.sym} 20 2230 0 0 {name=l233 lab=stacka5}
+C {lab_pin.sym} 20 2200 0 0 {name=l234 lab=vdd}
+T {retiming flop, samples qb4 on ck2 two clock edges after stage 4 toggles, when the ripple has settled at every corner} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2200 0 0 {name=M60 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 2200 0 0 {name=l235 lab=ck2}
+C {lab_pin.sym} 280 2170 0 0 {name=l236 lab=stacka5}
+C {lab_pin.sym} 280 2230 0 0 {name=l237 lab=x5}
+C {lab_pin.sym} 280 2200 0 0 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2200 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2200 0 0 {name=l239 lab=qb4}
+C {lab_pin.sym} 540 2170 0 0 {name=l240 lab=x5}
+C {lab_pin.sym} 540 2230 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 540 2200 0 0 {name=l242 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2200 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 2200 0 0 {name=l243 lab=ck2}
+C {lab_pin.sym} 800 2170 0 0 {name=l244 lab=vdd}
+C {lab_pin.sym} 800 2230 0 0 {name=l245 lab=y5}
+C {lab_pin.sym} 800 2200 0 0 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2200 0 0 {name=M63 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2200 0 0 {name=l247 lab=x5}
+C {lab_pin.sym} 1060 2170 0 0 {name=l248 lab=y5}
+C {lab_pin.sym} 1060 2230 0 0 {name=l249 lab=stackb5}
+C {lab_pin.sym} 1060 2200 0 0 {name=l250 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=M64 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2200 0 0 {name=l251 lab=ck2}
+C {lab_pin.sym} 1320 2170 0 0 {name=l252 lab=stackb5}
+C {lab_pin.sym} 1320 2230 0 0 {name=l253 lab=vss}
+C {lab_pin.sym} 1320 2200 0 0 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2420 0 0 {name=l255 lab=y5}
+C {lab_pin.sym} 20 2390 0 0 {name=l256 lab=vdd}
+C {lab_pin.sym} 20 2450 0 0 {name=l257 lab=qb5}
+C {lab_pin.sym} 20 2420 0 0 {name=l258 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2420 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 2420 0 0 {name=l259 lab=ck2}
+C {lab_pin.sym} 280 2390 0 0 {name=l260 lab=qb5}
+C {lab_pin.sym} 280 2450 0 0 {name=l261 lab=stackc5}
+C {lab_pin.sym} 280 2420 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2420 0 0 {name=M67 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2420 0 0 {name=l263 lab=y5}
+C {lab_pin.sym} 540 2390 0 0 {name=l264 lab=stackc5}
+C {lab_pin.sym} 540 2450 0 0 {name=l265 lab=stackd5}
+C {lab_pin.sym} 540 2420 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2420 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 2420 0 0 {name=l267 lab=rst_n}
+C {lab_pin.sym} 800 2390 0 0 {name=l268 lab=stackd5}
+C {lab_pin.sym} 800 2450 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 800 2420 0 0 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2420 0 0 {name=M69 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2420 0 0 {name=l271 lab=rst_n}
+C {lab_pin.sym} 1060 2390 0 0 {name=l272 lab=vdd}
+C {lab_pin.sym} 1060 2450 0 0 {name=l273 lab=qb5}
+C {lab_pin.sym} 1060 2420 0 0 {name=l274 lab=vdd}
+T {holds qb5 high in reset} 1080 2360 0 0 0.2 0.2 {}

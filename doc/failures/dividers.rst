@@ -201,3 +201,35 @@ first edge as the undelayed run, because div2_cml starts from its ``.ic``
 state at the drive's first edge, whenever that comes. The deck now moves the
 reference and the logic's edges by the same steps and prints where clk_half
 rises after the releasing edge, which moves by 78 ps from run to run.
+
+Ripple spread left after the release retiming
+---------------------------------------------
+
+With the release retimed on clk_half, the first-edge error over four tank
+phases was -155 to +79 ps at tt, +124 to +358 ps at ss_hot and -290 to -55
+ps at ff_cold (``divider.sp``). qb4 settled 497 ps after the clk_half edge
+that ends the count at ss_hot and 262 ps after it at ff_cold. A flop clocked
+by clk_half cannot retime qb4, because that window is 235 ps wide and holds a
+clk_half edge of each polarity at one corner or the other. The retiming flop
+is clocked by ck2 instead, which rises about 130 ps after every second
+clk_half edge at ss_hot, and samples qb4 two clk_half edges after stage 4
+toggles, with 309 ps of hold and 317 ps of setup margin at ss_hot. The reset
+state was changed so that fb still first rises on the 13th clk_half edge.
+div16 divides by exactly 16 at tt, ss_hot and ff_cold after the release,
+and at ss_hot with the drive at 7.0 GHz (about 5 % above the top band's
+highest frequency there) the chain still divides by exactly 32.
+
+With the former 90 ps release delay the error came to -313 to -79 ps at tt,
+-103 to +131 ps at ss_hot and -406 to -172 ps at ff_cold, so the centres of
+ss_hot and ff_cold moved from 413 to 303 ps apart, but every corner moved
+earlier. The delay that re-centres the corners grows with the corner. An
+rppd resistor of 16.7 kohm into 3.6 um x 3.6 um of cap_cmim gave 461 ps at
+tt, and 9.4 kohm gave 325 ps at tt, 465 ps at ss_hot and 240 ps at ff_cold,
+with +210 to +444 ps at ss_hot and -250 to -16 ps at ff_cold. 3.5 kohm gives
+250 ps at tt and the errors of the Standby and wake section, with the worst
+magnitude of 366 ps at ss_hot. A third retiming flop, which would add one
+clk_half period at every corner in place of a delay that scales with it,
+with the former delay's capacitor removed, moved the first edge at ss_hot by
+two periods instead of one (+678 ps) and was not kept. A delay that does not
+scale with the corner, or a shorter release path, is still needed before
+the corners can be centred together.
