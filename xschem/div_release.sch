@@ -97,7 +97,7 @@ C {lab_pin.sym} 760 440 0 0 {name=l61 lab=q_ref}
 C {lab_pin.sym} 800 410 0 0 {name=l62 lab=ref_drive}
 C {lab_pin.sym} 800 470 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 800 440 0 0 {name=l64 lab=vss}
-T {rc delay that centres the first-edge error over the corners. A resistor and capacitor set it, so it moves far less with the corner than a gate delay} 820 380 0 0 0.2 0.2 {}
+T {rc delay ahead of the retiming flops, set for the least first-edge error over the corners} 820 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=Mlate2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 440 0 0 {name=l65 lab=q_ref}
 C {lab_pin.sym} 1060 410 0 0 {name=l66 lab=vdd}
@@ -289,7 +289,7 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1760 0 0 {name=Cpfd model=cap_cmim w=1.83e-6 l=1
 C {lab_pin.sym} 1300 1730 0 0 {name=l209 lab=pfd_clear}
 C {lab_pin.sym} 1300 1790 0 0 {name=l210 lab=vss}
 T {wire load estimate, 5 fF} 1340 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 660 0 0 {name=Rlate w=0.5u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 630 0 0 {name=l900 lab=ref_drive}
-C {lab_pin.sym} 1300 690 0 0 {name=l901 lab=ref_mid}
-T {3.5 kohm} 1340 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1560 440 0 0 {name=Rlate w=0.5u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 410 0 0 {name=l900 lab=ref_drive}
+C {lab_pin.sym} 1560 470 0 0 {name=l901 lab=ref_mid}
+T {3.5 kohm} 1600 380 0 0 0.2 0.2 {}
