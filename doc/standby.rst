@@ -56,8 +56,8 @@ freed by div_rst_n itself. ``div_release`` takes div_rst_n on the next rising
 edge of the PFD's reference input (the releasing edge), delays it by about
 250 ps at tt in an inverter, an rppd resistor and a capacitor, and passes it
 through two flops clocked on the falling edge of clk_half. One inverter then
-drives the reset feet of all four stages of div16 and of its retiming flop. div2_cml and cml2cmos run
-whenever the oscillator runs and are never held.
+drives the reset feet of all four stages of div16 and of its retiming flop.
+div2_cml and cml2cmos run whenever the oscillator runs and are never held.
 
 div16 is a ripple counter of four TSPC stages. Its output stage takes qb4
 through a retiming flop clocked by ck2, the inverted output of stage 1, which
@@ -66,9 +66,8 @@ after stage 4 has toggled, so the ripple through stages 2 to 4 does not enter
 the time of an fb edge, only stage 1, its inverter and the flop do. In reset
 qb1 and qb3 are held high and qb2 and qb4 low. qb4 then rises on the 3rd
 clk_half edge after the release and falls on the 11th, so fb falls on the
-5th and first rises on the 13th. That places the
-first rising fb edge near the reference edge one period after the releasing
-edge. The PFD is held cleared (pfd_clear) while pfd_clr is asserted and until
+5th and first rises on the 13th. That places the first rising fb edge near
+the reference edge one period after the releasing edge. The PFD is held cleared (pfd_clear) while pfd_clr is asserted and until
 the releasing edge has been taken, so its first comparison is the first fb
 edge against that next reference edge. A falling div_rst_n clears div16 and
 the flops at once, without a clock edge, because clk_half stops in
@@ -80,8 +79,8 @@ the tank's phase against the reference over one clk_half period (312 ps),
 and the delays of the release path and of div16's stage 1, ck2 and
 retiming flop move it over the corners. The delay ahead of the retiming
 flops moves each corner's range later by that delay at the corner, and it is
-set for the least error over the three corners. ``divider.sp`` measures it on the schematic with the tank-like
-drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with ref_in
+set for the least error over the three corners. ``divider.sp`` measures it
+on the schematic with the tank-like drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with ref_in
 from 50 ohm with 50 ps edges through a copy of div16's output stage.
 div_rst_n and pfd_clr rise and fall 0.3 ns after a ref_in edge. Four runs
 move the reference by a quarter of a clk_half period each. In every run
@@ -108,9 +107,9 @@ clk_half running, and div_clr_n followed it within 157 to 295 ps.
 The four phases sample a sawtooth of 312 ps, so over all phases each
 corner's range can reach up to 78 ps further at one end, and the error over
 every corner and phase lies within about -410 to +450 ps. Negative values
-mean fb leads. The retiming flop took div16's ripple out of the spread: with
-the former 90 ps delay the centres of ss_hot and ff_cold lay 303 ps apart,
-against 413 ps before. What remains is the release path and stage 1, ck2 and
+mean fb leads. The retiming flop took div16's ripple out of the spread, and
+with the former 90 ps delay the centres of ss_hot and ff_cold lay 303 ps
+apart, against 413 ps before. What remains is the release path and stage 1, ck2 and
 the retiming flop, whose delays at ss_hot are about twice those at ff_cold.
 The delay that centres tt is itself such a delay. Raising it from 90 to
 250 ps at tt moved ss_hot by 235 ps and ff_cold by 78 ps, so the centres now
@@ -118,9 +117,10 @@ lie 460 ps apart and the worst magnitude over the corners is no better than
 before the retiming.
 
 ``make wake`` at tt, run on the release before its centring delay and
-before div16's retiming flop (schematic), settled under 20 ps 0.135 us after the wake command from a
-first edge of -189 ps (fb leading), with the model from the same edge at
-0.190 us. The first fb edge came 9.53 ns after div_rst_n.
+before div16's retiming flop (schematic), settled under 20 ps 0.135 us after
+the wake command from a first edge of -189 ps (fb leading), with the model
+from the same edge at 0.190 us. The first fb edge came 9.53 ns after
+div_rst_n.
 
 Transistor runs
 ---------------
