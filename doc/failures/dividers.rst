@@ -163,5 +163,74 @@ hold, so the first edge came 1.24 to 1.35 ns late, and the wake never
 settled under 20 ps. A shorter hold made div16 count an edge too many at
 some tank phases (errors one clk_half period apart, 15 to -336 ps at tt).
 The hold has to end on clk_half itself, or cml2cmos has to keep its edges
-through it. Until one of those is built the design keeps the release on a
-clk_ctl edge.
+through it. The release that replaced it holds div16 alone and retimes the
+release on clk_half.
+
+Release landing at the end of the clk_half high phase
+-----------------------------------------------------
+
+The first ``div_release`` clocked its second retiming flop through an
+inverter on clk_half's falling edge and drove div_clr_n from the flop's q
+through an inverter and a two-inverter buffer. At ss_hot that path took
+297 ps from the falling edge, so div_clr_n rose 16 ps before the next falling
+edge, where stage 1 of div16 can only evaluate partly. The first fb edge came
+one clk_half period later than at tt, and the first-edge error was +460 to
++695 ps over four tank phases against -169 to +66 ps at tt. div_clr_n is now
+driven from the flop's qb through one inverter and the flop's qb stack is
+widened, which brings the path to 170 ps at ss_hot. A release in the low
+phase counts on the next rising edge, and a release early in the high phase
+counts at once, so neither moves the first edge by a whole period.
+
+Ripple delay of the first fb edge over corners
+----------------------------------------------
+
+With stages 3 and 4 of div16 at minimum width, qb4 rose 582 ps after the
+clk_half edge that ends the count at ss_hot, and the first-edge error at
+ss_hot lay about 550 ps later than at tt. The stacks and output devices of
+stages 2 to 4 and the inverters between them were widened (div16's first
+and last stages are unchanged), and the ref flop of ``div_release`` was
+given the wide stack of the second retiming flop. The gap between ss_hot and
+tt fell to about 200 ps.
+
+Tank phase set by a delayed drive (testbench)
+---------------------------------------------
+
+The first four-phase ``divider.sp`` delayed the tank drive by a quarter of a
+clk_half period each run. The runs delayed by one tank period gave the same
+first edge as the undelayed run, because div2_cml starts from its ``.ic``
+state at the drive's first edge, whenever that comes. The deck now moves the
+reference and the logic's edges by the same steps and prints where clk_half
+rises after the releasing edge, which moves by 78 ps from run to run.
+
+Ripple spread left after the release retiming
+---------------------------------------------
+
+With the release retimed on clk_half, the first-edge error over four tank
+phases was -155 to +79 ps at tt, +124 to +358 ps at ss_hot and -290 to -55
+ps at ff_cold (``divider.sp``). qb4 settled 497 ps after the clk_half edge
+that ends the count at ss_hot and 262 ps after it at ff_cold. A flop clocked
+by clk_half cannot retime qb4, because that window is 235 ps wide and holds a
+clk_half edge of each polarity at one corner or the other. The retiming flop
+is clocked by ck2 instead, which rises about 130 ps after every second
+clk_half edge at ss_hot, and samples qb4 two clk_half edges after stage 4
+toggles, with 309 ps of hold and 317 ps of setup margin at ss_hot. The reset
+state was changed so that fb still first rises on the 13th clk_half edge.
+div16 divides by exactly 16 at tt, ss_hot and ff_cold after the release,
+and at ss_hot with the drive at 7.0 GHz (about 5 % above the top band's
+highest frequency there) the chain still divides by exactly 32. The vco
+bench at ss_hot (schematic) gives a divider margin of 10 % over the top band.
+
+With the former 90 ps release delay the error came to -313 to -79 ps at tt,
+-103 to +131 ps at ss_hot and -406 to -172 ps at ff_cold, so the centres of
+ss_hot and ff_cold moved from 413 to 303 ps apart, but every corner moved
+earlier. The delay that re-centres the corners grows with the corner. An
+rppd resistor of 16.7 kohm into 3.6 um x 3.6 um of cap_cmim gave 461 ps at
+tt, and 9.4 kohm gave 325 ps at tt, 465 ps at ss_hot and 240 ps at ff_cold,
+with +210 to +444 ps at ss_hot and -250 to -16 ps at ff_cold. 3.5 kohm gives
+250 ps at tt and the errors of the Standby and wake section, with the worst
+magnitude of 366 ps at ss_hot. A third retiming flop, which would add one
+clk_half period at every corner in place of a delay that scales with it,
+with the former delay's capacitor removed, moved the first edge at ss_hot by
+two periods instead of one (+678 ps) and was not kept. A delay that does not
+scale with the corner, or a shorter release path, is still needed before
+the corners can be centred together.
