@@ -544,6 +544,8 @@ that run gave no fb edge. Started straight from the release, the first
 schematic run at tt began 17 ps from the reference, which missed
 ``lock_start_error`` (at least 200 ps) and put the model 39 % from the
 transistors. The bench now finds the first fb edge with the reference
-running and steps the reference after the releasing edge, so the loop starts
-with fb 300 ps behind again. The next run at tt gave 300 ps at the start,
-23.0 ps in lock and the model within 3.2 %.
+running, then moves the reference edge that the PFD compares first, and
+every edge after it, so that fb lags by 300 ps at the PFD's pins. A run of
+the lock bench at tt on the release before its output was retimed, and
+before the pump's dn turn-off was changed, gave 299.8 ps at the start,
+0.9 ps in lock and the model within 7.8 %.
