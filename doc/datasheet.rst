@@ -155,17 +155,20 @@ from 1000, counting both fb edges over 256 reference cycles after 80 ns of
 settling; a count above the target means the oscillator is fast, so the bit
 stays set. The code and count nearest the target over the whole search are
 kept, and code 0 is counted in a fifth window when the search ends there.
-Acquisition holds pfd_clr, releases the preset, turns the pump on, releases
-div_rst_n on a clk_ctl edge and releases pfd_clr between reference edges
-before the first fb edge. Lock is flagged after four windows of 64 reference
+Acquisition holds pfd_clr, releases the preset, turns the pump on, and
+releases div_rst_n and pfd_clr together on a clk_ctl edge. ``div_release``
+takes the release on the next reference edge, retimes it on clk_half and
+frees div16, and keeps the PFD cleared until that edge has passed, so the
+first fb edge, about one reference period later, meets the reference edge
+after it. Lock is flagged after four windows of 64 reference
 cycles in a row with exactly the target count; any other count is a loss.
 
 A loss sets the sticky loss bit; with auto_recal the search runs again, at
 most twice, and then the state machine enters FAIL, asserts cal_fail and
 closes the loop at the best code. In standby the band code is kept, the
 oscillator and the pump are off and the filter is preset; on wake the
-oscillator starts, div_rst_n is released on the first clk_ctl edge after 50 ns
-and the loop acquires. A watchdog on fb clears lock, sets the sticky loss bit
+oscillator starts, div_rst_n is released WAKE_CYCLES + 1 clk_ctl edges
+(60 ns) after the wake command and the loop acquires. A watchdog on fb clears lock, sets the sticky loss bit
 and turns the pump off when clk_ctl stops for 8 fb cycles. div_rst_n is low
 whenever the oscillator is off, because div16's nodes are dynamic.
 
@@ -332,9 +335,12 @@ reaches the PFD through ``ref_buf``, a copy of div16's output stage with the
 same 10 fF wire estimate, so both inputs have edges of one shape at every
 corner. The table above is taken with ideal edges on both inputs. With both
 inputs through that stage and the output held at the lock voltage, the
-offset bench gives -5.2, 7.7 and -6.5 ps for zero net charge at tt, ss_hot
-and ff_cold (the pump's design failures, section Reference and feedback
-edges of different shape).
+offset for zero net charge came to -5.2, 7.7 and -6.5 ps at tt, ss_hot and
+ff_cold, spread by the dn switch's turn-off, whose gate pull-down followed
+process. That pull-down now draws a current set by the pump's reference,
+and the offset is -2.0, -3.8 and +3.1 ps (the pump's design failures,
+sections Reference and feedback edges of different shape, and Offset spread
+from the dn switch's turn-off).
 
 Divider chain (``divider.sp``, cells of commit 2b89881 and ca42c2a; tank-like
 drive from 50 ohm into a parallel LC centred at vdd - 40 mV, 20 uA into each

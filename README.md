@@ -10,11 +10,12 @@ Fig. 1(c)); its bias holds the tank amplitude over corners. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-ref_in 200 MHz ──┬──► pfd ──up/dn──► cp + cp_ota ──► lpf ── vctrl ──► vco (vco_core, cap_bank, coil) ──┬── tank 6.4 GHz
-                 │     ▲ fb  ▲ pfd_clr  ▲ cp_en, preset                ▲ band[3:0], vco_en               ├─► out_cml ─► clk_buf ─► clk_out (200 fF)
-                 │     │                                               │                                 └─► div2_cml ─► cml2cmos ─► div16 ─┐
-                 │     └───────────────────────────────────────────────┴──────────────────────── 3.2 GHz ───────────────────────────────────┘ fb 200 MHz
-                 └──► div2_ref ──► clk_ctl 100 MHz ──► pll_ctrl (band search, lock detector, standby, registers)
+ref_in 200 MHz ──┬──► ref_buf ──ref──► pfd ──up/dn──► cp + cp_ota ──► lpf ── vctrl ──► vco (vco_core, cap_bank, coil) ──┬── tank 6.4 GHz
+                 │             │        ▲ fb  ▲ pfd_clear  ▲ cp_en, preset            ▲ band[3:0], vco_en             ├─► out_cml ─► clk_buf ─► clk_out (200 fF)
+                 │             └──► div_release ◄── clk_half ◄── cml2cmos ◄── div2_cml ◄─────────────────────────────┘
+                 │                   │ div_clr_n      │ 3.2 GHz
+                 │                   └──► div16 ◄─────┘ ──► fb 200 MHz (to pfd and pll_ctrl)
+                 └──► div2_ref ──► clk_ctl 100 MHz ──► pll_ctrl (band search, lock detector, standby, registers; div_rst_n, pfd_clr)
 bias: tank amplitude loop setting the M3/M4 gate bias, pump and tail references, varactor slice biases, vmid
 ```
 
