@@ -51,11 +51,13 @@ RELEASE_REQUEST = 0.5e-9
 RELEASE_EDGE = 2.5e-9
 LOGIC_LEAD = 0.3e-9
 TANK_PHASES = 4
-# the tank starts from the bias's standby levels, as on a wake
-START_RUN = 30e-9
+# the tank starts from the bias's standby levels, as on a wake; the amplitude loop rings for some 50 ns at
+# ss_hot, and 24 steps a cycle read the envelope within 1 %
+START_RUN = 80e-9
+START_STEP = 1 / TARGET_HZ / 24
 START_SETTLED = 2e-9
 START_WITHIN = 0.1
-START_DRIFT = 0.02
+START_DRIFT = 0.03
 BOLTZMANN = 1.380649e-23
 SENSE_OHM = 1e3
 PUMP_BAND_HZ = (1e4, 1e7)
@@ -564,7 +566,7 @@ def oscillator_start(corner, code, vmid):
         f"ikick 0 {net(TANK[0], TOP_INSTANCE)} pulse(0 3u {enable + 20e-12:.6e} 10p 10p 10p 1)",
     ]
     vectors = {"tank": f"v({net(TANK[0], TOP_INSTANCE)})-v({net(TANK[1], TOP_INSTANCE)})"}
-    times, columns = corner.transient("oscillator_start", f"oscillator start from standby, band {code}", body, VCO_STEP,
+    times, columns = corner.transient("oscillator_start", f"oscillator start from standby, band {code}", body, START_STEP,
                                       START_RUN, vectors)
     return start_time(times, columns["tank"], enable)
 
