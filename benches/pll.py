@@ -405,15 +405,9 @@ def tank_start(vdd):
             f"v({net(HALVES[0], TOP_INSTANCE)})={vdd} v({net(HALVES[1], TOP_INSTANCE)})={vdd - 0.3}"]
 
 
-def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, stop, reference_on):
+def top_deck(vdd, code, source, clear_until, release, vstart, levels):
     """The whole transistor deck, pump on, filter preset to vstart, from the oscillator deck's settled levels when given."""
-    vdd = corner.vdd
-    half = PERIOD / 2
-    if reference_on:
-        source = f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {half - 50e-12:.6e} {PERIOD:.6e})"
-    else:
-        source = "vref ref_src 0 0"
-    body = [
+    return [
         "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
         LOAD,
         f"vdd vdd 0 {vdd}",
@@ -425,12 +419,23 @@ def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, s
         "rref ref_src ref_in 50",
         "xref_load ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
         f"vclr pfd_clr 0 pwl(0 {vdd} {clear_until:.6e} {vdd} {clear_until + 50e-12:.6e} 0)",
-        f"vdivrst div_rst_n 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 50e-12:.6e} {vdd})",
+        f"vdivrst div_rst_n 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})",
         "vrst_n rst_n div_rst_n 0",
         f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
         *tank_start(vdd),
         *initial_lines(levels, TOP_INSTANCE),
     ]
+
+
+def loop_run(corner, name, code, vstart, levels, reference_delay, clear_until, stop, reference_on):
+    """The whole deck with the reference as a pulse source and div_rst_n released at RESET_RELEASE."""
+    vdd = corner.vdd
+    half = PERIOD / 2
+    if reference_on:
+        source = f"vref ref_src 0 pulse(0 {vdd} {reference_delay:.6e} 50p 50p {half - 50e-12:.6e} {PERIOD:.6e})"
+    else:
+        source = "vref ref_src 0 0"
+    body = top_deck(vdd, code, source, clear_until, RESET_RELEASE, vstart, levels)
     vectors = {"ref": "v(ref_in)", "fb": "v(fb)", "vctrl": "v(vctrl)", "supply": "i(vdd)", "clk_out": "v(clk_out)"}
     return corner.transient(name, f"closed loop, band {code}", body, VCO_STEP, stop, vectors)
 
@@ -447,25 +452,7 @@ def reference_source(vdd, rises, edge=50e-12):
 
 def release_run(corner, name, code, vstart, levels, rises, request, stop):
     """The whole deck with the oscillator running and the logic releasing div_rst_n and pfd_clr together at request."""
-    vdd = corner.vdd
-    body = [
-        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
-        LOAD,
-        f"vdd vdd 0 {vdd}",
-        *band_sources(code, vdd),
-        f"vco_en vco_en 0 {vdd}",
-        f"vcp_en cp_en 0 {vdd}",
-        "vpreset preset 0 0",
-        reference_source(vdd, rises),
-        "rref ref_src ref_in 50",
-        "xref_load ref_in 0 cap_cmim w=2.58u l=2.58u m=1",
-        f"vclr pfd_clr 0 pwl(0 {vdd} {request:.6e} {vdd} {request + 50e-12:.6e} 0)",
-        f"vdivrst div_rst_n 0 pwl(0 0 {request:.6e} 0 {request + 50e-12:.6e} {vdd})",
-        "vrst_n rst_n div_rst_n 0",
-        f".ic v(vctrl)={vstart} v(xpll.cpout)={vstart} v(xpll.xlpf.zero)={vstart}",
-        *tank_start(vdd),
-        *initial_lines(levels, TOP_INSTANCE),
-    ]
+    body = top_deck(corner.vdd, code, reference_source(corner.vdd, rises), request, request, vstart, levels)
     vectors = {"ref": "v(xpll.ref)", "fb": "v(fb)", "clear": "v(xpll.pfd_clear)", "vctrl": "v(vctrl)", "supply": "i(vdd)",
                "clk_out": "v(clk_out)"}
     return corner.transient(name, f"divider release, band {code}", body, VCO_STEP, stop, vectors)
