@@ -145,6 +145,30 @@ This overshoot is not yet removed. The amplifier slews ``vbdeg`` at about
 17 mV/ns through its 1 pF Miller capacitor, and the loop cannot simply be
 made faster (see the relaxation note above).
 
+Amplitude ringing after a wake
+------------------------------
+
+The loop bench now measures the oscillator's start on the whole deck in the
+lock band, from the standby levels of the bias with ``vco_en`` raised at
+1 ns and the filter preset (``oscillator_start``, 80 ns at 24 steps a tank
+cycle). The tank's differential envelope does not settle monotonically. At
+tt it rises to 1.20 V by 25 ns, falls to 0.46 V at 55 ns and recovers to
+0.65 V at 75 ns. At ss_hot it starts at 0.33 V, peaks at 0.71 V at 35 ns
+and settles near 0.57 V. At ff_cold it peaks at 1.55 V at 20 ns, collapses
+to 0.35 V at 55 ns and recovers to about 0.6 V. The start time (the
+envelope within 10 % of its last 2 ns) is therefore 66, 44 and 72 ns at tt,
+ss_hot and ff_cold (runs of the oscillator start deck of the loop bench on
+commit 3d5f6e4's circuits, schematic blocks with the drawn core and bank
+extracted). A 30 ns run first used for this figure stopped at ss_hot and
+ff_cold because the envelope was still moving.
+
+The amplitude loop slews ``vbdeg`` slowly (see Wake overshoot), so after a
+wake it overshoots and undershoots before it holds. The model adds the part
+of the start time beyond the 60 ns before the release (12 ns at ff_cold)
+to relock. The loop's settling and a start that holds the swing within a
+few percent belong with the bias rework for the power-up stress (review
+A3-3), which is not built yet.
+
 Mid-rail level following the supply
 -----------------------------------
 
