@@ -869,9 +869,11 @@ Known limits
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
   ff_cold. On wake from standby the core starts within 2 ns of vco_en
   without that overshoot (see Standby and wake).
-- On wake the divider is released about 0.3 ns after a reference edge, and
-  fb leads the next reference edge by 1.2 to 1.8 ns, while the model's
-  relock row starts from a few tens of ps (Standby and wake).
+- On wake the first fb edge meets its reference edge within -344 to +341 ps
+  over the corners and tank phases, beyond the bound that keeps relock
+  within 0.45 us at ss_hot (relock there is 0.465 us against 0.5 us), and
+  the tank's amplitude rings for 45 to 70 ns after the wake (Standby and
+  wake, Release on the loop bench).
 - The oscillator runs read the frequency about 0.26 % slow at tt, from their
   time step.
 - Only the core and the bank are drawn. The other analog blocks are

@@ -492,3 +492,52 @@ The same characterisations run with the offset at -4, 0 and +4 ps (the
 functions of ``model.bound`` called directly) give a bound of 50 ps with fb
 leading and 200 ps with fb lagging, set by ss_hot at +4 and -4 ps, while tt
 and ff_cold still relock within 0.45 us from every start up to 400 ps.
+
+Release on the loop bench
+-------------------------
+
+The loop bench measures the release on the whole transistor deck at its
+corner, with the oscillator running in the lock band at vmid. Four runs move
+the reference by a quarter clk_half period each, and each reads the first fb
+edge against the reference edge that the PFD compares it with, both at the
+PFD's pins. A fifth run starts the tank from the bias's standby levels as a
+wake does (Bias design failures, Amplitude ringing after a wake). The
+figures below come from the clean-clone CI run of commit 3d5f6e4 (schematic
+blocks with the drawn core and bank extracted). The model's relock and cold
+start start from the worst magnitude, once with fb lagging and once with fb
+leading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - first-edge error, four tank phases (ps)
+     - -176 to 59
+     - 107 to 341
+     - -344 to -110
+   * - div_rst_n to the first fb edge (ns)
+     - 9.89
+     - 10.21
+     - 9.69
+   * - oscillator start, envelope within 10 % (ns)
+     - 66
+     - 44
+     - 72
+   * - PFD and pump offset at the lock voltage (ps)
+     - -1.5
+     - -3.3
+     - 2.4
+   * - relock from both signs of the worst first edge (us, model)
+     - 0.296
+     - 0.465
+     - 0.385
+
+The relock row is met at every corner, but the first edge lies beyond the
+bound of the section above at ss_hot and ff_cold, so relock at ss_hot keeps
+35 ns of the 0.5 us rather than the 50 ns that the bound was set for. Most of
+the spread between the corners comes from the delay ahead of div_release's
+retiming flops, which grows about 1.9 times from ff_cold to ss_hot (Divider
+design failures, Ripple spread left after the release retiming).

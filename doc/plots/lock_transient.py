@@ -51,7 +51,7 @@ def main():
         axis.grid(True, alpha=0.3)
     axes[0, 0].legend(fontsize=8)
     axes[-1, 0].set_xlabel("reference cycle")
-    figure.suptitle("Lock transient, transistors (core and bank extracted, other blocks schematic) and model (bench lock)", fontsize=10)
+    figure.suptitle("Lock transient, transistors with core and bank extracted, and model (bench lock)", fontsize=10)
     figure.tight_layout()
     output = Path(__file__).resolve().parents[1] / "lock_transient.png"
     figure.savefig(output)

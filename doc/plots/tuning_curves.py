@@ -50,7 +50,7 @@ def main():
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, alpha=0.3)
     axes[0, 0].set_ylabel("frequency (GHz), bands 0 (top) to 15")
-    figure.suptitle("Tuning curves over the pump window, transistors (core and bank extracted) (bench vco)", fontsize=10)
+    figure.suptitle("Tuning curves over the pump window, core and bank extracted (bench vco)", fontsize=10)
     figure.tight_layout()
     output = Path(__file__).resolve().parents[1] / "tuning_curves.png"
     figure.savefig(output)

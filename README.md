@@ -25,32 +25,37 @@ The figures below come from transistor simulation with the oscillator core and
 bank drawn and extracted (capacitance only) and the other blocks on the
 schematic, and, where marked, from the phase-domain model fed by block
 simulations at the same corner. Every figure comes from the clean-clone CI run of commit
-a1eee5b (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
-are estimates.
+3d5f6e4 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
+are estimates. Both PFD inputs are driven as in the chip: ref through
+`ref_buf`, a copy of div16's output stage, and fb from div16, and the loop
+starts from the first edge that `div_release` gives.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
 | lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.030 / 6.763 | 5.909 / 6.636 | 6.148 / 6.869 | vco bench |
 | smallest band overlap (MHz) | at least 10 | 100 | 62 | 126 | vco bench |
-| divider margin over the top band (%) | at least 5 | at least 40 | 20 | at least 40 | vco bench |
+| divider margin over the top band (%) | at least 5 | at least 40 | 10 | at least 40 | vco bench |
 | largest device voltage, band 0 (V) | 1.65 | 1.433 | 1.388 | 1.479 | vco bench |
 | clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.1 / 51.1 | vco bench |
 | drift hold margin (%) | at least 0 | 0.90 | 0.78 | 1.11 | vco bench |
-| oscillator phase noise at 1 MHz, every counted source (dBc/Hz, estimate) | -115 (aim) | **-105.9** | **-105.1** | **-106.7** | vco bench |
-| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.24 / 9.66 | 6.97 / 9.88 | 5.81 / 8.62 | model |
-| phase margin, least (deg) | 55 | 63.2 | 59.6 | 61.7 | model |
+| oscillator phase noise at 1 MHz, every counted source (dBc/Hz, estimate) | -115 (aim) | **-105.9** | **-105.2** | **-106.5** | vco bench |
+| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.27 / 9.70 | 7.22 / 10.22 | 5.74 / 8.50 | model |
+| phase margin, least (deg) | 55 | 63.1 | 59.2 | 61.6 | model |
 | vmid less the pump window's centre (mV) | no row; aim +-30 | -0.6 | 7.4 | 4.3 | loop bench |
-| cold start with band search (us) | 12 | 7.40 | 8.60 | 7.40 | model |
-| relock from standby (us) | 0.5 | 0.065 | 0.460 | 0.226 | model |
-| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.202 | 0.216 | 0.186 | model |
-| reference spur (dBc) | -42 | -63.1 | -60.4 | -64.8 | pfdcp bench |
-| pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.0 | 102.0 | pfdcp bench |
-| static phase error, mean +- 3 sigma, 30 samples (ps) | +-40 | -23.7 to 21.3 | | | offset bench |
-| offset without mismatch (ps) | +-40 | -1.4 | 17.4 | -12.1 | offset bench |
-| phase error in lock, last 20 of 60 cycles (ps) | 40 | 20.3 | 13.2 | 23.0 | lock bench |
-| start error (ps) | at least 200 | 274 | 274 | 274 | lock bench |
-| model against transistors (% of start error) | 20 | 3.8 | 10.4 | 2.4 | lock bench |
-| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.8 | 13.4 | 16.6 | lock bench |
+| cold start with band search, from the measured first edge (us) | 12 | 7.62 | 8.79 | 7.71 | model |
+| relock from standby, from the measured first edge, both signs (us) | 0.5 | 0.296 | 0.465 | 0.385 | model |
+| jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.201 | 0.214 | 0.186 | model |
+| reference spur (dBc) | -42 | -62.1 | -61.6 | -60.7 | pfdcp bench |
+| pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.2 | 101.0 | pfdcp bench |
+| static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | | | offset bench |
+| offset without mismatch on real edges, at vmid (ps) | +-40 | -2.6 | -4.4 | 3.1 | offset bench |
+| PFD and pump offset at the lock voltage, charge table (ps) | no row; aim +-8 | -1.5 | -3.3 | 2.4 | loop bench |
+| first-edge error after the release, four tank phases (ps) | no row; see Standby and wake | -176 to 59 | 107 to 341 | -344 to -110 | loop bench |
+| div_rst_n to the first fb edge / oscillator start from standby (ns) | no row | 9.89 / 66 | 10.21 / 44 | 9.69 / 72 | loop bench |
+| phase error in lock, last 20 of 60 cycles (ps) | 40 | 5.2 | 10.6 | 4.2 | lock bench |
+| start error (ps) | at least 200 | 300 | 300 | 300 | lock bench |
+| model against transistors (% of start error) | 20 | 7.3 | 6.0 | 4.0 | lock bench |
+| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.9 | 13.5 | 16.7 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
 | logic after routing: violations / worst setup and hold slack, slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.713, 0.162 (slow); 1.551, 0.097 (fast) | | | flow bench |
@@ -60,12 +65,16 @@ are estimates.
 
 The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
 which is a stretch row and gates nothing. It counts the bias network of the
-oscillator, whose bias current line ib_out gives the largest part. Every other row is met. The
-bandwidth keeps 3.8 % to spare on its lower limit (ff_cold) and
-5.0 % on its upper (ss_hot), spans 1.70 times over the serving
-points of the three corners, and the phase margin keeps 4.6 deg. The
-control logic is routed by the kit's stock OpenROAD flow with no violation
-and no negative slack at the slow and fast corners.
+oscillator, whose bias current line ib_out gives the largest part. Every other
+row is met. The pump's dn turn-off now follows the pump reference, which
+raised the pump gain by about 3 %, so the bandwidth keeps 2.4 % to spare on
+its lower limit (ff_cold) and 1.7 % on its upper (ss_hot), spans 1.78 times
+over the serving points of the three corners, and the phase margin keeps
+4.2 deg. Relock at ss_hot keeps 35 ns (7 %), with the release's first edge up
+to 341 ps late there, which is beyond the 0.45 us bound worked out for the
+release (Standby and wake, Relock bound). The control logic is routed by the
+kit's stock OpenROAD flow with no violation and no negative slack at the
+slow and fast corners.
 
 ![vco_core layout](doc/vco_core_layout.png) ![cap_bank layout](doc/cap_bank_layout.png)
 
