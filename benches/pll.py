@@ -17,8 +17,8 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from edges import MeasurementError, average, crossings, edge_offsets, integral, worst_magnitude
-from oscillator import (HALVES, LOAD, TANK, TOP_INSTANCE, VCO_STEP, chain, find_band, initial_lines, nearest, net, settle,
-                        subcircuit_nets)
+from oscillator import (HALVES, INCLUDES, LOAD, TANK, TOP_INSTANCE, VCO_STEP, chain, find_band, initial_lines, nearest, net,
+                        settle, subcircuit_nets)
 import isf
 from spicerun import Corner, band_sources, main_guard, read_table
 
@@ -534,27 +534,27 @@ def start_time(times, values, enable, settled=START_SETTLED, within=START_WITHIN
 
 
 def oscillator_start(corner, code, vmid):
-    """The whole deck from standby levels with vco_en rising, the filter preset, as the wake does it."""
+    """The oscillator from standby levels with vco_en rising and the filter preset, as the wake does it.
+
+    The PFD and the reference path are left out, since in standby they load
+    neither the tank nor clk_half.
+    """
     vdd = corner.vdd
     enable = 1e-9
     body = [
-        "xpll ref_in clk_out clk_ctl fb vctrl b0 b1 b2 b3 vco_en cp_en preset pfd_clr div_rst_n rst_n vdd 0 pll_top",
+        f"{TOP_INSTANCE} clk_out clk_half vctrl b0 b1 b2 b3 vco_en cp_en preset vdd 0 oscillator_wake",
         LOAD,
         f"vdd vdd 0 {vdd}",
         *band_sources(code, vdd),
         f"vco_en vco_en 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {vdd})",
         "vcp_en cp_en 0 0",
         f"vpreset preset 0 {vdd}",
-        "vref ref_in 0 0",
-        f"vclr pfd_clr 0 {vdd}",
-        "vdivrst div_rst_n 0 0",
-        "vrst_n rst_n 0 0",
         # a few hundred microvolts on the tank, about its thermal noise, so the stopped oscillator can start
         f"ikick 0 {net(TANK[0], TOP_INSTANCE)} pulse(0 3u {enable + 20e-12:.6e} 10p 10p 10p 1)",
     ]
     vectors = {"tank": f"v({net(TANK[0], TOP_INSTANCE)})-v({net(TANK[1], TOP_INSTANCE)})"}
     times, columns = corner.transient("oscillator_start", f"oscillator start from standby, band {code}", body, START_STEP,
-                                      START_RUN, vectors)
+                                      START_RUN, vectors, includes=INCLUDES)
     return start_time(times, columns["tank"], enable)
 
 

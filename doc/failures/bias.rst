@@ -148,19 +148,27 @@ made faster (see the relaxation note above).
 Amplitude ringing after a wake
 ------------------------------
 
-The loop bench now measures the oscillator's start on the whole deck in the
-lock band, from the standby levels of the bias with ``vco_en`` raised at
-1 ns and the filter preset (``oscillator_start``, 80 ns at 24 steps a tank
-cycle). The tank's differential envelope does not settle monotonically. At
+The loop bench now measures the oscillator's start in the lock band, from
+the standby levels of the bias with ``vco_en`` raised at 1 ns and the
+filter preset (``oscillator_start``, 80 ns at 24 steps a tank cycle). The
+tank's differential envelope does not settle monotonically. At
 tt it rises to 1.20 V by 25 ns, falls to 0.46 V at 55 ns and recovers to
 0.65 V at 75 ns. At ss_hot it starts at 0.33 V, peaks at 0.71 V at 35 ns
 and settles near 0.57 V. At ff_cold it peaks at 1.55 V at 20 ns, collapses
 to 0.35 V at 55 ns and recovers to about 0.6 V. The start time (the
 envelope within 10 % of its last 2 ns) is therefore 66, 44 and 72 ns at tt,
-ss_hot and ff_cold (runs of the oscillator start deck of the loop bench on
-commit 3d5f6e4's circuits, schematic blocks with the drawn core and bank
-extracted). A 30 ns run first used for this figure stopped at ss_hot and
-ff_cold because the envelope was still moving.
+ss_hot and ff_cold (runs of the loop bench's oscillator start on the whole
+deck, commit 3d5f6e4's circuits, schematic blocks with the drawn core and
+bank extracted). A 30 ns run first used for this figure stopped at ss_hot
+and ff_cold because the envelope was still moving.
+
+The start now runs on ``oscillator_wake``, which is pll_top without the PFD
+and the reference path, since in standby those load neither the tank nor
+clk_half. div16 and the release stay in, held in standby, because they are
+clk_half's load. On the circuits of commit 13dd481 both decks give a start
+time of 65.99, 44.36 and 72.29 ns at tt, ss_hot and ff_cold, the same to
+within 0.1 ps, and the smaller deck takes about a fifth less time (runs of
+the start alone, schematic blocks with the drawn core and bank extracted).
 
 The amplitude loop slews ``vbdeg`` slowly (see Wake overshoot), so after a
 wake it overshoots and undershoots before it holds. The model adds the part
