@@ -2,12 +2,12 @@ feedback divider chain div2_cml, cml2cmos, div_release and div16 from a tank-lik
 .param fin=6.4e9 amp=0.3
 .option method=trap
 .param centre={vdd-0.04} ctank=0.5p ltank={1/((6.2831853*fin)**2*ctank)}
-.param release=5.6n tstop={release + 36.2n} shift=0 clear=1
+.param release=5.6n tstop={release + 61.2n} shift=0 clear=1
 .csparam supply={vdd}
 .csparam freq={fin}
 .csparam tstop={tstop}
 .csparam release={release}
-.csparam short_stop={release + 21.2n}
+.csparam short_stop={release + 46.2n}
 
 * tank drive, 50 ohm into a parallel lc on each node, centre tap at vdd - 40 mv
 vp tank_p_src 0 sin({centre} {amp} {fin})
@@ -39,8 +39,8 @@ rclear clear_source pfd_clr 50
 
 xdiv2 clkp clkn half_p half_n ib_div vdd_cml 0 div2_cml
 xconv half_p half_n clk_half ib_conv vdd_conv 0 cml2cmos
-xrel ref clk_half div_rst_n pfd_clr div_clr_n pfd_clear vdd_release 0 div_release
-xdiv16 clk_half div_clr_n fb vdd_div16 0 div16
+xrel ref clk_half div_rst_n pfd_clr fb div_clr_n pfd_clear clk_div vdd_release 0 div_release
+xdiv16 clk_div div_clr_n fb vdd_div16 0 div16
 
 * ref through a copy of div16's output stage, as the top level buffers it
 xrefbuf_n1 ref_mid ref_in 0 0 sg13_lv_nmos w=0.3u l=0.13u
@@ -99,42 +99,65 @@ foreach phase 1 2 3 0
   end
   let half = supply/2
 
-  * releasing ref edge, the next one, and the first three fb edges after div_rst_n
+  * releasing ref edge, the first check one period later with its fb edge, and pfd_clear's fall
   let t_reset = -1
   let t_release_edge = -1
+  let t_check_edge = -1
+  let t_check_fb = -1
+  let t_clear = -1
+  meas tran t_reset when v(div_rst_n)=$&half rise=1
+  meas tran t_release_edge when v(ref)=$&half rise=1 from=$&t_reset
+  meas tran t_check_edge when v(ref)=$&half rise=2 from=$&t_reset
+  meas tran t_check_fb when v(fb)=$&half rise=1 from=$&t_reset
+  meas tran t_clear when v(pfd_clear)=$&half fall=1 from=$&t_reset
+  if (t_reset le 0) | (t_release_edge le t_reset) | (t_check_edge le t_release_edge) | (t_check_fb le t_reset) | (t_clear le t_release_edge)
+    echo "release edges not found at phase $phase"
+    quit 1
+  end
+
+  * the last ref edge and fb edge before pfd_clear falls, then the first compared pair and two fb edges on
+  let t_last_edge = -1
+  let t_last_fb = -1
   let t_compare_edge = -1
   let t_fb1 = -1
   let t_fb2 = -1
   let t_fb3 = -1
-  let t_clear = -1
-  meas tran t_reset when v(div_rst_n)=$&half rise=1
-  meas tran t_release_edge when v(ref)=$&half rise=1 from=$&t_reset
-  meas tran t_compare_edge when v(ref)=$&half rise=2 from=$&t_reset
-  meas tran t_fb1 when v(fb)=$&half rise=1 from=$&t_reset
-  meas tran t_fb2 when v(fb)=$&half rise=2 from=$&t_reset
-  meas tran t_fb3 when v(fb)=$&half rise=3 from=$&t_reset
-  meas tran t_clear when v(pfd_clear)=$&half fall=1 from=$&t_reset
+  meas tran t_last_edge when v(ref)=$&half rise=last from=$&t_release_edge to=$&t_clear
+  meas tran t_last_fb when v(fb)=$&half rise=last from=$&t_release_edge to=$&t_clear
+  meas tran t_compare_edge when v(ref)=$&half rise=1 from=$&t_clear
+  meas tran t_fb1 when v(fb)=$&half rise=1 from=$&t_clear
+  meas tran t_fb2 when v(fb)=$&half rise=2 from=$&t_clear
+  meas tran t_fb3 when v(fb)=$&half rise=3 from=$&t_clear
   let t_clock = -1
   meas tran t_clock when v(clk_half)=$&half rise=1 from=$&t_release_edge
-  if (t_reset le 0) | (t_release_edge le t_reset) | (t_compare_edge le t_release_edge) | (t_fb1 le t_reset) | (t_fb3 le t_fb2) | (t_fb2 le t_fb1) | (t_clear le t_reset) | (t_clock le t_release_edge)
-    echo "release edges not found at phase $phase"
+  if (t_last_edge le t_release_edge) | (t_last_fb le t_release_edge) | (t_compare_edge le t_clear) | (t_fb1 le t_clear) | (t_fb3 le t_fb2) | (t_fb2 le t_fb1) | (t_clock le t_release_edge)
+    echo "compared edges not found at phase $phase"
     quit 1
   end
   let latency_ns = 1e9*(t_fb1 - t_reset)
   let error_ps = 1e12*(t_fb1 - t_compare_edge)
-  let clear_ps = 1e12*(t_clear - t_release_edge)
+  let check_ps = 1e12*(t_check_fb - t_check_edge)
+  let checks = floor((t_compare_edge - t_release_edge)*freq/32 + 0.5) - 1
+  let clear_ps = 1e12*(t_clear - t_last_edge)
+  let clear_fb_ps = 1e12*(t_clear - t_last_fb)
   let count_first = (t_fb2 - t_fb1)*freq/2
   let count_second = (t_fb3 - t_fb2)*freq/2
   let shift_ps = 1e12*shift_now
   let clock_ps = 1e12*(t_clock - t_release_edge)
   echo "release_shift_ps_$phase = $&shift_ps"
   echo "clk_half_after_ref_ps_$phase = $&clock_ps"
+  echo "first_check_error_ps_$phase = $&check_ps"
+  echo "alignment_checks_$phase = $&checks"
   echo "release_latency_ns_$phase = $&latency_ns"
   echo "first_edge_error_ps_$phase = $&error_ps"
   echo "pfd_clear_after_ref_ps_$phase = $&clear_ps"
+  echo "pfd_clear_after_fb_ps_$phase = $&clear_fb_ps"
   echo "div16_count_first_$phase = $&count_first"
   echo "div16_count_second_$phase = $&count_second"
-  if (abs(count_first - 16) gt 0.05) | (abs(count_second - 16) gt 0.05) | (clear_ps le 0) | (t_clear ge t_compare_edge)
+
+  * pfd_clear falls after the last checked pair, ref and fb, and before the compared pair
+  let paired = abs(t_last_fb - t_last_edge) lt 0.25/freq*32
+  if (abs(count_first - 16) gt 0.05) | (abs(count_second - 16) gt 0.05) | (clear_ps le 0) | (clear_fb_ps le 0) | (paired eq 0) | (abs(error_ps) gt 8e12/freq)
     set release_failed = 1
   end
 

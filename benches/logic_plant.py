@@ -10,11 +10,16 @@ DIVIDE = 32
 HALF_CYCLE = 16
 
 # fb sits high in reset. div_release frees div16 on the first reference edge
-# after div_rst_n, and the first rising fb edge comes one reference period
-# (DIVIDE VCO cycles) after that edge, off by the first-edge error (mean of the
-# four tank phases of the divider testbench at tt)
+# after div_rst_n, and fb first rises about one reference period (DIVIDE VCO
+# cycles) after that edge. div_release then aligns fb on the reference with the
+# PFD held clear, and the PFD first compares the reference edge ALIGN_PERIODS
+# after the releasing edge, with fb off by the first-edge error. Both are the
+# figures of the four tank phases of the divider testbench at tt (mean error).
+# The plant keeps fb running from the release, so the swallowed clk_half
+# periods are not modelled.
 FIRST_EDGE = DIVIDE - HALF_CYCLE
-FIRST_EDGE_ERROR_S = -40e-12
+FIRST_EDGE_ERROR_S = 98e-12
+ALIGN_PERIODS = 4
 CHUNK_CYCLES = 400
 
 # clk_ctl follows each reference edge by this much. It stands for div2_ref,
@@ -255,14 +260,18 @@ class Plant:
 
     def _closed(self, band, closed_s):
         vco_hz = self.frequency(band, self.vctrl)
+
+        # the pfd stays cleared until the falling reference edge after the last check, then pairs the next edges
+        reference_hz = self.reference.frequency
+        aligned_s = self.releasing_edge + (ALIGN_PERIODS - 1) / reference_hz
+        start_index = self.reference.next_index(max(closed_s, aligned_s))
         rising = self.next_edge if self.next_edge % 2 else self.next_edge + 1
+        first_rise = self.previous_time + (edge_phase(rising) - self.previous_phase) / vco_hz
+        while first_rise < aligned_s + 0.5 / reference_hz:
+            rising += 2
+            first_rise = self.previous_time + (edge_phase(rising) - self.previous_phase) / vco_hz
         while self.next_edge < rising:
             yield self.previous_time + (edge_phase(self.next_edge) - self.previous_phase) / vco_hz
-        first_rise = self.previous_time + (edge_phase(rising) - self.previous_phase) / vco_hz
-
-        # the pfd stays cleared until the releasing reference edge has passed
-        reference_hz = self.reference.frequency
-        start_index = self.reference.next_index(max(closed_s, self.releasing_edge))
         phase_start = first_rise - self.reference.edge(start_index)
         vctrl_start = self.vctrl
         self.closures.append((closed_s, band, phase_start, vctrl_start))

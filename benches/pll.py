@@ -50,6 +50,9 @@ FEEDBACK_HOLD = 3e-9
 RELEASE_REQUEST = 0.5e-9
 RELEASE_EDGE = 2.5e-9
 LOGIC_LEAD = 0.3e-9
+# div_release aligns fb on up to four reference edges after the releasing one before it frees the PFD,
+# so a run holds the releasing edge, the checks, the compared edge and one edge spare
+RELEASE_EDGES = 7
 TANK_PHASES = 4
 # the tank starts from the bias's standby levels, as on a wake; the amplitude loop rings for some 50 ns at
 # ss_hot, and 24 steps a cycle read the envelope within 1 %
@@ -459,16 +462,17 @@ def release_run(corner, name, code, vstart, levels, rises, request, stop):
 
 
 def first_comparison(times, columns, request, threshold):
-    """The first fb rise after the release and the reference edge that the PFD compares it with.
+    """The first fb rise after the PFD's release and the reference edge that the PFD compares it with.
 
-    The PFD is cleared until after the releasing reference edge, so the first
-    reference edge at its input after pfd_clear falls meets the first fb edge.
+    fb runs while div_release aligns it, and pfd_clear falls only after the
+    last checked pair of edges, so the first reference and fb edges after
+    pfd_clear falls are the first pair that the PFD compares.
     """
     clear = [moment for moment in crossings(times, columns["clear"], threshold, "fall") if moment > request]
     if not clear:
         raise MeasurementError("the PFD is never released")
     reference = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment > clear[0]]
-    feedback = [moment for moment in crossings(times, columns["fb"], threshold, "rise") if moment > request]
+    feedback = [moment for moment in crossings(times, columns["fb"], threshold, "rise") if moment > clear[0]]
     if not reference or not feedback:
         raise MeasurementError("no reference or fb edge after the PFD's release")
     if abs(feedback[0] - reference[0]) > PERIOD / 2:
@@ -481,9 +485,9 @@ def release_jobs(code, vmid, levels, phases=TANK_PHASES):
     shift = PERIOD / DIVIDE / 2
 
     def job(worker, phase):
-        rises = [RELEASE_EDGE + phase * shift + index * PERIOD for index in range(2)]
+        rises = [RELEASE_EDGE + phase * shift + index * PERIOD for index in range(RELEASE_EDGES)]
         times, columns = release_run(worker, f"release_{phase}", code, vmid, levels, rises, RELEASE_REQUEST,
-                                     rises[1] + PERIOD / 4)
+                                     rises[-1] + PERIOD / 4)
         feedback, reference = first_comparison(times, columns, RELEASE_REQUEST, worker.vdd / 2)
         return feedback - reference, feedback - rises[0] + PERIOD - LOGIC_LEAD
 
@@ -567,9 +571,9 @@ def closed_loop(corner, tuning, loop, levels):
 
     # the release as in the chip, then the compared reference edge and all after it moved to START_LEAD ahead of fb
     threshold = corner.vdd / 2
-    rises = [RELEASE_EDGE + index * PERIOD for index in range(2)]
+    rises = [RELEASE_EDGE + index * PERIOD for index in range(RELEASE_EDGES)]
     request = RELEASE_REQUEST
-    times, columns = release_run(corner, "first_edge", code, vstart, levels, rises, request, rises[1] + PERIOD / 4)
+    times, columns = release_run(corner, "first_edge", code, vstart, levels, rises, request, rises[-1] + PERIOD / 4)
     feedback, compared = first_comparison(times, columns, request, threshold)
     passed = [moment for moment in crossings(times, columns["ref"], threshold, "rise") if moment < compared]
     kept = [rise for rise in rises if rise < compared - PERIOD / 2]

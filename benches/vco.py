@@ -73,11 +73,12 @@ DRIVE_BELOW_SUPPLY = 0.04
 DRIVE_RESISTANCE = 50
 DRIVE_CAPACITANCE = 0.5e-12
 RELEASE = 3e-9
-# div_release frees div16 on the first reference edge after div_rst_n, and fb's first
-# rising edge comes a reference period after that edge
+# div_release frees div16 on the first reference edge after div_rst_n, then swallows a
+# clk_half period on each later reference edge that fb leads until fb no longer leads,
+# which can take several periods with the drive off 32 times the reference
 REFERENCE_PERIOD = 5e-9
 REFERENCE_LEAD = 0.3e-9
-RELEASE_WAIT = 2 * REFERENCE_PERIOD
+RELEASE_WAIT = 8 * REFERENCE_PERIOD
 FEEDBACK_PERIODS = 4
 DIVIDER_STEPS = 36
 # the row needs 5 %; beyond it a bracket of the largest margin is enough

@@ -59,62 +59,131 @@ through two flops clocked on the falling edge of clk_half. One inverter then
 drives the reset feet of all four stages of div16 and of its retiming flop.
 div2_cml and cml2cmos run whenever the oscillator runs and are never held.
 
-div16 is a ripple counter of four TSPC stages. Its output stage takes qb4
-through a retiming flop clocked by ck2, the inverted output of stage 1, which
-rises on every second clk_half edge. The flop samples qb4 two clk_half edges
-after stage 4 has toggled, so the ripple through stages 2 to 4 does not enter
-the time of an fb edge, only stage 1, its inverter and the flop do. In reset
-qb1 and qb3 are held high and qb2 and qb4 low. qb4 then rises on the 3rd
-clk_half edge after the release and falls on the 11th, so fb falls on the
-5th and first rises on the 13th. That places the first rising fb edge near
-the reference edge one period after the releasing edge. The PFD is held cleared (pfd_clear) while pfd_clr is asserted and until
-the releasing edge has been taken, so its first comparison is the first fb
-edge against that next reference edge. A falling div_rst_n clears div16 and
-the flops at once, without a clock edge, because clk_half stops in
-standby.
+div16 is a ripple counter of four TSPC stages, clocked by clk_div from
+``div_release``. Its output stage takes qb4 through a retiming flop clocked
+by ck2, the inverted output of stage 1, which rises on every second clock
+edge. The flop samples qb4 two clock edges after stage 4 has toggled, so the
+ripple through stages 2 to 4 does not enter the time of an fb edge, only
+stage 1, its inverter and the flop do. In reset qb1 to qb3 are held high and
+qb4 low, so qb4 first falls on the 9th clock edge after the release and fb
+first rises on the 11th. That places the first rising fb edge ahead of the
+reference edge one period after the releasing edge, by 69 to 853 ps over the
+corners and tank phases of ``divider.sp``. A falling div_rst_n clears div16 and the flops at once, without a clock
+edge, because clk_half stops in standby.
 
-The first-edge error is the first rising fb edge less the reference edge
-one period after the releasing edge, both at the PFD's inputs. It follows
-the tank's phase against the reference over one clk_half period (312 ps),
-and the delays of the release path and of div16's stage 1, ck2 and
-retiming flop move it over the corners. The delay ahead of the retiming
-flops moves each corner's range later by that delay at the corner, and it is
-set for the least error over the three corners. ``divider.sp`` measures it
-on the schematic with the tank-like drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with ref_in
-from 50 ohm with 50 ps edges through a copy of div16's output stage.
+.. list-table:: ``div_release`` ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - ref
+     - in
+     - the PFD's reference input
+   * - clk_half
+     - in
+     - from cml2cmos
+   * - div_rst_n, pfd_clr
+     - in
+     - from ``pll_ctrl``
+   * - fb
+     - in
+     - div16's output, compared with ref during the alignment
+   * - div_clr_n
+     - out
+     - div16's reset
+   * - pfd_clear
+     - out
+     - the PFD's clear
+   * - clk_div
+     - out
+     - div16's clock, clk_half less the swallowed periods
+
+The PFD is held cleared (pfd_clear) while pfd_clr is asserted, and after the
+release until ``div_release`` has aligned fb on the reference. From the
+reference edge one period after the releasing edge on, a phase flop samples
+fb on every rising reference edge. fb reaches the flop through four
+inverters, so that fb counts as leading only when it leads by more than
+about 65 ps at tt (63 to 73 ps in a sweep of fb against ref, both from ideal
+sources through copies of div16's output stage, in a deck outside the
+benches). While fb leads, one clk_half period is swallowed in the low half of
+that reference period. The request is taken into the clk_half
+domain by a synchroniser flop, and two more flops on the falling edge of
+clk_half give an enable that is low for exactly one clk_half period. A gate
+holds clk_div low for that period, so fb moves one clk_half period (312.5 ps)
+later. The gate takes clk_half through two inverters of its own, so that the
+enable changes while the gate's clock is low. The first check
+at which fb no longer leads sets a flag that holds until div_rst_n falls, and
+a flop on the next falling reference edge then releases pfd_clear, after the
+fb edge of that check. The PFD's first comparison is the next reference edge
+against the next fb edge. Each swallowed period adds one reference period
+(5 ns) to the release.
+
+The first-edge error is that first rising fb edge less that reference edge,
+both at the PFD's inputs. The alignment leaves it between the phase flop's
+threshold and one clk_half period later, so the tank's phase moves it only
+within that period, and the delays of the release path and of div16 no
+longer enter it. ``divider.sp`` measures it on the schematic with the
+tank-like drive, div2_cml, cml2cmos, ``div_release``, div16 and the PFD, with
+ref_in from 50 ohm with 50 ps edges through a copy of div16's output stage.
 div_rst_n and pfd_clr rise and fall 0.3 ns after a ref_in edge. Four runs
 move the reference by a quarter of a clk_half period each. In every run
-div16 then divided by exactly 16, and pfd_clear fell 94 to 180 ps after the
-releasing edge. At the end of the three shifted runs div_rst_n falls with
-clk_half running, and div_clr_n followed it within 157 to 295 ps.
+div16 divided by exactly 16 after the alignment, and pfd_clear fell 2692 to
+2875 ps after the last checked reference edge and 2454 to 2944 ps after its
+fb edge. At the end of the three shifted runs div_rst_n falls with clk_half
+running, and div_clr_n followed it within 158 to 299 ps.
 
-.. list-table:: First-edge error, schematic (``benches/divider.sp``)
+.. list-table:: Release with alignment, schematic (``benches/divider.sp``)
    :header-rows: 1
 
    * - corner
-     - first-edge error over four tank phases
-     - div_rst_n to first fb rise
+     - error at the first check
+     - checks
+     - first-edge error
+     - div_rst_n to the compared fb rise
    * - tt
-     - -157 to +77 ps
-     - 9.65 to 9.88 ns
+     - -644 to -410 ps
+     - 3
+     - -19 to +215 ps
+     - 24.79 to 25.03 ns
    * - ss_hot (1.14 V, 125 C)
-     - +131 to +366 ps
-     - 9.98 to 10.29 ns
+     - -305 to -69 ps
+     - 1 to 2
+     - -69 to +165 ps
+     - 14.79 to 20.02 ns
    * - ff_cold (1.26 V, -40 C)
-     - -328 to -94 ps
-     - 9.45 to 9.76 ns
+     - -853 to -618 ps
+     - 3 to 4
+     - +6 to +241 ps
+     - 24.79 to 30.02 ns
 
-The four phases sample a sawtooth of 312 ps, so over all phases each
-corner's range can reach up to 78 ps further at one end, and the error over
-every corner and phase lies within about -410 to +450 ps. Negative values
-mean fb leads. The retiming flop took div16's ripple out of the spread, and
-with the former 90 ps delay the centres of ss_hot and ff_cold lay 303 ps
-apart, against 413 ps before. What remains is the release path and stage 1, ck2 and
-the retiming flop, whose delays at ss_hot are about twice those at ff_cold.
-The delay that centres tt is itself such a delay. Raising it from 90 to
-250 ps at tt moved ss_hot by 235 ps and ff_cold by 78 ps, so the centres now
-lie 460 ps apart and the worst magnitude over the corners is no better than
-before the retiming.
+fb led at the first check in every run. At ss_hot it led by 69 ps in one
+phase, which the phase flop counted as not leading, so that run swallowed no
+period. Over all corners and phases the first-edge error lies within -69 to
++241 ps. Negative values mean fb leads. The four phases sample a sawtooth of
+312 ps, so each corner's range can reach up to 78 ps further at one end, but
+not beyond the threshold or one clk_half period after it.
+
+At ss_hot with the drive at 7.0 GHz and the reference at 7.0 GHz / 32 (a copy
+of the deck with those two values changed), div16 divided by exactly 16 after
+the alignment in every run and the chain by exactly 32. Three phases ended at
+-110 to +33 ps, but in the fourth fb led by 181 ps at the first check and
+ended 676 ps late, because that request swallowed three clk_half periods
+instead of one (Divider design failures, Swallowed clk_half periods at
+ss_hot).
+
+Before the alignment the same testbench gave -157 to +77 ps at tt, +131 to
++366 ps at ss_hot and -328 to -94 ps at ff_cold, with 9.45 to 10.29 ns from
+div_rst_n to the first fb rise. The spread between the corners came from the
+delay of the release path and of div16's stage 1, ck2 and retiming flop,
+which grows about 1.9 times from ff_cold to ss_hot (Divider design failures,
+Ripple spread left after the release retiming). The alignment costs one
+reference period for the check at which fb no longer leads and one for each
+swallowed period, so the first comparison comes 5 to 20 ns later than
+before.
+
+In ``divider.sp`` at tt ``div_release`` draws 0.45 mW in lock, because its
+clk_half flops and the gate keep running after the alignment.
 
 ``make wake`` at tt, run on the release before its centring delay and
 before div16's retiming flop (schematic), settled under 20 ps 0.135 us after
@@ -275,7 +344,8 @@ starts after the band search, with release_latency_s ahead of the settling.
      - largest magnitude of the first paired fb-against-ref edge error after
        a release, over at least four tank phases
    * - release_latency_s
-     - div_rst_n rising to the first fb edge, worst over the phases
+     - div_rst_n rising to the first fb edge that the PFD compares, worst
+       over the phases
    * - vco_start_s
      - vco_en to the tank's amplitude within 10 % of its settled value
 
@@ -501,11 +571,11 @@ corner, with the oscillator running in the lock band at vmid. Four runs move
 the reference by a quarter clk_half period each, and each reads the first fb
 edge against the reference edge that the PFD compares it with, both at the
 PFD's pins. A fifth run starts the tank from the bias's standby levels as a
-wake does (Bias design failures, Amplitude ringing after a wake). The
-figures below come from the clean-clone CI run of commit 3d5f6e4 (schematic
-blocks with the drawn core and bank extracted). The model's relock and cold
-start start from the worst magnitude, once with fb lagging and once with fb
-leading.
+wake does (Bias design failures, Amplitude ringing after a wake). The model's
+relock and cold start start from the worst magnitude, once with fb lagging
+and once with fb leading. The figures below come from the clean-clone CI run
+of commit 3d5f6e4 (schematic blocks with the drawn core and bank extracted),
+before the alignment in ``div_release``.
 
 .. list-table::
    :header-rows: 1
@@ -535,9 +605,35 @@ leading.
      - 0.465
      - 0.385
 
-The relock row is met at every corner, but the first edge lies beyond the
-bound of the section above at ss_hot and ff_cold, so relock at ss_hot keeps
-35 ns of the 0.5 us rather than the 50 ns that the bound was set for. Most of
-the spread between the corners comes from the delay ahead of div_release's
-retiming flops, which grows about 1.9 times from ff_cold to ss_hot (Divider
-design failures, Ripple spread left after the release retiming).
+Before the alignment the relock row was met at every corner, but the first
+edge lay beyond the bound of the section above at ss_hot and ff_cold, so
+relock at ss_hot kept 35 ns of the 0.5 us rather than the 50 ns that the
+bound was set for.
+
+With the alignment, ``make loop CORNER=ss_hot`` (schematic blocks with the
+drawn core and bank extracted) gave the figures below. The loop bench was not
+run at tt or ff_cold with the alignment.
+
+.. list-table:: Release with alignment on the loop bench, ss_hot
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+   * - first-edge error, four tank phases (ps)
+     - -94 to 141
+   * - div_rst_n to the first compared fb edge (ns)
+     - 20.02
+   * - oscillator start, envelope within 10 % (ns)
+     - 45
+   * - PFD and pump offset at the lock voltage (ps)
+     - -3.3
+   * - relock from both signs of the worst first edge (us, model)
+     - 0.424
+
+The same characterisation, with the relock functions of ``model.bound``
+called directly, relocks in 0.431 us from both signs of the worst first edge
+of ``divider.sp`` at ss_hot (165 ps) and in 0.451 us from the worst over its
+three corners (241 ps at ff_cold). The longer release costs about 10 ns at
+ss_hot. The bound of 50 ps with fb leading is still not met. The phase flop's
+threshold lies near 65 ps at tt and beyond 94 ps at ss_hot, where the loop
+bench saw fb lead by 94 ps after the alignment.

@@ -25,10 +25,10 @@ xbuf out_fast clk_out vdd vss clk_buf
 * feedback divider, 2 in current mode from the tank, then 16
 xdiv2 outp outn half_p half_n ib_div vdd vss div2_cml
 xconv half_p half_n clk_half ib_conv vdd vss cml2cmos
-xdiv16 clk_half div_clr_n fb vdd vss div16
+xdiv16 clk_div div_clr_n fb vdd vss div16
 
-* divider release on a reference edge, retimed on clk_half
-xrel ref clk_half div_rst_n pfd_clr div_clr_n pfd_clear vdd vss div_release
+* divider release on a reference edge, retimed on clk_half, then fb aligned on ref before the PFD is freed
+xrel ref clk_half div_rst_n pfd_clr fb div_clr_n pfd_clear clk_div vdd vss div_release
 
 * logic clock from the reference
 xdivref ref_in rst_n clk_ctl vdd vss div2_ref

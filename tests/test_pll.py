@@ -186,6 +186,12 @@ def test_first_comparison_keeps_the_sign_of_a_leading_fb_edge():
     assert feedback - reference == pytest.approx(-200e-12, abs=2e-12)
 
 
+def test_first_comparison_skips_the_fb_edges_checked_before_the_clear():
+    times, columns = release_columns(8.5e-9, [1e-9, 6e-9, 11e-9], [5.7e-9, 11.1e-9])
+    feedback, reference = first_comparison(times, columns, 1.3e-9, 0.6)
+    assert (feedback, reference) == (pytest.approx(11.1e-9, abs=2e-12), pytest.approx(11e-9, abs=2e-12))
+
+
 def test_first_comparison_fails_without_a_release_or_with_an_edge_far_away():
     times, columns = release_columns(30e-9, [1e-9, 6e-9, 11e-9], [11.15e-9])
     with pytest.raises(MeasurementError):

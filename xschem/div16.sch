@@ -9,7 +9,7 @@ C {ipin.sym} -400 -280 0 0 {name=p2 lab=rst_n}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=vss}
-T {every stage is a tspc toggle flop. Reset holds qb1 and qb3 high and qb2 and qb4 low, so qb4 first falls on the 11th clock edge after the release. A flop on ck2 retimes qb4, so out follows the clock edge two later and the ripple of stages 2 to 4 drops out of its timing} 0 -200 0 0 0.3 0.3 {}
+T {every stage is a tspc toggle flop. Reset holds qb1 to qb3 high and qb4 low, so qb4 first falls on the 9th clock edge after the release. A flop on ck2 retimes qb4, so out follows the clock edge two later and the ripple of stages 2 to 4 drops out of its timing} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=qb1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
@@ -130,12 +130,12 @@ C {lab_pin.sym} 1020 660 0 0 {name=l89 lab=rst_n}
 C {lab_pin.sym} 1060 630 0 0 {name=l90 lab=stackd2}
 C {lab_pin.sym} 1060 690 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1060 660 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 660 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=rst_b}
-C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=qb2}
-C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vss}
-T {holds qb2 low in reset} 1340 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 660 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 660 0 0 {name=l93 lab=rst_n}
+C {lab_pin.sym} 1320 630 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 1320 690 0 0 {name=l95 lab=qb2}
+C {lab_pin.sym} 1320 660 0 0 {name=l96 lab=vdd}
+T {holds qb2 high in reset} 1340 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M25 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 880 0 0 {name=l97 lab=qb2}
 C {lab_pin.sym} 20 850 0 0 {name=l98 lab=ck3}
@@ -307,12 +307,6 @@ C {lab_pin.sym} 500 1980 0 0 {name=l223 lab=rst_n}
 C {lab_pin.sym} 540 1950 0 0 {name=l224 lab=vdd}
 C {lab_pin.sym} 540 2010 0 0 {name=l225 lab=rst_b}
 C {lab_pin.sym} 540 1980 0 0 {name=l226 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1980 0 0 {name=l227 lab=rst_b}
-C {lab_pin.sym} 800 1950 0 0 {name=l228 lab=y3}
-C {lab_pin.sym} 800 2010 0 0 {name=l229 lab=vss}
-C {lab_pin.sym} 800 1980 0 0 {name=l230 lab=vss}
-T {ck3 is high in reset, so y3 is held low to keep stage 3 from toggling at the release} 820 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2200 0 0 {name=l231 lab=qb4}
 C {lab_pin.sym} 20 2170 0 0 {name=l232 lab=vdd}

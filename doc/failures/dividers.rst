@@ -234,3 +234,36 @@ with the former delay's capacitor removed, moved the first edge at ss_hot by
 two periods instead of one (+678 ps) and was not kept. A delay that does not
 scale with the corner, or a shorter release path, is still needed before
 the corners can be centred together.
+
+Swallowed clk_half periods at ss_hot
+------------------------------------
+
+The first alignment in ``div_release`` (Standby and wake, Sequence) gated
+clk_half into div16 with an enable from two TSPC flops on the falling edge of
+clk_half, and the gate took clk_half itself. At ss_hot the second flop's
+output rose 222 ps after that edge, after clk_half had risen again, so the
+next clock edge was cut to a runt and each request swallowed two periods
+instead of one. In the three tank phases of ``divider.sp`` that were run at
+ss_hot, fb moved 625 ps from a lead of 166 to 321 ps at the check and ended
+304 to 460 ps late. The gate now takes clk_half through two inverters of its own, and
+the second flop's output stage is wider. Widening that stage first loaded its
+input node so that the flop missed its edge at ss_hot (a lead of 228 ps became
+a lag of 394 ps in a one-phase copy of ``divider.sp`` with the waveforms
+saved), so its input stage was widened as well, after which the same run
+ended at +84 ps.
+
+With that gate, the fourth tank phase at ss_hot still swallowed two periods
+(a lead of 305 ps became a lag of 321 ps). The request flop took lead, which
+changes on the falling reference edge at any phase of clk_half, and in that
+run its output fell 300 ps after the gate's clock fell, during the next high
+phase. A synchroniser flop now takes lead first. Through one inverter its
+output changed while the request flop was still evaluating the same edge,
+which left the request flop's output at 0.7 V during the next high phase, and
+the run again ended at +316 ps. The synchroniser's output now reaches the
+request flop through three inverters, and the same phase ends at +6 ps.
+
+The swallow path is still short of margin near the top of the range. At
+ss_hot with the drive at 7.0 GHz and the reference at 7.0 GHz / 32 (a copy of
+``divider.sp`` with those two values), one of four tank phases swallowed three
+clk_half periods and ended at +676 ps, while the chain divided by exactly 32
+after the alignment. Its waveforms were not saved, and the cause is open.
