@@ -45,6 +45,6 @@ xbuf out_fast clk_out vdd vss clk_buf
 * feedback divider in reset, the reference low and div_rst_n and pfd_clr as in standby
 xdiv2 outp outn half_p half_n ib_div vdd vss div2_cml
 xconv half_p half_n clk_half ib_conv vdd vss cml2cmos
-xdiv16 clk_half div_clr_n fb vdd vss div16
-xrel vss clk_half vss vdd div_clr_n pfd_clear vdd vss div_release
+xdiv16 clk_div div_clr_n fb vdd vss div16
+xrel vss clk_half vss vdd fb div_clr_n pfd_clear clk_div vdd vss div_release
 .ends oscillator_wake
