@@ -158,9 +158,12 @@ kept, and code 0 is counted in a fifth window when the search ends there.
 Acquisition holds pfd_clr, releases the preset, turns the pump on, and
 releases div_rst_n and pfd_clr together on a clk_ctl edge. ``div_release``
 takes the release on the next reference edge, retimes it on clk_half and
-frees div16, and keeps the PFD cleared until that edge has passed, so the
-first fb edge, about one reference period later, meets the reference edge
-after it. Lock is flagged after four windows of 64 reference
+frees div16, whose reset state puts the first fb edge ahead of the reference
+edge one period later. The PFD stays cleared while ``div_release`` aligns fb
+on the reference: on each reference edge that fb leads, one clk_half period
+into div16 is swallowed, and the first reference edge that fb no longer leads
+ends the alignment. The PFD is freed on the falling reference edge after it,
+and its first comparison is the next pair of edges. Lock is flagged after four windows of 64 reference
 cycles in a row with exactly the target count; any other count is a loss.
 
 A loss sets the sticky loss bit; with auto_recal the search runs again, at
@@ -381,6 +384,10 @@ bias port):
 At ss_hot with 0.22 V on the tank the divider needs its bias within about 10 %
 of 20 uA; at 0.25 V it tolerates +-10 %.
 
+``div_release`` draws a further 0.45 mW at tt in lock (``divider.sp``, cells
+of commit 6227f1b), because its clk_half flops and the clock gate into div16
+keep running after the alignment.
+
 Output path (``clk_out.sp``, cells of commit e470226; tank-like drive, clk_out
 into 200 fF, last 40 cycles of an 80 ns run, 6.24 to 6.56 GHz and 0.22 to 0.4
 V on the tank):
@@ -573,7 +580,8 @@ failing step.
 .. image:: tuning_curves.png
 
 The tuning curves of every band over the measured pump window at the three
-corners are drawn by ``doc/plots/tuning_curves.py`` from the same run.
+corners are drawn by ``doc/plots/tuning_curves.py`` from the vco bench of
+the clean-clone CI run of commit e9e1c32.
 
 Closed loop and model
 ---------------------
@@ -669,7 +677,13 @@ the schematic.
 .. image:: lock_transient.png
 
 The lock transient at the three corners, transistors and model from the same
-first edge, is drawn by ``doc/plots/lock_transient.py`` from the lock bench.
+first edge, is drawn by ``doc/plots/lock_transient.py`` from the lock bench
+of the clean-clone CI run of commit e9e1c32, with the alignment in
+``div_release``. Its phase error in lock is 13.9, 22.6 and 10.3 ps at
+tt, ss_hot and ff_cold, against 5.2, 10.6 and 4.2 ps in the CI run of commit
+3d5f6e4, before the alignment, because the alignment's flops load ref more
+than fb (Divider design failures, Alignment loads on the
+PFD's inputs).
 
 Over the serving points of the three corners together the bandwidth spans 1.70
 times (5.81 to 9.88 MHz), and the phase margin keeps at least 4.6 deg over the
@@ -686,7 +700,7 @@ MHz.
 The plot gives the model's output phase noise by source at the point where
 the jitter row is judged (the band that the search picks for 6.4 GHz, at the
 vctrl that gives 6.4 GHz), drawn by ``doc/plots/phase_noise.py`` from the loop
-bench of the same CI run. Every curve is an estimate. The oscillator is the
+bench of the clean-clone CI run of commit e9e1c32. Every curve is an estimate. The oscillator is the
 estimate by offset of the paragraphs below, flicker included. The
 pump is the white level of its ``.noise`` run averaged over 10 kHz to
 10 MHz at the lock point. The filter is the thermal noise of R1 and R3. The
@@ -810,7 +824,8 @@ coil differ, so the two are not compared like for like.
 The plot gives the free-running oscillator's phase noise by source from 10 kHz
 to 100 MHz at each corner's lock point, drawn by
 ``doc/plots/oscillator_noise.py`` from the table each corner of the vco bench
-writes (``oscillator_noise.json``).
+writes (``oscillator_noise.json``), in the clean-clone CI run of commit
+e9e1c32.
 
 Control logic
 -------------
@@ -869,11 +884,12 @@ Known limits
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
   ff_cold. On wake from standby the core starts within 2 ns of vco_en
   without that overshoot (see Standby and wake).
-- On wake the first fb edge meets its reference edge within -344 to +341 ps
-  over the corners and tank phases, beyond the bound that keeps relock
-  within 0.45 us at ss_hot (relock there is 0.465 us against 0.5 us), and
-  the tank's amplitude rings for 45 to 70 ns after the wake (Standby and
-  wake, Release on the loop bench).
+- On wake the first fb edge meets its reference edge within -94 to +226 ps
+  over the corners and tank phases, beyond the bound of 50 ps with fb
+  leading and 200 ps with fb lagging that was set at ss_hot (relock is
+  0.424 us there against 0.5 us, loop bench of the CI run of commit
+  e9e1c32), and the tank's amplitude rings for 45 to 70 ns after the wake
+  (Standby and wake, Release on the loop bench).
 - The oscillator runs read the frequency about 0.26 % slow at tt, from their
   time step.
 - Only the core and the bank are drawn. The other analog blocks are

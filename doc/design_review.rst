@@ -329,13 +329,16 @@ it, or the ``signoff/pending`` key of the part that will.
        free stage 1 a period before stage 2.
      - high
      - ``div_release``: a flop on ref, two retiming flops on clk_half and
-       one inverter for all four reset feet; div16's reset count centres the
-       first edge. Alignment on the edges was not built, because the bound
-       of A3-R3 is set by the offset and the kept band's frequency error at
-       ss_hot, which alignment within one clk_half period does not reach
-       (Standby and wake, Relock bound).
-     - ``first_edge_error_ps``; ``make wake`` is listed under ``run_wake``
-       in ``signoff/pending``.
+       one inverter for all four reset feet. div16's reset state puts fb
+       ahead, and while pfd_clr is held ``div_release`` swallows one clk_half
+       period into div16 on each reference edge that fb leads. The bound of
+       A3-R3 (50 ps with fb leading) is narrower than one clk_half period,
+       so the alignment removes the spread over the corners but cannot meet
+       it at every tank phase (Standby and wake, Sequence).
+     - ``first_edge_error_ps`` on the ``loop`` bench at three corners;
+       ``divider.sp`` at three corners; the bound is listed under
+       ``release_bound`` and ``make wake`` under ``run_wake`` in
+       ``signoff/pending``.
    * - A3-R3
      - Relock counts the absolute error, so the offset left at ss_hot eats
        the 20 ps that settling needs.

@@ -574,8 +574,9 @@ PFD's pins. A fifth run starts the tank from the bias's standby levels as a
 wake does (Bias design failures, Amplitude ringing after a wake). The model's
 relock and cold start start from the worst magnitude, once with fb lagging
 and once with fb leading. The figures below come from the clean-clone CI run
-of commit 3d5f6e4 (schematic blocks with the drawn core and bank extracted),
-before the alignment in ``div_release``.
+of commit e9e1c32 (schematic blocks with the drawn core and bank extracted),
+with the alignment in ``div_release``, and, for comparison, from that of
+commit 3d5f6e4, before it.
 
 .. list-table::
    :header-rows: 1
@@ -585,55 +586,48 @@ before the alignment in ``div_release``.
      - ss_hot
      - ff_cold
    * - first-edge error, four tank phases (ps)
+     - -30 to 205
+     - -94 to 141
+     - -9 to 226
+   * - the same before the alignment (ps)
      - -176 to 59
      - 107 to 341
      - -344 to -110
-   * - div_rst_n to the first fb edge (ns)
+   * - div_rst_n to the first compared fb edge (ns)
+     - 25.04
+     - 20.02
+     - 30.03
+   * - the same before the alignment (ns)
      - 9.89
      - 10.21
      - 9.69
    * - oscillator start, envelope within 10 % (ns)
      - 66
-     - 44
+     - 45
      - 72
    * - PFD and pump offset at the lock voltage (ps)
      - -1.5
      - -3.3
      - 2.4
    * - relock from both signs of the worst first edge (us, model)
+     - 0.326
+     - 0.424
+     - 0.385
+   * - the same before the alignment (us, model)
      - 0.296
      - 0.465
      - 0.385
 
-Before the alignment the relock row was met at every corner, but the first
-edge lay beyond the bound of the section above at ss_hot and ff_cold, so
-relock at ss_hot kept 35 ns of the 0.5 us rather than the 50 ns that the
-bound was set for.
+The alignment takes the corners' spread out of the first edge, whose worst
+magnitude fell from 344 to 226 ps, and relock at ss_hot now keeps 76 ns of
+the 0.5 us. At tt the longer release and the larger lag cost 30 ns, and
+relock there keeps 174 ns. The bound of the section above (50 ps with fb
+leading, 200 ps with fb lagging) is still not met, because one clk_half
+period (312 ps) is wider than that window and the phase flop's threshold
+lies near 65 ps at tt and beyond 94 ps at ss_hot.
 
-With the alignment, ``make loop CORNER=ss_hot`` (schematic blocks with the
-drawn core and bank extracted) gave the figures below. The loop bench was not
-run at tt or ff_cold with the alignment.
-
-.. list-table:: Release with alignment on the loop bench, ss_hot
-   :header-rows: 1
-
-   * - figure
-     - ss_hot
-   * - first-edge error, four tank phases (ps)
-     - -94 to 141
-   * - div_rst_n to the first compared fb edge (ns)
-     - 20.02
-   * - oscillator start, envelope within 10 % (ns)
-     - 45
-   * - PFD and pump offset at the lock voltage (ps)
-     - -3.3
-   * - relock from both signs of the worst first edge (us, model)
-     - 0.424
-
-The same characterisation, with the relock functions of ``model.bound``
-called directly, relocks in 0.431 us from both signs of the worst first edge
-of ``divider.sp`` at ss_hot (165 ps) and in 0.451 us from the worst over its
-three corners (241 ps at ff_cold). The longer release costs about 10 ns at
-ss_hot. The bound of 50 ps with fb leading is still not met. The phase flop's
-threshold lies near 65 ps at tt and beyond 94 ps at ss_hot, where the loop
-bench saw fb lead by 94 ps after the alignment.
+The characterisation of a ``make loop CORNER=ss_hot`` run with the
+alignment, with the relock functions of ``model.bound`` called directly,
+relocks in 0.431 us from both signs of the worst first edge of ``divider.sp``
+at ss_hot (165 ps) and in 0.451 us from the worst over its three corners
+(241 ps at ff_cold).

@@ -267,3 +267,38 @@ ss_hot with the drive at 7.0 GHz and the reference at 7.0 GHz / 32 (a copy of
 ``divider.sp`` with those two values), one of four tank phases swallowed three
 clk_half periods and ended at +676 ps, while the chain divided by exactly 32
 after the alignment. Its waveforms were not saved, and the cause is open.
+
+Alignment loads on the PFD's inputs
+-----------------------------------
+
+In the clean-clone CI run of commit e9e1c32, the first with the alignment,
+the lock bench's transistor loop settled to a static offset of about +21 ps
+at ss_hot, while the model, whose pump charge table drives ref and fb through
+two identical copies of div16's output stage with nothing else on them,
+settled near -7 ps. The phase error in lock over the last 20 of 60 cycles
+rose from 5.2, 10.6 and 4.2 ps (CI run of commit 3d5f6e4) to 13.9, 22.6 and
+10.3 ps at tt, ss_hot and ff_cold, and the model error from 7.3, 6.0 and
+4.0 % to 8.6, 12.2 and 6.9 % of the start error. Both rows are still met.
+The alignment's phase flop, lead flop and inverter for the falling
+reference edge added 4.35 um of gate width on ref, beside the 2.7 um of the
+release flop, against 0.75 um on fb (read from the schematic), so the
+reference edge at the PFD is slower than the fb edge, which the two matched
+output stages do not see in the charge table. The fix is one minimum
+inverter on each of ref and fb inside ``div_release``, with every flop fed
+from those, so both PFD inputs carry the same small load, and that load on
+both inputs of the charge-table and offset decks. It has not been built or
+run yet.
+
+Divider margin read during the alignment (testbench)
+----------------------------------------------------
+
+The vco bench's divider margin at ss_hot fell from 10 % (CI run of commit
+3d5f6e4) to 5 % in the CI run of commit e9e1c32. In its run at +10 %
+(7.30 GHz) fb spanned 38, 36 and 44 input cycles among periods of 32 to the
+end of the run, because the bench holds the reference at 200 MHz while the
+drive is 10 % above 32 times it. fb then keeps leading the reference, and
+``div_release`` keeps swallowing clk_half periods through the periods that
+the bench reads. The chip never aligns fb that far from lock. The bench
+must run its reference at the drive frequency over 32, as ``divider.sp``
+does at 7.0 GHz, or read fb only after pfd_clear has fallen. That change has
+not been made yet, and the margin reads 5 %, exactly the limit.

@@ -13,8 +13,8 @@ Fig. 1(c)); its bias holds the tank amplitude over corners. The datasheet is
 ref_in 200 MHz ──┬──► ref_buf ──ref──► pfd ──up/dn──► cp + cp_ota ──► lpf ── vctrl ──► vco (vco_core, cap_bank, coil) ──┬── tank 6.4 GHz
                  │             │        ▲ fb  ▲ pfd_clear  ▲ cp_en, preset            ▲ band[3:0], vco_en             ├─► out_cml ─► clk_buf ─► clk_out (200 fF)
                  │             └──► div_release ◄── clk_half ◄── cml2cmos ◄── div2_cml ◄─────────────────────────────┘
-                 │                   │ div_clr_n      │ 3.2 GHz
-                 │                   └──► div16 ◄─────┘ ──► fb 200 MHz (to pfd and pll_ctrl)
+                 │                   │ div_clr_n, clk_div 3.2 GHz    ▲ fb
+                 │                   └──► div16 ──► fb 200 MHz (to pfd, div_release and pll_ctrl)
                  └──► div2_ref ──► clk_ctl 100 MHz ──► pll_ctrl (band search, lock detector, standby, registers; div_rst_n, pfd_clr)
 bias: tank amplitude loop setting the M3/M4 gate bias, pump and tail references, varactor slice biases, vmid
 ```
@@ -25,7 +25,7 @@ The figures below come from transistor simulation with the oscillator core and
 bank drawn and extracted (capacitance only) and the other blocks on the
 schematic, and, where marked, from the phase-domain model fed by block
 simulations at the same corner. Every figure comes from the clean-clone CI run of commit
-3d5f6e4 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
+e9e1c32 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
 are estimates. Both PFD inputs are driven as in the chip: ref through
 `ref_buf`, a copy of div16's output stage, and fb from div16, and the loop
 starts from the first edge that `div_release` gives.
@@ -34,28 +34,28 @@ starts from the first edge that `div_release` gives.
 |---|---|---|---|---|---|
 | lowest / highest frequency in the pump window (GHz) | 6.24 / 6.56 | 6.030 / 6.763 | 5.909 / 6.636 | 6.148 / 6.869 | vco bench |
 | smallest band overlap (MHz) | at least 10 | 100 | 62 | 126 | vco bench |
-| divider margin over the top band (%) | at least 5 | at least 40 | 10 | at least 40 | vco bench |
+| divider margin over the top band (%) | at least 5 | at least 40 | 5 | at least 40 | vco bench |
 | largest device voltage, band 0 (V) | 1.65 | 1.433 | 1.388 | 1.479 | vco bench |
-| clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.1 / 51.1 | vco bench |
-| drift hold margin (%) | at least 0 | 0.90 | 0.78 | 1.11 | vco bench |
+| clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.2 / 51.1 | vco bench |
+| drift hold margin (%) | at least 0 | 0.89 | 0.79 | 1.10 | vco bench |
 | oscillator phase noise at 1 MHz, every counted source (dBc/Hz, estimate) | -115 (aim) | **-105.9** | **-105.2** | **-106.5** | vco bench |
 | loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.27 / 9.70 | 7.22 / 10.22 | 5.74 / 8.50 | model |
 | phase margin, least (deg) | 55 | 63.1 | 59.2 | 61.6 | model |
 | vmid less the pump window's centre (mV) | no row; aim +-30 | -0.6 | 7.4 | 4.3 | loop bench |
-| cold start with band search, from the measured first edge (us) | 12 | 7.62 | 8.79 | 7.71 | model |
-| relock from standby, from the measured first edge, both signs (us) | 0.5 | 0.296 | 0.465 | 0.385 | model |
+| cold start with band search, from the measured first edge (us) | 12 | 7.65 | 8.74 | 7.70 | model |
+| relock from standby, from the measured first edge, both signs (us) | 0.5 | 0.326 | 0.424 | 0.385 | model |
 | jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.201 | 0.214 | 0.186 | model |
 | reference spur (dBc) | -42 | -62.1 | -61.6 | -60.7 | pfdcp bench |
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.2 | 101.0 | pfdcp bench |
 | static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | | | offset bench |
 | offset without mismatch on real edges, at vmid (ps) | +-40 | -2.6 | -4.4 | 3.1 | offset bench |
 | PFD and pump offset at the lock voltage, charge table (ps) | no row; aim +-8 | -1.5 | -3.3 | 2.4 | loop bench |
-| first-edge error after the release, four tank phases (ps) | no row; see Standby and wake | -176 to 59 | 107 to 341 | -344 to -110 | loop bench |
-| div_rst_n to the first fb edge / oscillator start from standby (ns) | no row | 9.89 / 66 | 10.21 / 44 | 9.69 / 72 | loop bench |
-| phase error in lock, last 20 of 60 cycles (ps) | 40 | 5.2 | 10.6 | 4.2 | lock bench |
+| first-edge error after the release, four tank phases (ps) | no row; see Standby and wake | -30 to 205 | -94 to 141 | -9 to 226 | loop bench |
+| div_rst_n to the first compared fb edge / oscillator start from standby (ns) | no row | 25.04 / 66 | 20.02 / 45 | 30.03 / 72 | loop bench |
+| phase error in lock, last 20 of 60 cycles (ps) | 40 | 13.9 | 22.6 | 10.3 | lock bench |
 | start error (ps) | at least 200 | 300 | 300 | 300 | lock bench |
-| model against transistors (% of start error) | 20 | 7.3 | 6.0 | 4.0 | lock bench |
-| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 14.9 | 13.5 | 16.7 | lock bench |
+| model against transistors (% of start error) | 20 | 8.6 | 12.2 | 6.9 | lock bench |
+| supply power in lock, clk_out into 200 fF (mW) | 32 at tt | 15.3 | 13.8 | 17.3 | lock bench |
 | logic bench failures / cases | 0 / at least 8 | 0 / 49 | | | logic bench |
 | reset test unknown outputs / cycles checked | 0 / at least 100 | 0 / 4000 | | | reset bench |
 | logic after routing: violations / worst setup and hold slack, slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.713, 0.162 (slow); 1.551, 0.097 (fast) | | | flow bench |
@@ -70,9 +70,18 @@ row is met. The pump's dn turn-off now follows the pump reference, which
 raised the pump gain by about 3 %, so the bandwidth keeps 2.4 % to spare on
 its lower limit (ff_cold) and 1.7 % on its upper (ss_hot), spans 1.78 times
 over the serving points of the three corners, and the phase margin keeps
-4.2 deg. Relock at ss_hot keeps 35 ns (7 %), with the release's first edge up
-to 341 ps late there, which is beyond the 0.45 us bound worked out for the
-release (Standby and wake, Relock bound). The control logic is routed by the
+4.2 deg. While the PFD is held cleared after the release, `div_release`
+aligns fb on the reference by swallowing clk_half periods, which took the
+spread over the corners out of the first edge (worst 226 ps, against 344 ps
+before). Relock at ss_hot keeps 76 ns (15 %), but the first edge still lies
+beyond the 50 ps with fb leading and 200 ps with fb lagging that the relock
+bound allows (Standby and wake, Relock bound). The alignment's flops load
+the reference at the PFD more than fb, so the transistor loop in lock
+settles about 21 ps from the reference at ss_hot, and the divider margin at
+ss_hot reads exactly its 5 % because the vco bench keeps its reference at
+200 MHz while the drive is above 32 times it (Divider design failures,
+Alignment loads on the PFD's inputs, and Divider margin read during the
+alignment). The control logic is routed by the
 kit's stock OpenROAD flow with no violation and no negative slack at the
 slow and fast corners.
 
@@ -100,34 +109,43 @@ sensitivities, drawn by `doc/plots/phase_noise.py` from the loop bench and by
 
 ## CI time
 
-The clean-clone CI run of commit a1eee5b took 34.0 minutes and 157.2
+The clean-clone CI run of commit e9e1c32 took 93.8 minutes and 453.1
 minutes of processor time (the user time of `time bash .ci/run`) on this
-machine with 8 cores and no other load. That is over the 150 minutes of
-processor time that a machine with 2 cores allows within 120 minutes. The
-same commit's code, run once before with other simulations sharing the
-machine, took 40.8 and 171.5 minutes, and the run of commit e32dae1, before
-the settling and lock runs were shortened and the oscillator's bias sources
-were counted, 40.2 and 182.8 minutes under the same kind of load.
+machine with 8 cores, with up to three other simulations beside it for its
+last 16 minutes. Both are far over the 45 minutes of wall time and the 150
+minutes of processor time that CI is allowed, and the item is listed as
+`ci_time` in `signoff/pending`. Part of it comes from the machine's speed. The
+pfdcp bench, unchanged since the run of commit a1eee5b, took 2.5 times its
+processor time then, and each fault run of the loop bench, three at a time,
+took 0.68 to 0.72 times the same bench's run beside seven other simulations.
+At the speed of the a1eee5b run the total would be about 180 minutes, which
+is still over. The alignment in `div_release` lengthened each of the loop
+bench's four release runs from two to seven reference periods, which cost
+about 10 minutes of processor time a corner here, paid twice because the
+fault filter_r1_short reruns the loop bench.
 
 | bench | runs | wall time a corner (s) | processor time, all corners (min) |
 |---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 705 / 732 / 727 | 35.7 |
-| loop | tt, ss_hot, ff_cold | 426 / 397 / 449 | 21.0 |
-| pfdcp | tt, ss_hot, ff_cold | 262 / 279 / 270 | 13.4 |
-| lock | tt, ss_hot, ff_cold | 795 / 758 / 832 | 39.6 |
-| offset | 30 samples at tt and three corners | | about 11 |
-| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 528 / 493 / 517 | 25.5 |
-| flow | no corner, one thread | 293 | about 5 |
-| logic, reset, the logic fault, unit tests, netlists, layouts and their checks | | | about 6 |
+| vco | tt, ss_hot, ff_cold | 1774 / 2277 / 2085 | 101.6 |
+| loop | tt, ss_hot, ff_cold | 2236 / 1937 / 2235 | 106.0 |
+| pfdcp | tt, ss_hot, ff_cold | 655 / 692 / 664 | 33.2 |
+| lock | tt, ss_hot, ff_cold | 1788 / 1676 / 1835 | 88.1 |
+| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 1523 / 1388 / 1606 | 75.1 |
+| offset, flow, logic, reset, the logic fault, unit tests, netlists, layouts and their checks | | | about 49 |
 
 signoff starts up to eight bench corners at once, and each command bench runs
-one simulator at a time. The oscillator's phase noise by source added about
-35 s a corner to the vco and loop benches. Against the run of commit e32dae1
-the settling run went from 120 to 100 ns, the closed transistor run from 90 to
-60 reference cycles, the impulse-sensitivity runs from 100 to 70 steps a
-cycle, and the pump's sweep and charge table lost simulated time that no
-figure read (Closed-loop design failures, Length of the closed transistor
-run).
+one simulator at a time. The loop bench's oscillator start now runs on the
+deck `oscillator_wake`, pll_top without the PFD and the reference path, with
+div16 and the release held in standby because they load clk_half. At ss_hot
+it gave the same figures as the whole deck to their printed digits
+(`vco_start_ns` 44.3615, `relock_us` 0.464993 on the release before the
+alignment), and the start run took 180 s against 232 s beside other
+simulations. The lock bench's 60 cycles and the start run's 80 ns were kept,
+because shorter runs read 11.5 to 25.6 ps instead of 10.6 ps of phase error
+and 48.6 ns instead of 44.4 ns of start time at ss_hot. The release runs
+could stop one reference period after pfd_clear falls, with an ngspice
+breakpoint, which would save about a quarter of their time; this is not
+built yet.
 
 ## Use
 
