@@ -313,7 +313,9 @@ it, or the ``signoff/pending`` key of the part that will.
        bench at the bias cell's vmid, which lies within 15 mV of it (under
        2 ps of offset). The PFD and pump's own offset is held within
        +-8 ps.
-     - As A3-1, at three corners.
+     - As A3-1, at three corners. Since the alignment in ``div_release``
+       the chip's PFD inputs carry unequal loads, listed under
+       ``pfd_input_loads`` in ``signoff/pending``.
    * - A3-2
      - The A2-1 release with ``div2_cml`` held lost edges in the AC-coupled
        ``cml2cmos`` at ss_hot, so the first fb edge came 1.24 to 1.35 ns
