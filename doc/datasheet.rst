@@ -68,7 +68,9 @@ Ports
 
 Between ``pll_ctrl`` and the analog top level ``pll_top`` run band[3:0],
 vco_en, cp_en, preset, pfd_clr and div_rst_n, and back fb and clk_ctl. These
-controls are static while the loop is locked.
+controls are static while the loop is locked. The static phase error depends
+on the load that the input of ``pll_ctrl`` and its route put on fb, which the
+figures on this page do not include (Closed loop and model).
 
 Registers
 ---------
@@ -87,7 +89,9 @@ Registers
    * - BAND
      - 1
      - 8
-     - the kept code, or the written code under band_override
+     - the kept code, or the written code under band_override, which must be
+       a code whose 6.4 GHz point lies inside the pump window (Oscillator
+       bench)
    * - reserved
      - 2
      -
@@ -299,7 +303,7 @@ ps edges, output held at 0.58 V):
      - 362.0 / 362.1
      - 353.7 / 357.9
      - 372.4 / 366.6
-   * - window, up and down within 5 % (V)
+   * - up and down within 5 %, the current match alone (V)
      - 0.27 to 0.90
      - 0.30 to 0.78
      - 0.37 to 1.00
@@ -328,7 +332,9 @@ ps edges, output held at 0.58 V):
      - 0.277
      - 0.360
 
-The slope within +-20 ps of lock stays inside the +7 / -10 % of Icp that the
+The 5 % range is the current match alone and is wider than the pump window
+that bounds the loop's rows (Oscillator bench). The slope within +-20 ps of
+lock stays inside the +7 / -10 % of Icp that the
 loop budget gives it (review A1-1), and the reset overlap under the plan's 200
 ps, at the three corners and the four crossings (see the pump's design
 failures). The static offset of the first lock runs came mainly from the fb
@@ -491,7 +497,8 @@ The drawn bank's steps are about 10 % smaller than the schematic's (3.64 fF
 mean step at tt against 4.07 fF) and its code 0 is 9.1 fF larger, because the
 switch nodes' wiring stays in series with each capacitor while its switch is
 off. The drawn tank tunes about 17 % more slowly over the window at tt (230 to
-362 MHz/V against 277 to 440 MHz/V). The wiring on each varactor gate, in
+362 MHz/V against 277 to 440 MHz/V, the mean slopes from vmid to the window's
+ends). The wiring on each varactor gate, in
 series with the slice's coupling capacitor, is the likely cause, which no run
 has separated. The filter's R1 was raised from 7.2 to 9.0 kohm for it (Layout
 design failures).
@@ -520,7 +527,9 @@ core's phase-noise estimate at the lock point. Each run uses 36 time steps a
 tank cycle, which reads the frequency 0.26 % slow at tt (Oscillator design
 failures, Time step of the oscillator runs). Figures from the clean-clone CI
 run of commit a1eee5b (drawn core and bank, the other blocks on the
-schematic):
+schematic). The pump window is the range about vmid where up and down agree
+within 5 % and ``cp_ota`` holds the dummy within 20 mV. The range, overlap,
+drift and bandwidth rows are taken inside it.
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +554,7 @@ schematic):
      - 100
      - 62
      - 126
-   * - Kvco over the window (MHz/V)
+   * - Kvco at the window's ends, mean slope from vmid (MHz/V)
      - 230 to 362
      - 228 to 354
      - 232 to 364
@@ -609,7 +618,8 @@ the schematic.
      - tt
      - ss_hot
      - ff_cold
-   * - loop bandwidth, least / most (MHz), model
+   * - loop bandwidth (closed-loop -3 dB), least / most, at the window's
+       ends with Kvco the mean slope from vmid (MHz), model
      - 6.24 / 9.66
      - 6.97 / 9.88
      - 5.81 / 8.62
@@ -685,12 +695,28 @@ tt, ss_hot and ff_cold, against 5.2, 10.6 and 4.2 ps in the CI run of commit
 than fb (Divider design failures, Alignment loads on the
 PFD's inputs).
 
-Over the serving points of the three corners together the bandwidth spans 1.70
-times (5.81 to 9.88 MHz), and the phase margin keeps at least 4.6 deg over the
-55 deg of the specification. The static phase error under mismatch (offset
-bench, 30 fixed-seed samples at tt) lies between -23.7 and 21.3 ps at mean +-
-3 sigma, and the offset without mismatch is -1.4, 17.4 and -12.1 ps at tt,
-ss_hot and ff_cold. Of the jitter estimate at tt, 32 % comes from the
+The loop bandwidth is the closed-loop -3 dB frequency of the
+reference-to-output phase transfer. Over the serving points of the three
+corners together, at the window's ends with Kvco the mean slope from vmid,
+the bandwidth spans 1.70 times (5.81 to 9.88 MHz), and the phase margin keeps
+at least 4.6 deg over the 55 deg of the specification. The loop bench's
+tuning table holds each band at vmid and the window's two ends only, so the
+slope it gives at an end is the mean slope from vmid. Near the top of the
+pump window the tuning curve flattens, so the local Kvco there is lower than
+the mean slope, and at the window's top the bandwidth is under 5.6 MHz at tt
+and ff_cold. That case fails the specification's lower limit, and the loop
+bench does not read it (``bandwidth_window_top`` in ``signoff/pending``).
+
+The static phase error under mismatch (offset bench, 30 fixed-seed samples
+at tt) lies between -23.7 and 21.3 ps at mean +- 3 sigma, and the offset
+without mismatch is -1.4, 17.4 and -12.1 ps at tt, ss_hot and ff_cold. The
+offset bench drives both PFD inputs through equal stages with nothing else
+on them and holds the pump output at vmid. On the chip's loads, with the
+alignment's flops of ``div_release`` on ref and the input of ``pll_ctrl`` and
+its route on fb, the static phase error fails the specification's 40 ps at 3
+sigma at ss_hot (``pfd_input_loads`` in ``signoff/pending``).
+
+Of the jitter estimate at tt, 32 % comes from the
 reference, 28 % from the pump, 14 % from the filter and 25 % from the
 oscillator. The reference's noise is assumed to be a -150 dBc/Hz floor at 200
 MHz.
@@ -882,8 +908,13 @@ Known limits
   there (loop bench on the drawn core and bank, Crossing corners).
 - At power-up the tank swing overshoots for about 15 ns before the
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
-  ff_cold. On wake from standby the core starts within 2 ns of vco_en
-  without that overshoot (see Standby and wake).
+  ff_cold. On a wake from standby the tank swing also overshoots before the
+  amplitude loop settles (Bias design failures, Wake overshoot and Amplitude
+  ringing after a wake). In the loop bench's oscillator start on the circuits
+  of commit 3d5f6e4 (the other blocks on the schematic, the drawn core and
+  bank extracted) the tank's differential envelope peaked at 1.20 V at tt
+  and 1.55 V at ff_cold, against about 0.65 and 0.6 V at the end of the
+  80 ns run.
 - On wake the first fb edge meets its reference edge within -94 to +226 ps
   over the corners and tank phases, beyond the bound of 50 ps with fb
   leading and 200 ps with fb lagging that was set at ss_hot (relock is

@@ -360,6 +360,13 @@ it, or the ``signoff/pending`` key of the part that will.
      - Cold start through the wake path with vbdeg held; stress read over
        the first 100 ns.
      - Not built: ``power_up_stress`` in ``signoff/pending``.
+   * - A3-7
+     - With the alignment's flops on ref and the input of ``pll_ctrl`` and
+       its route on fb, the static phase error fails 40 ps at 3 sigma at
+       ss_hot.
+     - high
+     - None chosen yet.
+     - Not built: ``pfd_input_loads`` in ``signoff/pending``.
    * - A3-4
      - The bias current lines give -108.5 dBc/Hz at 1 MHz at tt, most of the
        oscillator's phase noise.

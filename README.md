@@ -39,7 +39,7 @@ starts from the first edge that `div_release` gives.
 | clk_out swing / duty at 6.4 GHz (%) | 80 / 45 to 55 | 102.2 / 51.3 | 92.4 / 51.8 | 102.2 / 51.1 | vco bench |
 | drift hold margin (%) | at least 0 | 0.89 | 0.79 | 1.10 | vco bench |
 | oscillator phase noise at 1 MHz, every counted source (dBc/Hz, estimate) | -115 (aim) | **-105.9** | **-105.2** | **-106.5** | vco bench |
-| loop bandwidth, least / most (MHz) | 5.6 / 10.4 | 6.27 / 9.70 | 7.22 / 10.22 | 5.74 / 8.50 | model |
+| loop bandwidth (closed-loop -3 dB), least / most, at the pump window's ends with Kvco the mean slope from vmid (MHz) | 5.6 / 10.4 | 6.27 / 9.70 | 7.22 / 10.22 | 5.74 / 8.50 | model |
 | phase margin, least (deg) | 55 | 63.1 | 59.2 | 61.6 | model |
 | vmid less the pump window's centre (mV) | no row; aim +-30 | -0.6 | 7.4 | 4.3 | loop bench |
 | cold start with band search, from the measured first edge (us) | 12 | 7.65 | 8.74 | 7.70 | model |
@@ -47,7 +47,7 @@ starts from the first edge that `div_release` gives.
 | jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.201 | 0.214 | 0.186 | model |
 | reference spur (dBc) | -42 | -62.1 | -61.6 | -60.7 | pfdcp bench |
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.2 | 101.0 | pfdcp bench |
-| static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | | | offset bench |
+| static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | fails on the chip's loads | | offset bench |
 | offset without mismatch on real edges, at vmid (ps) | +-40 | -2.6 | -4.4 | 3.1 | offset bench |
 | PFD and pump offset at the lock voltage, charge table (ps) | no row; aim +-8 | -1.5 | -3.3 | 2.4 | loop bench |
 | first-edge error after the release, four tank phases (ps) | no row; see Standby and wake | -30 to 205 | -94 to 141 | -9 to 226 | loop bench |
@@ -65,9 +65,25 @@ starts from the first edge that `div_release` gives.
 
 The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
 which is a stretch row and gates nothing. It counts the bias network of the
-oscillator, whose bias current line ib_out gives the largest part. Every other
-row is met. The pump's dn turn-off now follows the pump reference, which
-raised the pump gain by about 3 %, so the bandwidth keeps 2.4 % to spare on
+oscillator, whose bias current line ib_out gives the largest part.
+
+The static phase error is given at tt from the offset bench, which drives
+both PFD inputs through equal stages with nothing else on them and holds the
+pump output at vmid. On the chip's loads, with the alignment's flops of
+`div_release` on ref and the input of `pll_ctrl` and its route on fb, the
+row fails at ss_hot (`pfd_input_loads` in `signoff/pending`).
+
+The bandwidth rows are read at the pump window's ends with Kvco the mean
+slope from vmid, since the loop bench's tuning table holds each band at vmid
+and the window's two ends only. Near the top of the pump window the tuning
+curve flattens, so the local Kvco there is lower than the mean slope, and at
+the window's top the bandwidth is under 5.6 MHz at tt and ff_cold. That case
+fails the specification's lower limit, and the loop bench does not read it
+(`bandwidth_window_top` in `signoff/pending`).
+
+The other rows of the table meet their limits. The pump's dn turn-off now
+follows the pump reference, which raised the pump gain by about 3 %, so at
+the window's ends with the mean slope the bandwidth keeps 2.4 % to spare on
 its lower limit (ff_cold) and 1.7 % on its upper (ss_hot), spans 1.78 times
 over the serving points of the three corners, and the phase margin keeps
 4.2 deg. While the PFD is held cleared after the release, `div_release`
