@@ -332,11 +332,10 @@ ps edges, output held at 0.58 V):
      - 0.277
      - 0.360
 
-The 5 % range is the current match alone and is wider than the pump window
-that bounds the loop's rows (Oscillator bench). The slope within +-20 ps of
-lock stays inside the +7 / -10 % of Icp that the
-loop budget gives it (review A1-1), and the reset overlap under the plan's 200
-ps, at the three corners and the four crossings (see the pump's design
+The table's 5 % range is wider than the pump window that bounds the loop's
+rows (Oscillator bench). The slope within +-20 ps of lock stays inside the
++7 / -10 % of Icp that the loop budget gives it (review A1-1), and the reset
+overlap under the plan's 200 ps, at the three corners and the four crossings (see the pump's design
 failures). The static offset of the first lock runs came mainly from the fb
 edge. div16's output inverter gives a 66 ps edge against 40 ps for ref through
 50 ohm, and the PFD input switches later on the slower edge. ref_in therefore
@@ -699,19 +698,19 @@ The loop bandwidth is the closed-loop -3 dB frequency of the
 reference-to-output phase transfer. Over the serving points of the three
 corners together, at the window's ends with Kvco the mean slope from vmid,
 the bandwidth spans 1.70 times (5.81 to 9.88 MHz), and the phase margin keeps
-at least 4.6 deg over the 55 deg of the specification. The loop bench's
-tuning table holds each band at vmid and the window's two ends only, so the
-slope it gives at an end is the mean slope from vmid. Near the top of the
+at least 4.6 deg over the 55 deg of the specification. Near the top of the
 pump window the tuning curve flattens, so the local Kvco there is lower than
 the mean slope, and at the window's top the bandwidth is under 5.6 MHz at tt
-and ff_cold. That case fails the specification's lower limit, and the loop
-bench does not read it (``bandwidth_window_top`` in ``signoff/pending``).
+and ff_cold. That case fails the specification's lower limit. The loop bench
+does not read it, because its tuning table holds each band at vmid and the
+window's two ends only (``bandwidth_window_top`` in ``signoff/pending``).
 
-The static phase error under mismatch (offset bench, 30 fixed-seed samples
-at tt) lies between -23.7 and 21.3 ps at mean +- 3 sigma, and the offset
-without mismatch is -1.4, 17.4 and -12.1 ps at tt, ss_hot and ff_cold. The
-offset bench drives both PFD inputs through equal stages with nothing else
-on them and holds the pump output at vmid. On the chip's loads, with the
+The static phase error under mismatch (offset bench on the schematic, 30
+fixed-seed samples at tt, clean-clone CI run of commit e9e1c32) lies between
+-22.9 and 17.8 ps at mean +- 3 sigma, and the offset without mismatch in the
+same run is -2.6, -4.4 and 3.1 ps at tt, ss_hot and ff_cold. The offset bench
+drives both PFD inputs through copies of ``ref_buf`` with nothing else on
+them and holds the pump output at vmid. On the chip's loads, with the
 alignment's flops of ``div_release`` on ref and the input of ``pll_ctrl`` and
 its route on fb, the static phase error fails the specification's 40 ps at 3
 sigma at ss_hot (``pfd_input_loads`` in ``signoff/pending``).
@@ -910,11 +909,7 @@ Known limits
   amplitude loop settles, which puts up to 1.76 V on a bank switch at
   ff_cold. On a wake from standby the tank swing also overshoots before the
   amplitude loop settles (Bias design failures, Wake overshoot and Amplitude
-  ringing after a wake). In the loop bench's oscillator start on the circuits
-  of commit 3d5f6e4 (the other blocks on the schematic, the drawn core and
-  bank extracted) the tank's differential envelope peaked at 1.20 V at tt
-  and 1.55 V at ff_cold, against about 0.65 and 0.6 V at the end of the
-  80 ns run.
+  ringing after a wake).
 - On wake the first fb edge meets its reference edge within -94 to +226 ps
   over the corners and tank phases, beyond the bound of 50 ps with fb
   leading and 200 ps with fb lagging that was set at ss_hot (relock is

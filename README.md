@@ -26,9 +26,12 @@ bank drawn and extracted (capacitance only) and the other blocks on the
 schematic, and, where marked, from the phase-domain model fed by block
 simulations at the same corner. Every figure comes from the clean-clone CI run of commit
 e9e1c32 (`.ci/run`, `signoff run signoff/pll.toml`). Phase noise and jitter
-are estimates. Both PFD inputs are driven as in the chip: ref through
-`ref_buf`, a copy of div16's output stage, and fb from div16, and the loop
-starts from the first edge that `div_release` gives.
+are estimates. In the loop and lock benches both PFD inputs are driven as
+in `pll_top`: ref through `ref_buf`, a copy of div16's output stage, and fb
+from div16, and the loop starts from the first edge that `div_release` gives.
+No bench puts the input of `pll_ctrl` and its route on fb. The offset and
+pfdcp benches drive both PFD inputs through copies of `ref_buf` with nothing
+else on them.
 
 | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|
@@ -47,7 +50,7 @@ starts from the first edge that `div_release` gives.
 | jitter, 10 kHz to 100 MHz (ps rms, estimate) | 1.5 | 0.201 | 0.214 | 0.186 | model |
 | reference spur (dBc) | -42 | -62.1 | -61.6 | -60.7 | pfdcp bench |
 | pump slope within +-20 ps of lock (% of static current) | no row; budget 90 to 107 | 103.5 | 105.2 | 101.0 | pfdcp bench |
-| static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | fails on the chip's loads | | offset bench |
+| static phase error on real edges, mean +- 3 sigma, 30 samples (ps) | +-40 | -22.9 to 17.8 | fails on the chip's loads, see below | | offset bench |
 | offset without mismatch on real edges, at vmid (ps) | +-40 | -2.6 | -4.4 | 3.1 | offset bench |
 | PFD and pump offset at the lock voltage, charge table (ps) | no row; aim +-8 | -1.5 | -3.3 | 2.4 | loop bench |
 | first-edge error after the release, four tank phases (ps) | no row; see Standby and wake | -30 to 205 | -94 to 141 | -9 to 226 | loop bench |
@@ -67,26 +70,25 @@ The phase noise (in bold) misses the specification's aim of -115 dBc/Hz,
 which is a stretch row and gates nothing. It counts the bias network of the
 oscillator, whose bias current line ib_out gives the largest part.
 
-The static phase error is given at tt from the offset bench, which drives
-both PFD inputs through equal stages with nothing else on them and holds the
-pump output at vmid. On the chip's loads, with the alignment's flops of
-`div_release` on ref and the input of `pll_ctrl` and its route on fb, the
-row fails at ss_hot (`pfd_input_loads` in `signoff/pending`).
-
-The bandwidth rows are read at the pump window's ends with Kvco the mean
-slope from vmid, since the loop bench's tuning table holds each band at vmid
-and the window's two ends only. Near the top of the pump window the tuning
-curve flattens, so the local Kvco there is lower than the mean slope, and at
-the window's top the bandwidth is under 5.6 MHz at tt and ff_cold. That case
-fails the specification's lower limit, and the loop bench does not read it
-(`bandwidth_window_top` in `signoff/pending`).
+The static phase error is given at tt from the offset bench, whose PFD
+inputs carry equal loads and whose pump output is held at vmid. On the chip's
+loads, with the alignment's flops of `div_release` on ref and the input of
+`pll_ctrl` and its route on fb, the row fails at ss_hot (`pfd_input_loads` in
+`signoff/pending`).
 
 The other rows of the table meet their limits. The pump's dn turn-off now
 follows the pump reference, which raised the pump gain by about 3 %, so at
 the window's ends with the mean slope the bandwidth keeps 2.4 % to spare on
 its lower limit (ff_cold) and 1.7 % on its upper (ss_hot), spans 1.78 times
 over the serving points of the three corners, and the phase margin keeps
-4.2 deg. While the PFD is held cleared after the release, `div_release`
+4.2 deg. Near the top of the pump window the tuning curve flattens, so the
+local Kvco there is lower than the mean slope, and at the window's top the
+bandwidth is under 5.6 MHz at tt and ff_cold. That case fails the
+specification's lower limit. The loop bench does not read it, because its
+tuning table holds each band at vmid and the window's two ends only
+(`bandwidth_window_top` in `signoff/pending`).
+
+While the PFD is held cleared after the release, `div_release`
 aligns fb on the reference by swallowing clk_half periods, which took the
 spread over the corners out of the first edge (worst 226 ps, against 344 ps
 before). Relock at ss_hot keeps 76 ns (15 %), but the first edge still lies
