@@ -127,29 +127,28 @@ sensitivities, drawn by `doc/plots/phase_noise.py` from the loop bench and by
 
 ## CI time
 
-The clean-clone CI run of commit e9e1c32 took 93.8 minutes and 453.1
-minutes of processor time (the user time of `time bash .ci/run`) on this
-machine with 8 cores, with up to three other simulations beside it for its
-last 16 minutes. Both are far over the 45 minutes of wall time and the 150
-minutes of processor time that CI is allowed, and the item is listed as
-`ci_time` in `signoff/pending`. Part of it comes from the machine's speed. The
-pfdcp bench, unchanged since the run of commit a1eee5b, took 2.5 times its
-processor time then, and each fault run of the loop bench, three at a time,
-took 0.68 to 0.72 times the same bench's run beside seven other simulations.
-At the speed of the a1eee5b run the total would be about 180 minutes, which
-is still over. The alignment in `div_release` lengthened each of the loop
-bench's four release runs from two to seven reference periods, which cost
-about 10 minutes of processor time a corner here, paid twice because the
-fault filter_r1_short reruns the loop bench.
+The clean-clone CI run of commit eae1cff, with HOME empty and nothing else
+running on this machine with 8 cores, took 77.2 minutes and 353.5 minutes of
+processor time (the user time of `time bash .ci/run`). Both are over the 45
+minutes of wall time and the 150 minutes of processor time that CI is
+allowed, and the item is listed as `ci_time` in `signoff/pending`. That run's
+circuits and benches are those of commit e9e1c32, and the figures of the
+results table, read back from its bench logs and signoff's table, came out
+the same. The run of e9e1c32 took 93.8 and 453.1
+minutes with other simulations beside it, so the load on the machine moves
+the processor time by about a fifth. The alignment in `div_release`
+lengthened each of the loop bench's four release runs from two to seven
+reference periods, which cost about 10 minutes of processor time a corner
+in the run of e9e1c32, paid twice because the fault filter_r1_short reruns the loop bench.
 
 | bench | runs | wall time a corner (s) | processor time, all corners (min) |
 |---|---|---|---|
-| vco | tt, ss_hot, ff_cold | 1774 / 2277 / 2085 | 101.6 |
-| loop | tt, ss_hot, ff_cold | 2236 / 1937 / 2235 | 106.0 |
-| pfdcp | tt, ss_hot, ff_cold | 655 / 692 / 664 | 33.2 |
-| lock | tt, ss_hot, ff_cold | 1788 / 1676 / 1835 | 88.1 |
-| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 1523 / 1388 / 1606 | 75.1 |
-| offset, flow, logic, reset, the logic fault, unit tests, netlists, layouts and their checks | | | about 49 |
+| vco | tt, ss_hot, ff_cold | 1411 / 1699 / 1488 | 75.8 |
+| loop | tt, ss_hot, ff_cold | 1636 / 1492 / 1699 | 79.8 |
+| pfdcp | tt, ss_hot, ff_cold | 454 / 506 / 524 | 24.5 |
+| lock | tt, ss_hot, ff_cold | 1404 / 1345 / 1507 | 70.7 |
+| fault filter_r1_short (loop bench again) | tt, ss_hot, ff_cold | 1379 / 1216 / 1483 | 67.7 |
+| offset, flow, logic, reset, the logic fault, unit tests, netlists, layouts and their checks | | | about 35 |
 
 signoff starts up to eight bench corners at once, and each command bench runs
 one simulator at a time. The loop bench's oscillator start now runs on the
